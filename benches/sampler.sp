@@ -1,0 +1,111 @@
+Vaskor sampler resolution time for 20 mVppd at the LA output level
+* ==============================================================================
+* sampler.sp   Sampler resolution time, both input polarities
+* ==============================================================================
+.param per      = 235.3p
+.param vcm      = {vdd-0.15}
+.param rsource  = {170*res_scale}
+.param step     = 20m
+.param tswitch  = {60p+0.75*per+40p}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vsupply vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Clock pair at ring swing, each through its own clk_buf
+* ------------------------------------------------------------------------------
+* The 0.45 V swing and 500 ohm source stand for a ring stage output.
+vring   ringi  0 pulse(0 0.45 50p 20p 20p {per/2-20p} {per})
+vringb  ringib 0 pulse(0.45 0 50p 20p 20p {per/2-20p} {per})
+rring   ringi  ringr  500
+rringb  ringib ringbr 500
+xbuf    ringr  clk  vdd 0 clk_buf
+xbufb   ringbr clkb vdd 0 clk_buf
+
+* ------------------------------------------------------------------------------
+* Differential input, LA output level and resistance
+* ------------------------------------------------------------------------------
+* Polarity alternates every clock so that each edge flips the decision.
+vdiff   diff 0 pwl(0 {step/2}
++ {tswitch}          {step/2}   {tswitch+10p}        {-step/2}
++ {tswitch+per}      {-step/2}  {tswitch+per+10p}    {step/2}
++ {tswitch+2*per}    {step/2}   {tswitch+2*per+10p}  {-step/2}
++ {tswitch+3*per}    {-step/2}  {tswitch+3*per+10p}  {step/2}
++ {tswitch+4*per}    {step/2}   {tswitch+4*per+10p}  {-step/2})
+bsrcp   srcp 0 v = {vcm} + v(diff)/2
+bsrcn   srcn 0 v = {vcm} - v(diff)/2
+rsrcp   srcp inp {rsource}
+rsrcn   srcn inn {rsource}
+
+* ------------------------------------------------------------------------------
+* Sampler under test and its retiming latch
+* ------------------------------------------------------------------------------
+xdut    inp inn clk outp outn vdd 0 sampler
+xretime outp clkb clk retimed vdd 0 cmos_latch
+
+* ------------------------------------------------------------------------------
+* Clock loads of one phase in the PD
+* ------------------------------------------------------------------------------
+* Each phase clocks four retiming latches and is the clkb of two more. The
+* second sampler stands for the route to the demultiplexer and divider.
+xload1  0 clk clkb load1 vdd 0 cmos_latch
+xload2  0 clk clkb load2 vdd 0 cmos_latch
+xload3  0 clk clkb load3 vdd 0 cmos_latch
+xload4  0 clk clkb load4 vdd 0 cmos_latch
+xload5  0 clkb clk load5 vdd 0 cmos_latch
+xloadb1 0 clkb clk loadb1 vdd 0 cmos_latch
+xloadb2 0 clkb clk loadb2 vdd 0 cmos_latch
+xloadb3 0 clkb clk loadb3 vdd 0 cmos_latch
+xloads  inp inn clk  sparep  sparen  vdd 0 sampler
+xloadsb inp inn clkb sparebp sparebn vdd 0 sampler
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cw_ringr   ringr   0 {wire_cap}
+cw_ringbr  ringbr  0 {wire_cap}
+cw_clk     clk     0 {wire_cap}
+cw_clkb    clkb    0 {wire_cap}
+cw_inp     inp     0 {wire_cap}
+cw_inn     inn     0 {wire_cap}
+cw_outp    outp    0 {wire_cap}
+cw_outn    outn    0 {wire_cap}
+cw_retimed retimed 0 {wire_cap}
+
+* ------------------------------------------------------------------------------
+* Resolution time at edge 4 (positive input) and edge 5 (negative input)
+* ------------------------------------------------------------------------------
+* A wrong decision leaves outp unchanged until a later edge, so it reads as a
+* resolution time near a whole clock period and fails the row.
+.csparam supply = {vdd}
+.csparam period = {per}
+.tran 0.5p {60p+6*per} 0 0.5p
+.control
+run
+let half = supply/2
+let index = vector(length(time))
+let last = length(time) - 1
+
+* first crossing after each window opens, linearly interpolated
+let opened = time gt (60p + 4*period - 20p)
+let after = index*0 + length(time) - index
+let k = length(time) - vecmax(opened*(v(clk) gt half)*after)
+let clk_pos = time[k-1] + (half - v(clk)[k-1])*(time[k] - time[k-1])/(v(clk)[k] - v(clk)[k-1])
+let k = length(time) - vecmax(opened*(v(outp) gt half)*after)
+let out_pos = time[k-1] + (half - v(outp)[k-1])*(time[k] - time[k-1])/(v(outp)[k] - v(outp)[k-1])
+
+let opened = time gt (60p + 5*period - 20p)
+let k = length(time) - vecmax(opened*(v(clk) gt half)*after)
+let clk_neg = time[k-1] + (half - v(clk)[k-1])*(time[k] - time[k-1])/(v(clk)[k] - v(clk)[k-1])
+let k = length(time) - vecmax(opened*(v(outp) lt half)*after)
+let out_neg = time[k-1] + (half - v(outp)[k-1])*(time[k] - time[k-1])/(v(outp)[k] - v(outp)[k-1])
+
+let resolve_pos = (out_pos - clk_pos)*1e12
+let resolve_neg = (out_neg - clk_neg)*1e12
+let worst = (resolve_pos gt resolve_neg)*resolve_pos + (resolve_pos le resolve_neg)*resolve_neg
+echo "positive input resolves in $&resolve_pos ps, negative in $&resolve_neg ps"
+echo "t_resolve_ps = $&worst"
+.endc
+.end

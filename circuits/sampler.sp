@@ -1,0 +1,50 @@
+* ==============================================================================
+* sampler.sp   StrongARM sampler with NAND set-reset latch
+* ==============================================================================
+.subckt sampler inp inn clk outp outn vdd vss
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+Ntail  tail   clk     vss   vss  nmos_slvt  nfin=8   l=20n  $ sets the integration current
+Nin1   dp     inp     tail  vss  nmos_slvt  nfin=8   l=20n  $ gm against the output load
+Nin2   dn     inn     tail  vss  nmos_slvt  nfin=8   l=20n
+Nnx1   setb   resetb  dp    vss  nmos_slvt  nfin=4   l=20n
+Nnx2   resetb setb    dn    vss  nmos_slvt  nfin=4   l=20n
+Npx1   setb   resetb  vdd   vdd  pmos_slvt  nfin=4   l=20n
+Npx2   resetb setb    vdd   vdd  pmos_slvt  nfin=4   l=20n
+
+* precharge
+Nrs1   setb   clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
+Nrs2   resetb clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
+Nrd1   dp     clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
+Nrd2   dn     clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
+
+* ------------------------------------------------------------------------------
+* Set-reset latch
+* ------------------------------------------------------------------------------
+* Inverters isolate setb and resetb from the latch state. A latch gate hung
+* directly on them loads each side differently by state and adds hysteresis.
+Nisp   set    setb    vdd   vdd  pmos_lvt   nfin=3   l=20n  $ light load on the regenerating nodes
+Nisn   set    setb    vss   vss  nmos_lvt   nfin=2   l=20n
+Nirp   reset  resetb  vdd   vdd  pmos_lvt   nfin=3   l=20n
+Nirn   reset  resetb  vss   vss  nmos_lvt   nfin=2   l=20n
+
+Nsd    outn   set     vss   vss  nmos_lvt   nfin=4   l=20n  $ overpowers the keeping pmos
+Nrd    outp   reset   vss   vss  nmos_lvt   nfin=4   l=20n
+Nop    outp   outn    vdd   vdd  pmos_lvt   nfin=2   l=20n  $ drives the retiming latch
+Non    outp   outn    vss   vss  nmos_lvt   nfin=1   l=20n
+Nnp    outn   outp    vdd   vdd  pmos_lvt   nfin=2   l=20n
+Nnn    outn   outp    vss   vss  nmos_lvt   nfin=1   l=20n
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cw_tail    tail    vss  {wire_cap}
+cw_dp      dp      vss  {wire_cap}
+cw_dn      dn      vss  {wire_cap}
+cw_setb    setb    vss  {wire_cap}
+cw_resetb  resetb  vss  {wire_cap}
+cw_set     set     vss  {wire_cap}
+cw_reset   reset   vss  {wire_cap}
+.ends sampler
