@@ -13,7 +13,7 @@ import numpy
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import driver, measure, ring, spice  # noqa: E402
+from vaskor import driver, measure, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane settings
@@ -26,16 +26,31 @@ SENT_BITS      = SETTLE_BITS + COMPARED_BITS + 24
 LATENCY_UI     = 40
 START_OFFSET   = {"long": -0.1, "short": +0.1}
 PULL_IN_MIN    = 0.05
+FRONT_BITS     = 80
 LOGIC_LOAD     = "0.3f"
 PARENTS        = ("ctle", "la", "alexander_pd", "demux_2to8", "divider", "ring",
                   "clock", "vaskor_rx")
 CODE_PASSES    = 3
+
+BEHAVIOURAL = set(filter(None, os.environ.get("VASKOR_BEHAVIOURAL", "").split(",")))
+BEHAVIOURAL_CLOCK_PHASE = 200e-12 + 10e-12
 
 OUTPUTS = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["ck_hw"]
 
 
 class LaneError(RuntimeError):
     pass
+
+
+class _Ring:
+    """vaskor.ring, imported when a transistor clock needs it."""
+
+    def __getattr__(self, name):
+        import vaskor.ring
+        return getattr(vaskor.ring, name)
+
+
+ring = _Ring()
 
 
 def environment():
@@ -57,7 +72,12 @@ def environment():
 # ------------------------------------------------------------------------------
 def includes(env, channel=None):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {ROOT / 'circuits' / (parent + '.sp')}" for parent in PARENTS]
+    for parent in PARENTS:
+        if parent in ("ring", "clock") and "clock" in BEHAVIOURAL:
+            if parent == "clock":
+                lines.append(f".include {ROOT / 'benches' / 'behavioural' / 'clock.sp'}")
+            continue
+        lines.append(f".include {ROOT / 'circuits' / (parent + '.sp')}")
     if channel:
         lines.append(f".include {ROOT / 'benches' / 'channels' / ('channel_' + channel + '.sp')}")
     return lines
@@ -116,7 +136,7 @@ def clock_run(env, band, dac, name, periods=14):
     lines += driver.driver_lines([1], start_delay=5e-12, outputs=("txp", "txn"))
     lines += ["xchannel txp txn padp padn 0 channel_short"]
     lines += receiver_lines(band, dac, long_mode=True)
-    lines += ring.initial_conditions("xrx.xclock")
+    lines += ring_ic()
     saves = ["v(xrx.ci)", "v(xrx.cq)"]
     lines += transient(tstop, saves, f"{name}.raw")
     spice.run("\n".join(lines), env["folder"], name)
@@ -128,7 +148,19 @@ def clock_run(env, band, dac, name, periods=14):
     return frequency, edges
 
 
+def ring_ic():
+    return [] if "clock" in BEHAVIOURAL else ring.initial_conditions("xrx.xclock")
+
+
+def settle_time():
+    return 0.4e-9 if "clock" in BEHAVIOURAL else ring.SETTLE_TIME
+
+
 def lane_codes(env):
+    if "clock" in BEHAVIOURAL:
+        edges = BEHAVIOURAL_CLOCK_PHASE + numpy.arange(40) / RING_TARGET
+        print("behavioural clock: ideal four-phase sources at 4.25 GHz, NOT a signed-off run")
+        return 0, 0, RING_TARGET, edges
     band, dac, ring_freq = ring.find_codes(env["header"], env["netlist"], env["folder"] / "ring",
                                            RING_TARGET)
     print(f"codes: band {band}, dac {dac} from a ring-only sweep at {ring_freq / 1e9:.4f} GHz")
@@ -250,7 +282,7 @@ def lane_run(env, channel, long_mode, band, dac, bits, t_source, lock, front_del
     lines += driver.driver_lines(bits, start_delay=t_source, outputs=("txp", "txn"))
     lines += [f"xchannel txp txn padp padn 0 channel_{channel}"]
     lines += receiver_lines(band, dac, long_mode)
-    lines += ring.initial_conditions("xrx.xclock")
+    lines += ring_ic()
     saves = ([f"v({node})" for node in OUTPUTS]
              + ["v(xrx.ci)", "v(xrx.ctlep)", "v(xrx.ctlen)", "v(xrx.lap)", "v(xrx.lan)", "i(vdd)"])
     lines += transient(tstop, saves, f"{name}.raw")
@@ -314,8 +346,8 @@ def main():
     bits = driver.prbs7(SENT_BITS)
     results = {}
     for channel, long_mode in (("long", True), ("short", False)):
-        earliest = ring.SETTLE_TIME
-        lock, front_delay = front_end_run(env, channel, long_mode, bits, earliest)
+        earliest = settle_time()
+        lock, front_delay = front_end_run(env, channel, long_mode, bits[:FRONT_BITS], earliest)
         t_source = align_source(edges, lock, START_OFFSET[channel], earliest)
         print(f"{channel}: data source delayed to {t_source * 1e12:.1f} ps so that sampling "
               f"starts {START_OFFSET[channel]:+.2f} UI from the lock phase")

@@ -1,0 +1,57 @@
+# Vaskor receiver
+
+Vaskor is receiver IP for the retimer in an optical module. It recovers clock
+and data from an 8.5 Gb/s NRZ stream with a half-rate bang-bang clock and data
+recovery, and deserialises it to a 16-bit word on a 531.25 MHz recovered clock.
+The phase detector's UP and DN pulses starve the ring oscillator's stages
+directly as the proportional path, while a slow digital integral path drives an
+8-bit current DAC and 3-bit switched-capacitor bands. The design is pre-layout
+on the ASAP7 predictive FinFET models at 0.7 V, with hand-written SPICE
+subcircuits, Python benches and a statistical model, and SystemVerilog logic.
+This release holds the analog lane in transistors. The logic, the model and the
+flow are not built yet.
+
+## 1. Block diagram
+
+The lane is shown below. Every block named in it is a transistor subcircuit in
+circuits/, and the ten leaf blocks are the signed-off cells.
+
+```
+padp/padn -> rx_term -> ctle (2 x ctle_stage) -> la (2 x la_stage) -+-> alexander_pd
+                                                                      |   4 x sampler, cmos_latch
+                                                                      |   retiming, 4 x pd_xor
+                              d0 e0 d1 e1 <---------------------------+        |
+                                  |                                  up0 dn0 up1 dn1
+             demux_2to8 (data), demux_2to8 (edge)                              |
+                 data0..7, edge0..7, ck_hw                                     v
+ibias -> bias -> nref -> ring_dac -> vring -> ring (4 x ring_stage, bands) <- proportional legs
+                                              ri rib rq rqb -> 4 x clk_buf -> ci cib cq cqb
+                                                                   divider -> ck2, ck_hw
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands cover the normal flow.
+
+| Command | What it does |
+|---|---|
+| `make lane` | The transistor lane at tt over the long channel (and the short one), printing bits compared and errors, and writing doc/plots/eye_tt_long.png |
+| `make check` | The test command: pytest, then `signoff run signoff/vaskor.toml` whole, then the list of open items in signoff/pending |
+
+Other targets run one bench at one corner (`make ring CORNER=ss_hot`,
+`make ctle_ac`, `make sampler`), regenerate the channels (`make channels`), or
+rerun the benches with every wire load doubled (`make wireload`, recorded, not
+part of CI).
+
+## 4. Tools
+
+The project needs ngspice, the ASAP7 models and their OSDI model under
+`$PDK_ROOT/asap7`, Python 3.11 with the packages in requirements.txt, and the
+sign-off command `signoff`. `signoff` judges every row of the specification
+from the project's benches. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
+stands on signoff/pending with its reason.
