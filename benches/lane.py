@@ -13,7 +13,7 @@ import numpy
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import driver, measure, spice  # noqa: E402
+from vaskor import driver, measure, ring, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane settings
@@ -40,17 +40,6 @@ OUTPUTS = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["ck
 
 class LaneError(RuntimeError):
     pass
-
-
-class _Ring:
-    """vaskor.ring, imported when a transistor clock needs it."""
-
-    def __getattr__(self, name):
-        import vaskor.ring
-        return getattr(vaskor.ring, name)
-
-
-ring = _Ring()
 
 
 def environment():
@@ -116,7 +105,10 @@ def receiver_lines(band, dac, long_mode, prop_en=True):
 
 
 def transient(tstop, saves, raw):
+    # rshunt: decks that hold the demultiplexers find no operating point at
+    # -20 C without it.
     return [
+        ".options rshunt=1e9",
         ".control",
         "set num_threads=1",
         f"save {' '.join(saves)}",
@@ -131,7 +123,7 @@ def transient(tstop, saves, raw):
 # Clock run: the whole receiver with steady data, for frequency and phase
 # ------------------------------------------------------------------------------
 def clock_run(env, band, dac, name, periods=14):
-    tstop = ring.SETTLE_TIME + periods / RING_TARGET
+    tstop = ring.SETTLE + periods / RING_TARGET
     lines = [f"vaskor clock run band {band} dac {dac}"] + includes(env, "short")
     lines += driver.driver_lines([1], start_delay=5e-12, outputs=("txp", "txn"))
     lines += ["xchannel txp txn padp padn 0 channel_short"]
@@ -142,18 +134,24 @@ def clock_run(env, band, dac, name, periods=14):
     spice.run("\n".join(lines), env["folder"], name)
     waves = spice.read_raw(env["folder"] / f"{name}.raw")
     t, ci = waves["time"], waves["v(xrx.ci)"]
-    late = t > ring.SETTLE_TIME
+    late = t > ring.SETTLE
     frequency = measure.frequency(t[late], ci[late], env["vdd"] / 2)
     edges = measure.crossings(t, ci, env["vdd"] / 2, "rise")
     return frequency, edges
 
 
 def ring_ic():
-    return [] if "clock" in BEHAVIOURAL else ring.initial_conditions("xrx.xclock")
+    # Only the ring's own nodes are set, and without uic, so that the bias,
+    # front end and coupling capacitors start from their operating point.
+    if "clock" in BEHAVIOURAL:
+        return []
+    nodes = {node: value for node, value in ring.NORMAL_START.items() if node not in ring.BIAS}
+    return [".ic " + " ".join(f"v(xrx.xclock.{node})={{{value:g}*vdd}}"
+                              for node, value in nodes.items())]
 
 
 def settle_time():
-    return 0.4e-9 if "clock" in BEHAVIOURAL else ring.SETTLE_TIME
+    return 0.4e-9 if "clock" in BEHAVIOURAL else ring.SETTLE
 
 
 def lane_codes(env):
@@ -165,25 +163,26 @@ def lane_codes(env):
                                            RING_TARGET)
     print(f"codes: band {band}, dac {dac} from a ring-only sweep at {ring_freq / 1e9:.4f} GHz")
 
+    # Secant steps on the whole receiver, because its clock load differs from
+    # the ring-only sweep's.
     tried = {}
     for attempt in range(CODE_PASSES):
         frequency, edges = clock_run(env, band, dac, f"clock{attempt}")
         tried[dac] = (frequency, edges)
         print(f"clock run {attempt}: band {band} dac {dac} {frequency / 1e9:.5f} GHz "
               f"with the full clock load")
-        if len(tried) >= 2:
-            (c1, (f1, _)), (c2, (f2, _)) = sorted(tried.items(), key=lambda item: abs(item[1][0] - RING_TARGET))[:2]
-            slope = (f2 - f1) / (c2 - c1) if c2 != c1 else None
+        error_counts = (frequency / RING_TARGET - 1) * 1e6 / ring.COUNT_PPM
+        if abs(error_counts) < 0.5:
+            break
+        if len(tried) == 1:
+            new = dac + (8 if frequency < RING_TARGET else -8)
         else:
-            slope = ring.DAC_SLOPE_GUESS * frequency
-        if not slope or slope <= 0:
-            break
-        step = round((RING_TARGET - frequency) / slope)
-        if step == 0 and len(tried) >= 1:
-            break
-        if step == 0:
-            step = 1
-        new = min(255, max(0, dac + step))
+            nearest = sorted(tried.items(), key=lambda item: abs(item[1][0] - RING_TARGET))
+            (c1, (f1, _)), (c2, (f2, _)) = nearest[:2]
+            if f1 == f2:
+                break
+            new = round(c1 + (RING_TARGET - f1) * (c2 - c1) / (f2 - f1))
+        new = min(ring.CODES - 1, max(0, new))
         if new in tried:
             break
         dac = new

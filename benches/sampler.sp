@@ -28,12 +28,7 @@ xbufb   ringbr clkb vdd 0 clk_buf
 * Differential input, LA output level and resistance
 * ------------------------------------------------------------------------------
 * Polarity alternates every clock so that each edge flips the decision.
-vdiff   diff 0 pwl(0 {step/2}
-+ {tswitch}          {step/2}   {tswitch+10p}        {-step/2}
-+ {tswitch+per}      {-step/2}  {tswitch+per+10p}    {step/2}
-+ {tswitch+2*per}    {step/2}   {tswitch+2*per+10p}  {-step/2}
-+ {tswitch+3*per}    {-step/2}  {tswitch+3*per+10p}  {step/2}
-+ {tswitch+4*per}    {step/2}   {tswitch+4*per+10p}  {-step/2})
+vdiff   diff 0 pulse({step/2} {-step/2} {tswitch} 10p 10p {per-10p} {2*per})
 bsrcp   srcp 0 v = {vcm} + v(diff)/2
 bsrcn   srcn 0 v = {vcm} - v(diff)/2
 rsrcp   srcp inp {rsource}
@@ -75,13 +70,13 @@ cw_outn    outn    0 {wire_cap}
 cw_retimed retimed 0 {wire_cap}
 
 * ------------------------------------------------------------------------------
-* Resolution time at edge 4 (positive input) and edge 5 (negative input)
+* Resolution time at edge 8 (positive input) and edge 9 (negative input)
 * ------------------------------------------------------------------------------
-* A wrong decision leaves outp unchanged until a later edge, so it reads as a
+* The clk_buf coupling settles over the first edges. A wrong decision leaves outp unchanged until a later edge, so it reads as a
 * resolution time near a whole clock period and fails the row.
 .csparam supply = {vdd}
 .csparam period = {per}
-.tran 0.5p {60p+6*per} 0 0.5p
+.tran 0.5p {60p+10*per} 0 0.5p
 .control
 run
 let half = supply/2
@@ -89,14 +84,14 @@ let index = vector(length(time))
 let last = length(time) - 1
 
 * first crossing after each window opens, linearly interpolated
-let opened = time gt (60p + 4*period - 20p)
+let opened = time gt (60p + 8*period - 20p)
 let after = index*0 + length(time) - index
 let k = length(time) - vecmax(opened*(v(clk) gt half)*after)
 let clk_pos = time[k-1] + (half - v(clk)[k-1])*(time[k] - time[k-1])/(v(clk)[k] - v(clk)[k-1])
 let k = length(time) - vecmax(opened*(v(outp) gt half)*after)
 let out_pos = time[k-1] + (half - v(outp)[k-1])*(time[k] - time[k-1])/(v(outp)[k] - v(outp)[k-1])
 
-let opened = time gt (60p + 5*period - 20p)
+let opened = time gt (60p + 9*period - 20p)
 let k = length(time) - vecmax(opened*(v(clk) gt half)*after)
 let clk_neg = time[k-1] + (half - v(clk)[k-1])*(time[k] - time[k-1])/(v(clk)[k] - v(clk)[k-1])
 let k = length(time) - vecmax(opened*(v(outp) lt half)*after)

@@ -4,13 +4,14 @@
 .subckt demux_2to8 in0 in1 ci cib ck2 ck2b ck_hw ck_hwb
 + out0 out1 out2 out3 out4 out5 out6 out7 vdd vss
 
+* ci and cib are not used. The first stage runs on ck2, which the divider
+* moves just after ci falls.
 
 * ------------------------------------------------------------------------------
 * 1:2 on ck2
 * ------------------------------------------------------------------------------
-* Each stream is sampled as ck2 rises and as it falls, and both halves leave
-* latches that open with ck2 high. ck2 moves just after ci falls, which is the
-* middle of each input bit.
+* Each stream is sampled as ck2 rises and as it falls, in the middle of its
+* bits, and both halves leave latches that open with ck2 high.
 
 * in0
 xa0m    in0     ck2b    ck2     a0m     vdd  vss  cmos_latch
@@ -29,9 +30,9 @@ xb1r    b1s     ck2     ck2b    b1      vdd  vss  cmos_latch
 * ------------------------------------------------------------------------------
 * 1:2 on ck_hw
 * ------------------------------------------------------------------------------
-* The ck_hw edges fall in the middle of each ck2-rate bit. The old half is
-* held one more phase, so all eight outputs leave latches that open as ck_hw
-* falls.
+* The ck_hw edges fall in the middle of each ck2-rate bit. The half taken as
+* ck_hw rises is held one more phase, so all eight outputs leave latches that
+* open as ck_hw falls. Half-size latches are enough at 1.0625 GHz.
 
 * b0 to out0 and out4
 xb0om   b0      ck_hwb  ck_hw   b0om    vdd  vss  cmos_latch  size=0.5

@@ -7,17 +7,16 @@
 * Bias
 * ------------------------------------------------------------------------------
 Nmir   pbias  nref   vss    vss    nmos_lvt  nfin=4     l=20n   $ 40 uA, copy of the reference
-Npd    pbias  pbias  vdd    vdd    pmos_lvt  nfin=92    l=20n   $ 0.435 uA a fin, the LSB
-cbias  pbias  vss    {200f*cap_scale}                          $ holds the bias against vring ripple
+Npd    pbias  pbias  vdd    vdd    pmos_lvt  nfin=86    l=20n   $ 0.47 uA a fin, the LSB
 
 * ------------------------------------------------------------------------------
 * Floor current
 * ------------------------------------------------------------------------------
-* The floor is 1800 unit fins, so one LSB is 0.056% of the current at code 0
-* and the frequency step is about 0.6 of that. Its switch is always on and
+* The floor is 1700 unit fins, so one LSB is 0.059% of the current at code 0
+* and the frequency step is 0.5 to 0.6 of that (1.6 to 2.0 counts). Its switch is always on and
 * scaled like the bit switches, so every branch sees the same drop.
-Npf    sf     pbias  vdd    vdd    pmos_lvt  nfin=1800  l=20n
-Nsf    vring  vss    sf     vdd    pmos_lvt  nfin=1800  l=20n
+Npf    sf     pbias  vdd    vdd    pmos_lvt  nfin=1700  l=20n
+Nsf    vring  vss    sf     vdd    pmos_lvt  nfin=1700  l=20n
 
 * ------------------------------------------------------------------------------
 * Binary-weighted bits

@@ -5,9 +5,8 @@ import os
 import pathlib
 
 import numpy as np
-import pytest
 
-from vaskor import driver, measure, spice
+from vaskor import measure, spice
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 PDK     = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
@@ -29,7 +28,12 @@ DATA_DELAY    = 15e-12
 # The divider's own delay, under half a period, comes on top of that.
 LATENCY_PERIODS = 6.5
 
-WORDS_CHECKED   = 5
+WORDS_CHECKED   = 4
+
+# Serial bits, in0 of each pair first. In any four consecutive words that start
+# within the first eight pairs, no two outputs carry the same four bits, so a
+# swap of any two outputs fails the comparison.
+PATTERN = 0x3AEA6569A59F477E
 
 
 # ------------------------------------------------------------------------------
@@ -116,8 +120,7 @@ def expected_word(serial, ci_edges, sample_time, period):
 # ------------------------------------------------------------------------------
 def test_demux_bit_order_at_nominal_rate(tmp_path):
     period = 1 / RING_NOMINAL
-    pairs = 32
-    serial = np.array(driver.prbs7(2 * pairs))
+    serial = np.array([int(bit) for bit in f"{PATTERN:064b}"])
     in0, in1 = serial[0::2], serial[1::2]
     outputs = [f"out{i}" for i in range(8)]
 
@@ -141,7 +144,7 @@ def test_demux_bit_order_at_nominal_rate(tmp_path):
 
     # words at ck_hw rising edges
     ci_edges = measure.crossings(t, wave["v(ci)"], VDD / 2, "rise")
-    checked = 0
+    words = []
     for edge in measure.crossings(t, wave["v(ck_hw)"], VDD / 2, "rise"):
         expected = expected_word(serial, ci_edges, edge, period)
         if expected is None:
@@ -149,8 +152,9 @@ def test_demux_bit_order_at_nominal_rate(tmp_path):
         word = [int(measure.sample(t, wave[f"v({name})"], [edge], VDD / 2)[0])
                 for name in outputs]
         assert word == expected, f"word at {edge * 1e9:.3f} ns"
-        checked += 1
-    assert checked >= 4
+        words.append(word)
+    assert len(words) >= WORDS_CHECKED
+    assert len({tuple(column) for column in np.array(words).T}) == 8
 
 
 def test_divider_at_highest_ring_frequency(tmp_path):

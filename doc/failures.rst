@@ -1,0 +1,81 @@
+.. ============================================================================
+.. failures.rst   Design failures met, with cause and fix
+.. ============================================================================
+
+Vaskor design failures
+======================
+
+Each failure below was met while designing, in a simulation or a test. The
+cause and the fix are given for each.
+
+1. Front end
+------------
+
+1.1 CTLE stage gain below unity
+   With 160-fin input pairs the DC gain was about -7 dB a stage. The gain is
+   set by gm/Id times the 0.12 V drop across the load, so the pair must run
+   near weak inversion. The input pairs now have 384 fins.
+
+1.2 Short mode still boosting
+   The short-mode switch across the degeneration has only about 0.3 V of gate
+   drive, so short-mode boost reached 2.38 dB at ss_hot. The switch now has
+   256 fins, and the boost is 0.75 dB there.
+
+1.3 Ring reference current low
+   The first bias mirrors gave 33 to 37 uA on nref instead of 40 uA, from
+   drain-voltage mismatch. A resistor split of the reference current into two
+   diodes at equal current density replaced them.
+
+1.4 PMOS device named with a P prefix
+   ngspice read an instance starting with P as a coupled line and failed. Every
+   FinFET instance name starts with N.
+
+1.5 Single-point ac sweep
+   ``ac lin 2`` returned one frequency point in this ngspice, so the ctle_ac
+   bench uses separate one-point sweeps.
+
+2. Channels and measurement
+---------------------------
+
+2.1 Ladder fit with relative error
+   Fitting the skin and dielectric branches on relative error gave 25 to 30%
+   shape error. Fitting on absolute error brought it to 9% and 4%.
+
+2.2 Loss search beyond what the ladder can build
+   The loss solver searched losses at which the shunt capacitance went
+   negative. Its range is now 1.5 times the target.
+
+2.3 Long channel with a low skin share
+   With the short delay chosen, a long channel with less than 40% skin loss
+   needed a loss tangent that drove the shunt capacitance negative. The long
+   channel uses 50% skin loss, which leaves about 0.65 dB of shape error at
+   0.25 GHz.
+
+2.4 Glitches passing the duty-cycle measurement
+   A glitch in a clock waveform passed the duty-cycle test. frequency and
+   duty_cycle now fail when any period is more than 25% from the median.
+
+2.5 ngspice accepting a malformed element
+   ngspice 45 drops a malformed instance line and still exits 0. The runner
+   fails on "instance line, ignored" and on the other log lines that show a
+   failed run.
+
+2.6 ngspice crash on a measure after an ac run
+   ngspice 45 ended with a segmentation fault on ``meas tran`` after an ``ac``
+   run in one deck. The test decks keep each analysis in its own deck.
+
+3. Deserialiser and divider
+---------------------------
+
+3.1 Divider from non-inverting latches alone
+   A divider made only of non-inverting latches can't start from every
+   power-up state. With every node low, nothing toggles, and a pair of
+   latches on true and complementary data sticks when both halves power up
+   equal. Each toggle loop now takes its inversion from a pd_xor leaf with
+   b and en tied high, which gives y = not a.
+
+3.2 No operating point at -20 C
+   At -20 C every stepping method failed with NaN at node ci in a deck
+   holding the demultiplexers, although the divider alone converged. The
+   latches sitting in their hold state are the likely cause. Decks that hold
+   them set ``.options rshunt=1e9``.
