@@ -123,7 +123,7 @@ def transient(tstop, saves, raw):
 # Clock run: the whole receiver with steady data, for frequency and phase
 # ------------------------------------------------------------------------------
 def clock_run(env, band, dac, name, periods=14):
-    tstop = ring.SETTLE + periods / RING_TARGET
+    tstop = ring.SETTLE_TIME + periods / RING_TARGET
     lines = [f"vaskor clock run band {band} dac {dac}"] + includes(env, "short")
     lines += driver.driver_lines([1], start_delay=5e-12, outputs=("txp", "txn"))
     lines += ["xchannel txp txn padp padn 0 channel_short"]
@@ -134,24 +134,27 @@ def clock_run(env, band, dac, name, periods=14):
     spice.run("\n".join(lines), env["folder"], name)
     waves = spice.read_raw(env["folder"] / f"{name}.raw")
     t, ci = waves["time"], waves["v(xrx.ci)"]
-    late = t > ring.SETTLE
+    late = t > ring.SETTLE_TIME
     frequency = measure.frequency(t[late], ci[late], env["vdd"] / 2)
     edges = measure.crossings(t, ci, env["vdd"] / 2, "rise")
     return frequency, edges
 
 
 def ring_ic():
-    # Only the ring's own nodes are set, and without uic, so that the bias,
-    # front end and coupling capacitors start from their operating point.
+    # Only the ring's own nodes and the clock buffers' coupled inputs are set,
+    # and without uic, so that the bias, front end and coupling capacitors start
+    # from their operating point. The buffers are AC-coupled, so at DC all four
+    # clocks would sit at one level, where the divider has no operating point.
     if "clock" in BEHAVIOURAL:
         return []
-    nodes = {node: value for node, value in ring.NORMAL_START.items() if node not in ring.BIAS}
+    nodes = {node: value for node, value in ring.NORMAL_START.items() if node not in ring.BIAS_START}
+    nodes.update({"xbi.g1": 0.0, "xbib.g1": 1.0, "xbq.g1": 0.0, "xbqb.g1": 1.0})
     return [".ic " + " ".join(f"v(xrx.xclock.{node})={{{value:g}*vdd}}"
                               for node, value in nodes.items())]
 
 
 def settle_time():
-    return 0.4e-9 if "clock" in BEHAVIOURAL else ring.SETTLE
+    return 0.4e-9 if "clock" in BEHAVIOURAL else ring.SETTLE_TIME
 
 
 def lane_codes(env):
@@ -171,7 +174,7 @@ def lane_codes(env):
         tried[dac] = (frequency, edges)
         print(f"clock run {attempt}: band {band} dac {dac} {frequency / 1e9:.5f} GHz "
               f"with the full clock load")
-        error_counts = (frequency / RING_TARGET - 1) * 1e6 / ring.COUNT_PPM
+        error_counts = (frequency / RING_TARGET - 1) * 1e6 / (ring.COUNT * 1e6)
         if abs(error_counts) < 0.5:
             break
         if len(tried) == 1:

@@ -2,7 +2,6 @@
 # ==============================================================================
 # ring.py   Ring oscillator range, steps, clocks and start-up
 # ==============================================================================
-import math
 import os
 import pathlib
 import resource
@@ -25,7 +24,6 @@ CLOCK_PERIODS = 8
 DIVIDER_RING_CYCLES = 16
 LATCHED_CODES = ((7, 0), (0, 255))
 LATCHED_AFTER = 2.0e-9
-LATCHED_STOP  = 4.0e-9
 LATCHED_CYCLES = 5
 CLOCK_PARENTS = ("ring", "divider", "clock", "alexander_pd")
 
@@ -52,7 +50,7 @@ def figure(name, value):
 
 
 # ------------------------------------------------------------------------------
-# Range and cover
+# Band ranges
 # ------------------------------------------------------------------------------
 def band_ranges(table, lock_band):
     """Code 0 and 255 of every band that can reach the window, from the lock band out."""
@@ -68,19 +66,6 @@ def band_ranges(table, lock_band):
                 break
             band += direction
     return ranges
-
-
-def cover_percent(ranges):
-    """Share of the window inside the union of the band ranges."""
-    pieces = sorted((max(low, WINDOW_LOW), min(high, WINDOW_HIGH))
-                    for low, high in ranges.values())
-    covered, reach = 0.0, WINDOW_LOW
-    for low, high in pieces:
-        if high <= reach:
-            continue
-        covered += high - max(low, reach)
-        reach = high
-    return 100.0 * covered / (WINDOW_HIGH - WINDOW_LOW)
 
 
 # ------------------------------------------------------------------------------
@@ -183,12 +168,13 @@ def divider_error(env, band, dac, f_expected):
 # ------------------------------------------------------------------------------
 # Latched common-mode start
 # ------------------------------------------------------------------------------
-def latched_start_failures(env):
+def latched_start_failures(env, table):
     failures = 0
     for band, dac in LATCHED_CODES:
         name = f"latched_b{band}_c{dac}"
+        stop = LATCHED_AFTER + (LATCHED_CYCLES + 2) / table(band, dac)
         text = ring.ring_deck(env["header"], env["netlist"], band, dac, f"{name}.raw",
-                              stop=LATCHED_STOP, start=ring.LATCHED_START)
+                              stop=stop, start=ring.LATCHED_START)
         spice.run(text, env["folder"], name)
         cycles = ring.full_swing_cycles(spice.read_raw(env["folder"] / f"{name}.raw"),
                                         after=LATCHED_AFTER)
@@ -220,7 +206,7 @@ def main():
         print(f"band {number}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
     figure("f_low_ghz", f_low / 1e9)
     figure("f_high_ghz", f_high / 1e9)
-    figure("cover_pct", cover_percent(ranges))
+    figure("cover_pct", ring.cover_percent(ranges.values(), WINDOW_LOW, WINDOW_HIGH))
 
     # proportional step
     f_up = ring.run_ring(env["header"], env["netlist"], env["folder"], band, dac, up=(1, 0))
@@ -252,7 +238,7 @@ def main():
     figure("div_error_cycles", error)
 
     # start from the latched common-mode state
-    figure("latched_start_failures", latched_start_failures(env))
+    figure("latched_start_failures", latched_start_failures(env, table))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s in "

@@ -6,7 +6,7 @@ Vaskor sampler resolution time for 20 mVppd at the LA output level
 .param vcm      = {vdd-0.15}
 .param rsource  = {170*res_scale}
 .param step     = 20m
-.param tswitch  = {60p+0.75*per+40p}
+.param tswitch  = {60p+0.75*per+40p}     $ middle of the reset phase at the sampler
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -23,6 +23,11 @@ rring   ringi  ringr  500
 rringb  ringib ringbr 500
 xbuf    ringr  clk  vdd 0 clk_buf
 xbufb   ringbr clkb vdd 0 clk_buf
+
+* At its operating point the AC-coupled clk_buf sits at its trip point, where
+* Newton does not converge. The clock pins are held apart for the operating
+* point only and are free from the first time step.
+.ic v(clk)=0 v(clkb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Differential input, LA output level and resistance
@@ -41,20 +46,22 @@ xdut    inp inn clk outp outn vdd 0 sampler
 xretime outp clkb clk retimed vdd 0 cmos_latch
 
 * ------------------------------------------------------------------------------
-* Clock loads of one phase in the PD
+* Clock loads of the ci and cib pair
 * ------------------------------------------------------------------------------
-* Each phase clocks four retiming latches and is the clkb of two more. The
-* second sampler stands for the route to the demultiplexer and divider.
-xload1  0 clk clkb load1 vdd 0 cmos_latch
-xload2  0 clk clkb load2 vdd 0 cmos_latch
-xload3  0 clk clkb load3 vdd 0 cmos_latch
-xload4  0 clk clkb load4 vdd 0 cmos_latch
-xload5  0 clkb clk load5 vdd 0 cmos_latch
-xloadb1 0 clkb clk loadb1 vdd 0 cmos_latch
-xloadb2 0 clkb clk loadb2 vdd 0 cmos_latch
-xloadb3 0 clkb clk loadb3 vdd 0 cmos_latch
-xloads  inp inn clk  sparep  sparen  vdd 0 sampler
-xloadsb inp inn clkb sparebp sparebn vdd 0 sampler
+* ci carries the heaviest load in the lane: six retiming latch pins (four as
+* clk, two as clkb, one of them xretime) and the first divide-by-2 stage. The
+* spare samplers stand for the route along the sampler row.
+xpd1    0 clk  clkb pd1   vdd 0 cmos_latch
+xpd2    0 clk  clkb pd2   vdd 0 cmos_latch
+xpd3    0 clk  clkb pd3   vdd 0 cmos_latch
+xpd4    0 clk  clkb pd4   vdd 0 cmos_latch
+xpd5    0 clkb clk  pd5   vdd 0 cmos_latch
+xdiv1   0 clk  clkb div1  vdd 0 cmos_latch
+xdiv2   0 clk  clkb div2  vdd 0 cmos_latch
+xdiv3   0 clkb clk  div3  vdd 0 cmos_latch size=4
+xdiv4   0 clkb clk  div4  vdd 0 cmos_latch size=4
+xspare  inp inn clk  sparep  sparen  vdd 0 sampler
+xspareb inp inn clkb sparebp sparebn vdd 0 sampler
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -72,8 +79,9 @@ cw_retimed retimed 0 {wire_cap}
 * ------------------------------------------------------------------------------
 * Resolution time at edge 8 (positive input) and edge 9 (negative input)
 * ------------------------------------------------------------------------------
-* The clk_buf coupling settles over the first edges. A wrong decision leaves outp unchanged until a later edge, so it reads as a
-* resolution time near a whole clock period and fails the row.
+* The clk_buf coupling settles over the first eight edges. A wrong decision
+* leaves outp unchanged until a later edge, so it reads as a resolution time
+* near a whole clock period and fails the row.
 .csparam supply = {vdd}
 .csparam period = {per}
 .tran 0.5p {60p+10*per} 0 0.5p
@@ -81,7 +89,6 @@ cw_retimed retimed 0 {wire_cap}
 run
 let half = supply/2
 let index = vector(length(time))
-let last = length(time) - 1
 
 * first crossing after each window opens, linearly interpolated
 let opened = time gt (60p + 8*period - 20p)

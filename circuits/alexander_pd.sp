@@ -2,8 +2,10 @@
 * alexander_pd.sp   Half-rate Alexander phase detector and 1:2 demux
 * ==============================================================================
 * Time in UI from the ci edge that samples d0[k]. Every latch is transparent
-* while its clk pin is high, and each one opens 0.5 UI after its input settles
-* and closes 0.5 UI before it changes, so no path rests on a hold race.
+* while its clk pin is high. Each opens 0.5 UI after the edge that launches its
+* input and closes 0.5 UI before the next launch, so no path rests on a hold
+* race. The two inputs of an XOR change together only while the sampler
+* resolves within 0.5 UI.
 *
 *   output  carries              changes after   later sample   latency
 *   up0     d0[k]  xor e0[k]     cib at 1.0      e0 at 0.5      0.5 UI + latch + XOR

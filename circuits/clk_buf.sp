@@ -24,7 +24,7 @@ Np2    x2     x1     vdd    vdd    pmos_lvt  nfin=4   l=20n
 Nn2    x2     x1     vss    vss    nmos_lvt  nfin=4   l=20n
 Np3    x3     x2     vdd    vdd    pmos_lvt  nfin=8   l=20n
 Nn3    x3     x2     vss    vss    nmos_lvt  nfin=8   l=20n
-Np4    out    x3     vdd    vdd    pmos_lvt  nfin=16  l=20n   $ 10-90% within 25 ps into 20 fF
+Np4    out    x3     vdd    vdd    pmos_lvt  nfin=16  l=20n   $ 5 ps edges into the lane's clock load
 Nn4    out    x3     vss    vss    nmos_lvt  nfin=16  l=20n
 
 * ------------------------------------------------------------------------------

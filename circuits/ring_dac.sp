@@ -7,14 +7,14 @@
 * Bias
 * ------------------------------------------------------------------------------
 Nmir   pbias  nref   vss    vss    nmos_lvt  nfin=4     l=20n   $ 40 uA, copy of the reference
-Npd    pbias  pbias  vdd    vdd    pmos_lvt  nfin=86    l=20n   $ 0.47 uA a fin, the LSB
+Npd    pbias  pbias  vdd    vdd    pmos_lvt  nfin=91    l=20n   $ 0.44 uA a fin, the LSB
 
 * ------------------------------------------------------------------------------
 * Floor current
 * ------------------------------------------------------------------------------
 * The floor is 1700 unit fins, so one LSB is 0.059% of the current at code 0
-* and the frequency step is 0.5 to 0.6 of that (1.6 to 2.0 counts). Its switch is always on and
-* scaled like the bit switches, so every branch sees the same drop.
+* and moves the frequency by 1.3 to 1.8 counts. The floor switch is always on
+* and scaled like the bit switches, so every branch sees the same drop.
 Npf    sf     pbias  vdd    vdd    pmos_lvt  nfin=1700  l=20n
 Nsf    vring  vss    sf     vdd    pmos_lvt  nfin=1700  l=20n
 
@@ -61,8 +61,8 @@ Nin7   d7b    d7     vss    vss    nmos_lvt  nfin=1     l=20n
 * ------------------------------------------------------------------------------
 * Supply decoupling
 * ------------------------------------------------------------------------------
-* Kept small because vring carries the proportional step. With the ring's
-* 140 ohm the node settles in about 40 ps, well inside one UI.
+* Kept small because vring carries the proportional step. The step settles
+* within one half period of the ring.
 cdec   vring  vss    {150f*cap_scale}
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------
 * Inverter pair
 * ------------------------------------------------------------------------------
-Npa    outn   inp    vring  vring  pmos_lvt  nfin=64   l=20n   $ vring near 0.42 V at 0.8 mA
+Npa    outn   inp    vring  vring  pmos_lvt  nfin=64   l=20n   $ vring near 0.41 V at 0.78 mA
 Nna    outn   inp    vss    vss    nmos_lvt  nfin=64   l=20n
 Npb    outp   inn    vring  vring  pmos_lvt  nfin=64   l=20n
 Nnb    outp   inn    vss    vss    nmos_lvt  nfin=64   l=20n
@@ -29,7 +29,7 @@ Nknb   outp   outn   vss    vss    nmos_lvt  nfin=40   l=20n
 * of the stage current. Both sides of a stage share one switch.
 
 * up legs add pull-down while asserted
-Nua0   outn   inp    u0     vss    nmos_lvt  nfin=2    l=20n   $ 0.5% step
+Nua0   outn   inp    u0     vss    nmos_lvt  nfin=2    l=20n   $ 0.5 to 0.8% step
 Nub0   outp   inn    u0     vss    nmos_lvt  nfin=2    l=20n
 Nsu0   u0     up0    vss    vss    nmos_lvt  nfin=4    l=20n   $ carries one side at a time
 Nua1   outn   inp    u1     vss    nmos_lvt  nfin=2    l=20n
@@ -37,7 +37,7 @@ Nub1   outp   inn    u1     vss    nmos_lvt  nfin=2    l=20n
 Nsu1   u1     up1    vss    vss    nmos_lvt  nfin=4    l=20n
 
 * dn legs are part of the pull-up until asserted
-Nda0   outn   inp    d0     vring  pmos_lvt  nfin=2    l=20n   $ 0.5% step
+Nda0   outn   inp    d0     vring  pmos_lvt  nfin=2    l=20n   $ 0.5 to 0.8% step
 Ndb0   outp   inn    d0     vring  pmos_lvt  nfin=2    l=20n
 Nsd0   d0     dn0    vring  vring  pmos_lvt  nfin=4    l=20n
 Nda1   outn   inp    d1     vring  pmos_lvt  nfin=2    l=20n
@@ -49,8 +49,8 @@ Nsd1   d1     dn1    vring  vring  pmos_lvt  nfin=4    l=20n
 * ------------------------------------------------------------------------------
 * Dummy inverters set most of the stage delay. Their gate load does not follow
 * cap_scale, which keeps the spread over corners near 10% at a given current.
-* Gate-only MOS capacitors were tried first and left the operating point
-* singular.
+* MOS capacitors with source and drain tied make the operating point singular
+* in ngspice, so each load is a whole inverter driving only its own drain.
 Nlpa   la     outn   vring  vring  pmos_lvt  nfin=250  l=20n
 Nlna   la     outn   vss    vss    nmos_lvt  nfin=250  l=20n
 Nlpb   lb     outp   vring  vring  pmos_lvt  nfin=250  l=20n
@@ -59,14 +59,14 @@ Nlnb   lb     outp   vss    vss    nmos_lvt  nfin=250  l=20n
 * ------------------------------------------------------------------------------
 * Band capacitors
 * ------------------------------------------------------------------------------
-* One unit is about 4.5% of the node, so a band moves the frequency by about
-* 4.7%, against a DAC span near 8%.
-c0p    outp   bp0    {2.4f*cap_scale}
-c0n    outn   bn0    {2.4f*cap_scale}
-c1p    outp   bp1    {4.8f*cap_scale}
-c1n    outn   bn1    {4.8f*cap_scale}
-c2p    outp   bp2    {9.6f*cap_scale}
-c2n    outn   bn2    {9.6f*cap_scale}
+* One unit is about 3.6% of the node, so a band moves the frequency by about
+* 3.8%, against a DAC span near 8% (5% and 7% at ss_hot).
+c0p    outp   bp0    {1.9f*cap_scale}
+c0n    outn   bn0    {1.9f*cap_scale}
+c1p    outp   bp1    {3.8f*cap_scale}
+c1n    outn   bn1    {3.8f*cap_scale}
+c2p    outp   bp2    {7.6f*cap_scale}
+c2n    outn   bn2    {7.6f*cap_scale}
 Nbp0   bp0    band0  vss    vss    nmos_lvt  nfin=2    l=20n   $ 3 ps with the unit capacitor
 Nbn0   bn0    band0  vss    vss    nmos_lvt  nfin=2    l=20n
 Nbp1   bp1    band1  vss    vss    nmos_lvt  nfin=4    l=20n

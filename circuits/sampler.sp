@@ -1,21 +1,21 @@
 * ==============================================================================
-* sampler.sp   StrongARM sampler with NAND set-reset latch
+* sampler.sp   StrongARM sampler with set-reset output latch
 * ==============================================================================
 .subckt sampler inp inn clk outp outn vdd vss
 
 * ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
-Ntail  tail   clk     vss   vss  nmos_slvt  nfin=8   l=20n  $ sets the integration current
-Nin1   dp     inp     tail  vss  nmos_slvt  nfin=8   l=20n  $ gm against the output load
+Ntail  tail   clk     vss   vss  nmos_slvt  nfin=8   l=20n  $ fast discharge at 0.665 V, resolves in 30 ps
+Nin1   dp     inp     tail  vss  nmos_slvt  nfin=8   l=20n  $ gm and offset, slvt for 0.45 V common mode
 Nin2   dn     inn     tail  vss  nmos_slvt  nfin=8   l=20n
-Nnx1   setb   resetb  dp    vss  nmos_slvt  nfin=4   l=20n
+Nnx1   setb   resetb  dp    vss  nmos_slvt  nfin=4   l=20n  $ regeneration against half the input pair
 Nnx2   resetb setb    dn    vss  nmos_slvt  nfin=4   l=20n
-Npx1   setb   resetb  vdd   vdd  pmos_slvt  nfin=4   l=20n
+Npx1   setb   resetb  vdd   vdd  pmos_slvt  nfin=4   l=20n  $ matched to the nmos pair
 Npx2   resetb setb    vdd   vdd  pmos_slvt  nfin=4   l=20n
 
 * precharge
-Nrs1   setb   clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
+Nrs1   setb   clk     vdd   vdd  pmos_lvt   nfin=2   l=20n  $ resets within the 100 ps low phase
 Nrs2   resetb clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
 Nrd1   dp     clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
 Nrd2   dn     clk     vdd   vdd  pmos_lvt   nfin=2   l=20n
@@ -33,7 +33,7 @@ Nirn   reset  resetb  vss   vss  nmos_lvt   nfin=2   l=20n
 Nsd    outn   set     vss   vss  nmos_lvt   nfin=4   l=20n  $ overpowers the keeping pmos
 Nrd    outp   reset   vss   vss  nmos_lvt   nfin=4   l=20n
 Nop    outp   outn    vdd   vdd  pmos_lvt   nfin=2   l=20n  $ drives the retiming latch
-Non    outp   outn    vss   vss  nmos_lvt   nfin=1   l=20n
+Non    outp   outn    vss   vss  nmos_lvt   nfin=1   l=20n  $ holding only
 Nnp    outn   outp    vdd   vdd  pmos_lvt   nfin=2   l=20n
 Nnn    outn   outp    vss   vss  nmos_lvt   nfin=1   l=20n
 

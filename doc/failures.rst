@@ -79,3 +79,25 @@ cause and the fix are given for each.
    holding the demultiplexers, although the divider alone converged. The
    latches sitting in their hold state are the likely cause. Decks that hold
    them set ``.options rshunt=1e9``.
+
+4. Sampler and phase detector
+-----------------------------
+
+4.1 SR latch deciding the same way every time
+   NAND gates hung directly on the StrongARM's output nodes loaded them
+   unequally, by an amount that depended on the held state, so the latch
+   repeated its last decision. Two inverters now buffer the StrongARM
+   outputs before the SR latch, and 0.5 mVppd resolves correctly at tt and
+   ss_hot.
+
+5. Lane
+-------
+
+5.1 No operating point for the whole receiver
+   The clock buffers are AC-coupled, so at DC all four clocks sit at one
+   level whatever the ring does. With ci and cib equal, the divider's latches
+   have no DC solution, and the lane's operating point failed at tt. The lane
+   sets the ring's start nodes and the buffers' coupled inputs with .ic
+   (without uic), in the polarity that the ring's start gives. The rest of
+   the receiver, the coupling capacitors and the channel start from their
+   operating point.

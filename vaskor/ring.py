@@ -25,7 +25,7 @@ MAX_STEP = "1p"
 NOMINAL_HZ = 4.25e9
 
 # Fractional frequency change for one DAC code, a starting slope for searches
-DAC_SLOPE_GUESS = 3.5e-4
+DAC_SLOPE_GUESS = 3.2e-4
 
 # Start states, as fractions of vdd. Runs start from these with uic, because
 # the operating point of the ring (latches at their balanced point) fails to
@@ -179,6 +179,20 @@ def run_ring(header, netlist, folder, band, dac, up=(0, 0), dn=(0, 0),
                      extra_load_deck=extra_load_deck)
     spice.run(text, folder, name)
     return differential_frequency(spice.read_raw(folder / f"{name}.raw"))
+
+
+def cover_percent(ranges, low_hz, high_hz):
+    """Share in percent of low_hz to high_hz inside the union of (low, high) ranges."""
+    if not high_hz > low_hz:
+        raise ValueError(f"the window {low_hz:g} to {high_hz:g} Hz is empty")
+    pieces = sorted((max(low, low_hz), min(high, high_hz)) for low, high in ranges)
+    covered, reach = 0.0, low_hz
+    for low, high in pieces:
+        if high <= reach:
+            continue
+        covered += high - max(low, reach)
+        reach = high
+    return 100.0 * covered / (high_hz - low_hz)
 
 
 # ------------------------------------------------------------------------------
