@@ -22,11 +22,12 @@ UI             = driver.BIT_PERIOD
 RING_TARGET    = 0.5 / UI
 SETTLE_BITS    = 32
 COMPARED_BITS  = 127
-SENT_BITS      = SETTLE_BITS + COMPARED_BITS + 24
+SENT_BITS      = SETTLE_BITS + COMPARED_BITS + 8
 LATENCY_UI     = 40
 START_OFFSET   = {"long": -0.1, "short": +0.1}
 PULL_IN_MIN    = 0.05
 FRONT_BITS     = 80
+LEAD_IN_START  = 5e-12
 LOGIC_LOAD     = "0.3f"
 PARENTS        = ("ctle", "la", "alexander_pd", "demux_2to8", "divider", "ring",
                   "clock", "vaskor_rx")
@@ -125,7 +126,7 @@ def transient(tstop, saves, raw):
 def clock_run(env, band, dac, name, periods=14):
     tstop = ring.SETTLE_TIME + periods / RING_TARGET
     lines = [f"vaskor clock run band {band} dac {dac}"] + includes(env, "short")
-    lines += driver.driver_lines([1], start_delay=5e-12, outputs=("txp", "txn"))
+    lines += driver.driver_lines([1], start_delay=LEAD_IN_START, outputs=("txp", "txn"))
     lines += ["xchannel txp txn padp padn 0 channel_short"]
     lines += receiver_lines(band, dac, long_mode=True)
     lines += ring_ic()
@@ -277,11 +278,20 @@ def phase_track(edges, t_source, lock):
     return error - numpy.round(error)
 
 
+def lead_in(t_source):
+    # Steady ones from the start, as in the clock run, because an idle line
+    # leaves the samplers metastable and their votes would move the ring's
+    # phase before the pattern arrives.
+    count = int((t_source - LEAD_IN_START) / UI)
+    return count, t_source - count * UI
+
+
 def lane_run(env, channel, long_mode, band, dac, bits, t_source, lock, front_delay):
     name = f"lane_{channel}"
     tstop = t_source + (len(bits) + LATENCY_UI) * UI
     lines = [f"vaskor lane {channel}"] + includes(env, channel)
-    lines += driver.driver_lines(bits, start_delay=t_source, outputs=("txp", "txn"))
+    count, start = lead_in(t_source)
+    lines += driver.driver_lines([1] * count + bits, start_delay=start, outputs=("txp", "txn"))
     lines += [f"xchannel txp txn padp padn 0 channel_{channel}"]
     lines += receiver_lines(band, dac, long_mode)
     lines += ring_ic()
@@ -313,9 +323,8 @@ def lane_run(env, channel, long_mode, band, dac, bits, t_source, lock, front_del
     pull_in = (end - start) if START_OFFSET[channel] < 0 else (start - end)
 
     word_time = numpy.diff(times).mean()
-    first_word = (delay + SETTLE_BITS) // 8
-    t_start = times[min(first_word, times.size - 2)] - word_time
-    t_stop = times[min(first_word + COMPARED_BITS // 8, times.size - 1)]
+    t_start = times[delay // 8] - word_time
+    t_stop = times[(delay + COMPARED_BITS - 1) // 8]
     energy = measure.energy_pj_per_bit(t, waves["i(vdd)"], env["vdd"], t_start, t_stop, 1 / UI)
 
     numpy.savez(env["folder"] / f"{name}.npz", t=t,

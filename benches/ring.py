@@ -15,17 +15,17 @@ from vaskor import measure, ring, spice  # noqa: E402
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-TARGET_HZ     = 4.25e9
-WINDOW_LOW    = 4.15e9
-WINDOW_HIGH   = 4.35e9
-CARRIES       = ((63, 64), (127, 128), (191, 192))
-CLOCK_SETTLE  = 2.0e-9
-CLOCK_PERIODS = 8
+TARGET_HZ           = 4.25e9
+WINDOW_LOW          = 4.15e9
+WINDOW_HIGH         = 4.35e9
+CARRIES             = ((63, 64), (127, 128), (191, 192))
+CLOCK_SETTLE        = 2.0e-9
+CLOCK_PERIODS       = 8
+CLOCK_PARENTS       = ("ring", "divider", "clock", "alexander_pd")
 DIVIDER_RING_CYCLES = 16
-LATCHED_CODES = ((7, 0), (0, 255))
-LATCHED_AFTER = 2.0e-9
-LATCHED_CYCLES = 5
-CLOCK_PARENTS = ("ring", "divider", "clock", "alexander_pd")
+LATCHED_CODES       = ((7, 0), (0, 255))
+LATCHED_AFTER       = 2.0e-9
+LATCHED_CYCLES      = 5
 
 
 class BenchError(RuntimeError):
@@ -139,6 +139,14 @@ def clock_phases(env, band, dac):
     t = wave["time"][late]
     level = env["vdd"] / 2
     period = 1.0 / measure.frequency(t, wave["v(ci)"][late], level, skip=0)
+
+    # each complement must rise half a period after its phase
+    for phase, complement in (("ci", "cib"), ("cq", "cqb")):
+        error = measure.skew(t, wave[f"v({phase})"][late], wave[f"v({complement})"][late],
+                             level, period / 2, skip=0)
+        if abs(error) > period / 8:
+            raise BenchError(f"{complement} rises {error * 1e12:+.1f} ps from half a "
+                             f"period after {phase}")
 
     # cq must follow ci by a quarter period, so a reversed rotation reads T/2 off
     skew = abs(measure.skew(t, wave["v(ci)"][late], wave["v(cq)"][late], level,

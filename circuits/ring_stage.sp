@@ -15,8 +15,8 @@ Nnb    outp   inn    vss    vss    nmos_lvt  nfin=64   l=20n
 * Cross-coupled keepers
 * ------------------------------------------------------------------------------
 * At 0.62 of the inverters the keepers make the latched common-mode state
-* (both outputs of successive stages at 1, 0, 1, 0) unstable. Below about 0.45
-* that state holds and the ring never starts.
+* (both outputs of successive stages at 1, 0, 1, 0) unstable. At 0.38 that
+* state holds and the ring never starts, and 0.5 still starts.
 Nkpa   outn   outp   vring  vring  pmos_lvt  nfin=40   l=20n
 Nkna   outn   outp   vss    vss    nmos_lvt  nfin=40   l=20n
 Nkpb   outp   outn   vring  vring  pmos_lvt  nfin=40   l=20n
@@ -59,8 +59,9 @@ Nlnb   lb     outp   vss    vss    nmos_lvt  nfin=250  l=20n
 * ------------------------------------------------------------------------------
 * Band capacitors
 * ------------------------------------------------------------------------------
-* One unit is about 3.6% of the node, so a band moves the frequency by about
-* 3.8%, against a DAC span near 8% (5% and 7% at ss_hot).
+* A band moves the frequency by 3.5 to 4.2% at tt against a DAC span near 8%.
+* The unit is set by the slow corners, where cap_scale widens the band step
+* and adjacent bands still overlap by 30% of a span.
 c0p    outp   bp0    {1.9f*cap_scale}
 c0n    outn   bn0    {1.9f*cap_scale}
 c1p    outp   bp1    {3.8f*cap_scale}

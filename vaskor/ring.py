@@ -12,24 +12,24 @@ from vaskor import measure, spice
 PROJECT = Path(__file__).resolve().parent.parent
 CIRCUITS = PROJECT / "circuits"
 
-BANDS = 8
-CODES = 256
-COUNT = 195.3e-6
+BANDS      = 8
+CODES      = 256
+COUNT      = 195.3e-6
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 SETTLE_TIME = 1.0e-9
-PERIODS = 6
-MAX_STEP = "1p"
-NOMINAL_HZ = 4.25e9
+PERIODS     = 6
+MAX_STEP    = "1p"
+NOMINAL_HZ  = 4.25e9
 
 # Fractional frequency change for one DAC code, a starting slope for searches
 DAC_SLOPE_GUESS = 3.2e-4
 
 # Start states, as fractions of vdd. Runs start from these with uic, because
-# the operating point of the ring (latches at their balanced point) fails to
-# converge at some codes and corners. The normal start has stage 2 caught
+# the operating point of the ring (latches at their balanced point) failed to
+# converge at ss_cold with no .ic or with only the taps held. The normal start has stage 2 caught
 # mid-transition. The latched start puts both outputs of successive stages at
 # 1, 0, 1, 0, and its 2% split between ri and rib stands in for noise, because
 # a start with both sides equal stays on the balanced point in a noiseless
