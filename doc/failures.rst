@@ -101,3 +101,36 @@ cause and the fix are given for each.
    (without uic), in the polarity that the ring's start gives. The rest of
    the receiver, the coupling capacitors and the channel start from their
    operating point.
+
+6. Clock
+--------
+
+6.1 Ring far too fast with self-loading only
+   The first ring, loaded by its own stages alone, ran at 30 GHz. A dummy
+   inverter on each output now sets most of the stage delay. It also holds
+   the corner spread near ±9% at a fixed current, because it does not follow
+   cap_scale.
+
+6.2 Singular operating point with MOS capacitors
+   MOS capacitors with source and drain tied made the operating point
+   singular. The dummy inverters replaced them.
+
+6.3 Ring operating point not converging
+   The ring, a chain of latches at its balanced point, sometimes found no
+   operating point. Every ring bench run starts with uic from fixed start
+   states, the bias nodes included.
+
+6.4 Slow settling of the DAC
+   A 200 fF bias capacitor in the DAC gave a 400 ps settling tail in every
+   frequency run. It was removed.
+
+6.5 Latched start holding with weak keepers
+   With 24-fin keepers the latched 1, 0, 1, 0 state held and the ring never
+   started. It starts from 32 fins, and 40 are used. The ring bench starts
+   from that state at band 7 code 0 and band 0 code 255 at every corner, and
+   it catches the 24-fin case.
+
+6.6 Range margins at the fast and slow corners
+   ff_hot's lowest frequency had only 2% margin, so the DAC current was cut
+   by 5.5%. The band overlap at ss_hot was 16%, so the band unit went from
+   2.4 to 1.9 fF.
