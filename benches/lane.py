@@ -274,6 +274,10 @@ def sample_words(t, waves, vdd):
 
 
 def phase_track(edges, t_source, lock):
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.size == 0 or not numpy.all(numpy.isfinite(edges)) or not math.isfinite(lock) \
+            or not math.isfinite(t_source):
+        raise ValueError("the phase track needs clock edges and a finite lock phase")
     error = (edges - t_source) / UI - lock
     return error - numpy.round(error)
 
@@ -282,6 +286,8 @@ def lead_in(t_source):
     # Steady ones from the start, as in the clock run, because an idle line
     # leaves the samplers metastable and their votes would move the ring's
     # phase before the pattern arrives.
+    if not t_source >= LEAD_IN_START:
+        raise ValueError(f"the source starts at {t_source:g} s, before the lead-in at {LEAD_IN_START:g} s")
     count = int((t_source - LEAD_IN_START) / UI)
     return count, t_source - count * UI
 

@@ -185,7 +185,10 @@ def cover_percent(ranges, low_hz, high_hz):
     """Share in percent of low_hz to high_hz inside the union of (low, high) ranges."""
     if not high_hz > low_hz:
         raise ValueError(f"the window {low_hz:g} to {high_hz:g} Hz is empty")
-    pieces = sorted((max(low, low_hz), min(high, high_hz)) for low, high in ranges)
+    if any(not high > low for low, high in ranges):
+        raise ValueError("every range must be given as (low, high) with high above low")
+    pieces = sorted((max(low, low_hz), min(high, high_hz)) for low, high in ranges
+                    if high > low_hz and low < high_hz)
     covered, reach = 0.0, low_hz
     for low, high in pieces:
         if high <= reach:

@@ -1,0 +1,243 @@
+# ==============================================================================
+# tests/test_lane.py   Source alignment, phase and word sampling of the lane
+# ==============================================================================
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+for folder in (ROOT / "benches", ROOT):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import lane  # noqa: E402
+
+UI          = lane.UI
+PERIOD      = 2 * UI
+WORD_PERIOD = 8 * UI
+EARLIEST    = 1e-9
+VDD         = 0.7
+STEP        = 1e-12
+
+
+def wrapped(x):
+    return x - numpy.round(x)
+
+
+# ------------------------------------------------------------------------------
+# Import
+# ------------------------------------------------------------------------------
+def test_import_runs_nothing():
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    script = (f"import sys; sys.path[:0] = [{str(ROOT / 'benches')!r}, {str(ROOT)!r}]; "
+              "import lane")
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Source alignment
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [-0.1, +0.1])
+@pytest.mark.parametrize("lock", [0.73, 1.21])
+@pytest.mark.parametrize("phase", [37e-12, 190e-12])
+def test_align_source_puts_a_clock_edge_at_lock_plus_offset(offset, lock, phase):
+    edges = phase + numpy.arange(40) * PERIOD
+    t_source = lane.align_source(edges, lock, offset, EARLIEST)
+
+    assert EARLIEST <= t_source < EARLIEST + UI
+    position = (edges - t_source) / UI
+    assert numpy.abs(wrapped(position - lock - offset)).max() < 1e-6
+    assert numpy.abs(wrapped(position - lock + offset)).min() > 0.19
+
+
+def test_align_source_with_an_offset_ring():
+    # At 300 ppm the grid drifts, so only the clock edge that the source time
+    # was computed from (the last one at or before earliest) lands exactly.
+    period = PERIOD * (1 + 300e-6)
+    edges = 61e-12 + numpy.arange(40) * period
+    t_source = lane.align_source(edges, 0.9, -0.1, EARLIEST)
+
+    assert EARLIEST <= t_source < EARLIEST + UI
+    anchor = edges[edges <= EARLIEST].max()
+    assert abs(wrapped((anchor - t_source) / UI - 0.8)) < 1e-6
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+@pytest.mark.parametrize("edges, lock", [
+    (numpy.array([]), 0.8),
+    (numpy.array([0.3e-9]), 0.8),
+    (numpy.array([0.3e-9, 0.3e-9, 0.3e-9]), 0.8),
+    (37e-12 + numpy.arange(40) * PERIOD, numpy.nan),
+])
+def test_align_source_rejects_missing_edges_or_lock(edges, lock):
+    with pytest.raises((ValueError, IndexError, OverflowError)):
+        lane.align_source(edges, lock, 0.1, EARLIEST)
+
+
+# ------------------------------------------------------------------------------
+# Phase track
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("error, expected", [
+    (+0.1, +0.1),
+    (-0.1, -0.1),
+    (+0.3, +0.3),
+    (-0.3, -0.3),
+    (+0.45, +0.45),
+    (-0.45, -0.45),
+    (+0.55, -0.45),
+    (-0.55, +0.45),
+    (+0.9, -0.1),
+])
+def test_phase_track_known_error(error, expected):
+    t_source, lock = 1.03e-9, 1.21
+    edges = t_source + (lock + error + 2 * numpy.arange(20)) * UI
+    track = lane.phase_track(edges, t_source, lock)
+    assert track == pytest.approx(numpy.full(20, expected), abs=1e-9)
+
+
+def test_phase_track_follows_a_moving_phase():
+    t_source, lock = 0.98e-9, 0.62
+    errors = numpy.linspace(-0.12, 0.08, 30)
+    edges = t_source + (lock + errors + 2 * numpy.arange(30)) * UI
+    assert lane.phase_track(edges, t_source, lock) == pytest.approx(errors, abs=1e-9)
+
+
+@pytest.mark.parametrize("edges, lock", [
+    (numpy.array([]), 0.62),
+    (1e-9 + numpy.arange(5) * PERIOD, numpy.nan),
+])
+def test_phase_track_rejects_missing_edges_or_lock(edges, lock):
+    with pytest.raises(ValueError):
+        lane.phase_track(edges, 1e-9, lock)
+
+
+# ------------------------------------------------------------------------------
+# Lead-in
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("bits, expected", [(10.3, 10), (0.7, 0), (7.95, 7), (23.5, 23)])
+def test_lead_in_known_count(bits, expected):
+    t_source = lane.LEAD_IN_START + bits * UI
+    count, start = lane.lead_in(t_source)
+    assert count == expected
+    assert start + count * UI == pytest.approx(t_source, abs=1e-18)
+    assert lane.LEAD_IN_START <= start < lane.LEAD_IN_START + UI
+
+
+@pytest.mark.parametrize("t_source", [0.4e-9, 1e-9, 1.0312e-9, 3.7e-9])
+def test_lead_in_reaches_the_source_time(t_source):
+    count, start = lane.lead_in(t_source)
+    assert isinstance(count, int)
+    assert start + count * UI == pytest.approx(t_source, abs=1e-18)
+    assert lane.LEAD_IN_START <= start < lane.LEAD_IN_START + UI
+
+
+def test_lead_in_rejects_a_garbled_time():
+    with pytest.raises(ValueError):
+        lane.lead_in(numpy.nan)
+
+
+@pytest.mark.parametrize("t_source", [0.0, -1e-9])
+def test_lead_in_rejects_a_source_before_the_lead_in(t_source):
+    with pytest.raises(ValueError):
+        lane.lead_in(t_source)
+
+
+# ------------------------------------------------------------------------------
+# Word sampling
+# ------------------------------------------------------------------------------
+WORDS        = 6
+CLOCK_PHASE  = 300e-12
+CHANGE_DELAY = 45e-12
+RAMP         = 20e-12
+
+
+def ramp_wave(t, change_times, levels):
+    """Levels held between changes, with a linear ramp at each change."""
+    corners_t, corners_v = [], []
+    for change, before, after in zip(change_times, levels[:-1], levels[1:]):
+        corners_t += [change, change + RAMP]
+        corners_v += [before, after]
+    return numpy.interp(t, corners_t, corners_v)
+
+
+def demux_waves(data_bits, edge_bits, low=0.0, high=VDD):
+    """ck_hw and the 16 outputs, with word k stable at the k-th rising edge of ck_hw."""
+    t = numpy.arange(0.0, CLOCK_PHASE + (WORDS - 0.7) * WORD_PERIOD, STEP)
+    rises = CLOCK_PHASE + numpy.arange(-1, WORDS + 1) * WORD_PERIOD
+    clock_t = numpy.concatenate([rises - RAMP / 2, rises + RAMP / 2,
+                                 rises + WORD_PERIOD / 2 - RAMP / 2,
+                                 rises + WORD_PERIOD / 2 + RAMP / 2])
+    clock_v = numpy.concatenate([numpy.zeros(rises.size), numpy.full(rises.size, VDD),
+                                 numpy.full(rises.size, VDD), numpy.zeros(rises.size)])
+    order = numpy.argsort(clock_t)
+    waves = {"time": t, "v(ck_hw)": numpy.interp(t, clock_t[order], clock_v[order])}
+
+    # Outputs change after each falling edge of ck_hw
+    changes = CLOCK_PHASE + (numpy.arange(WORDS) - 0.5) * WORD_PERIOD + CHANGE_DELAY
+    for name, bits in (("data", data_bits), ("edge", edge_bits)):
+        words = numpy.asarray(bits).reshape(WORDS, 8)
+        for position in range(8):
+            levels = numpy.where(words[:, position] == 1, high, low)
+            levels = numpy.concatenate([[low], levels])
+            waves[f"v({name}{position})"] = ramp_wave(t, changes, levels)
+    return waves
+
+
+def random_bits(seed):
+    return numpy.random.default_rng(seed).integers(0, 2, 8 * WORDS)
+
+
+def test_sample_words_in_chronological_order():
+    data_bits, edge_bits = random_bits(3), random_bits(4)
+    waves = demux_waves(data_bits, edge_bits)
+    times, data, edge = lane.sample_words(waves["time"], waves, VDD)
+
+    expected_times = CLOCK_PHASE + numpy.arange(WORDS) * WORD_PERIOD - 0.1 * WORD_PERIOD
+    assert times == pytest.approx(expected_times, abs=0.5e-12)
+    assert data.tolist() == data_bits.tolist()
+    assert edge.tolist() == edge_bits.tolist()
+
+
+def test_sample_words_threshold_is_half_vdd():
+    data_bits, edge_bits = random_bits(5), random_bits(6)
+    waves = demux_waves(data_bits, edge_bits, low=0.3 * VDD, high=0.7 * VDD)
+    _, data, edge = lane.sample_words(waves["time"], waves, VDD)
+    assert data.tolist() == data_bits.tolist()
+    assert edge.tolist() == edge_bits.tolist()
+
+
+@pytest.mark.parametrize("first, second", [(2, 3), (3, 2), (0, 7)])
+def test_sample_words_see_a_swapped_pair(first, second):
+    data_bits, edge_bits = random_bits(8), random_bits(9)
+    waves = demux_waves(data_bits, edge_bits)
+    a, b = f"v(data{first})", f"v(data{second})"
+    waves[a], waves[b] = waves[b], waves[a]
+    _, data, _ = lane.sample_words(waves["time"], waves, VDD)
+
+    expected = data_bits.reshape(WORDS, 8).copy()
+    expected[:, [first, second]] = expected[:, [second, first]]
+    assert data.tolist() == expected.reshape(-1).tolist()
+    assert data.tolist() != data_bits.tolist()
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_sample_words_reject_a_dead_clock_or_missing_output():
+    data_bits, edge_bits = random_bits(10), random_bits(11)
+    waves = demux_waves(data_bits, edge_bits)
+    t = waves["time"]
+
+    with pytest.raises(ValueError):
+        lane.sample_words(t, dict(waves, **{"v(ck_hw)": numpy.zeros(t.size)}), VDD)
+    with pytest.raises(ValueError):
+        lane.sample_words(t, dict(waves, **{"v(data5)": waves["v(data5)"][:-1]}), VDD)
+    with pytest.raises(KeyError):
+        lane.sample_words(t, {key: value for key, value in waves.items()
+                              if key != "v(edge6)"}, VDD)
