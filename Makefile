@@ -14,6 +14,7 @@ SIMDIR   = build/signoff/vaskor.sim
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 	$(PYTHON) -m vaskor.plots eye $(SIMDIR).lane/spec/lane/$(CORNER) doc/plots/eye_$(CORNER)_long.png
+	$(PYTHON) -m vaskor.plots track $(SIMDIR).lane/spec/lane/$(CORNER) doc/plots/pull_in_$(CORNER).png
 
 # ------------------------------------------------------------------------------
 # Test command

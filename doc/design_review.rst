@@ -106,8 +106,10 @@ item stands on signoff/pending.
      - The long-channel run starts 0.1 UI early and the short-channel run
        0.1 UI late, and an error is counted unless the sampling phase moves
        at least 0.05 UI towards lock.
-     - The lane's ``pull_in_long_ui`` and ``pull_in_short_ui``, folded into
-       errors_long and errors_short.
+     - Project rows lane_pull_in_long and lane_pull_in_short (0.05 UI or
+       more), also folded into errors_long and errors_short. A lane run on
+       the behavioural clock, which has no proportional path, moved 0.000 UI
+       and counted the error.
    * - S2
      - The ring has a latched common-mode state (1, 0, 1, 0) that no bench
        started from.

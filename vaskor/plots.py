@@ -46,10 +46,31 @@ def eye(run_folder, output, channel="long", settle_bits=32):
     print(f"wrote {output}")
 
 
+def track(run_folder, output):
+    run_folder = pathlib.Path(run_folder)
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=90)
+    for channel in ("long", "short"):
+        source = run_folder / f"lane_{channel}.npz"
+        if not source.exists():
+            raise FileNotFoundError(f"{source} is missing; run the lane first")
+        saved = numpy.load(source)
+        phase = saved["track"]
+        axis.plot(numpy.arange(phase.size) * 2, phase, label=f"{channel} channel")
+    axis.axhline(0, color="black", linewidth=0.6)
+    axis.set_xlabel("UI after the data reaches the samplers")
+    axis.set_ylabel("sampling phase from lock (UI)")
+    axis.set_title(f"Proportional path pull-in, corner {run_folder.name} (schematic)", fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] != "eye":
-        raise SystemExit("usage: python3 -m vaskor.plots eye RUN_FOLDER OUTPUT.png")
-    eye(argv[2], argv[3])
+    if len(argv) != 4 or argv[1] not in ("eye", "track"):
+        raise SystemExit("usage: python3 -m vaskor.plots eye|track RUN_FOLDER OUTPUT.png")
+    {"eye": eye, "track": track}[argv[1]](argv[2], argv[3])
 
 
 if __name__ == "__main__":

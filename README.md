@@ -33,7 +33,33 @@ ibias -> bias -> nref -> ring_dac -> vring -> ring (4 x ring_stage, bands) <- pr
 
 RESULTS_TABLE
 
-## 3. Use
+## 3. Blocks
+
+The ten leaf blocks below are the signed-off cells. Parents (ctle, la,
+alexander_pd, demux_2to8, divider, ring, clock, vaskor_rx) only instantiate
+them. Every resistor and capacitor scales with the corner's res_scale and
+cap_scale, and every net carries wire_cap to vss.
+
+| Leaf | Design |
+|---|---|
+| rx_term | 50 ohm per leg to vtt, 150 fF per leg for pad and ESD |
+| ctle_stage | CML pair of 384 slvt fins near weak inversion, 150 ohm loads, 285 ohm and 370 fF between the sources, and a 256-fin switch that shorts them in short mode |
+| la_stage | Resistor-loaded CML stage with one 144-fin tail |
+| bias | 50 uA reference split into two diodes at equal current density, giving nbias_ctle and nbias_la (gated by rx_en) and a 40 uA nref that stays on |
+| sampler | StrongARM latch, two buffer inverters and an SR latch that holds the decision for a clock period |
+| cmos_latch | C2MOS latch with a clocked keeper, transparent while clk is high, sized by a parameter |
+| pd_xor | Static XOR whose output is held low while en = 0, so prop_en gates the proportional path at its source |
+| ring_stage | Pseudo-differential inverter pair (64 fins) with 40-fin cross-coupled keepers, a dummy-inverter load, four 2-fin proportional legs (UP adds pull-down, DN removes a pull-up leg) and 1.9, 3.8 and 7.6 fF band capacitors |
+| ring_dac | 8-bit binary-weighted PMOS current source into vring, mirrored from nref, with a fixed floor so that code 0 oscillates |
+| clk_buf | AC-coupled input centred on a replica trip point, then a 2, 4, 8, 16-fin inverter chain |
+
+The divider takes each toggle loop's inversion from a pd_xor leaf with b and
+en held high, because a divider of non-inverting latches alone can't start from
+every power-up state. The alexander_pd parent forms each XOR from its two
+retimed samples as soon as both are ready, about 1.4 UI after the later
+sampling edge at tt.
+
+## 4. Use
 
 Two commands cover the normal flow.
 
@@ -47,7 +73,7 @@ Other targets run one bench at one corner (`make ring CORNER=ss_hot`,
 rerun the benches with every wire load doubled (`make wireload`, recorded, not
 part of CI).
 
-## 4. Tools
+## 5. Tools
 
 The project needs ngspice, the ASAP7 models and their OSDI model under
 `$PDK_ROOT/asap7`, Python 3.11 with the packages in requirements.txt, and the
