@@ -13,7 +13,7 @@ import numpy
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import driver, measure, ring, spice  # noqa: E402
+from vaskor import bench, driver, measure, ring, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Lane settings
@@ -37,24 +37,6 @@ BEHAVIOURAL = set(filter(None, os.environ.get("VASKOR_BEHAVIOURAL", "").split(",
 BEHAVIOURAL_CLOCK_PHASE = 200e-12 + 10e-12
 
 OUTPUTS = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["ck_hw"]
-
-
-class LaneError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError("lane runs under signoff; not set: " + " ".join(missing))
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
 
 
 # ------------------------------------------------------------------------------
@@ -319,7 +301,7 @@ def lane_run(env, channel, long_mode, band, dac, bits, t_source, lock, front_del
     edge_window = edge[delay - 1:delay - 1 + COMPARED_BITS]
     edge_errors = measure.edge_violations(window, edge_window) if delay >= 1 else None
     if edge_errors is None:
-        raise LaneError(f"{channel}: no edge bit before the first compared bit")
+        raise bench.BenchError(f"{channel}: no edge bit before the first compared bit")
 
     ci_edges = measure.crossings(t, waves["v(xrx.ci)"], env["vdd"] / 2, "rise")
     arrive = t_source + (front_delay + 1) * UI
@@ -353,7 +335,7 @@ def lane_run(env, channel, long_mode, band, dac, bits, t_source, lock, front_del
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    env = environment()
+    env = bench.environment("lane")
     env["folder"].mkdir(parents=True, exist_ok=True)
     print(f"lane at {env['corner']}: the logic and the model are not built yet, so the band and "
           f"DAC codes come from a ring-only sweep at this corner and the sampling phase from "
@@ -385,6 +367,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, spice.SpiceError, ValueError) as error:
+    except (bench.BenchError, spice.SpiceError, ValueError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

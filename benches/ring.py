@@ -2,7 +2,6 @@
 # ==============================================================================
 # ring.py   Ring oscillator range, steps, clocks and start-up
 # ==============================================================================
-import os
 import pathlib
 import resource
 import sys
@@ -10,7 +9,7 @@ import sys
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import measure, ring, spice  # noqa: E402
+from vaskor import bench, measure, ring, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -26,23 +25,6 @@ DIVIDER_RING_CYCLES = 16
 LATCHED_CODES       = ((7, 0), (0, 255))
 LATCHED_AFTER       = 2.0e-9
 LATCHED_CYCLES      = 5
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("ring runs under signoff; not set: " + " ".join(missing))
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
 
 
 def figure(name, value):
@@ -145,7 +127,7 @@ def clock_phases(env, band, dac):
         error = measure.skew(t, wave[f"v({phase})"][late], wave[f"v({complement})"][late],
                              level, period / 2, skip=0)
         if abs(error) > period / 8:
-            raise BenchError(f"{complement} rises {error * 1e12:+.1f} ps from half a "
+            raise bench.BenchError(f"{complement} rises {error * 1e12:+.1f} ps from half a "
                              f"period after {phase}")
 
     # cq must follow ci by a quarter period, so a reversed rotation reads T/2 off
@@ -165,7 +147,7 @@ def divider_error(env, band, dac, f_expected):
     ci_edges = measure.crossings(t, wave["v(ci)"], level, "rise")
     ci_edges = ci_edges[ci_edges >= ring.SETTLE_TIME]
     if ci_edges.size < DIVIDER_RING_CYCLES + 1:
-        raise BenchError(f"only {ci_edges.size} ci edges after settling, "
+        raise bench.BenchError(f"only {ci_edges.size} ci edges after settling, "
                          f"{DIVIDER_RING_CYCLES + 1} are needed")
     start, end = ci_edges[0], ci_edges[DIVIDER_RING_CYCLES]
     hw_edges = measure.crossings(t, wave["v(ck_hw)"], level, "rise")
@@ -197,7 +179,7 @@ def latched_start_failures(env, table):
 # Bench
 # ------------------------------------------------------------------------------
 def main():
-    env = environment()
+    env = bench.environment("ring")
     table = ring.RingTable(env["header"], env["netlist"], env["folder"])
 
     # lock codes
@@ -256,6 +238,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SpiceError, ValueError) as error:
+    except (bench.BenchError, spice.SpiceError, ValueError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,12 +3,13 @@
 # ==============================================================================
 import dataclasses
 import pathlib
-import subprocess
 
 import numpy as np
 import pytest
 
 from vaskor import channels
+
+from helpers import run_ngspice
 
 ROOT       = pathlib.Path(__file__).resolve().parent.parent
 DECKS      = ROOT / "benches" / "channels"
@@ -24,24 +25,6 @@ STEP         = 0.5e-12
 # dielectric term or a factor of 2 in amplitude misses them many times over.
 PEAK_TOLERANCE  = 0.02
 RMS_TOLERANCE   = 0.01
-
-
-# ------------------------------------------------------------------------------
-# ngspice helper
-# ------------------------------------------------------------------------------
-def run_ngspice(deck, folder, output="out.txt"):
-    """Run deck in folder and return the columns that it writes to output."""
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    for marker in ("error", "aborted", "singular"):
-        assert marker not in log.lower(), log
-    data = np.loadtxt(folder / output, skiprows=1, ndmin=2)
-    assert data.shape[0] > 0, log
-    return data
 
 
 def bench_lines(name, positive, negative):

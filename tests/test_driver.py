@@ -1,29 +1,12 @@
 # ==============================================================================
 # tests/test_driver.py   PRBS7 pattern and bench driver tests
 # ==============================================================================
-import subprocess
-
 import numpy as np
 import pytest
 
 from vaskor import driver
 
-# ------------------------------------------------------------------------------
-# ngspice helper
-# ------------------------------------------------------------------------------
-def run_ngspice(deck, folder, output="out.txt"):
-    """Run deck in folder and return the columns that it writes to output."""
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    for marker in ("error", "aborted", "singular"):
-        assert marker not in log.lower(), log
-    data = np.loadtxt(folder / output, skiprows=1)
-    assert data.ndim == 2 and data.shape[0] > 10, log
-    return data
+from helpers import run_ngspice
 
 
 # ------------------------------------------------------------------------------
@@ -88,7 +71,7 @@ def driver_wave(tmp_path_factory):
            "wrdata out.txt vd vc",
            ".endc",
            ".end", ""])
-    data = run_ngspice(deck, folder)
+    data = run_ngspice(deck, folder, min_rows=11)
     return data[:, 0], data[:, 1], data[:, 2]
 
 
