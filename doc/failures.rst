@@ -64,6 +64,19 @@ cause and the fix are given for each.
    ngspice 45 ended with a segmentation fault on ``meas tran`` after an ``ac``
    run in one deck. The test decks keep each analysis in its own deck.
 
+2.7 Ring cover counting a band outside the window
+   The cover measure clipped each band to the 4.15 to 4.35 GHz window, so a
+   band lying wholly above the window became a range with its low end above
+   its high end and was subtracted when the window's top was not covered.
+   For bands of 4.0 to 4.3 and 4.4 to 5.0 GHz it gave 50% instead of 75%.
+   Bands outside the window are now dropped, and a reversed range fails. The
+   ring's figures were 100% at every corner, where the fault can't show.
+
+2.8 Lane measures accepting empty input
+   The phase track accepted no clock edges or a non-finite lock phase, and
+   the lead-in accepted a source time before its own start. Both now fail
+   with the cause.
+
 3. Deserialiser and divider
 ---------------------------
 
