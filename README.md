@@ -31,7 +31,48 @@ ibias -> bias -> nref -> ring_dac -> vring -> ring (4 x ring_stage, bands) <- pr
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with ideal passives and
+estimated wire loads), never from an extracted layout, because nothing analog
+is drawn on ASAP7. Unless a row says otherwise, it comes from the whole
+`signoff run signoff/vaskor.toml` of this release (verdict SIGNOFF OPEN, 1925 s
+wall time on 8 cores), and a range gives the worst and best over the corners
+that the row names.
+
+| Row | Limit | Result | Corners |
+|---|---|---|---|
+| PRBS7 errors, long channel (prbs_long_tt, prbs_long) | 0 | 0 of 127 bits compared | all five |
+| PRBS7 errors, short channel in short mode (prbs_short) | 0 | 0 of 127 bits compared | all five |
+| Sampling-phase pull-in from a 0.1 UI offset, long / short | 0.05 UI or more | 0.076 to 0.110 / 0.076 to 0.134 UI | all five |
+| CTLE boost at 4.25 GHz, long mode | 11 dB or more | 13.54 to 15.89 dB | ss_hot, ss_cold |
+| CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.68 to 0.75 dB | ss_hot, ss_cold |
+| Sampler resolution of 20 mVppd | 60 ps or less | 25.1 to 28.4 ps | ss_hot, ss_cold |
+| Ring lowest frequency | 4.15 GHz or less | 3.154 to 3.956 GHz | all five |
+| Ring highest frequency | 4.35 GHz or more | 4.628 to 5.282 GHz | all five |
+| Ring cover of 4.15 to 4.35 GHz | 100% | 100% | all five |
+| Proportional step, UP / DN | 0.2 to 1% | 0.46 to 0.68% / 0.56 to 0.74% | all five |
+| Largest DAC step | 2 counts or less | 1.49 to 1.80 counts | all five |
+| Frequency shift with prop_en = 0 and UP asserted | 0.01% or less | 0.00033% at most | all five |
+| I to Q skew, duty cycle at the sampler clock pins | 5 ps or less, 47 to 53% | 1.03 ps at most, 48.9 to 49.4% | all five |
+| Highest ring frequency, divider errors at it | 7.3 GHz or less, 0 | 5.282 GHz at most, 0 | all five |
+| Starts from the latched 1, 0, 1, 0 state that fail | 0 | 0 | all five |
+| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.600 pJ/bit (plan budget 1.71) | tt |
+
+The lane found band 3 and DAC code 80 at tt (4.24967 GHz, -78 ppm), and
+codes within ±116 ppm at every corner, from a ring-only sweep refined on the
+whole receiver's clock load. The logic and the model are not built yet, so
+these codes and the sampling phase do not yet come from the model. The lane
+costs about 3.2 CPU seconds a UI. The eye at the CTLE and LA outputs at tt over
+the long channel is in doc/plots/eye_tt_long.png, the pull-in of both channels
+in doc/plots/pull_in_tt.png, and the loss of both channels in
+doc/plots/channel_loss.png. A transistor simulation is silent and short, so
+127 error-free bits prove no low error rate.
+
+The rows below are open and stand on signoff/pending with their reasons: the
+eye at the CTLE output and the model's agreement with it (ctle_eye, model_eye),
+the model's lock and wake times (lock_cold, wake_data, wake_lock), the logic's
+bench and reset test (logic_bench, logic_reset), and the flow's slack and
+routing (flow_setup, flow_hold, flow_route). The stretch rows sampler_offset and
+jtol are not measured yet.
 
 ## 3. Blocks
 
