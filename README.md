@@ -98,7 +98,8 @@ The divider takes each toggle loop's inversion from a pd_xor leaf with b and
 en held high, because a divider of non-inverting latches alone can't start from
 every power-up state. The alexander_pd parent forms each XOR from its two
 retimed samples as soon as both are ready, about 1.4 UI after the later
-sampling edge at tt.
+sampling edge at tt (a design run of alexander_pd alone with ideal four-phase
+clocks, schematic).
 
 ## 4. Use
 
