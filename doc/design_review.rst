@@ -107,8 +107,9 @@ item stands on signoff/pending.
        0.1 UI late, and an error is counted unless the sampling phase moves
        at least 0.05 UI towards lock.
      - Project rows lane_pull_in_long and lane_pull_in_short (0.05 UI or
-       more), also folded into errors_long and errors_short. A lane run on
-       the behavioural clock, which has no proportional path, moved 0.000 UI
+       more), also folded into errors_long and errors_short. A bring-up lane run
+       at tt on the behavioural clock (benches/behavioural/clock.sp, ideal
+       sources with no proportional path, schematic otherwise) moved 0.000 UI
        and counted the error.
    * - S2
      - The ring has a latched common-mode state (1, 0, 1, 0) that no bench

@@ -6,7 +6,10 @@ Vaskor design failures
 ======================
 
 Each failure below was met while designing, in a simulation or a test. The
-cause and the fix are given for each.
+cause and the fix are given for each. Every figure in these notes comes from a
+design run of the block named in the note (a scratch ngspice deck or
+``signoff sim`` of its bench at the corner given), on the schematic. None comes
+from the whole sign-off run, and none from a model or an extracted layout.
 
 1. Front end
 ------------
