@@ -365,8 +365,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, spice.SpiceError, ValueError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "lane")

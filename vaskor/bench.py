@@ -1,8 +1,10 @@
 # ==============================================================================
-# vaskor/bench.py   Run folder and corner of a signoff command bench
+# vaskor/bench.py   Run folder, corner and entry point of a command bench
 # ==============================================================================
 import os
 import pathlib
+import resource
+import sys
 
 
 class BenchError(RuntimeError):
@@ -22,3 +24,23 @@ def environment(bench):
         "corner": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
     }
+
+
+def cpu_seconds():
+    """CPU time of this process and every finished child, in seconds."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run(main, name, errors=()):
+    """Run a bench's main, print its CPU time, and exit 1 with the cause on a failure."""
+    from vaskor import spice
+
+    try:
+        main()
+    except (BenchError, spice.SpiceError, ValueError, *errors) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        print(f"{name} CPU {cpu_seconds():.0f} s")
+        sys.exit(1)
+    print(f"{name} CPU {cpu_seconds():.0f} s")
