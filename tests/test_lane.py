@@ -1,20 +1,17 @@
 # ==============================================================================
 # tests/test_lane.py   Source alignment, phase and word sampling of the lane
 # ==============================================================================
-import os
 import pathlib
-import subprocess
 import sys
 
 import numpy
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-for folder in (ROOT / "benches", ROOT):
-    if str(folder) not in sys.path:
-        sys.path.insert(0, str(folder))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-import lane  # noqa: E402
+from vaskor import lane, spice  # noqa: E402
 
 UI          = lane.UI
 PERIOD      = 2 * UI
@@ -29,61 +26,57 @@ def wrapped(x):
 
 
 # ------------------------------------------------------------------------------
-# Import
-# ------------------------------------------------------------------------------
-def test_import_runs_nothing():
-    environment = {name: value for name, value in os.environ.items()
-                   if not name.startswith("SIGNOFF_")}
-    script = (f"import sys; sys.path[:0] = [{str(ROOT / 'benches')!r}, {str(ROOT)!r}]; "
-              "import lane")
-    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == ""
-
-
-# ------------------------------------------------------------------------------
 # Source alignment
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("offset", [-0.1, +0.1])
-@pytest.mark.parametrize("lock", [0.73, 1.21])
-@pytest.mark.parametrize("phase", [37e-12, 190e-12])
-def test_align_source_puts_a_clock_edge_at_lock_plus_offset(offset, lock, phase):
-    edges = phase + numpy.arange(40) * PERIOD
-    t_source = lane.align_source(edges, lock, offset, EARLIEST)
+def decision_phases(edges, t_source, aperture, delay_ui):
+    return (edges + aperture - t_source) / UI - delay_ui
+
+
+@pytest.mark.parametrize("phase", [0.05, 0.42, 0.93])
+@pytest.mark.parametrize("aperture", [-12e-12, 0.0, 17e-12])
+@pytest.mark.parametrize("delay_ui", [0.0, 3.0, 4.0])
+def test_align_source_puts_the_decisions_at_the_phase(phase, aperture, delay_ui):
+    edges = 37e-12 + numpy.arange(40) * PERIOD
+    t_source = lane.align_source(edges, phase, aperture, delay_ui, EARLIEST)
 
     assert EARLIEST <= t_source < EARLIEST + UI
-    position = (edges - t_source) / UI
-    assert numpy.abs(wrapped(position - lock - offset)).max() < 1e-6
-    assert numpy.abs(wrapped(position - lock + offset)).min() > 0.19
+    positions = decision_phases(edges, t_source, aperture, delay_ui)
+    assert numpy.abs(wrapped(positions - phase)).max() < 1e-6
 
 
-def test_align_source_with_an_offset_ring():
-    # At 300 ppm the grid drifts, so only the clock edge that the source time
-    # was computed from (the last one at or before earliest) lands exactly.
+def test_align_source_moves_with_the_aperture_sign():
+    edges = 37e-12 + numpy.arange(40) * PERIOD
+    early = lane.align_source(edges, 0.5, -10e-12, 3.0, EARLIEST)
+    late = lane.align_source(edges, 0.5, +10e-12, 3.0, EARLIEST)
+    assert wrapped((late - early) / UI - 20e-12 / UI) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_align_source_anchors_on_the_edge_that_meets_the_data():
+    # At 300 ppm the grid drifts, so only the reference edge lands exactly:
+    # the first ci edge at or after the data reaches the samplers.
     period = PERIOD * (1 + 300e-6)
     edges = 61e-12 + numpy.arange(40) * period
-    t_source = lane.align_source(edges, 0.9, -0.1, EARLIEST)
+    delay_ui = 3.0
+    t_source = lane.align_source(edges, 0.7, 0.0, delay_ui, EARLIEST)
+    anchor = edges[edges >= EARLIEST + delay_ui * UI][0]
+    assert abs(wrapped(decision_phases(anchor, t_source, 0.0, delay_ui) - 0.7)) < 1e-9
+    far = edges[-1]
+    assert abs(wrapped(decision_phases(far, t_source, 0.0, delay_ui) - 0.7)) > 1e-3
 
-    assert EARLIEST <= t_source < EARLIEST + UI
-    anchor = edges[edges <= EARLIEST].max()
-    assert abs(wrapped((anchor - t_source) / UI - 0.8)) < 1e-6
 
-
-@pytest.mark.filterwarnings("ignore::RuntimeWarning")
-@pytest.mark.parametrize("edges, lock", [
+@pytest.mark.parametrize("edges, phase", [
     (numpy.array([]), 0.8),
     (numpy.array([0.3e-9]), 0.8),
-    (numpy.array([0.3e-9, 0.3e-9, 0.3e-9]), 0.8),
     (37e-12 + numpy.arange(40) * PERIOD, numpy.nan),
+    (numpy.array([0.3e-9, numpy.nan, 2e-9]), 0.8),
 ])
-def test_align_source_rejects_missing_edges_or_lock(edges, lock):
-    with pytest.raises((ValueError, IndexError, OverflowError)):
-        lane.align_source(edges, lock, 0.1, EARLIEST)
+def test_align_source_rejects_missing_edges_or_phase(edges, phase):
+    with pytest.raises(ValueError):
+        lane.align_source(edges, phase, 0.0, 3.0, EARLIEST)
 
 
 # ------------------------------------------------------------------------------
-# Phase track
+# Phase track and pull-in
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("error, expected", [
     (+0.1, +0.1),
@@ -97,9 +90,9 @@ def test_align_source_rejects_missing_edges_or_lock(edges, lock):
     (+0.9, -0.1),
 ])
 def test_phase_track_known_error(error, expected):
-    t_source, lock = 1.03e-9, 1.21
-    edges = t_source + (lock + error + 2 * numpy.arange(20)) * UI
-    track = lane.phase_track(edges, t_source, lock)
+    t_source, lock, aperture, delay_ui = 1.03e-9, 0.21, 8e-12, 3.0
+    edges = t_source - aperture + (lock + delay_ui + error + 2 * numpy.arange(20)) * UI
+    track = lane.phase_track(edges, t_source, lock, aperture, delay_ui)
     assert track == pytest.approx(numpy.full(20, expected), abs=1e-9)
 
 
@@ -107,7 +100,7 @@ def test_phase_track_follows_a_moving_phase():
     t_source, lock = 0.98e-9, 0.62
     errors = numpy.linspace(-0.12, 0.08, 30)
     edges = t_source + (lock + errors + 2 * numpy.arange(30)) * UI
-    assert lane.phase_track(edges, t_source, lock) == pytest.approx(errors, abs=1e-9)
+    assert lane.phase_track(edges, t_source, lock, 0.0, 0.0) == pytest.approx(errors, abs=1e-9)
 
 
 @pytest.mark.parametrize("edges, lock", [
@@ -116,7 +109,68 @@ def test_phase_track_follows_a_moving_phase():
 ])
 def test_phase_track_rejects_missing_edges_or_lock(edges, lock):
     with pytest.raises(ValueError):
-        lane.phase_track(edges, 1e-9, lock)
+        lane.phase_track(edges, 1e-9, lock, 0.0, 0.0)
+
+
+def pull_in_track(start, end, count=100):
+    times = EARLIEST + numpy.arange(count) * PERIOD
+    track = numpy.linspace(start, end, count)
+    track[-40:] = end
+    return track, times
+
+
+@pytest.mark.parametrize("channel, start, end, expected", [
+    ("long", -0.1, -0.02, +0.08),
+    ("long", -0.02, -0.1, -0.08),
+    ("short", +0.1, +0.03, +0.07),
+    ("short", +0.03, +0.1, -0.07),
+])
+def test_pull_in_known_move(channel, start, end, expected):
+    track, times = pull_in_track(start, end)
+    first, last, moved = lane.pull_in(track, times, times[0], times[-1] + PERIOD, channel)
+    assert first == pytest.approx(start, abs=0.01)
+    assert last == pytest.approx(end, abs=1e-9)
+    assert moved == pytest.approx(expected, abs=0.01)
+
+
+def test_pull_in_end_is_taken_while_data_is_present():
+    # After the data stops the ring drifts, so edges past data_end are not used.
+    track, times = pull_in_track(-0.1, -0.02)
+    drifted = numpy.concatenate([track, numpy.full(30, 0.3)])
+    later = numpy.concatenate([times, times[-1] + (1 + numpy.arange(30)) * PERIOD])
+    _, last, _ = lane.pull_in(drifted, later, times[0], times[-1] + PERIOD, "long")
+    assert last == pytest.approx(-0.02, abs=1e-9)
+
+
+def test_pull_in_rejects_too_few_edges():
+    track, times = pull_in_track(-0.1, -0.02, count=6)
+    with pytest.raises(ValueError):
+        lane.pull_in(track, times, times[0], times[-1] + PERIOD, "long")
+
+
+# ------------------------------------------------------------------------------
+# Raw files that end early
+# ------------------------------------------------------------------------------
+def ascii_raw(path, stop):
+    times = numpy.linspace(0.0, stop, 5)
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             "No. Variables: 2", f"No. Points: {times.size}", "Variables:",
+             "\t0\ttime\ttime", "\t1\tv(a)\tvoltage", "Values:"]
+    for index, value in enumerate(times):
+        lines += [f" {index}\t{value:.6e}", f"\t{0.1 * index:.6e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_whole_accepts_a_run_to_its_stop(tmp_path):
+    ascii_raw(tmp_path / "run.raw", 25.4e-9)
+    waves = lane.read_whole(tmp_path / "run.raw", 25.4e-9)
+    assert waves["time"][-1] == pytest.approx(25.4e-9)
+
+
+def test_read_whole_refuses_a_run_that_ended_early(tmp_path):
+    ascii_raw(tmp_path / "run.raw", 4.9e-9)
+    with pytest.raises(spice.SpiceError):
+        lane.read_whole(tmp_path / "run.raw", 25.4e-9)
 
 
 # ------------------------------------------------------------------------------

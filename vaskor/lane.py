@@ -1,0 +1,249 @@
+# ==============================================================================
+# vaskor/lane.py   Transistor lane decks, alignment and comparison
+# ==============================================================================
+import math
+import pathlib
+
+import numpy
+
+from vaskor import bench, driver, measure, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Lane settings
+# ------------------------------------------------------------------------------
+UI             = driver.BIT_PERIOD
+SETTLE_BITS    = 32
+COMPARED_BITS  = 127
+TRAILING_BITS  = 2
+SENT_BITS      = SETTLE_BITS + COMPARED_BITS + TRAILING_BITS
+LATENCY_UI     = 17
+WORD_UI        = 8
+START_OFFSET   = {"long": -0.1, "short": +0.1}
+PULL_IN_MIN    = 0.05
+START_EDGES    = 3
+END_WINDOW_UI  = 32
+EARLIEST       = 0.5e-9
+LEAD_IN_START  = 5e-12
+LOGIC_LOAD     = "0.3f"
+PARENTS        = ("ctle", "la", "alexander_pd", "demux_2to8", "divider", "ring",
+                  "clock", "vaskor_rx")
+
+OUTPUTS = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["ck_hw"]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def includes(env, channel=None):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'circuits' / (parent + '.sp')}" for parent in PARENTS]
+    if channel:
+        lines.append(f".include {ROOT / 'benches' / 'channels' / ('channel_' + channel + '.sp')}")
+    return lines
+
+
+def receiver_lines(band, dac, long_mode):
+    bands = ["hi" if band >> bit & 1 else "0" for bit in range(3)]
+    dacs = ["hi" if dac >> bit & 1 else "0" for bit in range(8)]
+    ports = (["padp", "padn", "vtt", "ibias", "hi" if long_mode else "0", "hi", "hi"]
+             + bands + dacs + OUTPUTS + ["vdd", "0"])
+    lines = [
+        "* supplies, bias reference and static control levels",
+        "vdd  vdd  0 {vdd}",
+        "vtt  vtt  0 {vdd}",
+        "vhi  hi   0 {vdd}",
+        "vref ref  0 {vdd}",
+        "iref ref ibias dc 50u",
+        "",
+        "* receiver",
+        "xrx " + " ".join(ports) + " vaskor_rx",
+        "",
+        "* wire loads of the receiver's pins and the logic's input load",
+    ]
+    for node in ["padp", "padn", "ibias"] + OUTPUTS:
+        lines.append(f"cw_{node} {node} 0 {{wire_cap}}")
+    for node in OUTPUTS:
+        lines.append(f"cl_{node} {node} 0 {LOGIC_LOAD}")
+    return lines
+
+
+def transient(tstop, saves, raw):
+    # rshunt: decks that hold the demultiplexers find no operating point at
+    # -20 C without it.
+    return [
+        ".options rshunt=1e9",
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(saves)}",
+        f"tran 1p {tstop * 1e12:.1f}p 0 1p",
+        f"write {raw} {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def read_whole(path, tstop):
+    """The raw file's vectors, refused unless the run reached its stop time."""
+    waves = spice.read_raw(path)
+    end = float(waves["time"][-1])
+    if end < tstop - 2e-12:
+        raise spice.SpiceError(f"{path} ends at {end * 1e9:.4f} ns of {tstop * 1e9:.4f} ns")
+    return waves
+
+
+# ------------------------------------------------------------------------------
+# Alignment and phase
+# ------------------------------------------------------------------------------
+# The model's phase axis puts bit k's data decision at position k + phase,
+# which is the time t_source + (k + phase + delay_ui) UI at the sampler input.
+# A sampler decides aperture after its clock's rising crossing.
+def _finite(value, name):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return value
+
+
+def align_source(edges, phase, aperture, delay_ui, earliest):
+    """Source time in [earliest, earliest + UI) that puts the data decisions at phase.
+
+    The ci edge that meets the first bits is the reference, so a ring that is
+    a little off frequency has drifted least there.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    phase = _finite(phase, "phase")
+    aperture = _finite(aperture, "aperture")
+    delay_ui = _finite(delay_ui, "delay_ui")
+    earliest = _finite(earliest, "earliest")
+    arrival = earliest + delay_ui * UI
+    following = edges[edges >= arrival]
+    if following.size == 0 or not numpy.all(numpy.isfinite(edges)):
+        raise ValueError(f"no clock edge at or after the data's arrival at {arrival * 1e9:.3f} ns")
+    decision = following[0] + aperture
+    shift = math.floor((decision - earliest) / UI - phase - delay_ui)
+    return decision - (shift + phase + delay_ui) * UI
+
+
+def phase_track(edges, t_source, lock, aperture, delay_ui):
+    """Data decision phase at each clock edge less the lock phase, wrapped to ±0.5 UI."""
+    edges = numpy.asarray(edges, dtype=float)
+    values = [_finite(value, name) for value, name in
+              ((t_source, "t_source"), (lock, "lock"), (aperture, "aperture"),
+               (delay_ui, "delay_ui"))]
+    if edges.size == 0 or not numpy.all(numpy.isfinite(edges)):
+        raise ValueError("the phase track needs finite clock edges")
+    t_source, lock, aperture, delay_ui = values
+    error = (edges + aperture - t_source) / UI - delay_ui - lock
+    return error - numpy.round(error)
+
+
+def pull_in(track, times, arrival, data_end, channel):
+    """Phase at the start and over the last END_WINDOW_UI of data, and the move towards lock."""
+    track = numpy.asarray(track, dtype=float)
+    times = numpy.asarray(times, dtype=float)
+    first = track[times >= arrival][:START_EDGES]
+    last = track[(times >= data_end - END_WINDOW_UI * UI) & (times < data_end)]
+    if first.size < START_EDGES or last.size < END_WINDOW_UI // 4:
+        raise ValueError(f"{first.size} clock edges at the start and {last.size} in the last "
+                         f"{END_WINDOW_UI} UI of data")
+    start, end = float(first.mean()), float(last.mean())
+    moved = end - start if START_OFFSET[channel] < 0 else start - end
+    return start, end, moved
+
+
+def lead_in(t_source):
+    # Steady ones from the start, because an idle line leaves the samplers
+    # metastable and their votes would move the ring's phase before the
+    # pattern arrives.
+    if not t_source >= LEAD_IN_START:
+        raise ValueError(f"the source starts at {t_source:g} s, before the lead-in at "
+                         f"{LEAD_IN_START:g} s")
+    count = int((t_source - LEAD_IN_START) / UI)
+    return count, t_source - count * UI
+
+
+def sample_words(t, waves, vdd):
+    clock = waves["v(ck_hw)"]
+    rising = measure.crossings(t, clock, vdd / 2, "rise")
+    period = numpy.diff(rising).mean()
+    times = rising - 0.1 * period
+    times = times[(times > t[0]) & (times < t[-1])]
+    data = numpy.stack([measure.sample(t, waves[f"v(data{i})"], times, vdd / 2)
+                        for i in range(8)], 1)
+    edge = numpy.stack([measure.sample(t, waves[f"v(edge{i})"], times, vdd / 2)
+                        for i in range(8)], 1)
+    return times, data.reshape(-1), edge.reshape(-1)
+
+
+# ------------------------------------------------------------------------------
+# Lane run and comparison
+# ------------------------------------------------------------------------------
+def run(env, channel, band, dac, bits, t_source, lock, aperture, delay_ui, initial):
+    """One transistor lane run; returns its errors, bits, phases, energy and CPU."""
+    name = f"lane_{channel}"
+    # The run ends one word after the last compared bit leaves the
+    # demultiplexers, which took 15.2 UI (long) and 14.8 UI (short) from its
+    # slot at the source in a design run at tt.
+    tstop = t_source + (SETTLE_BITS + COMPARED_BITS + LATENCY_UI + WORD_UI) * UI
+    count, start = lead_in(t_source)
+    lines = [f"vaskor lane {channel}"] + includes(env, channel)
+    lines += driver.driver_lines([1] * count + list(bits), start_delay=start,
+                                 outputs=("txp", "txn"))
+    lines += [f"xchannel txp txn padp padn 0 channel_{channel}"]
+    lines += receiver_lines(band, dac, long_mode=channel == "long")
+    lines += initial
+    saves = ([f"v({node})" for node in OUTPUTS]
+             + ["v(xrx.ci)", "v(xrx.ctlep)", "v(xrx.ctlen)", "v(xrx.lap)", "v(xrx.lan)",
+                "i(vdd)"])
+    lines += transient(tstop, saves, f"{name}.raw")
+
+    before = bench.cpu_seconds()
+    spice.run("\n".join(lines), env["folder"], name)
+    cpu = bench.cpu_seconds() - before
+    waves = read_whole(env["folder"] / f"{name}.raw", tstop)
+    t = waves["time"]
+    times, data, edge = sample_words(t, waves, env["vdd"])
+
+    # data and edge words against the bits sent
+    sent = numpy.array(bits[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS])
+    errors, compared, delay = measure.compare_bits(sent, data, max_delay=data.size - COMPARED_BITS)
+    if delay < 1:
+        raise bench.BenchError(f"{channel}: no edge bit before the first compared bit")
+    window = numpy.array(bits[SETTLE_BITS - 1:SETTLE_BITS + COMPARED_BITS])
+    edge_errors = measure.edge_violations(window, edge[delay - 1:delay - 1 + COMPARED_BITS])
+
+    # phase at the start and while data is still present at the end
+    ci_edges = measure.crossings(t, waves["v(xrx.ci)"], env["vdd"] / 2, "rise")
+    track = phase_track(ci_edges, t_source, lock, aperture, delay_ui)
+    arrival = t_source + (delay_ui + 1) * UI - aperture
+    data_end = t_source + (len(bits) + delay_ui) * UI - aperture
+    start_phase, end_phase, moved = pull_in(track, ci_edges, arrival, data_end, channel)
+
+    # latency of the demultiplexers: last compared bit's word against its source time
+    word_time = numpy.diff(times).mean()
+    last = SETTLE_BITS + COMPARED_BITS - 1
+    last_word = times[(delay + COMPARED_BITS - 1) // 8]
+    latency = (last_word - t_source) / UI - last
+    t_start = times[delay // 8] - word_time
+    energy = measure.energy_pj_per_bit(t, waves["i(vdd)"], env["vdd"], t_start, last_word, 1 / UI)
+
+    numpy.savez(env["folder"] / f"{name}.npz", t=t,
+                ctle=waves["v(xrx.ctlep)"] - waves["v(xrx.ctlen)"],
+                la=waves["v(xrx.lap)"] - waves["v(xrx.lan)"], ui=UI, t_source=t_source,
+                bits=numpy.array(bits), track=track, edges=ci_edges)
+    print(f"{channel}: {compared} bits compared at a delay of {delay} bits, {errors} data errors, "
+          f"{edge_errors} edge errors, sampling phase {start_phase:+.3f} -> {end_phase:+.3f} UI "
+          f"from the model's lock (pull-in {moved:+.3f} UI), last compared bit out "
+          f"{latency:.1f} UI after it was sent, {cpu:.0f} CPU s for {tstop / UI:.0f} UI")
+    return {
+        "errors": errors + edge_errors + (0 if moved >= PULL_IN_MIN else 1),
+        "bits": compared,
+        "pull_in": moved,
+        "phase_offset": end_phase,
+        "energy": energy,
+        "latency_ui": latency,
+        "cpu": cpu,
+        "uis": tstop / UI,
+    }

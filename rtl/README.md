@@ -1,0 +1,200 @@
+# Vaskor receiver logic
+
+The logic closes the integral half of the clock recovery loop and takes the
+lane from reset to lock. It captures the 8-bit data and edge half words from
+the demultiplexers on ck_hw, pairs them into 16-bit words, and runs everything
+else on word_clk, which it makes by dividing ck_hw by two. The reference clock
+is sampled as data, so there is no second clock domain. The logic drives the
+ring's band and DAC codes, the proportional-path and bias enables and the
+front-end mode, and it reports through eight 8-bit registers. The source is
+synthesisable SystemVerilog, one module a file, read by Icarus (`-g2012`) and
+by Yosys `read_slang`.
+
+## 1. Ports
+
+The top module is `vaskor_logic` in vaskor_logic.sv. Its ports are listed
+below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ck_hw | in | 1 | Half-word clock from the lane, 1.0625 GHz nominal |
+| ref_clk | in | 1 | 106.25 MHz reference, sampled as data |
+| rst_n | in | 1 | Reset, asserted low asynchronously |
+| data_hw, edge_hw | in | 8 | Half words, bit 0 earliest, captured as ck_hw rises |
+| reg_addr, reg_wdata, reg_write | in | 3, 8, 1 | Register port, sampled as word_clk rises |
+| word_clk | out | 1 | ck_hw divided by two |
+| lock, cal_fail | out | 1 | Status |
+| rx_data | out | 16 | Recovered word, bit 0 earliest |
+| band, dac | out | 3, 8 | Ring codes, band 7 slowest, higher DAC code faster |
+| long | out | 1 | Front-end mode, follows CTRL[0] |
+| prop_en, rx_en | out | 1 | Proportional-path enable, receiver bias enable |
+| reg_rdata | out | 8 | Read data, a combinational mux of reg_addr |
+
+## 2. Clocks and reset
+
+Edge bit i lies between data bits i and i+1. The first half word of each pair
+becomes rx_data[7:0]. The word is loaded in the ck_hw domain as word_clk falls
+and is sampled into rx_data as word_clk rises, so the crossing has one ck_hw
+period of setup and one of hold. The flow must time it as a path from the
+ck_hw flops to the word_clk flops (word_clk generated from ck_hw by a divide
+of two).
+
+rst_n clears every flop at once and is released through a two-flop
+synchroniser in each domain. word_clk stays low while rst_n is low. Every
+output is 0 or 1 from the moment rst_n falls, whatever the inputs, while
+ck_hw runs. After release rx_data follows data_hw, so data_hw and edge_hw must
+be driven from then on.
+
+## 3. Sequencer
+
+Timers count reference edges, never word_clk cycles, because word_clk moves
+with the codes. The states and their outputs are listed below. STATUS[6:4]
+holds the state code.
+
+| Code | State | rx_en | prop_en | Integral | lock | Leaves for |
+|---|---|---|---|---|---|---|
+| 0 | RESET | 0 | 0 | frozen | 0 | SEARCH, on the first word_clk edge after release |
+| 1 | SEARCH | 1 | 0 | frozen | 0 | FREQ after 3 or 4 windows |
+| 2 | FREQ | 1 | 0 | frozen | 0 | TRACK, or FAIL after 6 windows |
+| 3 | TRACK | 1 | 1 | on | by window | SEARCH on a frequency error, IDLE on request |
+| 4 | IDLE | 0 | 0 | frozen | 0 | WAKE when the idle request clears |
+| 5 | WAKE | 1 | 0 | frozen | 0 | TRACK after 53 reference cycles |
+| 6 | FAIL | 0 | 0 | frozen | 0 | SEARCH on the restart bit |
+
+In RESET and FAIL the codes are band 4 and DAC 128, and cal_fail is high in
+FAIL only. IDLE and WAKE hold the codes.
+
+### 3.1 Cold lock
+
+SEARCH sets band 4 and DAC 128 and waits 107 reference cycles (1 us) for the
+bias. It then measures one window a band as a binary search, starting at
+band 4. A count above 5120 means the ring is fast, so the search moves to a
+higher band. After three windows the search holds the fast and slow bands
+that bracket the target and keeps the one whose count is nearer 5120. When
+bands 4, 2 and 1 all read slow, a fourth window measures band 0 first. When
+bands 4, 6 and 7 all read fast, band 7 is kept.
+
+FREQ starts from the search window of the kept band, which was measured at
+DAC 128, so it needs no window of its own to take the first step. After each
+result the DAC moves by the count error times 155/256 (about 1/1.65 codes a
+count), rounded, by at least one code and at most 255, towards the target.
+The new code is also held strictly between the nearest codes already
+measured on either side of the target, so a DAC step wider than the exit
+band closes onto two adjacent codes. FREQ goes to TRACK when a count is
+within 2 of 5120, or when the two nearest codes on either side are adjacent,
+in which case the code with the smaller error is kept (on a tie, the code
+just measured). After 6 FREQ windows without either, it goes to FAIL.
+
+TRACK loads the accumulator with the DAC code in its top byte and 0x80 below,
+and starts a fresh window. Windows run back to back. The rules below apply to
+each complete TRACK window.
+
+| Count error | lock | Next |
+|---|---|---|
+| 5 or less | set | TRACK |
+| 6 or 7, previous window 5 or less | cleared | TRACK |
+| 6 or more, previous window 6 or more | cleared | SEARCH |
+| 8 or more | cleared | SEARCH |
+
+### 3.2 Idle, restart and dead reference
+
+An idle request (CTRL[1]) made outside TRACK waits until TRACK. WAKE starts
+when the request clears and enters TRACK with a fresh window after 53
+reference cycles (0.5 us), so lock returns one window later at the earliest.
+
+The restart bit (CTRL[2]) sends every state to SEARCH and clears cal_fail.
+
+When no reference edge is seen for 64 word_clk cycles, STATUS.ref_lost sets,
+lock falls and no window completes. The codes, rx_en and prop_en stay as they
+are, and in TRACK the integral keeps running. The first reference edge clears
+ref_lost. TRACK then measures a fresh window, and SEARCH or FREQ starts
+SEARCH again from its beginning. Timers in SEARCH and WAKE stop while the
+reference is dead.
+
+## 4. Integral path
+
+Each word gives one vote, the UP count less the DN count over its 16 bits,
+with UP(n) = d(n) xor e(n) and DN(n) = e(n) xor d(n+1). For the last bit,
+d(n+1) is the first data bit of the next word. In TRACK each vote, shifted
+left by CTRL[5:4], is added to the 16-bit accumulator, which saturates at 0
+and 0xFFFF, and dac is its top byte. The accumulator takes a word's vote on
+the fourth word_clk edge after the word appears on rx_data.
+
+## 5. Frequency detector
+
+The frequency detector counts word_clk cycles between a reference edge and
+the 1024th edge after it (9.64 us, 5120 counts nominal, 195.3 ppm a count).
+The count is 14 bits wide and saturates at 16383. ref_clk passes through a
+two-flop synchroniser and a rising-edge detector on word_clk. Every code
+change in SEARCH and FREQ, and every entry to TRACK, drops the open window,
+and the next reference edge opens a fresh one.
+
+## 6. PRBS7 checker
+
+The checker follows x^7 + x^6 + 1 on rx_data at any alignment. While hunting
+it predicts each bit from the seven before it. It declares sync at the end of
+a word after 32 clean predictions in a row, which at word boundaries means two
+clean words. A bit whose seven predecessors are all zero never counts as clean,
+so an all-zero input never syncs. In sync it runs its own 7-bit state,
+counts every mismatched bit once in PRBS_ERR (saturating at 255), and returns
+to hunting after a word with 8 or more mismatches. Counting lags the
+comparison by one word, so the word compared while sync is being lost is not
+counted.
+
+## 7. Registers
+
+The eight registers below are read through reg_rdata and written on word_clk.
+Bits not listed read 0.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | read/write | [0] long, [1] idle request, [2] restart (pulse, reads 0), [5:4] integral shift (a write of 3 is stored as 2) | 0x11 |
+| 1 | STATUS | read | [0] lock, [1] cal_fail, [2] ref_lost, [3] prbs_sync, [6:4] state | 0x00 |
+| 2 | BAND | read | [2:0] band | 0x04 |
+| 3 | DAC | read | [7:0] dac | 0x80 |
+| 4 | FD_LO | read | last complete window's count [7:0] | 0x00 |
+| 5 | FD_HI | read | that count [13:8] | 0x00 |
+| 6 | PRBS_ERR | read, a write clears | PRBS7 error count | 0x00 |
+| 7 | SCRATCH | read/write | free | 0x00 |
+
+## 8. Parameters
+
+Each bound is a localparam near the top of the file that uses it. The values
+are listed below.
+
+| Name | Value | File |
+|---|---|---|
+| WINDOW_REF_CYCLES | 1024 | vaskor_freq_detector.sv |
+| DEAD_REF_CYCLES | 64 | vaskor_freq_detector.sv |
+| COUNT_LIMIT | 16383 | vaskor_freq_detector.sv |
+| TARGET_COUNT | 5120 | vaskor_sequencer.sv |
+| FREQ_EXIT_COUNTS | 2 | vaskor_sequencer.sv |
+| LOCK_COUNTS | 5 | vaskor_sequencer.sv |
+| UNLOCK_COUNTS | 6 | vaskor_sequencer.sv |
+| SEARCH_TWICE_COUNTS | 6 | vaskor_sequencer.sv |
+| SEARCH_ONCE_COUNTS | 8 | vaskor_sequencer.sv |
+| FREQ_WINDOWS | 6 | vaskor_sequencer.sv |
+| STARTUP_REF_CYCLES | 107 | vaskor_sequencer.sv |
+| WAKE_REF_CYCLES | 53 | vaskor_sequencer.sv |
+| FREQ_GAIN | 155 (in 1/256) | vaskor_sequencer.sv |
+| STEP_ERROR_LIMIT | 511 | vaskor_sequencer.sv |
+| START_BAND, START_CODE | 4, 128 | vaskor_sequencer.sv |
+| LOSS_ERRORS | 8 | vaskor_prbs_checker.sv |
+| SHIFT_MAX | 2 | vaskor_registers.sv |
+
+## 9. Modules
+
+The modules below make up the logic.
+
+| File | Module |
+|---|---|
+| vaskor_logic.sv | Top level and word registers |
+| vaskor_reset_sync.sv | Reset synchroniser, used in each clock domain |
+| vaskor_deserialiser.sv | word_clk divider and 8:16 step on ck_hw |
+| vaskor_votes.sv | UP and DN counts and the vote of each word |
+| vaskor_ones_count.sv | 16-bit ones count |
+| vaskor_integrator.sv | Integral accumulator |
+| vaskor_freq_detector.sv | Reference synchroniser, dead-reference detector and window counter |
+| vaskor_sequencer.sv | State machine, band search and DAC trim |
+| vaskor_prbs_checker.sv | PRBS7 checker |
+| vaskor_registers.sv | Register block |
