@@ -3,28 +3,34 @@
 # ring.py   Ring oscillator range, steps, clocks and start-up
 # ==============================================================================
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, measure, ring, spice  # noqa: E402
+from vaskor import bench, measure, ring  # noqa: E402
+from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-TARGET_HZ           = 4.25e9
-WINDOW_LOW          = 4.15e9
-WINDOW_HIGH         = 4.35e9
-CARRIES             = ((63, 64), (127, 128), (191, 192))
-CLOCK_SETTLE        = 2.0e-9
-CLOCK_PERIODS       = 8
-CLOCK_PARENTS       = ("ring", "divider", "clock", "alexander_pd")
-DIVIDER_RING_CYCLES = 16
-LATCHED_CODES       = ((7, 0), (0, 255))
-LATCHED_AFTER       = 2.0e-9
-LATCHED_CYCLES      = 5
+TARGET_HZ        = 4.25e9
+WINDOW_LOW       = 4.15e9
+WINDOW_HIGH      = 4.35e9
+TABLE_CODES      = [(band, code) for band in range(ring.BANDS) for code in (0, 128, 255)]
+CARRIES          = ((63, 64), (127, 128), (191, 192))
+LOCK_SETTLE      = 1.7e-9
+PAIR_SETTLE      = 0.8e-9
+GATED_SETTLE     = 0.7e-9
+LEG_SETTLE       = 1.0e-9
+CARRY_SETTLE     = (1.3e-9, 0.9e-9)
+CLOCK_SETTLE     = 1.1e-9
+DIVIDER_SETTLE   = 1.0e-9
+DIVIDER_CYCLES   = 16
+LATCHED_CODES    = ((7, 0), (0, 255))
+LATCHED_AFTER    = 2.0e-9
+LATCHED_CYCLES   = 5
+LEGS             = ("up0", "up1", "dn0", "dn1")
 
 
 def figure(name, value):
@@ -32,91 +38,64 @@ def figure(name, value):
 
 
 # ------------------------------------------------------------------------------
-# Band ranges
+# Steps at the lock code
 # ------------------------------------------------------------------------------
-def band_ranges(table, lock_band):
-    """Code 0 and 255 of every band that can reach the window, from the lock band out."""
-    ranges = {}
-    for direction in (-1, +1):
-        band = lock_band if direction < 0 else lock_band + 1
-        while 0 <= band < ring.BANDS:
-            table(band, 0)
-            table(band, ring.CODES - 1)
-            ranges[band] = table.band_range(band)
-            low, high = ranges[band]
-            if (direction < 0 and low > WINDOW_HIGH) or (direction > 0 and high < WINDOW_LOW):
-                break
-            band += direction
-    return ranges
+# The legs hang on four pd_xor leaves with b low, whose a inputs and en are
+# switched between segments. With en low and a high on both up leaves, the
+# gate holds the legs off while every XOR input asserts UP.
+def leg_lines():
+    lines = [f"x{leg:<5} a{leg:<4} 0 en {leg:<4} vdd 0   pd_xor" for leg in LEGS]
+    return lines + [f"cw_{leg:<4} {leg:<4} 0  {{wire_cap}}" for leg in LEGS]
 
 
-# ------------------------------------------------------------------------------
-# Proportional path gated at the XORs
-# ------------------------------------------------------------------------------
-def gated_run(env, band, dac):
-    """Ring driven by four pd_xor with en = 0, the up pair set to assert."""
-    body = "\n".join([
-        ring.sources(band, dac, proportional=False),
-        "vhigh   high   0      {vdd}",
-        "xup0    high 0 0 up0 vdd 0   pd_xor",
-        "xup1    high 0 0 up1 vdd 0   pd_xor",
-        "xdn0    0    0 0 dn0 vdd 0   pd_xor",
-        "xdn1    0    0 0 dn1 vdd 0   pd_xor",
-        "cw_up0  up0  0  {wire_cap}",
-        "cw_up1  up1  0  {wire_cap}",
-        "cw_dn0  dn0  0  {wire_cap}",
-        "cw_dn1  dn1  0  {wire_cap}",
-        ring.ring_core(),
-    ])
-    stop = ring.SETTLE_TIME + (ring.PERIODS + 2) / ring.NOMINAL_HZ
-    name = f"gated_b{band}_c{dac}"
-    text = ring.deck(env["header"], env["netlist"], body, stop, ring.RING_SAVES,
-                     f"{name}.raw", title=f"ring behind gated XORs at band {band} code {dac}")
-    spice.run(text, env["folder"], name)
-    return ring.differential_frequency(spice.read_raw(env["folder"] / f"{name}.raw"))
+def leg_levels(en=0, asserted=()):
+    levels = {"en": en}
+    levels.update({f"a{leg}": int(leg in asserted) for leg in LEGS})
+    return levels
 
 
-# ------------------------------------------------------------------------------
-# Clock parent with its lane load
-# ------------------------------------------------------------------------------
-def clock_body(band, dac, phase_detector=True):
-    """The clock parent. The phase detector, with steady data and prop_en = 0,
-    loads ci, cib, cq, cqb with its samplers, retiming latches and XORs, and
-    drives up0 dn0 up1 dn1 as in the lane."""
-    lines = [
-        ring.sources(band, dac, proportional=False),
-        "xclock  nref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 band0 band1 band2",
-        "+       up0 dn0 up1 dn1 ci cib cq cqb ck2 ck2b ck_hw ck_hwb vdd 0   clock",
+def lock_run(env, band, dac):
+    """Frequencies at the lock code idle, gated and with one UP or DN leg, and the
+    DAC step in counts at the lock code and each carry, from one segmented run."""
+    pair = (dac, dac + 1) if dac < ring.CODES - 1 else (dac - 1, dac)
+    other = pair[1] if pair[0] == dac else pair[0]
+    carries = [carry for carry in CARRIES if carry != pair]
+
+    def at(code, seconds, **legs):
+        return (seconds, dict(ring.code_levels(band, code), **leg_levels(**legs)))
+
+    # The run opens on the pair's other code, so that the lock code follows a
+    # one-code step and reads within a ppm, which the gated shift needs.
+    segments = [
+        ("start", at(other, LOCK_SETTLE)),
+        ("idle", at(dac, PAIR_SETTLE)),
+        ("gated", at(dac, GATED_SETTLE, asserted=("up0", "up1"))),
+        ("other", at(other, PAIR_SETTLE)),
+        ("up", at(dac, LEG_SETTLE, en=1, asserted=("up0",))),
+        ("dn", at(dac, LEG_SETTLE, en=1, asserted=("dn0",))),
     ]
-    if phase_detector:
-        lines += [
-            "vinp    inp    0      {vdd-0.15}",
-            "vinn    inn    0      {vdd-0.25}",
-            "xpd     inp inn ci cib cq cqb 0 d0 e0 d1 e1 up0 dn0 up1 dn1 vdd 0   alexander_pd",
-        ]
-        nets = ["up0", "dn0", "up1", "dn1", "d0", "e0", "d1", "e1"]
-    else:
-        lines += [f"v{net}    {net}    0      0" for net in ("up0", "dn0", "up1", "dn1")]
-        nets = []
-    nets += ["ci", "cib", "cq", "cqb", "ck2", "ck2b", "ck_hw", "ck_hwb"]
-    lines += [f"cw_{net}  {net}  0  {{wire_cap}}" for net in nets]
-    return "\n".join(lines)
+    for low, high in carries:
+        segments += [(low, at(low, CARRY_SETTLE[0])), (high, at(high, CARRY_SETTLE[1]))]
+
+    body = ring.supply_lines() + leg_lines() + [ring.ring_core()]
+    nets = ring.CODE_NETS + ["en"] + [f"a{leg}" for leg in LEGS]
+    frequencies = ring.segment_run(env["header"], env["netlist"], env["folder"],
+                                   f"lock_b{band}_c{dac}", [step for _, step in segments],
+                                   body, nets, title=f"ring steps at band {band} code {dac}")
+    measured = dict(zip([label for label, _ in segments], frequencies))
+    counts = {pair: abs(measured["other"] / measured["idle"] - 1.0) / ring.COUNT}
+    for low, high in carries:
+        counts[(low, high)] = abs(measured[high] / measured[low] - 1.0) / ring.COUNT
+    return measured, counts, frequencies
 
 
-def clock_run(env, band, dac, name, stop, saves, phase_detector=True):
-    text = ring.deck(env["header"], env["netlist"], clock_body(band, dac, phase_detector),
-                     stop, saves, f"{name}.raw", prefix="xclock",
-                     parents=CLOCK_PARENTS if phase_detector else CLOCK_PARENTS[:3],
-                     title=f"clock at band {band} code {dac}")
-    spice.run(text, env["folder"], name)
-    return spice.read_raw(env["folder"] / f"{name}.raw")
-
-
+# ------------------------------------------------------------------------------
+# Clock phases with the lane load
+# ------------------------------------------------------------------------------
 def clock_phases(env, band, dac):
     """I to Q skew and the duty cycle furthest from 50% at the sampler clock pins."""
-    stop = CLOCK_SETTLE + (CLOCK_PERIODS + 2) / TARGET_HZ
-    wave = clock_run(env, band, dac, "clock_phases", stop,
-                     ["v(ci)", "v(cib)", "v(cq)", "v(cqb)"])
+    wave = ring.loaded_run(env["header"], env["netlist"], env["folder"], band, dac,
+                           ring.LOADED_STOP)
     late = wave["time"] >= CLOCK_SETTLE
     t = wave["time"][late]
     level = env["vdd"] / 2
@@ -128,7 +107,7 @@ def clock_phases(env, band, dac):
                              level, period / 2, skip=0)
         if abs(error) > period / 8:
             raise bench.BenchError(f"{complement} rises {error * 1e12:+.1f} ps from half a "
-                             f"period after {phase}")
+                                   f"period after {phase}")
 
     # cq must follow ci by a quarter period, so a reversed rotation reads T/2 off
     skew = abs(measure.skew(t, wave["v(ci)"][late], wave["v(cq)"][late], level,
@@ -138,21 +117,29 @@ def clock_phases(env, band, dac):
     return skew, max(duties, key=lambda duty: abs(duty - 50.0))
 
 
+# ------------------------------------------------------------------------------
+# Divider at the highest frequency
+# ------------------------------------------------------------------------------
 def divider_error(env, band, dac, f_expected):
     """ck_hw rising edges in a window of 16 ring cycles, against 4."""
-    stop = ring.SETTLE_TIME + (DIVIDER_RING_CYCLES + 3) / f_expected
-    wave = clock_run(env, band, dac, "divider", stop, ["v(ci)", "v(ck_hw)"],
-                     phase_detector=False)
+    stop = DIVIDER_SETTLE + (DIVIDER_CYCLES + 1.5) / f_expected
+    body = "\n".join([ring.sources(band, dac, proportional=False)] + ring.clock_lines())
+    name = f"divider_b{band}_c{dac}"
+    text = ring.held_deck(env["header"], env["netlist"], body, stop,
+                          ["v(ci)", "v(ck_hw)"], f"{name}.raw", prefix="xclock",
+                          parents=ring.CLOCK_PARENTS,
+                          title=f"divider at band {band} code {dac}")
+    wave = ring.run_deck(text, env["folder"], name, stop)
     t, level = wave["time"], env["vdd"] / 2
     ci_edges = measure.crossings(t, wave["v(ci)"], level, "rise")
-    ci_edges = ci_edges[ci_edges >= ring.SETTLE_TIME]
-    if ci_edges.size < DIVIDER_RING_CYCLES + 1:
+    ci_edges = ci_edges[ci_edges >= DIVIDER_SETTLE]
+    if ci_edges.size < DIVIDER_CYCLES + 1:
         raise bench.BenchError(f"only {ci_edges.size} ci edges after settling, "
-                         f"{DIVIDER_RING_CYCLES + 1} are needed")
-    start, end = ci_edges[0], ci_edges[DIVIDER_RING_CYCLES]
+                               f"{DIVIDER_CYCLES + 1} are needed")
+    start, end = ci_edges[0], ci_edges[DIVIDER_CYCLES]
     hw_edges = measure.crossings(t, wave["v(ck_hw)"], level, "rise")
     counted = ((hw_edges >= start) & (hw_edges < end)).sum()
-    return abs(int(counted) - DIVIDER_RING_CYCLES / 4), (DIVIDER_RING_CYCLES / (end - start))
+    return abs(int(counted) - DIVIDER_CYCLES / 4), DIVIDER_CYCLES / (end - start)
 
 
 # ------------------------------------------------------------------------------
@@ -165,9 +152,8 @@ def latched_start_failures(env, table):
         stop = LATCHED_AFTER + (LATCHED_CYCLES + 2) / table(band, dac)
         text = ring.ring_deck(env["header"], env["netlist"], band, dac, f"{name}.raw",
                               stop=stop, start=ring.LATCHED_START)
-        spice.run(text, env["folder"], name)
-        cycles = ring.full_swing_cycles(spice.read_raw(env["folder"] / f"{name}.raw"),
-                                        after=LATCHED_AFTER)
+        wave = ring.run_deck(text, env["folder"], name, stop)
+        cycles = ring.full_swing_cycles(wave, after=LATCHED_AFTER)
         print(f"latched start at band {band} code {dac}: {cycles} full-swing cycles "
               f"after {LATCHED_AFTER * 1e9:g} ns")
         if cycles < LATCHED_CYCLES:
@@ -180,59 +166,51 @@ def latched_start_failures(env, table):
 # ------------------------------------------------------------------------------
 def main():
     env = bench.environment("ring")
-    table = ring.RingTable(env["header"], env["netlist"], env["folder"])
+    args = (env["header"], env["netlist"], env["folder"])
+    table = RingTable(ring.measure_table(*args, TABLE_CODES),
+                      lambda band, code: ring.measure_code(*args, band, code))
 
     # lock codes
-    band, dac, f_lock = ring.find_codes(env["header"], env["netlist"], env["folder"],
-                                        TARGET_HZ, table=table)
+    band, dac, f_lock = ring.find_codes(*args, TARGET_HZ, table=table)
     print(f"lock codes: band {band}, code {dac}, {f_lock / 1e9:.5f} GHz")
 
     # range and cover
-    ranges = band_ranges(table, band)
-    f_low = table(ring.BANDS - 1, 0)
-    f_high = table(0, ring.CODES - 1)
-    for number in sorted(ranges):
-        low, high = ranges[number]
+    ranges = {number: table.band_range(number) for number in range(ring.BANDS)}
+    for number, (low, high) in ranges.items():
         print(f"band {number}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    figure("f_low_ghz", f_low / 1e9)
-    figure("f_high_ghz", f_high / 1e9)
+    figure("f_low_ghz", table(ring.BANDS - 1, 0) / 1e9)
+    figure("f_high_ghz", table(0, ring.CODES - 1) / 1e9)
     figure("cover_pct", ring.cover_percent(ranges.values(), WINDOW_LOW, WINDOW_HIGH))
 
-    # proportional step
-    f_up = ring.run_ring(env["header"], env["netlist"], env["folder"], band, dac, up=(1, 0))
-    f_dn = ring.run_ring(env["header"], env["netlist"], env["folder"], band, dac, dn=(1, 0))
-    figure("prop_up_pct", 100.0 * (f_up / f_lock - 1.0))
-    figure("prop_down_pct", 100.0 * (1.0 - f_dn / f_lock))
+    # proportional step, gated path and DAC steps
+    steps, counts, lock_frequencies = lock_run(env, band, dac)
+    f_idle = steps["idle"]
+    figure("prop_up_pct", 100.0 * (steps["up"] / f_idle - 1.0))
+    figure("prop_down_pct", 100.0 * (1.0 - steps["dn"] / f_idle))
+    for (low, high), value in counts.items():
+        print(f"dac step {low} to {high}: {value:.3f} counts")
+    figure("dac_step_counts", max(counts.values()))
+    figure("prop_off_error_pct", 100.0 * abs(steps["gated"] - f_idle) / f_idle)
 
-    # DAC steps at the lock code and the major carries
-    pairs = [(dac, dac + 1) if dac < ring.CODES - 1 else (dac - 1, dac)] + list(CARRIES)
-    steps = {}
-    for low, high in pairs:
-        steps[(low, high)] = abs(table(band, high) / table(band, low) - 1.0) / ring.COUNT
-        print(f"dac step {low} to {high}: {steps[(low, high)]:.2f} counts")
-    figure("dac_step_counts", max(steps.values()))
-
-    # gated proportional path
-    f_gated = gated_run(env, band, dac)
-    figure("prop_off_error_pct", 100.0 * abs(f_gated - f_lock) / f_lock)
-
-    # clock phases with the lane load
+    # clock phases and load factor with the lane load
     skew, duty = clock_phases(env, band, dac)
     figure("iq_skew_ps", skew * 1e12)
     figure("duty_pct", duty)
+    factor = ring.load_factor(*args, band, dac)
+    print(f"load factor at band {band} code {dac}: {factor:.6f} "
+          f"({(factor - 1) * 1e6:+.0f} ppm)")
 
     # divider at the highest frequency
-    error, f_divider = divider_error(env, 0, ring.CODES - 1, f_high)
+    error, f_divider = divider_error(env, 0, ring.CODES - 1, table(0, ring.CODES - 1))
     print(f"divider run at {f_divider / 1e9:.4f} GHz")
-    figure("f_max_ghz", max(list(table.frequencies.values()) + [f_divider]) / 1e9)
+    measured = list(table.points.values()) + lock_frequencies + [f_divider]
+    figure("f_max_ghz", max(measured) / 1e9)
     figure("div_error_cycles", error)
 
     # start from the latched common-mode state
     figure("latched_start_failures", latched_start_failures(env, table))
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s in "
-          f"{len(table.frequencies) + 7} runs")
+    for name, stop, cpu in ring.run_log():
+        print(f"run {name}: {stop * 1e9:.2f} ns, {cpu:.0f} CPU s")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
 # ==============================================================================
 # tests/test_ring.py   Ring measures and code search without ngspice
 # ==============================================================================
+import math
+
 import numpy
 import pytest
 
 from vaskor import ring
+from vaskor.ringtable import RingTable
 
 GHZ        = 1e9
 WINDOW     = (4.15e9, 4.35e9)
@@ -12,6 +15,7 @@ STEP       = 0.5e-12
 F0         = 4.6e9
 BAND_STEP  = 0.07
 CODE_STEP  = 0.0004
+UI         = 0.5 / 4.25e9
 
 
 # ------------------------------------------------------------------------------
@@ -57,43 +61,349 @@ def test_cover_percent_rejects_a_reversed_range():
 
 
 # ------------------------------------------------------------------------------
-# Differential frequency
+# Synthetic ring
 # ------------------------------------------------------------------------------
-def ring_wave(early_hz, late_hz, settle, stop, swing=0.2, common=0.35):
-    """ri and rib in antiphase, at early_hz before settle and late_hz after it."""
-    t = numpy.arange(0.0, stop, STEP)
-    phase = 2 * numpy.pi * numpy.where(t < settle, early_hz * t,
-                                       early_hz * settle + late_hz * (t - settle))
-    ripple = 0.05 * numpy.sin(2 * numpy.pi * 9.1e9 * t)
+def taps(t, cycles, prefix=""):
+    """Ring taps for a phase in cycles, I and Q a quarter period apart, with a
+    third harmonic so that the waves are not pure sines."""
+    def shape(angle):
+        return numpy.sin(angle) + 0.15 * numpy.sin(3 * angle)
+
+    angle = 2 * numpy.pi * cycles
+    lead = f"{prefix}." if prefix else ""
     return {
         "time": t,
-        "v(ri)": common + ripple + swing * numpy.sin(phase),
-        "v(rib)": common + ripple - swing * numpy.sin(phase),
-        "v(vring)": numpy.full(t.size, 0.5),
+        f"v({lead}ri)": 0.2 + 0.2 * shape(angle),
+        f"v({lead}rib)": 0.2 - 0.2 * shape(angle),
+        f"v({lead}rq)": 0.2 + 0.2 * shape(angle - numpy.pi / 2),
+        f"v({lead}rqb)": 0.2 - 0.2 * shape(angle - numpy.pi / 2),
+        "v(vring)": numpy.full(t.size, 0.41),
     }
 
 
-def test_differential_frequency_after_settle():
-    stop = ring.SETTLE_TIME + (ring.PERIODS + 2) / ring.NOMINAL_HZ
-    wave = ring_wave(2.9e9, 4.25e9, ring.SETTLE_TIME, stop)
-    assert ring.differential_frequency(wave) == pytest.approx(4.25e9, rel=1e-5)
+def simulator_time(stop, step=1e-12):
+    """Time points about 1 ps apart with a little jitter, as ngspice leaves them."""
+    count = int(round(stop / step))
+    jitter = 0.3 * numpy.sin(numpy.arange(count + 1) * 0.7)
+    jitter[[0, -1]] = 0.0
+    return (numpy.arange(count + 1) + jitter) * stop / count
 
 
-def test_differential_frequency_with_its_own_settle_and_nodes():
-    wave = ring_wave(6.1e9, 3.7e9, 1.5e-9, 4e-9)
-    wave["v(rq)"], wave["v(rqb)"] = wave.pop("v(ri)"), wave.pop("v(rib)")
-    frequency = ring.differential_frequency(wave, "v(rq)", "v(rqb)", settle=1.5e-9)
-    assert frequency == pytest.approx(3.7e9, rel=1e-5)
+def settling_cycles(t, frequencies, starts, tau=15e-12):
+    """Cycles of a ring that moves to each frequency at each start, settling with tau."""
+    rate = numpy.full(t.size, frequencies[0])
+    for previous, frequency, start in zip(frequencies, frequencies[1:], starts[1:]):
+        after = t >= start
+        rate[after] = frequency + (previous - frequency) * numpy.exp(-(t[after] - start) / tau)
+    cycles = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (rate[1:] + rate[:-1]) * numpy.diff(t))))
+    return cycles + 0.13
 
 
-def test_differential_frequency_rejects_missing_or_flat_waves():
-    wave = ring_wave(4.25e9, 4.25e9, 1e-9, 3e-9)
-    with pytest.raises(ValueError):
-        ring.differential_frequency(dict(wave, **{"v(rib)": wave["v(ri)"]}))
-    with pytest.raises(ValueError):
-        ring.differential_frequency(wave, settle=5e-9)
-    with pytest.raises(KeyError):
-        ring.differential_frequency({"time": wave["time"], "v(ri)": wave["v(ri)"]})
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+def test_crossings_of_a_sine_within_a_femtosecond():
+    t = simulator_time(3e-9)
+    frequency = 4.3e9
+    v = 0.3 * numpy.sin(2 * numpy.pi * frequency * (t - 7e-12))
+    rises = ring.crossings(t, v, 0.0, "rise")
+    falls = ring.crossings(t, v, 0.0, "fall")
+    expected_rises = 7e-12 + numpy.arange(rises.size) / frequency
+    expected_falls = 7e-12 + (numpy.arange(falls.size) + 0.5) / frequency
+    assert numpy.max(numpy.abs(rises - expected_rises)) < 1e-15
+    assert numpy.max(numpy.abs(falls - expected_falls)) < 1e-15
+
+
+def test_crossings_at_a_level():
+    t = simulator_time(2.2e-9)
+    v = 0.35 + 0.35 * numpy.sin(2 * numpy.pi * 1e9 * t)
+    assert ring.crossings(t, v, 0.35, "rise") == pytest.approx([1e-9, 2e-9], abs=1e-15)
+    assert ring.crossings(t, v, 0.35, "fall") == pytest.approx([0.5e-9, 1.5e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("t, v, direction", [
+    ([0, 1e-12, 2e-12], [0.1, numpy.nan, -0.1], "rise"),
+    ([0, 2e-12, 1e-12], [0.1, -0.1, 0.1], "rise"),
+    ([0, 1e-12], [0.1, -0.1, 0.2], "rise"),
+    ([0, 1e-12, 2e-12], [0.1, -0.1, 0.1], "both"),
+])
+def test_crossings_reject_garbled_waves(t, v, direction):
+    with pytest.raises(ring.RingError):
+        ring.crossings(numpy.array(t, dtype=float), numpy.array(v, dtype=float), 0.0, direction)
+
+
+# ------------------------------------------------------------------------------
+# Segment frequencies
+# ------------------------------------------------------------------------------
+SEGMENTS = [(0.0, 1.6e-9), (1.6e-9, 2.55e-9), (2.55e-9, 3.2e-9)]
+LEVELS = [4.2e9, 4.62e9, 3.96e9]
+
+
+def segmented_wave():
+    t = simulator_time(SEGMENTS[-1][1])
+    return taps(t, settling_cycles(t, LEVELS, [start for start, _ in SEGMENTS]))
+
+
+def test_segment_frequencies_read_each_level():
+    frequencies = ring.segment_frequencies(segmented_wave(), SEGMENTS)
+    assert frequencies == pytest.approx(LEVELS, rel=2e-6)
+
+
+def test_segment_frequencies_under_a_prefix_over_two_periods():
+    t = simulator_time(2e-9)
+    wave = taps(t, settling_cycles(t, [4.1e9], [0.0]), prefix="xclock")
+    frequency = ring.segment_frequencies(wave, [(0.5e-9, 2e-9)], periods=2, prefix="xclock")
+    assert frequency == pytest.approx([4.1e9], rel=2e-6)
+
+
+def test_segment_frequencies_reject_a_segment_after_the_run():
+    with pytest.raises(ring.RingError):
+        ring.segment_frequencies(segmented_wave(), [(3.0e-9, 3.4e-9)])
+
+
+def test_segment_frequencies_reject_a_segment_without_oscillation():
+    wave = segmented_wave()
+    late = wave["time"] > SEGMENTS[1][0]
+    for tap in ("v(ri)", "v(rib)"):
+        wave[tap][late] = 0.2
+    with pytest.raises(ring.RingError, match="no oscillation"):
+        ring.segment_frequencies(wave, SEGMENTS)
+
+
+def test_segment_frequencies_reject_one_tap_pair_flat():
+    wave = segmented_wave()
+    wave["v(rq)"] = wave["v(rqb)"] = numpy.full(wave["time"].size, 0.2)
+    with pytest.raises(ring.RingError):
+        ring.segment_frequencies(wave, SEGMENTS[:1])
+
+
+def test_segment_frequencies_reject_garbled_input():
+    wave = segmented_wave()
+    with pytest.raises(ring.RingError):
+        ring.segment_frequencies({key: value for key, value in wave.items() if key != "v(rq)"},
+                                 SEGMENTS)
+    wave["v(ri)"][100] = numpy.nan
+    with pytest.raises(ring.RingError):
+        ring.segment_frequencies(wave, SEGMENTS)
+    with pytest.raises(ring.RingError):
+        ring.segment_frequencies(segmented_wave(), [(1e-9, 1e-9)])
+
+
+def test_window_frequency_rejects_taps_that_disagree():
+    edges = {"i_rise": numpy.array([0.0, 1.0]), "i_fall": numpy.array([0.5, 1.5]),
+             "q_rise": numpy.array([0.25, 1.25]), "q_fall": numpy.array([0.75, 1.85])}
+    with pytest.raises(ring.RingError, match="disagree"):
+        ring.window_frequency(edges, -0.1, 2.0)
+
+
+# ------------------------------------------------------------------------------
+# Segment plans
+# ------------------------------------------------------------------------------
+def test_table_order_sweeps_bands_at_each_code():
+    keys = [(band, code) for band in range(8) for code in (0, 128, 255)]
+    order = ring.table_order(keys)
+    assert order[:8] == [(band, 0) for band in range(7, -1, -1)]
+    assert order[8:16] == [(band, 128) for band in range(8)]
+    assert order[16:] == [(band, 255) for band in range(7, -1, -1)]
+
+
+@pytest.mark.parametrize("previous, current, expected", [
+    (None, (3, 81), ring.START_SETTLE),
+    ((3, 0), (3, 128), ring.CODE_SETTLE),
+    ((0, 0), (3, 128), ring.CODE_SETTLE),
+    ((2, 128), (3, 128), ring.BAND_UP_SETTLE),
+    ((3, 255), (2, 255), ring.BAND_DOWN_SETTLE),
+    ((3, 81), (3, 82), ring.NEAR_SETTLE),
+])
+def test_settle_time(previous, current, expected):
+    assert ring.settle_time(previous, current) == expected
+
+
+def test_pwl_lines_hold_and_switch_levels():
+    plan, windows = ring.schedule([(1e-9, {"dac0": 0, "en": 1}), (0.5e-9, {"dac0": 1}),
+                                   (0.5e-9, {"dac0": 1, "en": 0})])
+    assert numpy.allclose(windows, [(0.0, 1e-9), (1e-9, 1.5e-9), (1.5e-9, 2e-9)], atol=1e-18)
+    lines = ring.pwl_lines(plan, ["dac0", "en"])
+    assert lines[0].split("pwl")[1] == "(0 {vdd*0} 1e-09 {vdd*0} 1.01e-09 {vdd*1})"
+    assert lines[1].split("pwl")[1] == "(0 {vdd*1} 1.5e-09 {vdd*1} 1.51e-09 {vdd*0})"
+
+
+@pytest.mark.parametrize("plan", [
+    [],
+    [(1e-9, {"dac0": 0})],
+    [(0.0, {"dac0": 0}), (5e-12, {"dac0": 1})],
+    [(0.0, {"dac0": 2})],
+    [(0.0, {})],
+])
+def test_pwl_lines_reject_garbled_plans(plan):
+    with pytest.raises(ring.RingError):
+        ring.pwl_lines(plan, ["dac0"])
+
+
+def test_schedule_rejects_a_segment_without_length():
+    with pytest.raises(ring.RingError):
+        ring.schedule([(1e-9, {}), (0.0, {})])
+
+
+@pytest.mark.parametrize("codes", [[], [(8, 0)], [(0, 256)], [(1.5, 3)], [3], [(True, 0)]])
+def test_measure_table_rejects_garbled_codes(codes, tmp_path):
+    with pytest.raises(ring.RingError):
+        ring.measure_table("header", "netlist", tmp_path, codes)
+
+
+def test_code_levels():
+    levels = ring.code_levels(5, 129)
+    assert [levels[f"dac{bit}"] for bit in range(8)] == [1, 0, 0, 0, 0, 0, 0, 1]
+    assert [levels[f"band{bit}"] for bit in range(3)] == [1, 0, 1]
+
+
+# ------------------------------------------------------------------------------
+# Runs that end early
+# ------------------------------------------------------------------------------
+def test_run_deck_rejects_a_run_that_ends_early(monkeypatch, tmp_path):
+    short = {"time": numpy.linspace(0.0, 1.2e-9, 50), "v(ri)": numpy.zeros(50)}
+    monkeypatch.setattr(ring.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(ring.spice, "read_raw", lambda path: short)
+    with pytest.raises(ring.RingError, match="ends at"):
+        ring.run_deck("* early end test", tmp_path, "early", 2e-9)
+
+
+def test_run_deck_reads_a_finished_run_once(monkeypatch, tmp_path):
+    calls = []
+    whole = {"time": numpy.linspace(0.0, 2e-9, 50)}
+    monkeypatch.setattr(ring.spice, "run", lambda text, folder, name: calls.append(name))
+    monkeypatch.setattr(ring.spice, "read_raw", lambda path: whole)
+    first = ring.run_deck("* finished run test", tmp_path, "whole", 2e-9)
+    second = ring.run_deck("* finished run test", tmp_path, "whole", 2e-9)
+    assert first is second and calls == ["whole"]
+
+
+# ------------------------------------------------------------------------------
+# Votes and the phase advance
+# ------------------------------------------------------------------------------
+def advance_profile(t, edges, latencies, peaks, settled, tau=120e-12):
+    """Phase advance in s: a ramp over the 2 UI leg from each later edge plus its
+    latency to its peak, then an exponential tail to its settled level."""
+    advance = numpy.zeros_like(t)
+    level = 0.0
+    for edge, latency, peak, final in zip(edges, latencies, peaks, settled):
+        start = edge + latency * UI
+        end = start + 2 * UI
+        ramp = (t >= start) & (t < end)
+        advance[ramp] = level + peak * (t[ramp] - start) / (end - start)
+        after = t >= end
+        advance[after] = level + final + (peak - final) * numpy.exp(-(t[after] - end) / tau)
+        level += final
+    return advance
+
+
+def vote_waves(advance_sign=1.0, latencies=(0.78, 0.71)):
+    t = simulator_time(3.4e-9, 0.5e-12)
+    cycles = 4.25e9 * t + 0.3
+    edges = (1.0e-9, 1.0e-9 + 7 * UI)
+    advance = advance_sign * advance_profile(t, edges, latencies, (1.7e-12, -2.1e-12),
+                                             (1.25e-12, -1.5e-12))
+    reference = taps(t, cycles, prefix="xclock")
+    votes = taps(t, cycles + 4.25e9 * advance, prefix="xclock")
+    return reference, votes, edges
+
+
+def test_phase_advance_follows_the_profile():
+    reference, votes, edges = vote_waves()
+    times, advance = ring.phase_advance(reference, votes, prefix="xclock")
+    expected = advance_profile(times, edges, (0.78, 0.71), (1.7e-12, -2.1e-12),
+                               (1.25e-12, -1.5e-12))
+    assert numpy.max(numpy.abs(advance - expected)) < 0.01e-12
+    assert numpy.all(numpy.diff(times) > 0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_vote_response_gives_steps_and_latency(sign):
+    reference, votes, (up_edge, dn_edge) = vote_waves(sign)
+    times, advance = ring.phase_advance(reference, votes, prefix="xclock")
+    up, up_latency, level = ring.vote_response(times, advance, up_edge, UI, 0.0)
+    dn, dn_latency, _ = ring.vote_response(times, advance, dn_edge, UI, level)
+
+    # a ring with its legs swapped reads the opposite signs and the same latency
+    assert up == pytest.approx(sign * 1.25e-12 / (2 * UI), rel=0.01)
+    assert dn == pytest.approx(-sign * 1.5e-12 / (2 * UI), rel=0.01)
+    assert up_latency == pytest.approx(0.78, abs=0.02)
+    assert dn_latency == pytest.approx(0.71, abs=0.02)
+    assert level == pytest.approx(sign * 1.25e-12, abs=0.01e-12)
+
+
+def test_vote_response_tells_a_late_leg_from_an_early_one():
+    reference, votes, (up_edge, _) = vote_waves(latencies=(1.6, 0.71))
+    times, advance = ring.phase_advance(reference, votes, prefix="xclock")
+    _, latency, _ = ring.vote_response(times, advance, up_edge, UI, 0.0)
+    assert latency == pytest.approx(1.6, abs=0.02)
+
+
+def test_vote_response_rejects_a_dead_leg():
+    t = simulator_time(3.4e-9, 0.5e-12)
+    reference = taps(t, 4.25e9 * t, prefix="xclock")
+    times, advance = ring.phase_advance(reference, reference, prefix="xclock")
+    with pytest.raises(ring.RingError, match="no response"):
+        ring.vote_response(times, advance, 1.0e-9, UI, 0.0)
+
+
+def test_vote_response_rejects_garbled_input():
+    reference, votes, (up_edge, _) = vote_waves()
+    times, advance = ring.phase_advance(reference, votes, prefix="xclock")
+    with pytest.raises(ring.RingError):
+        ring.vote_response(times, advance, up_edge, -UI, 0.0)
+    with pytest.raises(ring.RingError):
+        ring.vote_response(times, advance, 3.3e-9, UI, 0.0)
+    with pytest.raises(ring.RingError):
+        ring.phase_advance(reference, {"time": reference["time"]}, prefix="xclock")
+
+
+def test_tail_level_of_an_exponential():
+    t = numpy.linspace(0.0, 400e-12, 30)
+    assert ring._tail_level(t, 1.1e-12 + 0.4e-12 * numpy.exp(-t / 110e-12), 0.0, 400e-12) \
+        == pytest.approx(1.1e-12, abs=0.002e-12)
+
+
+def clock_reference(stop=2.5e-9, frequency=4.25e9):
+    """ci, cq and cib as rail-to-rail squares, cq a quarter and cib half a period late."""
+    t = simulator_time(stop)
+    period = 1.0 / frequency
+
+    def square(delay):
+        return 0.7 * ((((t - delay) / period) % 1.0) < 0.5)
+
+    return {"time": t, "v(vdd)": numpy.full(t.size, 0.7), "v(ci)": square(0.05e-9),
+            "v(cq)": square(0.05e-9 + period / 4), "v(cib)": square(0.05e-9 + period / 2)}
+
+
+def test_vote_changes_fall_between_the_sampling_edges():
+    period = 1.0 / 4.25e9
+    changes, (up_edge, dn_edge), ui = ring.vote_changes(clock_reference())
+    first_ci = 0.05e-9 + math.ceil((ring.VOTE_START - 0.05e-9) / period) * period
+    assert ui == pytest.approx(period / 2, rel=1e-3)
+    assert up_edge == pytest.approx(first_ci + period / 4, abs=2e-12)
+    assert changes[0] == pytest.approx(first_ci + period / 8, abs=2e-12)
+    dn_ci = first_ci + ring.VOTE_WORDS * period
+    assert dn_edge == pytest.approx(dn_ci + period / 2, abs=2e-12)
+    assert changes[1] == pytest.approx(dn_ci + 3 * period / 8, abs=2e-12)
+
+
+def test_vote_changes_reject_a_short_reference():
+    with pytest.raises(ring.RingError):
+        ring.vote_changes(clock_reference(stop=0.9e-9))
+
+
+def test_data_lines_alternate_levels():
+    lines = ring.data_lines((1e-9, 2e-9))
+    assert "pwl(0 {vdd-0.15} 9.9e-10 {vdd-0.15} 1.01e-09 {vdd-0.25} 1.99e-09 {vdd-0.25} " \
+           "2.01e-09 {vdd-0.15})" in lines[0]
+    assert lines[2].startswith("vinn") and "pwl(0 {vdd-0.25} 9.9e-10 {vdd-0.25}" in lines[2]
+
+
+@pytest.mark.parametrize("changes", [(2e-9, 1e-9), (5e-12,), (numpy.nan,), (1e-9, 1.01e-9)])
+def test_data_lines_reject_garbled_changes(changes):
+    with pytest.raises(ring.RingError):
+        ring.data_lines(changes)
 
 
 # ------------------------------------------------------------------------------
@@ -169,45 +479,48 @@ def test_latched_start_splits_ri_and_rib():
     assert text.count("v(") == len(ring.LATCHED_START)
 
 
+def test_lane_start_holds_the_taps_and_coupled_inputs():
+    text = ring.lane_start("xrx.xclock")[0]
+    assert "v(xrx.xclock.ri)={0*vdd}" in text
+    assert "v(xrx.xclock.xbi.g1)={0.2*vdd}" in text
+    assert "v(xrx.xclock.xbq.g1)={0.8*vdd}" in text
+    assert "vring" not in text and "pbias" not in text
+
+
 def test_initial_conditions_reject_a_value_that_is_not_a_number():
     with pytest.raises(ValueError):
         ring.initial_conditions("", {"ri": "high"})
+    with pytest.raises(ValueError):
+        ring.initial_conditions("", {"ri": numpy.nan})
 
 
 # ------------------------------------------------------------------------------
 # Code search on a model ring
 # ------------------------------------------------------------------------------
-class ModelTable:
-    """Stands in for RingTable with a frequency that rises with code and falls with band."""
-
-    def __init__(self, curve=0.0):
-        self.curve = curve
-        self.frequencies = {}
-
-    def frequency(self, band, dac):
-        ring._check_codes(band, dac)
-        return F0 * (1 - BAND_STEP * band) * (1 + CODE_STEP * dac - self.curve * dac ** 2)
-
-    def __call__(self, band, dac):
-        self.frequencies[(band, dac)] = self.frequency(band, dac)
-        return self.frequencies[(band, dac)]
+def model_frequency(band, dac, curve=0.0):
+    ring._check_codes(band, dac)
+    return F0 * (1 - BAND_STEP * band) * (1 + CODE_STEP * dac - curve * dac ** 2)
 
 
-def nearest_code(table, band, target_hz):
-    return min(range(ring.CODES), key=lambda code: abs(table.frequency(band, code) - target_hz))
+def model_table(curve=0.0):
+    return RingTable({}, lambda band, dac: model_frequency(band, dac, curve))
+
+
+def nearest_code(band, target_hz, curve=0.0):
+    return min(range(ring.CODES), key=lambda code: abs(model_frequency(band, code, curve)
+                                                        - target_hz))
 
 
 def search(table, target_hz):
     band, dac, frequency = ring.find_codes("header", "netlist", "folder", target_hz,
                                            table=table)
-    assert frequency == table.frequency(band, dac)
+    assert frequency == model_frequency(band, dac)
     return band, dac
 
 
 @pytest.mark.parametrize("band, dac", [(0, 37), (3, 100), (5, 128), (7, 201)])
 def test_search_inside_one_band(band, dac):
-    table = ModelTable()
-    assert search(table, table.frequency(band, dac)) == (band, dac)
+    assert search(model_table(), model_frequency(band, dac)) == (band, dac)
 
 
 @pytest.mark.parametrize("lower", range(ring.BANDS - 1))
@@ -215,15 +528,14 @@ def test_search_inside_one_band(band, dac):
 def test_band_search_keeps_the_nearer_bracket(lower, fraction):
     # The target lies between the code-128 frequencies of two adjacent bands,
     # a quarter of the way from one of them, and both bands can reach it.
-    table = ModelTable()
-    fast, slow = table.frequency(lower, 128), table.frequency(lower + 1, 128)
+    fast, slow = model_frequency(lower, 128), model_frequency(lower + 1, 128)
     target = fast * (slow / fast) ** fraction
     expected = lower if fraction < 0.5 else lower + 1
 
-    assert ring._band_for(table, target) == expected
-    band, dac = search(ModelTable(), target)
-    assert (band, dac) == (expected, nearest_code(table, expected, target))
-    assert table.frequency(band, dac) == pytest.approx(target, rel=CODE_STEP / 2)
+    assert ring._band_for(model_table(), target) == expected
+    band, dac = search(model_table(), target)
+    assert (band, dac) == (expected, nearest_code(expected, target))
+    assert model_frequency(band, dac) == pytest.approx(target, rel=CODE_STEP / 2)
 
 
 @pytest.mark.parametrize("target, expected", [
@@ -233,18 +545,23 @@ def test_band_search_keeps_the_nearer_bracket(lower, fraction):
     (F0 * 0.45, (7, 0)),
 ])
 def test_search_near_both_ends(target, expected):
-    assert search(ModelTable(), target) == expected
+    assert search(model_table(), target) == expected
 
 
 @pytest.mark.parametrize("target", [4.15e9, 4.25e9, 4.35e9, 2.9e9, 3.3e9])
 def test_code_search_on_a_curved_dac(target):
-    table = ModelTable(curve=6e-7)
+    table = model_table(curve=6e-7)
     band = ring._band_for(table, target)
-    assert ring._code_for(table, band, target) == nearest_code(table, band, target)
+    assert ring._code_for(table, band, target) == nearest_code(band, target, curve=6e-7)
 
 
-@pytest.mark.parametrize("target", [0.0, -4.25e9, numpy.nan, "4.25e9"])
+@pytest.mark.parametrize("target", [0.0, -4.25e9, numpy.nan, "4.25e9", None])
 def test_search_rejects_a_garbled_target(target):
-    with pytest.raises((ValueError, ArithmeticError, TypeError)):
-        ring.find_codes("header", "netlist", "folder", target, table=ModelTable())
+    with pytest.raises(ring.RingError):
+        ring.find_codes("header", "netlist", "folder", target, table=model_table())
 
+
+def test_search_needs_a_measure_callback():
+    points = {(band, code): model_frequency(band, code) for band in range(8) for code in (0, 255)}
+    with pytest.raises(ring.RingError):
+        ring.find_codes("header", "netlist", "folder", 4.25e9, table=RingTable(points))

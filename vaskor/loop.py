@@ -76,12 +76,14 @@ class Loop:
     leg for LEG_UI, starting latency_ui after the later of its two sampling
     instants. offsets_v are the input offsets of the samplers d0, e0, d1, e1.
     noise_v is input-referred noise and jitter_ui white jitter of each sampling
-    instant, both Gaussian and drawn from the seeded generator.
+    instant, both Gaussian and drawn from the seeded generator. With record
+    set, phases and times keep the ring's phase and the time at each UI.
     """
 
     def __init__(self, wave, up_step, dn_step, latency_ui, noise_v=0.0,
                  offsets_v=(0.0, 0.0, 0.0, 0.0), jitter_ui=0.0, data_ppm=0.0,
-                 phase_ui=0.5, seed=1, sj_amplitude_ui=0.0, sj_frequency_hz=0.0):
+                 phase_ui=0.5, seed=1, sj_amplitude_ui=0.0, sj_frequency_hz=0.0,
+                 record=False):
         if not isinstance(wave, SamplerWave):
             raise LoopError("wave must be a SamplerWave")
         self.wave = wave
@@ -108,6 +110,8 @@ class Loop:
         self.time = 0.0
         self.pending = [0.0] * HORIZON
         self.last_edge = None
+        self.phases = [] if record else None
+        self.times = [] if record else None
 
     def _schedule(self, start, step):
         end = start + LEG_UI
@@ -135,10 +139,14 @@ class Loop:
         omega = 2.0 * math.pi * self.sj_frequency
         data, edge = [], []
         start_time = self.time
+        phases, times = self.phases, self.times
 
         for index in range(count):
             k = self.bit
             position = k + self.phase
+            if phases is not None:
+                phases.append(self.phase)
+                times.append(self.time)
             if sj:
                 position -= sj * math.sin(omega * self.time)
             side = 2 * (k & 1)

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# receiver.py   Model and lane benches of the whole receiver
+# ==============================================================================
+import json
+import pathlib
+import sys
+
+ROOT = pathlib.Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from vaskor import bench, cosim, driver, lane, model, ring  # noqa: E402
+from vaskor.ringtable import RingTable  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+TARGET_HZ    = 4.25e9
+TABLE_CODES  = [(band, code) for band in range(8) for code in (0, 128, 255)]
+CORRECTION   = (4, 128)
+CLOCK_STOP   = lane.EARLIEST + 12 * lane.UI
+
+
+def figure(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def clock_pieces(env, band, code):
+    """Load factor, signed proportional steps and latency at one code."""
+    args = (env["header"], env["netlist"], env["folder"])
+    factor = ring.load_factor(*args, band, code)
+    up_step, dn_step, latency = ring.proportional(*args, band, code)
+    print(f"clock at band {band} code {code}: load factor {factor:.6f}, UP {up_step * 100:+.3f}%, "
+          f"DN {dn_step * 100:+.3f}%, latency {latency:.2f} UI")
+    return factor, up_step, dn_step, latency
+
+
+def nearest_code(table, target):
+    """Band and code whose table frequency is nearest target."""
+    return min(((band, code) for band in range(8) for code in range(256)),
+               key=lambda key: abs(table(*key) - target))
+
+
+# ------------------------------------------------------------------------------
+# Model bench: the model from this corner's transistors, and the logic on it
+# ------------------------------------------------------------------------------
+def model_bench(env):
+    args = (env["header"], env["netlist"], env["folder"])
+    ring_only = RingTable(ring.measure_table(*args, TABLE_CODES))
+    band, code = nearest_code(ring_only, TARGET_HZ)
+    factor, up_step, dn_step, latency = clock_pieces(env, band, code)
+    table = ring_only.scaled(factor)
+
+    case = model.measure_case(env, table, factor, up_step, dn_step, latency)
+    (env["folder"] / "case.json").write_text(json.dumps(case, indent=1))
+
+    result = cosim.run(case, "wake", env["folder"] / "logic")
+    if result["lock_s"] is None:
+        print(f"no lock within the {cosim.HORIZON_S * 1e6:.0f} us horizon; lock_cold_us "
+              f"prints the horizon, a lower bound")
+        figure("lock_cold_us", cosim.HORIZON_S * 1e6)
+    else:
+        figure("lock_cold_us", result["lock_s"] * 1e6)
+        figure("wake_data_us", result["wake_data_s"] * 1e6)
+        figure("wake_lock_us", result["wake_lock_s"] * 1e6)
+        print(f"lock low throughout IDLE and WAKE: {result['lock_low_in_idle']}")
+    figure("jtol_uipp", model.jitter_tolerance(case))
+
+
+# ------------------------------------------------------------------------------
+# Lane bench: codes and phase from the logic on the model, then the transistors
+# ------------------------------------------------------------------------------
+def lane_bench(env):
+    args = (env["header"], env["netlist"], env["folder"])
+    factor, up_step, dn_step, latency = clock_pieces(env, *CORRECTION)
+    case = model.measure_case(env, None, factor, up_step, dn_step, latency)
+    lazy = {"header": env["header"], "netlist": env["netlist"], "folder": str(env["folder"])}
+
+    # codes and locked phase of each channel from the logic on the model
+    locked = {}
+    for channel in ("long", "short"):
+        locked[channel] = cosim.run(case, "cold_lock", env["folder"] / f"logic_{channel}",
+                                    lazy_ring=lazy, mode=channel)
+        if locked[channel]["lock_s"] is None:
+            raise bench.BenchError(f"the logic found no lock on the model in {channel} mode")
+    band, dac = locked["long"]["band"], locked["long"]["dac"]
+    print(f"codes from the logic on the model: band {band}, dac {dac}; locked phase "
+          f"{locked['long']['phase']:.3f} UI long, {locked['short']['phase']:.3f} UI short")
+
+    # ring phase from the same start as the lane, with its whole clock load
+    frequency, edges = ring.loaded_clock(*args, band, dac, CLOCK_STOP)
+    figure("ring_error_ppm", (frequency / TARGET_HZ - 1) * 1e6, 4)
+
+    bits = driver.prbs7(lane.SENT_BITS)
+    results = {}
+    for channel in ("long", "short"):
+        wave = case["waves"][channel]
+        target = locked[channel]["phase"] + lane.START_OFFSET[channel]
+        t_source = lane.align_source(edges, target, case["aperture_s"], wave["delay_ui"],
+                                     lane.EARLIEST)
+        print(f"{channel}: data source delayed to {t_source * 1e12:.1f} ps so that sampling "
+              f"starts {lane.START_OFFSET[channel]:+.2f} UI from the model's lock")
+        results[channel] = lane.run(env, channel, band, dac, bits, t_source,
+                                    locked[channel]["phase"], case["aperture_s"],
+                                    wave["delay_ui"], ring.lane_start("xrx.xclock"))
+
+    for channel in ("long", "short"):
+        figure(f"errors_{channel}", results[channel]["errors"])
+        figure(f"bits_{channel}", results[channel]["bits"])
+        figure(f"pull_in_{channel}_ui", results[channel]["pull_in"], 4)
+        figure(f"phase_offset_{channel}_ui", results[channel]["phase_offset"], 4)
+    uis = sum(result["uis"] for result in results.values())
+    cpu = sum(result["cpu"] for result in results.values())
+    print(f"whole-receiver transient {uis:.0f} UI, {cpu:.0f} CPU s, {cpu / uis:.2f} CPU s a UI")
+    if env["corner"] == "tt":
+        figure("energy_pj_per_bit", results["long"]["energy"], 4)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    benches = {"model": model_bench, "lane": lane_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        raise bench.BenchError("usage: receiver.py model|lane")
+    env = bench.environment(sys.argv[1])
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    benches[sys.argv[1]](env)
+
+
+if __name__ == "__main__":
+    bench.run(main, sys.argv[1] if len(sys.argv) > 1 else "receiver")

@@ -1,0 +1,263 @@
+# ==============================================================================
+# tests/test_frontend.py   Front-end measures on known signals
+# ==============================================================================
+import math
+import os
+import pathlib
+import shutil
+
+import numpy
+import pytest
+
+from vaskor import driver, frontend
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI   = frontend.UI
+
+
+def write_raw(path, columns):
+    """ASCII ngspice raw file of real vectors, time first."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: test", "Date: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        for index, name in enumerate(names):
+            prefix = f"{point}" if index == 0 else ""
+            lines.append(f"{prefix}\t{columns[name][point]!r}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Small-signal pulse from a transfer
+# ------------------------------------------------------------------------------
+def flat_grid():
+    frequency = numpy.arange(frontend.AC_POINTS + 1) * frontend.AC_SPACING
+    return frequency, numpy.ones(frequency.size, dtype=complex)
+
+
+def test_flat_transfer_gives_the_driver_symbol():
+    frequency, transfer = flat_grid()
+    t, response = frontend.impulse_to_symbol(frequency, transfer)
+    amplitude = 2 * driver.LEG_AMPLITUDE
+    ramp = driver.RAMP_TIME
+    assert numpy.interp(UI / 2 + ramp / 2, t, response) == pytest.approx(amplitude, rel=0.01)
+    assert numpy.interp(ramp / 2, t, response) == pytest.approx(amplitude / 2, rel=0.02)
+    assert numpy.interp(UI + ramp / 2, t, response) == pytest.approx(amplitude / 2, rel=0.02)
+    assert abs(numpy.interp(3 * UI, t, response)) < 0.005 * amplitude
+
+
+@pytest.mark.parametrize("delay", [40e-12, 300e-12])
+def test_delay_in_the_transfer_moves_the_symbol(delay):
+    frequency, transfer = flat_grid()
+    t, response = frontend.impulse_to_symbol(frequency, transfer * numpy.exp(
+        -2j * math.pi * frequency * delay))
+    rising = t[numpy.argmax(response > driver.LEG_AMPLITUDE)]
+    assert rising == pytest.approx(delay + driver.RAMP_TIME / 2, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("gain, delay", [(0.7, 0.0), (1.3, 25e-12)])
+def test_stage_kernel_of_a_gain_and_a_delay(gain, delay):
+    frequency, _ = flat_grid()
+    pole = 10e9
+    transfer = gain * numpy.exp(-2j * math.pi * frequency * delay) / (1 + 1j * frequency / pole)
+    kernel_t, kernel = frontend.stage_kernel(frequency, transfer)
+    assert kernel.sum() == pytest.approx(gain, rel=2e-3)
+    centre = numpy.sum(kernel_t * kernel) / kernel.sum()
+    assert centre == pytest.approx(delay + 1 / (2 * math.pi * pole), abs=0.3e-12)
+    assert kernel_t[0] == pytest.approx(-frontend.KERNEL_LEAD_UI * UI, rel=1e-6)
+
+
+def test_garbled_transfer_fails():
+    frequency, transfer = flat_grid()
+    bad = transfer.copy()
+    bad[7] = math.nan
+    with pytest.raises(frontend.FrontEndError, match="not finite"):
+        frontend.impulse_to_symbol(frequency, bad)
+    with pytest.raises(frontend.FrontEndError, match="0 Hz"):
+        frontend.impulse_to_symbol(frequency + 1e6, transfer)
+    uneven = frequency.copy()
+    uneven[5] += 1e6
+    with pytest.raises(frontend.FrontEndError, match="equal steps"):
+        frontend.impulse_to_symbol(uneven, transfer)
+    with pytest.raises(frontend.FrontEndError, match="matching"):
+        frontend.impulse_to_symbol(frequency[:-1], transfer)
+
+
+# ------------------------------------------------------------------------------
+# LA figures
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("delay", [3e-12, 11e-12])
+def test_la_gain_limit_and_delay(delay):
+    ctle = numpy.linspace(-0.16, 0.16, 321)
+    static = {"ctle": ctle, "la": 0.35 * numpy.tanh(ctle / 0.03)}
+    t = numpy.arange(0, 30 * UI, 1e-12)
+    pulse_ctle = 0.14 * numpy.exp(-((t - 3 * UI) / (0.6 * UI)) ** 2)
+    pulse_la = 0.35 * numpy.tanh(numpy.interp(t - delay, t, pulse_ctle) / 0.03)
+    figures = frontend.la_figures(static, {"t": t, "ctle": pulse_ctle, "la": pulse_la})
+    assert figures["gain"] == pytest.approx(0.35 / 0.03, rel=0.01)
+    assert figures["limit_v"] == pytest.approx(0.35, rel=0.01)
+    assert figures["delay_s"] == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_la_that_does_not_amplify_fails():
+    ctle = numpy.linspace(-0.16, 0.16, 321)
+    t = numpy.arange(0, 10 * UI, 1e-12)
+    flat = {"t": t, "ctle": numpy.zeros_like(t), "la": numpy.zeros_like(t)}
+    with pytest.raises(frontend.FrontEndError, match="amplifier"):
+        frontend.la_figures({"ctle": ctle, "la": 0.5 * ctle}, flat)
+
+
+# ------------------------------------------------------------------------------
+# Bias settling
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("tau", [0.15e-9, 0.4e-9])
+def test_settle_time_of_an_exponential_envelope(tau):
+    start = 0.2e-9
+    t = numpy.arange(0, 6e-9, 1e-12)
+    envelope = 0.3 * numpy.clip(1 - numpy.exp(-(t - start) / tau), 0, None)
+    v = envelope * numpy.cos(2 * math.pi * t / (4 * UI))
+    settled = frontend.settle_time(t, v, start, window=2 * UI)
+    assert settled == pytest.approx(tau * math.log(10), abs=2 * UI)
+
+
+def test_settle_time_fails_on_a_swing_still_moving_or_absent():
+    t = numpy.arange(0, 3e-9, 1e-12)
+    growing = (t / 3e-9) * numpy.cos(2 * math.pi * t / (4 * UI))
+    with pytest.raises(frontend.FrontEndError, match="still moving"):
+        frontend.settle_time(t, growing, 0.1e-9)
+    with pytest.raises(frontend.FrontEndError, match="no swing"):
+        frontend.settle_time(t, numpy.zeros_like(t), 0.1e-9)
+    with pytest.raises(frontend.FrontEndError, match="windows"):
+        frontend.settle_time(t[:500], growing[:500], 0.1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Sampler aperture
+# ------------------------------------------------------------------------------
+def test_aperture_bracket_picks_the_flip():
+    trials = [(-5e-12, True), (3e-12, False), (1e-12, True), (8e-12, False)]
+    assert frontend.aperture_bracket(trials) == (1e-12, 3e-12)
+
+
+def test_aperture_bracket_fails_without_a_flip_or_out_of_order():
+    with pytest.raises(frontend.FrontEndError, match="bracket"):
+        frontend.aperture_bracket([(-5e-12, True), (5e-12, True)])
+    with pytest.raises(frontend.FrontEndError, match="monotonic"):
+        frontend.aperture_bracket([(-5e-12, False), (5e-12, True)])
+
+
+def test_aperture_trials_read_edges_steps_and_decisions():
+    period = frontend.RING_PERIOD
+    first = 1e-9
+    t = numpy.arange(0, first + 3 * period, 0.25e-12)
+    edges = first + numpy.arange(3) * period + 20e-12
+    clock = numpy.zeros_like(t)
+    for edge in edges:
+        clock[(t >= edge) & (t < edge + period / 2)] = 0.7
+    steps = edges + numpy.array([-10e-12, 4e-12, 2e-12])
+    diff = numpy.full_like(t, -0.1)
+    for index, step in enumerate(steps):
+        diff[t >= step] = 0.1 if index % 2 == 0 else -0.1
+    out = numpy.zeros_like(t)
+    decisions = [1, 1, 1]
+    for edge, decision in zip(edges, decisions):
+        out[t >= edge + 30e-12] = decision
+    trials, found = frontend.aperture_trials(t, clock, diff, out, 0.7, first, 3)
+    assert found == pytest.approx(edges, abs=0.5e-12)
+    assert [early for _, early in trials] == [True, False, True]
+    assert [offset for offset, _ in trials] == pytest.approx([-10e-12, 4e-12, 2e-12],
+                                                             abs=0.5e-12)
+
+
+# ------------------------------------------------------------------------------
+# Offset sigma
+# ------------------------------------------------------------------------------
+SAMPLER = """.subckt sampler inp inn clk outp outn vdd vss
+Ntail  tail   clk     vss   vss  nmos_slvt  nfin=8   l=20n
+Nin1   dp     inp     tail  vss  nmos_slvt  nfin={first}   l=20n
+Nin2   dn     inn     tail  vss  nmos_slvt  nfin={second}   l=20n
+Nnx1   setb   resetb  dp    vss  nmos_slvt  nfin=4   l=20n
+.ends sampler
+"""
+
+
+@pytest.mark.parametrize("first, second, sigma", [(8, 8, 4e-3), (2, 2, 8e-3), (4, 16, 4.472e-3),
+                                                  (16, 4, 4.472e-3)])
+def test_offset_sigma_from_fin_count(tmp_path, first, second, sigma):
+    path = tmp_path / "cells.spice"
+    path.write_text(SAMPLER.format(first=first, second=second))
+    assert frontend.offset_sigma(path) == pytest.approx(sigma, rel=1e-3)
+
+
+def test_offset_sigma_of_the_project_sampler():
+    assert frontend.offset_sigma(ROOT / "circuits" / "sampler.sp") == pytest.approx(4e-3)
+
+
+def test_offset_sigma_fails_without_a_sampler(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(frontend.FrontEndError, match="no sampler"):
+        frontend.offset_sigma(path)
+
+
+# ------------------------------------------------------------------------------
+# Raw files and logs
+# ------------------------------------------------------------------------------
+def test_read_transient_accepts_a_whole_run(tmp_path):
+    write_raw(tmp_path / "run.raw", {"time": [0.0, 1e-12, 2e-12], "v(a)": [0.0, 0.1, 0.2]})
+    waves = frontend.read_transient(tmp_path, "run", 2e-12, ["v(a)"])
+    assert list(waves["v(a)"]) == [0.0, 0.1, 0.2]
+
+
+def test_read_transient_fails_on_a_run_cut_short(tmp_path):
+    write_raw(tmp_path / "run.raw", {"time": [0.0, 1e-12, 2e-12], "v(a)": [0.0, 0.1, 0.2]})
+    with pytest.raises(frontend.FrontEndError, match="cut short"):
+        frontend.read_transient(tmp_path, "run", 5e-12, ["v(a)"])
+
+
+def test_read_transient_fails_without_the_wanted_vector(tmp_path):
+    write_raw(tmp_path / "run.raw", {"time": [0.0, 1e-12, 2e-12], "v(a)": [0.0, 0.1, 0.2]})
+    with pytest.raises(frontend.FrontEndError, match="lacks v\\(b\\)"):
+        frontend.read_transient(tmp_path, "run", 2e-12, ["v(a)", "v(b)"])
+
+
+def test_read_transient_fails_on_a_missing_file_or_a_non_finite_value(tmp_path):
+    with pytest.raises(frontend.FrontEndError, match="not written"):
+        frontend.read_transient(tmp_path, "run", 2e-12, ["v(a)"])
+    write_raw(tmp_path / "run.raw", {"time": [0.0, 1e-12, 2e-12], "v(a)": [0.0, math.nan, 0.2]})
+    with pytest.raises(frontend.FrontEndError, match="not finite"):
+        frontend.read_transient(tmp_path, "run", 2e-12, ["v(a)"])
+
+
+def test_solver_check_refuses_klu_and_silence():
+    frontend.check_solver("Using SPARSE 1.3 as Direct Linear Solver\n")
+    with pytest.raises(frontend.FrontEndError, match="KLU"):
+        frontend.check_solver("Using KLU as Direct Linear Solver\n")
+    with pytest.raises(frontend.FrontEndError, match="no linear solver"):
+        frontend.check_solver("Note: no solver here\n")
+
+
+# ------------------------------------------------------------------------------
+# One ngspice run: the static sweep at tt
+# ------------------------------------------------------------------------------
+def test_static_transfer_at_tt(tmp_path):
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+    if shutil.which("ngspice") is None or not pdk.exists():
+        pytest.fail("ngspice and the ASAP7 models are needed for this test")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {pdk}/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
+                      ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_cap=1.5e-16\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
+                                 for cell in ("rx_term", "ctle_stage", "la_stage", "sampler",
+                                              "bias")))
+    static = frontend.static_transfer(header, netlist, tmp_path, "long")
+    assert static["pad"][-1] == pytest.approx(frontend.SWEEP_PAD_V, rel=1e-3)
+    assert numpy.all(numpy.diff(static["ctle"]) > 0)
+    slope = numpy.interp(0.0, static["pad"], numpy.gradient(static["ctle"], static["pad"]))
+    assert 0.3 < slope < 0.7
+    assert static["ctle"][-1] < 0.5 * slope * static["pad"][-1]
+    assert numpy.all(numpy.diff(static["mid"]) > 0)

@@ -1,0 +1,159 @@
+# ==============================================================================
+# tests/test_loop.py   Bang-bang loop, votes and integral path
+# ==============================================================================
+import math
+
+import numpy
+import pytest
+
+from vaskor import loop
+
+F_NOMINAL = 0.5 / loop.UI
+PHASES    = 16
+
+
+def clean_wave(amplitude=0.2):
+    """Straight lines between bit centres at k + 0.5, so crossings sit at whole UIs."""
+    symbols = numpy.array([2 * bit - 1 for bit in loop.PRBS7], dtype=float) * amplitude
+    positions = numpy.arange(len(symbols) * PHASES) / PHASES
+    centres = numpy.arange(-1, len(symbols) + 1) + 0.5
+    levels = numpy.concatenate(([symbols[-1]], symbols, [symbols[0]]))
+    return numpy.interp(positions, centres, levels).reshape(len(symbols), PHASES)
+
+
+def wrapped(phase):
+    return (phase + 0.5) % 1.0 - 0.5
+
+
+# ------------------------------------------------------------------------------
+# Sampler wave
+# ------------------------------------------------------------------------------
+def test_wave_reads_between_table_points_and_wraps():
+    wave = loop.SamplerWave(clean_wave())
+    table = clean_wave()
+    assert wave.at(3 + 4 / PHASES) == pytest.approx(table[3, 4])
+    middle = 0.5 * (table[3, 4] + table[3, 5])
+    assert wave.at(3 + 4.5 / PHASES) == pytest.approx(middle)
+    assert wave.at(127 + 3 + 4 / PHASES) == pytest.approx(table[3, 4])
+
+
+@pytest.mark.parametrize("bad", [numpy.zeros(127), numpy.zeros((126, 16)),
+                                 numpy.full((127, 16), numpy.nan)])
+def test_garbled_wave_fails(bad):
+    with pytest.raises(loop.LoopError):
+        loop.SamplerWave(bad)
+
+
+# ------------------------------------------------------------------------------
+# Free-running phase
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("ppm", [300.0, -300.0])
+def test_phase_drifts_by_the_data_offset_with_prop_off(ppm):
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0, data_ppm=ppm,
+                      phase_ui=0.5, record=True)
+    data, edge, seconds = model.run(1000, F_NOMINAL, prop_en=False)
+    assert model.phase - 0.5 == pytest.approx(1000 * ppm * 1e-6, rel=1e-6)
+    assert seconds == pytest.approx(1000 * loop.UI, rel=1e-9)
+    assert len(data) == len(edge) == len(model.phases) == 1000
+
+
+def test_decisions_follow_the_pattern_at_the_eye_centre():
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0, phase_ui=0.5)
+    data, _, _ = model.run(254, F_NOMINAL, prop_en=False)
+    assert data == list(loop.PRBS7) * 2
+
+
+def test_invalid_data_leaves_the_offsets_to_decide():
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0,
+                      offsets_v=(1e-3, -1e-3, -1e-3, 1e-3))
+    data, edge, _ = model.run(4, F_NOMINAL, prop_en=False, valid=False)
+    assert data == [1, 0, 1, 0]
+    assert edge == [0, 1, 0, 1]
+
+
+# ------------------------------------------------------------------------------
+# Proportional path
+# ------------------------------------------------------------------------------
+def test_a_vote_drives_its_leg_for_two_ui_after_the_latency():
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0)
+    model._schedule(3.5, 0.01)
+    assert model.pending[:7] == pytest.approx([0, 0, 0, 0.005, 0.01, 0.005, 0])
+
+
+@pytest.mark.parametrize("start", [0.3, 0.7])
+def test_loop_pulls_in_from_either_side(start):
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0, phase_ui=start)
+    model.run(600, F_NOMINAL)
+    assert abs(wrapped(model.phase - 0.5)) < 0.05
+
+
+def test_swapped_steps_push_the_phase_away():
+    model = loop.Loop(loop.SamplerWave(clean_wave()), -0.005, 0.005, 3.0, phase_ui=0.4)
+    model.run(600, F_NOMINAL)
+    assert abs(wrapped(model.phase - 0.5)) > 0.3
+
+
+def test_prop_en_low_drives_no_leg():
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0, phase_ui=0.3)
+    model.run(600, F_NOMINAL, prop_en=False)
+    assert model.phase == pytest.approx(0.3, abs=1e-9)
+
+
+def test_slow_ring_is_held_near_the_centre_by_the_legs():
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0, phase_ui=0.5,
+                      record=True)
+    model.run(4000, F_NOMINAL * (1 - 300e-6))
+    late = numpy.array(model.phases[2000:])
+    assert abs(wrapped(late.mean() - 0.5)) < 0.1
+    assert late.max() - late.min() < 0.2
+
+
+# ------------------------------------------------------------------------------
+# Bad arguments
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("arguments", [
+    {"up_step": math.nan}, {"latency_ui": 20.0}, {"latency_ui": -1.0}, {"noise_v": -1e-3},
+    {"offsets_v": (0.0, 0.0, 0.0)}, {"data_ppm": math.inf}, {"jitter_ui": "wide"},
+])
+def test_bad_loop_arguments_fail(arguments):
+    values = {"up_step": 0.005, "dn_step": -0.005, "latency_ui": 3.0}
+    values.update(arguments)
+    with pytest.raises(loop.LoopError):
+        loop.Loop(loop.SamplerWave(clean_wave()), **values)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -4e9, math.nan])
+def test_bad_ring_frequency_fails(frequency):
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0)
+    with pytest.raises(loop.LoopError):
+        model.run(4, frequency)
+
+
+# ------------------------------------------------------------------------------
+# Integral path
+# ------------------------------------------------------------------------------
+def test_votes_count_up_less_down():
+    # UP = d(n) xor e(n), DN = e(n) xor d(n+1)
+    assert loop.votes([0, 1, 1, 0], [0, 1, 1, 0], 1) == -3
+    assert loop.votes([0, 1, 1, 0], [1, 0, 1, 1], 1) == 1
+    with pytest.raises(loop.LoopError):
+        loop.votes([0, 1], [0], 1)
+
+
+def test_integrator_moves_one_code_per_256_counts_and_saturates():
+    integrator = loop.Integrator(100, 1)
+    assert integrator.dac == 100
+    assert integrator.add(63) == 100
+    assert integrator.add(1) == 101
+    assert integrator.add(-64) == 100
+
+    top = loop.Integrator(255, 2)
+    assert top.add(16000) == 255
+    bottom = loop.Integrator(0, 2)
+    assert bottom.add(-16000) == 0
+
+
+@pytest.mark.parametrize("dac, shift", [(256, 1), (-1, 1), (10, 3), (10, True), (1.5, 1)])
+def test_bad_integrator_settings_fail(dac, shift):
+    with pytest.raises(loop.LoopError):
+        loop.Integrator(dac, shift)

@@ -1,0 +1,183 @@
+# ==============================================================================
+# tests/test_model.py   Case checks, closed loop and jitter tolerance
+# ==============================================================================
+import copy
+import math
+
+import numpy
+import pytest
+
+from vaskor import model
+
+PHASES = 16
+
+
+def clean_wave(amplitude=0.3):
+    symbols = numpy.array([2 * bit - 1 for bit in model.PRBS7], dtype=float) * amplitude
+    positions = numpy.arange(len(symbols) * PHASES) / PHASES
+    centres = numpy.arange(-1, len(symbols) + 1) + 0.5
+    levels = numpy.concatenate(([symbols[-1]], symbols, [symbols[0]]))
+    return numpy.interp(positions, centres, levels).reshape(len(symbols), PHASES)
+
+
+def ring_rows():
+    rows = []
+    for band in range(8):
+        for code in (0, 128, 255):
+            rows.append([band, code, model.TARGET_HZ * (1 + 0.04 * (3 - band))
+                         * (1 + (code - 100) * 3e-4)])
+    return rows
+
+
+def synthetic_case(up_step=0.005, dn_step=-0.006):
+    wave = {"phases": PHASES, "delay_ui": 2.3, "wave": clean_wave().tolist()}
+    return {
+        "corner": "tt", "note": "synthetic case of tests/test_model.py", "ring": ring_rows(),
+        "ring_load_factor": 0.99, "up_step": up_step, "dn_step": dn_step, "latency_ui": 3.0,
+        "bias_settle_s": 1e-9, "noise_v": 0.01, "offset_sigma_v": 4e-3, "jitter_ui": 0.01,
+        "aperture_s": 1.5e-12, "waves": {"long": wave, "short": copy.deepcopy(wave)},
+    }
+
+
+# ------------------------------------------------------------------------------
+# Case checks
+# ------------------------------------------------------------------------------
+def test_synthetic_case_passes():
+    case = synthetic_case()
+    assert model.check_case(case) is case
+
+
+@pytest.mark.parametrize("fault, message", [
+    (lambda case: case.pop("noise_v"), "lacks noise_v"),
+    (lambda case: case.update(aperture_s=math.nan), "aperture_s is not finite"),
+    (lambda case: case.update(up_step="big"), "up_step must be a number"),
+    (lambda case: case.update(noise_v=0.0), "noise_v must be positive"),
+    (lambda case: case["ring"].pop(4), "band 1 lacks code 128"),
+    (lambda case: case["ring"][2].__setitem__(2, 1e9), "ring: band 0 is not monotonic"),
+    (lambda case: case["ring"][5].__setitem__(2, math.inf), "ring: band 1 code 255"),
+    (lambda case: case["waves"].pop("short"), "lacks short"),
+    (lambda case: case["waves"]["long"]["wave"].pop(), "shape"),
+    (lambda case: case["waves"]["long"]["wave"][3].__setitem__(2, math.nan), "not finite"),
+    (lambda case: case["waves"]["long"]["wave"][3].__setitem__(2, "x"), "not a table"),
+])
+def test_garbled_case_fails(fault, message):
+    case = synthetic_case()
+    fault(case)
+    with pytest.raises(model.ModelError, match=message):
+        model.check_case(case)
+
+
+def test_case_without_ring_passes_only_where_the_ring_is_lazy():
+    case = synthetic_case()
+    case["ring"] = []
+    model.check_case(case, need_ring=False)
+    with pytest.raises(model.ModelError):
+        model.check_case(case)
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+def test_nearest_code_finds_the_target():
+    table = model.RingTable.from_list(ring_rows())
+    band, code = model.nearest_code(table, model.TARGET_HZ)
+    assert (band, code) == (3, 100)
+
+
+@pytest.mark.parametrize("ppm", [-model.DATA_PPM, model.DATA_PPM])
+def test_receiver_locks_at_the_eye_centre_with_either_offset(ppm):
+    receiver = model.Receiver(synthetic_case(), "long", ppm).run(400)
+    positions, _, _ = receiver.positions(200 * model.WORD_BITS)
+    assert abs(positions.mean() % 1.0 - 0.5) < 0.06
+    assert positions.std() < 0.05
+    assert model.estimated_rate(receiver, 200 * model.WORD_BITS) < 1e-20
+
+
+def test_swapped_steps_lock_on_the_crossings():
+    case = synthetic_case(up_step=-0.005, dn_step=0.006)
+    receiver = model.Receiver(case, "long", model.DATA_PPM).run(400)
+    assert model.estimated_rate(receiver, 200 * model.WORD_BITS) > 0.1
+
+
+def test_integral_path_follows_a_data_offset():
+    case = synthetic_case()
+    table = model.RingTable.from_list(case["ring"])
+    receiver = model.Receiver(case, "long", 0.0)
+    start = receiver.integrator.dac
+    receiver.loop.data_rate *= 1 + 900e-6
+    receiver.run(1200)
+    assert receiver.integrator.dac > start + 1
+    assert table(receiver.band, receiver.integrator.dac) / model.TARGET_HZ - 1 == \
+        pytest.approx(900e-6, abs=700e-6)
+
+
+def test_phase_transfer_tracks_slow_jitter_and_not_fast():
+    case = synthetic_case()
+    assert model.phase_transfer(case, 2e6) == pytest.approx(1.0, abs=0.1)
+    assert model.phase_transfer(case, 1.5e9) < 0.3
+
+
+def test_loop_bandwidth_lies_where_the_transfer_falls():
+    case = synthetic_case()
+    bandwidth = model.loop_bandwidth(case, low_hz=5e6, high_hz=1.5e9, steps=5)
+    assert model.phase_transfer(case, 0.5 * bandwidth) > 0.6
+    assert model.phase_transfer(case, 2 * bandwidth) < 0.8
+
+
+def test_jitter_tolerance_shrinks_with_noise_and_fails_when_shut():
+    case = synthetic_case()
+    quiet = model.jitter_tolerance(case, steps=5, words=300, verbose=False, bandwidth_hz=200e6)
+    case["noise_v"] = 0.02
+    noisy = model.jitter_tolerance(case, steps=5, words=300, verbose=False, bandwidth_hz=200e6)
+    assert 0.3 < noisy < quiet < 1.5
+    case["noise_v"] = 0.2
+    with pytest.raises(model.ModelError, match="no SJ"):
+        model.jitter_tolerance(case, steps=5, words=300, verbose=False, bandwidth_hz=200e6)
+
+
+# ------------------------------------------------------------------------------
+# Case measurement inputs
+# ------------------------------------------------------------------------------
+def environment(tmp_path):
+    return {"header": str(tmp_path / "absent_header.spice"),
+            "netlist": str(tmp_path / "absent_cells.spice"),
+            "folder": tmp_path, "corner": "tt", "vdd": 0.7}
+
+
+@pytest.mark.parametrize("rows", [[[0, 0]], [[0, 0, math.nan]], ring_rows()[:-1]])
+def test_measure_case_refuses_a_garbled_ring_before_any_run(tmp_path, rows):
+    with pytest.raises(model.TableError):
+        model.measure_case(environment(tmp_path), rows, 1.0, 0.005, -0.006, 3.0)
+    assert not (tmp_path / "front_end").exists()
+
+
+def test_measure_case_stops_on_a_missing_header(tmp_path):
+    with pytest.raises(model.frontend.spice.SpiceError):
+        model.measure_case(environment(tmp_path), None, 1.0, 0.005, -0.006, 3.0)
+
+
+# ------------------------------------------------------------------------------
+# Bathtub
+# ------------------------------------------------------------------------------
+def test_bathtub_of_the_synthetic_case(tmp_path):
+    from vaskor import bathtub
+    case = synthetic_case()
+    result = bathtub.plot(case, tmp_path / "bathtub.png")
+    assert (tmp_path / "bathtub.png").stat().st_size > 1000
+    assert abs(result["lock_phase"] - 0.5) < 0.06
+    assert result["rate_at_lock"] < 1e-20
+    assert 0.0 < result["spread_ui"] < 0.05
+    edge = numpy.interp(0.02, result["phases"], result["loop"])
+    assert edge > 1e-3
+
+
+def test_bathtub_of_swapped_steps_is_locked_on_the_crossings():
+    from vaskor import bathtub
+    result = bathtub.curves(synthetic_case(up_step=-0.005, dn_step=0.006))
+    assert result["rate_at_lock"] > 0.01
+
+
+def test_bathtub_command_stops_on_a_missing_case(tmp_path):
+    from vaskor import bathtub
+    with pytest.raises(SystemExit, match="cannot read the case"):
+        bathtub.main(["bathtub", str(tmp_path / "absent.json"), str(tmp_path / "out.png")])

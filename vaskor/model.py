@@ -1,0 +1,362 @@
+# ==============================================================================
+# vaskor/model.py   Case from the transistors, closed loop, jitter tolerance
+# ==============================================================================
+import collections
+import math
+
+import numpy
+
+from vaskor import driver, eye, frontend, loop
+from vaskor.ringtable import RingTable, TableError
+
+UI        = driver.BIT_PERIOD
+TARGET_HZ = 0.5 / UI
+PRBS7     = tuple(driver.prbs7(127))
+WORD_BITS = 16
+
+# ------------------------------------------------------------------------------
+# Assumptions added by the model
+# ------------------------------------------------------------------------------
+# White jitter of each sampling instant. Nothing on this machine simulates
+# device noise in transient, so this value is assumed, not measured.
+JITTER_UI = 0.01
+
+# The noise at the sampler input is the .noise result at the front end's
+# balanced operating point, Gaussian and independent from one decision to
+# the next. The LA compresses it while it limits, so this is pessimistic.
+
+# Words from a word's votes to the DAC code they move, for the logic's
+# pipeline of about 100 UI.
+INTEGRAL_LATENCY_WORDS = 6
+
+# Integral shift, the CTRL register's reset value.
+SHIFT = 1
+
+# Sampler offsets in the loop. The sampler input swings about ±300 mV, so an
+# offset of 4 mV sigma moves the decisions by well under 0.01 UI.
+OFFSETS_V = (0.0, 0.0, 0.0, 0.0)
+
+DATA_PPM        = 100.0
+BANDWIDTH_SJ_UI = 0.05
+TARGET_RATE     = 1e-12
+SETTLE_WORDS    = 200
+KEYS = ("corner", "note", "ring", "ring_load_factor", "up_step", "dn_step", "latency_ui",
+        "bias_settle_s", "noise_v", "offset_sigma_v", "jitter_ui", "aperture_s", "waves")
+
+
+class ModelError(ValueError):
+    pass
+
+
+def assumptions(case):
+    """What a rate from the model assumes, for printing beside it."""
+    return (f"estimate with Gaussian noise {case['noise_v'] * 1e3:.2f} mV rms at the sampler "
+            f"input (.noise at the balanced operating point), white jitter "
+            f"{case['jitter_ui']:.3f} UI rms (assumed), sampler offsets 0 (sigma "
+            f"{case['offset_sigma_v'] * 1e3:.1f} mV), PRBS7, data offset ±{DATA_PPM:.0f} ppm, "
+            f"integral latency {INTEGRAL_LATENCY_WORDS * WORD_BITS} UI, shift {SHIFT}")
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite: {value}")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Front end at one corner
+# ------------------------------------------------------------------------------
+def front_end(env, channels=tuple(frontend.CHANNELS)):
+    """Every front-end measurement of the model at env's corner, with CPU printed."""
+    args = (env["header"], env["netlist"], env["folder"] / "front_end")
+    start = frontend.spice_cpu()
+    result = {"channels": {}}
+    for channel in channels:
+        before = frontend.spice_cpu()
+        pulse = frontend.pulse_response(*args, channel)
+        linear = frontend.small_signal_pulse(*args, channel)
+        static = frontend.static_transfer(*args, channel)
+        la = frontend.la_figures(static, pulse)
+        noise = frontend.noise(*args, channel)
+        front = eye.FrontEndModel(linear["t"], linear["mid"], linear["kernel_t"],
+                                  linear["kernel"], static, la["delay_s"])
+
+        # The full-swing pulse is not used to build the model, so predicting it
+        # checks the model's compression on a measured response. With the
+        # line AC-coupled, the pulse is one symbol of twice the swing.
+        predicted = front.ctle_symbols([2.0], pulse["t"]).max()
+        small = 2 * linear["ctle"].max()
+        result["channels"][channel] = {"model": front, "la": la, "noise": noise,
+                                       "pulse": pulse, "static": static}
+        print(f"{channel} channel: full-swing pulse peak at the CTLE output "
+              f"{pulse['ctle'].max() * 1e3:.1f} mV, model {predicted * 1e3:.1f} mV, "
+              f"small-signal {small * 1e3:.1f} mV")
+        print(f"{channel} channel: LA gain {la['gain']:.2f}, limit ±{la['limit_v'] * 1e3:.0f} mV, "
+              f"delay {la['delay_s'] * 1e12:.1f} ps")
+        print(f"{channel} channel: noise {noise['ctle_v'] * 1e3:.2f} mV rms at the CTLE output, "
+              f"{noise['la_v'] * 1e3:.2f} mV at the sampler input, {noise['input_v'] * 1e3:.2f} mV "
+              f"input-referred; {frontend.spice_cpu() - before:.1f} CPU s")
+        for node, sigma in (("ctle", noise["ctle_v"]), ("sampler", noise["la_v"])):
+            table, _ = front.wave(PRBS7, node)
+            opening, phase = eye.statistical_eye(table, PRBS7, sigma)
+            print(f"{channel} channel: statistical eye at the {node} node {opening * 1e3:.1f} mV "
+                  f"at phase {phase:.3f} UI, estimated at {TARGET_RATE:g} with Gaussian noise "
+                  f"{sigma * 1e3:.2f} mV rms; sampler offset sigma "
+                  f"{frontend.offset_sigma(env['netlist']) * 1e3:.1f} mV not included")
+
+    before = frontend.spice_cpu()
+    settle, parts = frontend.bias_settle(*args)
+    print(f"bias settles {settle * 1e9:.3f} ns after rx_en (CTLE {parts['ctle_s'] * 1e9:.3f} ns, "
+          f"LA {parts['la_s'] * 1e9:.3f} ns); {frontend.spice_cpu() - before:.1f} CPU s")
+    before = frontend.spice_cpu()
+    aperture, details = frontend.aperture(*args, env["vdd"])
+    print(f"sampler decides {aperture * 1e12:.2f} ps after its clock's rising crossing "
+          f"(rising input {details['rise_s'] * 1e12:.2f} ps, falling "
+          f"{details['fall_s'] * 1e12:.2f} ps, bracket {details['resolution_s'] * 1e12:.2f} ps); "
+          f"{frontend.spice_cpu() - before:.1f} CPU s")
+    sigma = frontend.offset_sigma(env["netlist"])
+    print(f"sampler offset sigma {sigma * 1e3:.2f} mV from its input pair's fins")
+    print(f"front-end measurements: {frontend.spice_cpu() - start:.1f} CPU s")
+    result.update({"bias_settle_s": settle, "aperture_s": aperture, "offset_sigma_v": sigma})
+    return result
+
+
+def measure_case(env, ring_table, ring_load_factor, up_step, dn_step, latency_ui):
+    """The case dict of one corner.
+
+    ring_table is the ring's table with the lane's clock load (a RingTable or
+    its rows), or None where the ring is measured lazily. The front end is
+    measured here, and the clock parts come in from the ring's measurements.
+    """
+    if ring_table is None:
+        rows = []
+    elif isinstance(ring_table, RingTable):
+        rows = ring_table.to_list()
+    else:
+        rows = RingTable.from_list(ring_table).to_list()
+    front = front_end(env)
+
+    waves = {}
+    for channel, parts in front["channels"].items():
+        table, delay = parts["model"].wave(PRBS7, "sampler")
+        waves[channel] = {"phases": int(table.shape[1]), "delay_ui": delay,
+                          "wave": table.tolist()}
+    case = {
+        "corner": env["corner"],
+        "note": f"model bench at {env['corner']}, front end from transistors (schematic)",
+        "ring": rows,
+        "ring_load_factor": ring_load_factor,
+        "up_step": up_step,
+        "dn_step": dn_step,
+        "latency_ui": latency_ui,
+        "bias_settle_s": front["bias_settle_s"],
+        "noise_v": front["channels"]["long"]["noise"]["la_v"],
+        "offset_sigma_v": front["offset_sigma_v"],
+        "jitter_ui": JITTER_UI,
+        "aperture_s": front["aperture_s"],
+        "waves": waves,
+    }
+    return check_case(case, need_ring=ring_table is not None)
+
+
+def check_case(case, need_ring=True):
+    """The case, after checking every key; ModelError names the first fault."""
+    if not isinstance(case, dict):
+        raise ModelError("a case must be a JSON object")
+    missing = [key for key in KEYS if key not in case]
+    if missing:
+        raise ModelError(f"the case lacks {', '.join(missing)}")
+    for key in ("ring_load_factor", "up_step", "dn_step", "latency_ui", "bias_settle_s",
+                "noise_v", "offset_sigma_v", "jitter_ui", "aperture_s"):
+        _finite(case[key], key)
+    for key in ("ring_load_factor", "noise_v", "offset_sigma_v", "bias_settle_s"):
+        if not case[key] > 0:
+            raise ModelError(f"{key} must be positive, got {case[key]}")
+    if need_ring:
+        try:
+            table = RingTable.from_list(case["ring"])
+        except TableError as error:
+            raise ModelError(f"ring: {error}") from None
+        for band in range(8):
+            for code in (0, 128, 255):
+                if (band, code) not in table.points:
+                    raise ModelError(f"ring: band {band} lacks code {code}")
+    if not isinstance(case["waves"], dict):
+        raise ModelError("waves must map long and short to their tables")
+    for channel in ("long", "short"):
+        wave = case["waves"].get(channel)
+        if not isinstance(wave, dict) or not {"phases", "delay_ui", "wave"} <= set(wave):
+            raise ModelError(f"waves lacks {channel} with phases, delay_ui and wave")
+        _finite(wave["delay_ui"], f"waves {channel} delay_ui")
+        try:
+            table = numpy.asarray(wave["wave"], dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"waves {channel}: the wave is not a table of numbers") from None
+        if table.shape != (len(PRBS7), wave["phases"]):
+            raise ModelError(f"waves {channel}: the wave has shape {table.shape}, not "
+                             f"{len(PRBS7)} rows by {wave['phases']} phases")
+        if not numpy.all(numpy.isfinite(table)):
+            raise ModelError(f"waves {channel}: the wave holds a value that is not finite")
+    return case
+
+
+# ------------------------------------------------------------------------------
+# Closed loop in Python
+# ------------------------------------------------------------------------------
+def nearest_code(table, target_hz):
+    """Band and code whose table frequency is nearest target_hz."""
+    return min(((band, code) for band in range(8) for code in range(256)),
+               key=lambda key: abs(table(*key) - target_hz))
+
+
+class Receiver:
+    """The bang-bang loop with the logic's integral path, one word at a time.
+
+    The ring starts at the code nearest the data rate, as FREQ leaves it, and
+    the integral moves the DAC INTEGRAL_LATENCY_WORDS after the votes that
+    moved it.
+    """
+
+    def __init__(self, case, channel="long", data_ppm=0.0, seed=1, sj_amplitude_ui=0.0,
+                 sj_frequency_hz=0.0, jitter_ui=None, phase_ui=0.5):
+        check_case(case)
+        self.case = case
+        self.table = RingTable.from_list(case["ring"])
+        self.band, dac = nearest_code(self.table, TARGET_HZ * (1 + data_ppm * 1e-6))
+        self.integrator = loop.Integrator(dac, SHIFT)
+        self.pending = collections.deque([dac] * INTEGRAL_LATENCY_WORDS)
+        self.wave = loop.SamplerWave(case["waves"][channel]["wave"])
+        self.loop = loop.Loop(self.wave, case["up_step"], case["dn_step"], case["latency_ui"],
+                              noise_v=case["noise_v"], offsets_v=OFFSETS_V,
+                              jitter_ui=case["jitter_ui"] if jitter_ui is None else jitter_ui,
+                              data_ppm=data_ppm, phase_ui=phase_ui, seed=seed,
+                              sj_amplitude_ui=sj_amplitude_ui, sj_frequency_hz=sj_frequency_hz,
+                              record=True)
+        self.previous = None
+
+    def run(self, words):
+        for _ in range(words):
+            data, edge, _ = self.loop.run(WORD_BITS, self.table(self.band, self.pending[0]))
+            if self.previous is not None:
+                self.integrator.add(loop.votes(*self.previous, data[0]))
+            self.pending.append(self.integrator.dac)
+            self.pending.popleft()
+            self.previous = (data, edge)
+        return self
+
+    def positions(self, start=0):
+        """Sampling position less the UI count, SJ included, from UI start on."""
+        phases = numpy.array(self.loop.phases[start:])
+        times = numpy.array(self.loop.times[start:])
+        jitter = self.loop.sj_amplitude * numpy.sin(2 * math.pi * self.loop.sj_frequency * times)
+        return phases - jitter, phases, times
+
+
+def phase_transfer(case, frequency_hz, amplitude_ui=BANDWIDTH_SJ_UI, data_ppm=DATA_PPM,
+                   channel="long", seed=1):
+    """|ring phase / data jitter| at one SJ frequency, fitted over whole periods."""
+    period_ui = 1 / (frequency_hz * UI)
+    settle = max(SETTLE_WORDS, int(2 * period_ui / WORD_BITS) + 1)
+    measured = max(250, int(math.ceil(4 * period_ui / WORD_BITS)))
+    receiver = Receiver(case, channel, data_ppm, seed, amplitude_ui, frequency_hz)
+    receiver.run(settle + measured)
+    _, phases, times = receiver.positions(settle * WORD_BITS)
+    omega = 2 * math.pi * frequency_hz
+    basis = numpy.stack([numpy.ones_like(times), times - times[0], numpy.sin(omega * times),
+                         numpy.cos(omega * times)], axis=1)
+    coefficients, *_ = numpy.linalg.lstsq(basis, phases, rcond=None)
+    return float(math.hypot(coefficients[2], coefficients[3]) / amplitude_ui)
+
+
+def loop_bandwidth(case, channel="long", data_ppm=DATA_PPM, low_hz=0.5e6, high_hz=2e9,
+                   steps=14):
+    """SJ frequency at which the phase transfer falls to 1/sqrt(2), by bisection in log f.
+
+    The SJ amplitude is BANDWIDTH_SJ_UI, because a bang-bang loop's gain
+    falls as its input jitter grows.
+    """
+    level = 1 / math.sqrt(2)
+    if phase_transfer(case, low_hz, data_ppm=data_ppm, channel=channel) < level:
+        raise ModelError(f"the loop does not track {low_hz / 1e6:.1f} MHz jitter")
+    if phase_transfer(case, high_hz, data_ppm=data_ppm, channel=channel) > level:
+        raise ModelError(f"the loop still tracks {high_hz / 1e9:.1f} GHz jitter")
+    low, high = math.log(low_hz), math.log(high_hz)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if phase_transfer(case, math.exp(middle), data_ppm=data_ppm, channel=channel) >= level:
+            low = middle
+        else:
+            high = middle
+    return math.exp(0.5 * (low + high))
+
+
+# ------------------------------------------------------------------------------
+# Error rate estimate
+# ------------------------------------------------------------------------------
+def estimated_rate(receiver, start, noise_v=None, points=9):
+    """Mean error probability of the data decisions from UI start on.
+
+    Each decision takes the wave at its sampling position, white Gaussian
+    jitter by Gauss-Hermite quadrature and Gaussian noise. The bit that
+    each UI must decide is fixed once at the start, so a slip counts as errors.
+    """
+    positions, _, _ = receiver.positions(start)
+    sigma = receiver.case["noise_v"] if noise_v is None else noise_v
+    index = start + numpy.arange(positions.size)
+    absolute = index + positions
+    shift = int(math.floor(numpy.median(absolute[:64] - index[:64])))
+    bits = numpy.array(PRBS7)[(index + shift) % len(PRBS7)]
+    nodes, weights = numpy.polynomial.hermite_e.hermegauss(points)
+    weights = weights / weights.sum()
+    wave = receiver.wave
+    flat = numpy.array(wave.flat)
+    grid = numpy.arange(flat.size) / wave.phases
+    rate = numpy.zeros(positions.size)
+    for node, weight in zip(nodes * receiver.loop.jitter, weights):
+        levels = numpy.interp(numpy.mod(absolute + node, wave.length), grid, flat)
+        rate += weight * eye.error_rate(levels, bits, 0.0, sigma)
+    return float(rate.mean())
+
+
+def jitter_tolerance(case, channel="long", steps=8, high_uipp=1.5, words=1000, verbose=True,
+                     bandwidth_hz=None):
+    """Largest SJ in UIpp at ten times the loop bandwidth with an estimated rate of 1e-12.
+
+    Both data offsets of ±DATA_PPM must hold. The rate is an estimate from
+    the noise at the sampler input and the assumed white jitter. The
+    bandwidth is measured on the loop unless bandwidth_hz is given.
+    """
+    check_case(case)
+    bandwidth = bandwidth_hz
+    if bandwidth is None:
+        bandwidth = min(loop_bandwidth(case, channel, data_ppm)
+                        for data_ppm in (-DATA_PPM, DATA_PPM))
+    frequency = 10 * bandwidth
+
+    def passes(uipp):
+        for data_ppm in (-DATA_PPM, DATA_PPM):
+            receiver = Receiver(case, channel, data_ppm, 1, uipp / 2, frequency)
+            receiver.run(SETTLE_WORDS + words)
+            if estimated_rate(receiver, SETTLE_WORDS * WORD_BITS) > TARGET_RATE:
+                return False
+        return True
+
+    low, high = 0.0, high_uipp
+    if not passes(low):
+        raise ModelError("the loop misses an estimated 1e-12 with no SJ at all")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    if verbose:
+        print(f"jitter tolerance (model): loop bandwidth {bandwidth / 1e6:.2f} MHz, where the "
+              f"phase transfer falls 3 dB under {2 * BANDWIDTH_SJ_UI:.2f} UIpp SJ, the lower of "
+              f"the two data offsets; {low:.3f} UIpp of SJ at {frequency / 1e6:.1f} MHz keeps an "
+              f"estimated rate of {TARGET_RATE:g} or less; {assumptions(case)}")
+    return low
