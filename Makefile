@@ -6,10 +6,11 @@ CONFIG  := signoff/vaskor.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/vaskor.sim
 
-.PHONY: lane check test signoff pending channels ring ctle sampler plots wireload clean
+.PHONY: lane check test signoff pending channels ring ctle_ac ctle sampler ctle_eye model \
+        logic rtl cases plots wireload clean
 
 # ------------------------------------------------------------------------------
-# Main job: the transistor lane over the long channel
+# Main job: the transistor lane from the logic's codes on the model
 # ------------------------------------------------------------------------------
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -37,10 +38,28 @@ pending:
 channels:
 	$(PYTHON) -m vaskor.channels
 
-ring ctle_ac sampler:
+ring ctle_ac sampler ctle_eye model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 ctle: ctle_ac
+
+logic:
+	signoff sim $(CONFIG) logic
+
+rtl:
+	iverilog -g2012 -o /dev/null rtl/*.sv
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top vaskor_logic; \
+	    hierarchy -check -top vaskor_logic; proc; opt; check -assert"
+
+# The logic bench's cases from model bench runs at the five corners
+cases:
+	signoff sim $(CONFIG) model -j 5
+	$(PYTHON) tests/cases/generate.py
+
+# Training trace and bathtub from the model bench at tt
+plots:
+	$(PYTHON) -m vaskor.plots training $(SIMDIR).model/spec/model/tt doc/plots/training_tt.png
+	$(PYTHON) -m vaskor.bathtub $(SIMDIR).model/spec/model/tt/case.json doc/plots/bathtub_tt_long.png
 
 # Wire-load report: every bench again with wire_cap doubled, recorded, not in CI
 wireload:

@@ -35,19 +35,13 @@ def clock_pieces(env, band, code):
     return factor, up_step, dn_step, latency
 
 
-def nearest_code(table, target):
-    """Band and code whose table frequency is nearest target."""
-    return min(((band, code) for band in range(8) for code in range(256)),
-               key=lambda key: abs(table(*key) - target))
-
-
 # ------------------------------------------------------------------------------
 # Model bench: the model from this corner's transistors, and the logic on it
 # ------------------------------------------------------------------------------
 def model_bench(env):
     args = (env["header"], env["netlist"], env["folder"])
     ring_only = RingTable(ring.measure_table(*args, TABLE_CODES))
-    band, code = nearest_code(ring_only, TARGET_HZ)
+    band, code = model.nearest_code(ring_only, TARGET_HZ)
     factor, up_step, dn_step, latency = clock_pieces(env, band, code)
     table = ring_only.scaled(factor)
 
@@ -77,11 +71,10 @@ def lane_bench(env):
     lazy = {"header": env["header"], "netlist": env["netlist"], "folder": str(env["folder"])}
 
     # codes and locked phase of each channel from the logic on the model
-    locked = {}
-    for channel in ("long", "short"):
-        locked[channel] = cosim.run(case, "cold_lock", env["folder"] / f"logic_{channel}",
-                                    lazy_ring=lazy, mode=channel)
-        if locked[channel]["lock_s"] is None:
+    locked = cosim.run_modes(case, "cold_lock", env["folder"] / "logic", ("long", "short"),
+                             lazy_ring=lazy)
+    for channel, result in locked.items():
+        if result["lock_s"] is None:
             raise bench.BenchError(f"the logic found no lock on the model in {channel} mode")
     band, dac = locked["long"]["band"], locked["long"]["dac"]
     print(f"codes from the logic on the model: band {band}, dac {dac}; locked phase "
@@ -89,7 +82,11 @@ def lane_bench(env):
 
     # ring phase from the same start as the lane, with its whole clock load
     frequency, edges = ring.loaded_clock(*args, band, dac, CLOCK_STOP)
+    modelled = locked["long"]["ring_hz"]
+    print(f"band {band} dac {dac}: {frequency / 1e9:.6f} GHz on the transistors with the lane's "
+          f"clock load, {modelled / 1e9:.6f} GHz in the model's table")
     figure("ring_error_ppm", (frequency / TARGET_HZ - 1) * 1e6, 4)
+    figure("table_error_ppm", (frequency / modelled - 1) * 1e6, 4)
 
     bits = driver.prbs7(lane.SENT_BITS)
     results = {}

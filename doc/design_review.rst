@@ -9,10 +9,11 @@ Vaskor design review
 -----------
 
 The plan was reviewed before design by reading and arithmetic only. A second
-review of the plan added five cases. The table below lists every finding in the
-project's terms, with its severity, the fix, and the test or run that covers it.
-Where that test needs a part that is not built yet, the part is named, and the
-item stands on signoff/pending.
+review of the plan added five cases (S1 to S5), and a review of the first lane
+against the plan added five more (V1 to V5). The table below lists every
+finding in the project's terms, with its severity, the fix, and the test or
+run that covers it. Where that test needs a part that is not built yet, the
+part is named, and the item stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +41,11 @@ item stands on signoff/pending.
      - serious
      - SEARCH keeps the bracketing band whose count is nearer 5120, and bands
        overlap by 30% of a DAC span.
-     - Logic bench sweep of the ring's corner factor over ±25% (the logic,
-       not built). lock_cold in the model (not built). ring_cover holds the
-       overlap today.
+     - Logic bench (logic_bench): the tt ring table scaled in 2.5% steps over
+       the whole span where a band and code reach 4.25 GHz, lock required at
+       every step, and cal_fail one step beyond each side (review V3).
+       lock_cold in the model bench at all five corners. ring_cover holds the
+       overlap.
    * - R3
      - No leaf gated the proportional path, so offsets in SEARCH and FREQ left
        legs stuck on and FREQ trimmed the DAC far off.
@@ -50,8 +53,9 @@ item stands on signoff/pending.
      - pd_xor has an enable, and prop_en drives all four.
      - Project row ring_prop_gated (``ring.prop_off_error_pct``, 0.01% or
        less) with real pd_xor leaves asserting UP. The lane netlist routes
-       prop_en to all four XORs. Logic bench case with stuck votes (the logic,
-       not built).
+       prop_en to all four XORs, and the model gates the legs at the same
+       point. Logic bench cases with stuck UP and stuck DN votes in SEARCH
+       and FREQ (logic_bench).
    * - R4
      - A DAC step of 6.4 counts could never land within ±2 counts, so FREQ
        failed after six windows.
@@ -59,7 +63,7 @@ item stands on signoff/pending.
      - One DAC step is 2 counts or less at every corner, and FREQ also exits on
        a sign change between adjacent codes.
      - Project row ring_dac_step (``ring.dac_step_counts``). Logic bench case
-       with the target midway between codes (the logic, not built).
+       with the target midway between two codes (logic_bench).
    * - R5
      - A negative short-mode boost was thought to fail a lone maximum.
      - none
@@ -70,8 +74,10 @@ item stands on signoff/pending.
      - minor
      - The budget is 3 UI, and each XOR is formed as soon as its two samples
        are retimed.
-     - The alexander_pd timing table in its source, and the model bench
-       printing the latency it uses (the model, not built).
+     - The model and lane benches measure the latency on the transistors
+       (ring and phase detector, from the later of a vote's two sampling
+       edges to the start of the phase ramp) and print the figure that the
+       model uses.
    * - R7
      - Skew and duty error overran their share of the half period.
      - minor
@@ -93,12 +99,14 @@ item stands on signoff/pending.
      - The frequency detector's trigger was stated two ways.
      - minor
      - The trigger applies in TRACK only, at 8 counts once or 6 counts twice.
-     - Logic bench cases at 5, 6, 7 and 8 counts (the logic, not built).
+     - Logic bench cases at 5, 6, 7 and 8 counts for one window and for two
+       (logic_bench). The planted fault fd_bound, with the one-window bound at
+       9 counts, must fail logic_bench.
    * - R11
      - Wake to data was stated below its own bias settling time.
      - minor
      - About 0.55 µs against 2 µs.
-     - wake_data in the model (the model, not built).
+     - wake_data in the model bench at all five corners.
    * - S1
      - With UP and DN swapped, or a dead proportional path, the lane could
        still pass, because it starts near the locked phase.
@@ -107,10 +115,12 @@ item stands on signoff/pending.
        0.1 UI late, and an error is counted unless the sampling phase moves
        at least 0.05 UI towards lock.
      - Project rows lane_pull_in_long and lane_pull_in_short (0.05 UI or
-       more), also folded into errors_long and errors_short. A bring-up lane run
-       at tt on the behavioural clock (benches/behavioural/clock.sp, ideal
-       sources with no proportional path, schematic otherwise) moved 0.000 UI
-       and counted the error.
+       more), also folded into errors_long and errors_short. In the first
+       release a bring-up lane run at tt on a behavioural clock (ideal
+       four-phase sources with no proportional path, schematic otherwise)
+       moved 0.000 UI and counted the error. The planted fault ring_updn,
+       with UP and DN swapped at the ring, must fail lock_cold, because the
+       model takes the signed steps from the transistors.
    * - S2
      - The ring has a latched common-mode state (1, 0, 1, 0) that no bench
        started from.
@@ -125,18 +135,72 @@ item stands on signoff/pending.
      - In SEARCH and FREQ, rx_en = 1, prop_en = 0 and the integral frozen.
        The model's data is invalid until the bias settling time measured on
        transistors has passed.
-     - Logic bench case and lock_cold in the model (the logic and the model,
-       not built).
+     - The model's samplers see no signal until the bias settling time
+       measured on the transistors has passed after rx_en rises. Logic bench
+       case with votes biased one way by sampler offsets during cold start
+       (logic_bench), and lock_cold in the model bench.
    * - S4
      - When bands 4, 2 and 1 all read slow, band 0 was never measured.
      - serious
      - A fourth window measures band 0 before choosing. Cold lock becomes
        88 µs.
-     - Logic bench case with the target between band 1 and band 0 (the
-       logic, not built).
+     - Logic bench case with a slow chip that needs band 0
+       (logic_bench).
    * - S5
      - The lock flag stayed set through IDLE, so wake_lock could pass at zero.
      - serious
      - lock = 0 in IDLE and WAKE, and only a complete TRACK window sets it.
-     - wake_lock bench that sees lock low at the wake request (the model and
-       the logic, not built).
+     - Logic bench case of idle and wake with lock low throughout IDLE and
+       WAKE (logic_bench), and wake_lock in the model bench, which starts
+       from lock low at the wake request and times lock's rising edge.
+   * - V1
+     - The whole sign-off run with its faults overran 120 minutes on a 2-core
+       machine, mostly in two 216-UI lane decks a corner and a lane that
+       repeated the model's clock runs.
+     - serious
+     - The lane's whole-receiver transient is at most 400 UI a corner (two
+       decks of 188 UI: 32 settling bits, 127 compared bits, the
+       demultiplexers' measured latency and one word), the secant code
+       refinement and the front-end crossing run are gone, and the clock's
+       measurements run several codes in one transient.
+     - Every command bench prints its CPU seconds and the lane its UIs. The
+       closing note of each release gives each bench's total from the whole
+       run.
+   * - V2
+     - A small-signal pulse response can't follow the CTLE's compression at
+       the PRBS7 run level.
+     - serious
+     - The model takes each CTLE stage's linear response from an AC sweep and
+       its compression from a DC sweep of that stage, and the LA as its
+       measured static transfer and delay. It is never fitted to the compared
+       bits. The full-swing single pulse turned out to be compressed as well
+       (design failures 7.1 to 7.4).
+     - model_eye (``ctle_eye.eye_error_pct``, 20% or less) at all five
+       corners, and ctle_eye at both slow corners.
+   * - V3
+     - The plan's ±25% sweep of the ring in the logic bench fails on the ring
+       as built.
+     - serious
+     - The logic bench scales the measured tt table over the span that
+       reaches 4.25 GHz and requires cal_fail beyond it on both sides.
+     - logic_bench.
+   * - V4
+     - Pull-in judged from the transition-free tail left about 1 ps for the
+       model's phase error.
+     - serious
+     - The end phase is taken over the last 32 UI while data is present, the
+       model's phase axis is the sampler's decision instant (its measured
+       aperture after the clock crossing included), and the lane prints the
+       difference between the model's locked phase and its own settled phase.
+     - Project rows lane_pull_in_long and lane_pull_in_short at every corner,
+       and the lane's figures ``phase_offset_long_ui`` and
+       ``phase_offset_short_ui``.
+   * - V5
+     - The ring's reference mirror, the DAC's least significant sources and
+       its bit inverters are estimated to cost range, monotonic steps and a
+       phase kick under mismatch.
+     - serious
+     - To be measured under 32 fixed seeds of threshold mismatch, and mended
+       where a seed loses cover or FREQ's sign-change exit.
+     - The mismatch runs of the margins work (not built; listed on
+       signoff/pending).

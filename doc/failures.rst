@@ -150,3 +150,132 @@ from the whole sign-off run, and none from a model or an extracted layout.
    ff_hot's lowest frequency had only 2% margin, so the DAC current was cut
    by 5.5%. The band overlap at ss_hot was 16%, so the band unit went from
    2.4 to 1.9 fF.
+
+7. Model
+--------
+
+Figures in this section come from scratch decks of the front end at the
+corner named, or from ``signoff sim`` of the ctle_eye bench, on the schematic.
+
+7.1 Full-swing pulse taken as linear
+   The single full-swing pulse over the long channel peaks at 142 mV at the
+   CTLE output at tt, against 227 mV from the small-signal response, so it is
+   compressed, not small-signal. Superposing it gave a model eye 33% low at
+   tt. The linear part is now taken from small signal and the compression is
+   added from measured static transfers.
+
+7.2 Small-signal response alone
+   Without compression the model eye read 19% high at tt, 12% at ff_hot and
+   20% at ss_hot.
+
+7.3 Static transfer at the pad
+   A compression taken from pad to CTLE output and placed ahead of the linear
+   response (a Hammerstein model) read 25% low at ff_hot. It was dropped.
+
+7.4 One static transfer for the whole CTLE
+   Eye heights were within 5% at every corner, but the model's crossings came
+   3 to 6 ps early and its rms error was 9 to 14 mV. Each CTLE stage now has
+   its own linear part and its own compression, which halved the rms error and
+   put the full-swing pulse peak within 0.2 mV at tt.
+
+7.5 Uneven time grid accepted
+   The grid check used numpy.allclose with its default tolerance and let an
+   uneven grid through. A test caught it, and the check has no absolute
+   tolerance now.
+
+7.6 AC spacing written with seven digits
+   The frequency grid then did not divide the PRBS7 period exactly, and the
+   periodic table failed. The deck writes 13 digits.
+
+7.7 Aperture deck without an operating point
+   With the sampler clock source at its mean level the operating point failed.
+   The clock pins are now held apart for the operating point, as in the
+   sampler bench.
+
+7.8 Aperture steps placed the wrong way
+   A sign slip put the input steps on the wrong side of the clock edge and gave
+   a 20 ps bracket at -5.9 ps at tt. The sign is fixed, and a run that does not
+   shrink the bracket now fails.
+
+7.9 Noise read from the wrong plot
+   ``setplot previous`` picked the noise spectrum, which holds no totals. The
+   line was removed.
+
+7.10 Aperture bracket too wide
+   Six fixed bisection runs left the bracket at 1.07 ps at ss_hot, because
+   the input crossings land slightly off the planned points. The runs now go
+   on until both brackets are 1 ps or less, at most eight.
+
+7.11 Merged load latches in the aperture deck
+   Two sized latches in place of the real retiming load made the deck a third
+   cheaper but moved the clock's crossing 0.3 ps earlier, because the keepers
+   do not scale with size. The real load stays.
+
+7.12 Aperture deck without an operating point
+   A plain operating point of the aperture deck did not converge in 38,000
+   iterations, because .ic acts only on the transient. Later runs start from
+   the first run's first transient point.
+
+8. Clock measurements
+---------------------
+
+Figures in this section come from scratch decks of the ring and clock at tt,
+or from ``signoff sim`` of the ring bench, on the schematic.
+
+8.1 Single-code frequencies read low
+   The first ring bench averaged six periods from 1 ns after a start with
+   ``uic``, while the ring was still 900 to 2000 ppm slow, so each code read
+   49 to 373 ppm low. Runs now start from held initial conditions without
+   ``uic`` and read the last period of a settled segment, with a cubic fit
+   through the points around each crossing.
+
+8.2 Short band segments
+   With 0.8 ns segments the table read up to 405 ppm off at band 4 code 128,
+   because a band change settles more slowly than a code change. Band
+   segments are 0.95 and 1.1 ns.
+
+8.3 Gated segment without oscillation
+   A 0.35 ns segment holds less than two periods and failed the frequency
+   read. Every segment is at least 0.7 ns.
+
+8.4 False shift of the gated ring
+   The idle segment came first and still carried the start's residue, which
+   read as a 14.7 ppm shift. The lock-code run now opens on another code.
+
+8.5 Slow tail at the major carry
+   The 127 to 128 step read 1.77 counts instead of about 1.63, because the
+   carry settles slowly. Carry segments are 1.3 and 0.9 ns.
+
+8.6 Latency read early
+   Taking the ramp's start from the crossing sample past the peak read the
+   latency 0.04 to 0.06 UI low in the known-answer test. The start is now
+   carried back along the ramp's steepest chord.
+
+8.7 Clock buffers started at the rails
+   With the coupled buffer inputs started at 0 and vdd, cq and cqb sat
+   opposite to the ring tap at the operating point and the duty cycle took
+   about 2 ns to settle. They start at 0.2 and 0.8 of vdd, and it settles
+   within 0.02 points by 1.3 ns.
+
+9. Logic
+--------
+
+9.1 Stale count of out-of-range windows
+   A window 6 or more counts away before a return to SEARCH was still counted
+   on the next entry to TRACK (the RTL's scratch smoke bench). The count is
+   cleared whenever the next state is not TRACK.
+
+9.2 word_clk paths too long
+   A scratch synthesis on the ASAP7 slow library with ideal clocks needed
+   about 1.02 ns against the 1.08 ns word_clk. The FREQ step, the votes and
+   the PRBS7 error count are pipelined, and code loads and window restarts
+   are registered. The same scratch flow closes at 0.8 ns. It is not a
+   signed-off figure.
+
+9.3 Bench faults in the logic bench
+   Three misses while the logic bench was written came from the bench, not
+   the logic: a register write in the cycles that the reset synchroniser still
+   held (the bench now waits 8 word clocks after reset), a band-0 case whose
+   table made bands 0 and 1 equally near (band 0 now sits 0.5% fast at code
+   128, so the choice is defined), and an idle case that read the codes before
+   IDLE took effect (they are read at IDLE entry).

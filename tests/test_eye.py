@@ -167,7 +167,13 @@ def test_waveform_beyond_the_sweep_fails():
         front.compress(numpy.array([0.0, 0.6]), 0)
 
 
-@pytest.mark.parametrize("bits", [[0, 2, 1], [0, True], ["1"]])
+def test_symbols_of_a_list_and_of_an_integer_array():
+    assert eye.symbols([1, 0, None, 1]).tolist() == [1.0, -1.0, 0.0, 1.0]
+    assert eye.symbols(numpy.array([0, 1, 1], dtype=numpy.int8)).tolist() == [-1.0, 1.0, 1.0]
+
+
+@pytest.mark.parametrize("bits", [[0, 2, 1], [0, True], ["1"], numpy.array([1, 0, 2]),
+                                  numpy.array([-1, 0])])
 def test_bad_bits_fail(bits):
     with pytest.raises(eye.EyeError):
         eye.symbols(bits)
@@ -198,6 +204,26 @@ def test_statistical_eye_of_two_levels():
     margin_zero = -sigma * special.ndtri(1e-12 * len(bits) / zeros)
     assert height == pytest.approx(2 * level - margin_one - margin_zero, abs=3e-5)
     assert phase == 0.25
+
+
+@pytest.mark.parametrize("sigma", [1e-3, 8e-3, 20e-3])
+def test_statistical_eye_matches_a_sweep_of_every_threshold(sigma):
+    bits = driver.prbs7(127)
+    random = numpy.random.default_rng(3)
+    table = (numpy.outer(eye.symbols(bits), numpy.ones(6)) * random.uniform(0.05, 0.2, 6)
+             + random.normal(0, 0.02, (127, 6)))
+    thresholds = numpy.arange(table.min(), table.max() + 1e-4, 1e-4)
+    best = (0.0, 0.0)
+    for column in range(6):
+        rates = eye.error_rate(table[:, column][:, None], bits, thresholds[None, :], sigma)
+        ones = table[numpy.array(bits) == 1, column].min()
+        zeros = table[numpy.array(bits) == 0, column].max()
+        passing = thresholds[(rates <= 1e-12) & (thresholds > zeros) & (thresholds < ones)]
+        if passing.size and passing[-1] - passing[0] + 1e-4 > best[0]:
+            best = (passing[-1] - passing[0] + 1e-4, column / 6)
+    height, phase = eye.statistical_eye(table, bits, sigma)
+    assert height == pytest.approx(best[0], abs=1e-9)
+    assert phase == best[1]
 
 
 def test_statistical_eye_is_zero_when_noise_closes_it():

@@ -137,39 +137,122 @@ def test_settle_time_fails_on_a_swing_still_moving_or_absent():
 # ------------------------------------------------------------------------------
 # Sampler aperture
 # ------------------------------------------------------------------------------
-def test_aperture_bracket_picks_the_flip():
-    trials = [(-5e-12, True), (3e-12, False), (1e-12, True), (8e-12, False)]
-    assert frontend.aperture_bracket(trials) == (1e-12, 3e-12)
+def test_clock_edge_is_the_first_rise_after_a_time():
+    t = numpy.arange(0, 400e-12, 1e-12)
+    clock = 0.35 + 0.35 * numpy.sin(2 * math.pi * (t - 100e-12) / 200e-12)
+    assert frontend.clock_edge(t, clock, 0.7, 50e-12) == pytest.approx(100e-12, abs=0.05e-12)
+    assert frontend.clock_edge(t, clock, 0.7, 150e-12) == pytest.approx(300e-12, abs=0.05e-12)
+    with pytest.raises(frontend.FrontEndError, match="does not rise"):
+        frontend.clock_edge(t, clock, 0.7, 310e-12)
 
 
-def test_aperture_bracket_fails_without_a_flip_or_out_of_order():
-    with pytest.raises(frontend.FrontEndError, match="bracket"):
-        frontend.aperture_bracket([(-5e-12, True), (5e-12, True)])
-    with pytest.raises(frontend.FrontEndError, match="monotonic"):
-        frontend.aperture_bracket([(-5e-12, False), (5e-12, True)])
+@pytest.mark.parametrize("sign, final, won", [(1, 0.7, True), (1, -0.7, False),
+                                              (-1, -0.7, True), (-1, 0.7, False)])
+def test_aperture_trial_reads_the_step_and_the_decision(sign, final, won):
+    t = numpy.arange(0, 200e-12, 0.5e-12)
+    diff = sign * numpy.where(t < 63e-12, -0.1, 0.1)
+    out = numpy.full_like(t, -final)
+    out[t > 90e-12] = final
+    offset, decided = frontend.aperture_trial(t, diff, out, 60e-12, sign)
+    assert offset == pytest.approx(3e-12, abs=0.5e-12)
+    assert decided is won
 
 
-def test_aperture_trials_read_edges_steps_and_decisions():
-    period = frontend.RING_PERIOD
-    first = 1e-9
-    t = numpy.arange(0, first + 3 * period, 0.25e-12)
-    edges = first + numpy.arange(3) * period + 20e-12
-    clock = numpy.zeros_like(t)
-    for edge in edges:
-        clock[(t >= edge) & (t < edge + period / 2)] = 0.7
-    steps = edges + numpy.array([-10e-12, 4e-12, 2e-12])
-    diff = numpy.full_like(t, -0.1)
-    for index, step in enumerate(steps):
-        diff[t >= step] = 0.1 if index % 2 == 0 else -0.1
-    out = numpy.zeros_like(t)
-    decisions = [1, 1, 1]
-    for edge, decision in zip(edges, decisions):
-        out[t >= edge + 30e-12] = decision
-    trials, found = frontend.aperture_trials(t, clock, diff, out, 0.7, first, 3)
-    assert found == pytest.approx(edges, abs=0.5e-12)
-    assert [early for _, early in trials] == [True, False, True]
-    assert [offset for offset, _ in trials] == pytest.approx([-10e-12, 4e-12, 2e-12],
-                                                             abs=0.5e-12)
+def test_aperture_trial_fails_on_a_second_step_or_an_early_end():
+    t = numpy.arange(0, 200e-12, 0.5e-12)
+    twice = numpy.where((t < 63e-12) | (t > 120e-12), -0.1, 0.1)
+    with pytest.raises(frontend.FrontEndError, match="2 times"):
+        frontend.aperture_trial(t, twice, numpy.ones_like(t), 60e-12, 1)
+    once = numpy.where(t < 63e-12, -0.1, 0.1)
+    with pytest.raises(frontend.FrontEndError, match="too soon"):
+        frontend.aperture_trial(t, once, numpy.ones_like(t), 170e-12, 1)
+
+
+def test_operating_point_sets_every_node_voltage_and_nothing_else():
+    waves = {"time": numpy.array([0.0, 1e-12]), "i(vdd)": numpy.array([1e-3, 1e-3])}
+    waves.update({f"v(n{index})": numpy.array([0.01 * index, 0.5]) for index in range(12)})
+    waves["v(n.xbuf.nn1#di)"] = numpy.array([0.3, 0.3])
+    lines = frontend.operating_point(waves)
+    assert len(lines) == 12
+    assert ".nodeset v(n7)=0.07" in lines
+    with pytest.raises(frontend.FrontEndError, match="node voltages"):
+        frontend.operating_point({"time": waves["time"], "v(a)": waves["v(n1)"]})
+
+
+def test_aperture_deck_steps_each_sampler_once_at_its_time():
+    deck, stop, source_edge, saves = frontend.aperture_deck(
+        "header.spice", "cells.spice", {"rise": 20e-12, "fall": 30e-12}, "run.raw")
+    assert stop == pytest.approx(source_edge + frontend.RING_PERIOD / 2)
+    assert "save all" in deck and ".nodeset" not in deck
+    half_ramp = frontend.APERTURE_EDGE / 0.8 / 2
+    for direction, step, sign in (("rise", 20e-12, 1), ("fall", 30e-12, -1)):
+        source = next(line for line in deck.splitlines() if line.startswith(f"v{direction} "))
+        values = source[source.index("(") + 1:-1].split()
+        times = [float(value[:-1]) * 1e-12 for value in values[0::2]]
+        levels = [float(value) for value in values[1::2]]
+        assert times[1:] == pytest.approx([source_edge + step - half_ramp,
+                                           source_edge + step + half_ramp], abs=1e-16)
+        assert levels == pytest.approx([-sign * 0.075, -sign * 0.075, sign * 0.075])
+    again, _, _, _ = frontend.aperture_deck("header.spice", "cells.spice",
+                                            {"rise": 20e-12, "fall": 30e-12}, "run.raw",
+                                            [".nodeset v(clk)=0"])
+    assert "save all" not in again and ".nodeset v(clk)=0" in again
+
+
+def fake_sampler(monkeypatch, decision, clock_delay=21e-12, drift=0.0):
+    """aperture() on made-up runs whose samplers decide at clock edge + decision.
+
+    The clock's 50% crossing comes clock_delay after the ring source's edge
+    in the first run and drift later in every other run.
+    """
+    runs = []
+    real_deck = frontend.aperture_deck
+
+    def deck(header, netlist, steps, raw, nodeset=()):
+        runs.append(dict(steps))
+        return real_deck(header, netlist, steps, raw, nodeset)
+
+    def waves(folder, name, stop, vectors):
+        steps = runs[-1]
+        source_edge = stop - frontend.RING_PERIOD / 2
+        edge = source_edge + clock_delay + (drift if len(runs) > 1 else 0.0)
+        t = numpy.arange(0, stop + 0.25e-12, 0.25e-12)
+        result = {"time": t, "v(clk)": numpy.where(t < edge, 0.0, 0.7) + 0 * t}
+        for direction, sign in frontend.DIRECTIONS.items():
+            crossing = source_edge + steps[direction]
+            level = sign * numpy.where(t < crossing, -0.0375, 0.0375)
+            new_sign_won = crossing - edge < decision
+            final = sign * 0.35 * (1 if new_sign_won else -1)
+            result[f"v({direction}_inp)"] = 0.55 + level
+            result[f"v({direction}_inn)"] = 0.55 - level
+            result[f"v({direction}_outp)"] = numpy.where(t > edge + 30e-12, 0.35 + final, 0.35)
+            result[f"v({direction}_outn)"] = numpy.where(t > edge + 30e-12, 0.35 - final, 0.35)
+        result.update({f"v(node{index})": numpy.full(t.size, 0.1) for index in range(20)})
+        return result
+
+    monkeypatch.setattr(frontend, "aperture_deck", deck)
+    monkeypatch.setattr(frontend.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(frontend, "read_transient", waves)
+    return runs
+
+
+@pytest.mark.parametrize("decision", [-6e-12, 1.7e-12, 12e-12])
+def test_aperture_bisects_to_the_decision_instant(monkeypatch, tmp_path, decision):
+    runs = fake_sampler(monkeypatch, decision)
+    instant, details = frontend.aperture("h", "n", tmp_path, 0.7)
+    assert details["resolution_s"] <= frontend.APERTURE_WIDTH
+    assert abs(instant - decision) < 0.5 * details["resolution_s"] + 0.3e-12
+    assert details["rise_s"] == pytest.approx(details["fall_s"], abs=0.3e-12)
+    assert 6 <= len(runs) <= 7
+
+
+def test_aperture_fails_outside_its_span_or_on_a_moving_clock(monkeypatch, tmp_path):
+    fake_sampler(monkeypatch, 60e-12)
+    with pytest.raises(frontend.FrontEndError, match="do not bracket"):
+        frontend.aperture("h", "n", tmp_path, 0.7)
+    fake_sampler(monkeypatch, 1.7e-12, drift=0.3e-12)
+    with pytest.raises(frontend.FrontEndError, match="from the first run"):
+        frontend.aperture("h", "n", tmp_path, 0.7)
 
 
 # ------------------------------------------------------------------------------

@@ -75,9 +75,35 @@ def test_invalid_data_leaves_the_offsets_to_decide():
 # Proportional path
 # ------------------------------------------------------------------------------
 def test_a_vote_drives_its_leg_for_two_ui_after_the_latency():
-    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0)
-    model._schedule(3.5, 0.01)
-    assert model.pending[:7] == pytest.approx([0, 0, 0, 0.005, 0.01, 0.005, 0])
+    slots = loop.leg_slots(3.5, 0.01)
+    assert [slot for slot, _ in slots] == [3, 4, 5]
+    assert [change for _, change in slots] == pytest.approx([0.005, 0.01, 0.005])
+    slots = loop.leg_slots(3.0, -0.01)
+    assert [slot for slot, _ in slots] == [3, 4]
+    assert [change for _, change in slots] == pytest.approx([-0.01, -0.01])
+
+
+def test_an_up_vote_speeds_up_the_ui_that_it_starts_in():
+    # d0 = 1 and e0 = 0 by offset alone is one UP vote, starting half a UI in
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.01, -0.01, 0.0,
+                      offsets_v=(1e-3, -1e-3, 1e-3, -1e-3))
+    _, _, seconds = model.run(1, F_NOMINAL, valid=False)
+    assert seconds == pytest.approx(0.5 / (F_NOMINAL * 1.005), rel=1e-12)
+    assert model.pending[:3] == pytest.approx([0.01, 0.005, 0.0])
+
+
+def test_each_run_takes_noise_then_jitter_draws_from_the_seed():
+    # With no signal and no offset, each decision is the sign of its noise draw
+    sizes = [300, 5, 700, 1, 100]
+    model = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 1.0, noise_v=0.01,
+                      jitter_ui=0.02, seed=5)
+    generator = numpy.random.default_rng(5)
+    for size in sizes:
+        data, edge, _ = model.run(size, F_NOMINAL, prop_en=False, valid=False)
+        noise = generator.standard_normal(2 * size)
+        generator.standard_normal(2 * size)
+        assert data == [int(value > 0) for value in noise[0::2]]
+        assert edge == [int(value > 0) for value in noise[1::2]]
 
 
 @pytest.mark.parametrize("start", [0.3, 0.7])

@@ -58,6 +58,20 @@ def test_callback_result_that_breaks_monotonic_order_fails():
         table(0, 100)
 
 
+def test_grid_holds_every_code_as_a_call_gives_it():
+    table = RingTable(full_points())
+    grid = table.grid()
+    assert [len(row) for row in grid] == [256] * 8
+    assert all(grid[band][code] == table(band, code) for band in range(8) for code in range(256))
+    assert table.grid() is grid
+
+
+def test_grid_of_a_measuring_table_fails():
+    table = RingTable({(0, 0): 4.0e9, (0, 255): 4.255e9}, measure=lambda band, code: 4.1e9)
+    with pytest.raises(TableError, match="no grid"):
+        table.grid()
+
+
 def test_scaled_and_band_range():
     table = RingTable(full_points())
     scaled = table.scaled(1.01)

@@ -132,23 +132,8 @@ def run_many(runs, folder):
     return results
 
 
-def run(case, scenario, folder, seed=1, **options):
-    """Run one scenario of the logic around the model and return its figures.
-
-    case is a case dict or the path of a case file. Options: data_ppm,
-    offsets (d0, e0, d1, e1 in volts), mode ("long" or "short", written to
-    CTRL after reset) and lazy_ring ({"header", "netlist", "folder"}). With
-    lazy_ring each code that the logic visits is measured ring-only through
-    vaskor.ring.measure_code and scaled by the case's ring_load_factor, and
-    the case needs no ring table.
-
-    Both scenarios return lock_s (None past HORIZON_S), band and dac at
-    lock, trace ([time, state, band, dac, count] at each window end, the
-    state entered and the codes measured), phase and phase_spread (UI, over
-    the TRACK window that set lock). wake adds wake_data_s, wake_lock_s and
-    lock_low_in_idle. Times are in seconds from reset release, or from the
-    wake request for wake_data_s and wake_lock_s.
-    """
+def _request(case, scenario, seed, options):
+    """One run of run_many from a scenario and run's options."""
     if scenario not in SCENARIOS:
         raise CosimError(f"scenario must be one of {', '.join(SCENARIOS)}, got {scenario!r}")
     unknown = sorted(set(options) - set(OPTIONS))
@@ -168,6 +153,35 @@ def run(case, scenario, folder, seed=1, **options):
     lane = {key: value for key, value in (("data_ppm", options.get("data_ppm")),
                                           ("offsets", options.get("offsets")),
                                           ("lazy_ring", lazy)) if value is not None}
-    runs = [{"name": scenario, "scenario": scenario, "case": case, "seed": seed, "lane": lane,
-             "options": {"horizon_s": HORIZON_S, "mode": mode}}]
-    return run_many(runs, folder)[0]
+    return {"name": f"{scenario}_{mode}", "scenario": scenario, "case": case, "seed": seed,
+            "lane": lane, "options": {"horizon_s": HORIZON_S, "mode": mode}}
+
+
+def run(case, scenario, folder, seed=1, **options):
+    """Run one scenario of the logic around the model and return its figures.
+
+    case is a case dict or the path of a case file. Options: data_ppm,
+    offsets (d0, e0, d1, e1 in volts), mode ("long" or "short", written to
+    CTRL after reset) and lazy_ring ({"header", "netlist", "folder"}). With
+    lazy_ring each code that the logic visits is measured ring-only through
+    vaskor.ring.measure_code and scaled by the case's ring_load_factor, and
+    the case needs no ring table.
+
+    Both scenarios return lock_s (None past HORIZON_S), band and dac at
+    lock, trace ([time, state, band, dac, count] at each window end, the
+    state entered and the codes measured), phase and phase_spread (UI, over
+    the TRACK window that set lock). wake adds wake_data_s, wake_lock_s and
+    lock_low_in_idle. Times are in seconds from reset release, or from the
+    wake request for wake_data_s and wake_lock_s.
+    """
+    return run_many([_request(case, scenario, seed, options)], folder)[0]
+
+
+def run_modes(case, scenario, folder, modes, seed=1, **options):
+    """One scenario in each front-end mode, in one simulator process.
+
+    A lazily measured ring is measured once a code for all of them. Returns
+    the results keyed by mode.
+    """
+    runs = [_request(case, scenario, seed, dict(options, mode=mode)) for mode in modes]
+    return dict(zip(modes, run_many(runs, folder)))

@@ -42,6 +42,11 @@ def _positive(value, name):
 
 def symbols(bits):
     """+1 and -1 for the bits 1 and 0, with None (electrical idle) as 0."""
+    if isinstance(bits, numpy.ndarray) and bits.dtype.kind in "iu":
+        wrong = numpy.nonzero((bits != 0) & (bits != 1))[0]
+        if wrong.size:
+            raise EyeError(f"bit {wrong[0]} is {bits[wrong[0]]}, not 0, 1 or None")
+        return 2.0 * bits - 1.0
     values = []
     for index, bit in enumerate(bits):
         if bit is None:
@@ -294,13 +299,55 @@ def statistical_eye(table, bits, sigma, rate=TARGET_RATE, resolution=0.1e-3):
         if ones.min() <= zeros.max():
             continue
         inside = thresholds[(thresholds > zeros.max()) & (thresholds < ones.min())]
-        rates = error_rate(levels[:, None], bits, inside[None, :], sigma)
-        passing = inside[rates <= rate]
-        if passing.size:
-            height = float(passing[-1] - passing[0] + resolution)
+        passing = _passing(levels, bits, ones, zeros, inside, sigma, rate)
+        if passing:
+            height = float(passing[1] - passing[0] + resolution)
             if height > best[0]:
                 best = (height, column / table.shape[1])
     return best
+
+
+def _passing(levels, bits, ones, zeros, thresholds, sigma, rate, stride=16):
+    """First and last of the thresholds whose error rate is rate or less, or None.
+
+    The rate is the zeros' part, which falls as the threshold rises, plus the
+    ones' part, which rises. Between two thresholds a stride apart it is
+    therefore at least the zeros' part at the upper one plus the ones' part at
+    the lower one, and at most the reverse. Only the strides where these
+    bounds straddle rate are worked out threshold by threshold, with the
+    same sums as a full sweep. The bounds keep a margin of 1e-9 of rate,
+    far above rounding, so that a stride skipped or taken whole would have
+    gone the same way in the full sweep.
+    """
+    if thresholds.size <= stride:
+        found = numpy.nonzero(error_rate(levels[:, None], bits, thresholds[None, :], sigma)
+                              <= rate)[0]
+        return (thresholds[found[0]], thresholds[found[-1]]) if found.size else None
+
+    nodes = numpy.unique(numpy.append(numpy.arange(0, thresholds.size, stride),
+                                      thresholds.size - 1))
+    at = thresholds[nodes]
+    falling = special.ndtr((zeros[:, None] - at[None, :]) / sigma).sum(axis=0) / len(bits)
+    rising = special.ndtr((at[None, :] - ones[:, None]) / sigma).sum(axis=0) / len(bits)
+    margin = 1e-9 * rate
+    first = last = None
+    for index in range(nodes.size - 1):
+        low, high = nodes[index], nodes[index + 1]
+        if falling[index + 1] + rising[index] > rate + margin:
+            continue
+        if falling[index] + rising[index + 1] <= rate - margin:
+            found = (low, high)
+        else:
+            part = thresholds[low:high + 1]
+            inside = numpy.nonzero(error_rate(levels[:, None], bits, part[None, :], sigma)
+                                   <= rate)[0]
+            if inside.size == 0:
+                continue
+            found = (low + inside[0], low + inside[-1])
+        if first is None:
+            first = found[0]
+        last = found[1]
+    return None if first is None else (thresholds[first], thresholds[last])
 
 
 def bathtub(table, bits, sigma, jitter_ui=0.0, phase_density=None, points=9, oversample=4):

@@ -19,7 +19,7 @@ CHANNELS = {"long": True, "short": False}
 # ------------------------------------------------------------------------------
 MAX_STEP        = "1p"
 PULSE_LEAD_UI   = 2
-PULSE_SPAN_UI   = {"long": 28, "short": 20}
+PULSE_SPAN_UI   = 10
 AC_POINTS       = 2048
 AC_SPACING      = 1 / (256 * UI)
 AC_LOW          = 10e6
@@ -31,11 +31,17 @@ SWEEP_STEP_V    = 0.005
 NOISE_START     = 1e6
 NOISE_STOP      = 100e9
 SETTLE_START    = 0.15e-9
-SETTLE_SPAN     = 2.85e-9
+SETTLE_SPAN     = 2.37e-9
 SETTLE_BAND     = 0.10
+SETTLE_TAIL     = 3
 APERTURE_STEP_V = 0.15
 APERTURE_SOURCE = 170.0
 APERTURE_EDGE   = 20e-12
+APERTURE_CENTRE = 25e-12
+APERTURE_SPAN   = 56e-12
+APERTURE_WIDTH  = 1e-12
+APERTURE_RUNS   = 8
+APERTURE_DRIFT  = 0.1e-12
 RING_PERIOD     = 2 * UI
 OFFSET_PER_FIN  = 8e-3
 
@@ -166,10 +172,13 @@ def pulse_response(header, netlist, folder, channel):
     before the bit.
     """
     long_mode = _channel(channel)
-    span = PULSE_SPAN_UI[channel]
     start = PULSE_LEAD_UI * UI
-    levels = [-1] * PULSE_LEAD_UI + [1] + [-1] * (span - PULSE_LEAD_UI - 1)
-    stop = span * UI
+    stop = PULSE_SPAN_UI * UI
+
+    # The run ends 8 UI after the bit, well past the main cursor, because the
+    # pulse serves only the LA delay fit and the peak that checks the model.
+    # Runs of 28 UI (long) and 20 UI (short) gave the same delays and peaks.
+    levels = [-1] * PULSE_LEAD_UI + [1] + [-1] * (PULSE_SPAN_UI - PULSE_LEAD_UI - 1)
     name = f"pulse_{channel}"
 
     lines = [f"vaskor front end, full-swing pulse over the {channel} channel"]
@@ -471,7 +480,7 @@ def noise(header, netlist, folder, channel):
 # ------------------------------------------------------------------------------
 # Bias settling
 # ------------------------------------------------------------------------------
-def settle_time(t, v, start, window=2 * UI, band=SETTLE_BAND, tail=5):
+def settle_time(t, v, start, window=2 * UI, band=SETTLE_BAND, tail=SETTLE_TAIL):
     """Time after start from which the swing of v stays within band of its final value.
 
     The swing of each window is the largest |v| in it, so a window must hold
@@ -511,6 +520,9 @@ def bias_settle(header, netlist, folder):
     mode, and rx_en rises with a 20 ps edge through 100 ohm.
     """
     name = "bias_settle"
+
+    # Ten 2 UI windows follow rx_en. The swing may take seven to settle, and
+    # the last three give its final value. Every corner settled within five.
     stop = SETTLE_START + SETTLE_SPAN
     bits = [1, 1, 0, 0] * int(math.ceil(stop / (4 * UI)) + 1)
     ramp = driver.EDGE_TIME / 0.8
@@ -537,43 +549,42 @@ def bias_settle(header, netlist, folder):
 # ------------------------------------------------------------------------------
 # Sampler aperture
 # ------------------------------------------------------------------------------
-def aperture_deck(header, netlist, offsets, raw):
-    """Sampler at LA output level with one input step a clock cycle.
+DIRECTIONS = {"rise": 1, "fall": -1}
 
-    Cycle k steps the input towards the sign (-1)^k at the ring-source edge
-    plus offsets[k]. The clock is a ring-swing source through clk_buf with the
-    sampler bench's retiming and divider load.
+
+def aperture_deck(header, netlist, steps, raw, nodeset=()):
+    """One clock cycle of two samplers at LA output level, one input step each.
+
+    The rise sampler's input steps from negative to positive and the fall
+    sampler's the other way, each crossing zero steps[direction] after the
+    ring source's 50% rising point. The clock is a ring-swing source through
+    clk_buf with the sampler bench's retiming and divider load. nodeset holds
+    .nodeset lines, and without them the run saves every node for
+    operating_point(). Returns the deck, its stop time, the source's 50%
+    point and the vectors saved.
     """
-    settle_cycles = 2
-    period = RING_PERIOD
     swing = 0.45
     start = 50e-12
-    first_edge = start + 10e-12 + settle_cycles * period
-    stop = first_edge + (len(offsets) + 0.6) * period
+    source_edge = start + 10e-12
+
+    # The samplers decide on the first clock edge after the operating point,
+    # so a run holds one cycle. At tt the first edge gave 1.72 ps and the
+    # third 1.56 ps, each bisected to 0.25 ps or less.
+    stop = source_edge + RING_PERIOD / 2
     level = APERTURE_STEP_V / 2
     half_ramp = APERTURE_EDGE / 0.8 / 2
-    points = [(0.0, -level)]
-    for index, offset in enumerate(offsets):
-        centre = first_edge + index * period + offset
-        new = level * (1 if index % 2 == 0 else -1)
-        old = points[-1][1]
-        points += [(centre - half_ramp, old), (centre + half_ramp, new)]
-    diff = " ".join(f"{time * 1e12:.4f}p {value:+.5f}" for time, value in points)
-    mirrored = " ".join(f"{time * 1e12:.4f}p {-value:+.5f}" for time, value in points)
 
     # The ring sources sit at their mean level before the first edge, so the
     # clock buffers' coupling capacitors start charged as in steady state. The
     # clock pins are held apart for the operating point only, because the
     # buffers sit at their trip point there and Newton does not converge.
-    clock = []
-    for cycle in range(len(offsets) + settle_cycles + 2):
-        rise = start + cycle * period
+    clock = [(0.0, swing / 2), (start - 20e-12, swing / 2)]
+    for cycle in range(2):
+        rise = start + cycle * RING_PERIOD
         clock += [(rise, 0.0), (rise + 20e-12, swing),
-                  (rise + period / 2, swing), (rise + period / 2 + 20e-12, 0.0)]
-    ring = " ".join(f"{time * 1e12:.4f}p {value:.4f}" for time, value in
-                    [(0.0, swing / 2), (start - 20e-12, swing / 2)] + clock)
-    ringb = " ".join(f"{time * 1e12:.4f}p {swing - value:.4f}" for time, value in
-                     [(0.0, swing / 2), (start - 20e-12, swing / 2)] + clock)
+                  (rise + RING_PERIOD / 2, swing), (rise + RING_PERIOD / 2 + 20e-12, 0.0)]
+    ring = " ".join(f"{time * 1e12:.4f}p {value:.4f}" for time, value in clock)
+    ringb = " ".join(f"{time * 1e12:.4f}p {swing - value:.4f}" for time, value in clock)
 
     lines = ["vaskor sampler aperture"]
     lines += includes(header, netlist, parents=())
@@ -586,121 +597,155 @@ def aperture_deck(header, netlist, offsets, raw):
         "xbuf    ringr  clk  vdd 0 clk_buf",
         "xbufb   ringbr clkb vdd 0 clk_buf",
         ".ic v(clk)=0 v(clkb)={vdd}",
-        f"vinp    srcp_d 0 PWL({diff})",
-        f"vinn    srcn_d 0 PWL({mirrored})",
-        "bsrcp   srcp 0 v = {vdd} - 0.15 + v(srcp_d) / 2",
-        "bsrcn   srcn 0 v = {vdd} - 0.15 + v(srcn_d) / 2",
-        f"rsrcp   srcp inp {{{APERTURE_SOURCE:g}*res_scale}}",
-        f"rsrcn   srcn inn {{{APERTURE_SOURCE:g}*res_scale}}",
-        "xdut    inp inn clk outp outn vdd 0 sampler",
-        "xretime outp clkb clk retimed vdd 0 cmos_latch",
+    ]
+
+    # Samplers under test
+    saves = ["v(clk)"]
+    for direction, sign in DIRECTIONS.items():
+        centre = source_edge + steps[direction]
+        points = [(0.0, -sign * level), (centre - half_ramp, -sign * level),
+                  (centre + half_ramp, sign * level)]
+        wave = " ".join(f"{time * 1e12:.4f}p {value:+.5f}" for time, value in points)
+        lines += [
+            f"v{direction}  {direction}_d 0 PWL({wave})",
+            f"b{direction}p {direction}_srcp 0 v = {{vdd}} - 0.15 + v({direction}_d) / 2",
+            f"b{direction}n {direction}_srcn 0 v = {{vdd}} - 0.15 - v({direction}_d) / 2",
+            f"r{direction}p {direction}_srcp {direction}_inp {{{APERTURE_SOURCE:g}*res_scale}}",
+            f"r{direction}n {direction}_srcn {direction}_inn {{{APERTURE_SOURCE:g}*res_scale}}",
+            f"x{direction} {direction}_inp {direction}_inn clk {direction}_outp {direction}_outn "
+            f"vdd 0 sampler",
+            f"xretime_{direction} {direction}_outp clkb clk {direction}_retimed vdd 0 cmos_latch",
+        ]
+        for node in ("inp", "inn", "outp", "outn", "retimed"):
+            lines.append(f"cw_{direction}_{node} {direction}_{node} 0 {{wire_cap}}")
+        saves += [f"v({direction}_inp)", f"v({direction}_inn)", f"v({direction}_outp)",
+                  f"v({direction}_outn)"]
+
+    # The second retiming latch takes the place of a retiming pin of the
+    # sampler bench's load, and the spare on clkb gets a quiet input of its
+    # own, so both samplers see the same load. Sharing the rise sampler's
+    # input with the spare moved that sampler's bracket by 0.1 ps at tt.
+    lines += [
         "xpd1    0 clk  clkb pd1   vdd 0 cmos_latch",
         "xpd2    0 clk  clkb pd2   vdd 0 cmos_latch",
         "xpd3    0 clk  clkb pd3   vdd 0 cmos_latch",
         "xpd4    0 clk  clkb pd4   vdd 0 cmos_latch",
-        "xpd5    0 clkb clk  pd5   vdd 0 cmos_latch",
         "xdiv1   0 clk  clkb div1  vdd 0 cmos_latch",
         "xdiv2   0 clk  clkb div2  vdd 0 cmos_latch",
         "xdiv3   0 clkb clk  div3  vdd 0 cmos_latch size=4",
         "xdiv4   0 clkb clk  div4  vdd 0 cmos_latch size=4",
-        "xspare  inp inn clk  sparep  sparen  vdd 0 sampler",
-        "xspareb inp inn clkb sparebp sparebn vdd 0 sampler",
+        "vquiet  quiet  0  {vdd - 0.15}",
+        f"rquietp quiet quietp {{{APERTURE_SOURCE:g}*res_scale}}",
+        f"rquietn quiet quietn {{{APERTURE_SOURCE:g}*res_scale}}",
+        "xspareb quietp quietn clkb sparebp sparebn vdd 0 sampler",
     ]
-    for node in ("ringr", "ringbr", "clk", "clkb", "inp", "inn", "outp", "outn", "retimed"):
+    for node in ("ringr", "ringbr", "clk", "clkb"):
         lines.append(f"cw_{node} {node} 0 {{wire_cap}}")
-    saves = ["v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
-    lines += transient_lines(stop, saves, raw)
-    return "\n".join(lines), stop, first_edge, saves
+    lines += list(nodeset)
+    lines += transient_lines(stop, saves if nodeset else ["all"], raw)
+    return "\n".join(lines), stop, source_edge, saves
 
 
-def aperture_trials(t, clk, diff, out, vdd, first_edge, count, period=RING_PERIOD):
-    """Input crossing less clock crossing, and whether the new input won, a cycle each.
+def operating_point(waves):
+    """.nodeset lines for every node voltage at the first time point of a run.
 
-    Cycle k's clock edge is the first rising 50% crossing after
-    first_edge + (k - 0.5) period, its input crossing the zero crossing of
-    diff nearest that edge, and its decision the sign of out half a period
-    after the edge. Returns the trials and the clock edges.
+    The aperture runs share one operating point, which otherwise costs each
+    run a gmin stepping of about 275 iterations.
     """
-    clock_edges = measure.crossings(t, clk, vdd / 2, "rise")
-    input_edges = measure.crossings(t, diff, 0.0, "both")
-    trials, found = [], []
-    for k in range(count):
-        window = first_edge + (k - 0.5) * period
-        edges = clock_edges[(clock_edges > window) & (clock_edges < window + period)]
-        if edges.size != 1:
-            raise FrontEndError(f"cycle {k} has {edges.size} rising clock crossings")
-        edge = edges[0]
-        found.append(float(edge))
-        if input_edges.size == 0:
-            raise FrontEndError("the sampler input never crosses zero")
-        crossing = input_edges[numpy.argmin(numpy.abs(input_edges - edge))]
-        if abs(crossing - edge) > 0.5 * period:
-            raise FrontEndError(f"cycle {k} has no input step within half a period")
-        decided = numpy.interp(edge + 0.5 * period, t, out)
-        new_sign = 1 if k % 2 == 0 else -1
-        trials.append((float(crossing - edge), bool(decided * new_sign > 0)))
-    return trials, numpy.array(found)
+    lines = [f".nodeset {name}={numpy.real(values[0]):.9g}" for name, values in waves.items()
+             if name.startswith("v(") and "#" not in name]
+    if len(lines) < 10:
+        raise FrontEndError(f"the first aperture run saved {len(lines)} node voltages, "
+                            f"not the whole circuit")
+    return lines
 
 
-def aperture_bracket(trials):
-    """Latest crossing that the new input won and earliest that it lost, for one direction."""
-    won = [offset for offset, early in trials if early]
-    lost = [offset for offset, early in trials if not early]
-    if not won or not lost:
-        raise FrontEndError("the input steps do not bracket the decision instant")
-    latest, earliest = max(won), min(lost)
-    if latest > earliest:
-        raise FrontEndError(f"the decisions are not monotonic in step timing: won at "
-                            f"{latest * 1e12:.2f} ps and lost at {earliest * 1e12:.2f} ps")
-    return latest, earliest
+def clock_edge(t, clk, vdd, after):
+    """First rising 50% crossing of the clock after a time."""
+    edges = measure.crossings(t, numpy.real(clk), vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise FrontEndError(f"the clock does not rise after {after * 1e12:.1f} ps")
+    return float(edges[0])
 
 
-def aperture(header, netlist, folder, vdd, runs=3, per_direction=5, span=80e-12,
-             centre=25e-12):
+def aperture_trial(t, diff, out, edge, sign):
+    """Input crossing less clock edge, and whether the step's new sign won.
+
+    The decision is read at the end of the run, which must leave the
+    sampler a quarter of a ring period after its edge.
+    """
+    t = numpy.asarray(t, dtype=float)
+    crossings = measure.crossings(t, numpy.real(diff), 0.0, "both")
+    if crossings.size != 1:
+        raise FrontEndError(f"the sampler input crosses zero {crossings.size} times, not once")
+    if t[-1] - edge < RING_PERIOD / 4:
+        raise FrontEndError(f"the run ends {(t[-1] - edge) * 1e12:.1f} ps after the clock edge, "
+                            f"too soon to read the decision")
+    return float(crossings[0] - edge), bool(sign * numpy.real(out[-1]) > 0)
+
+
+def aperture(header, netlist, folder, vdd, width=APERTURE_WIDTH, runs=APERTURE_RUNS):
     """Sampler decision instant after its clock's 50% rising crossing, in seconds.
 
-    The first run places per_direction rising and as many falling input
-    steps evenly over span about centre after the ring source's edge, which
-    holds the clock buffer's delay. Each later run places them inside the
-    bracket that the last run left, so it shrinks by per_direction + 1 a run.
-    The result is the mean of the rising and falling brackets' midpoints.
+    Each run bisects the rise and fall brackets, which start as APERTURE_SPAN
+    about APERTURE_CENTRE after the ring source's edge, and the first run's
+    clock edge turns them into times after the clock edge. The runs stop once
+    both brackets are width or less, and fail after runs. Both ends of each
+    bracket must come from trials. The result is the mean of the two
+    brackets' midpoints.
     """
     folder = pathlib.Path(folder)
-    brackets = [(centre - span / 2, centre + span / 2)] * 2
-    delays = numpy.zeros(2 * per_direction)
+    earliest = APERTURE_CENTRE - APERTURE_SPAN / 2
+    brackets = {direction: [earliest, earliest + APERTURE_SPAN] for direction in DIRECTIONS}
+    found = {direction: [False, False] for direction in DIRECTIONS}
+    delay, nodeset = 0.0, ()
     for run in range(runs):
-        if run == 0:
-            grids = [numpy.linspace(low, high, per_direction) for low, high in brackets]
-        else:
-            grids = [numpy.linspace(low, high, per_direction + 2)[1:-1] for low, high in brackets]
-        offsets = [value for pair in zip(*grids) for value in pair] + delays
+        if max(high - low for low, high in brackets.values()) <= width:
+            break
+        steps = {direction: 0.5 * sum(bracket) + delay for direction, bracket in brackets.items()}
         name = f"aperture_{run}"
-        deck, stop, first_edge, saves = aperture_deck(header, netlist, offsets, f"{name}.raw")
+        deck, stop, source_edge, saves = aperture_deck(header, netlist, steps, f"{name}.raw",
+                                                       nodeset)
         spice.run(deck, folder, name)
         waves = read_transient(folder, name, stop, saves)
-        trials, edges = aperture_trials(waves["time"], waves["v(clk)"],
-                                        waves["v(inp)"] - waves["v(inn)"],
-                                        waves["v(outp)"] - waves["v(outn)"], vdd, first_edge,
-                                        len(offsets))
+        edge = clock_edge(waves["time"], waves["v(clk)"], vdd, source_edge)
 
-        # The clock is the same in every run, so the first run's edges place
-        # the later runs' steps against each cycle's own clock edge.
+        # Later runs start from the first run's operating point, so their
+        # clock must be the first run's to well within the bracket.
         if run == 0:
-            delays = edges - (first_edge + numpy.arange(len(offsets)) * RING_PERIOD)
-        directions = [trials[0::2], trials[1::2]]
-        if run > 0:
-            directions = [[(low, True)] + steps + [(high, False)]
-                          for steps, (low, high) in zip(directions, brackets)]
-        widths = [high - low for low, high in brackets]
-        brackets = [aperture_bracket(steps) for steps in directions]
-        if run > 0 and any(high - low > 0.5 * width
-                           for (low, high), width in zip(brackets, widths)):
-            raise FrontEndError(f"aperture run {run} placed its steps outside the bracket")
+            nodeset = operating_point(waves)
+            delay = edge - source_edge
+            for bracket in brackets.values():
+                bracket[0] -= delay
+                bracket[1] -= delay
+        elif abs(edge - source_edge - delay) > APERTURE_DRIFT:
+            raise FrontEndError(f"aperture run {run} has its clock edge "
+                                f"{(edge - source_edge - delay) * 1e12:+.3f} ps from the first run")
 
-    middles = [0.5 * (low + high) for low, high in brackets]
-    width = max(high - low for low, high in brackets)
-    return float(numpy.mean(middles)), {"rise_s": middles[0], "fall_s": middles[1],
-                                        "resolution_s": width}
+        for direction, sign in DIRECTIONS.items():
+            diff = waves[f"v({direction}_inp)"] - waves[f"v({direction}_inn)"]
+            out = waves[f"v({direction}_outp)"] - waves[f"v({direction}_outn)"]
+            offset, won = aperture_trial(waves["time"], diff, out, edge, sign)
+            bracket = brackets[direction]
+            if not bracket[0] < offset < bracket[1]:
+                raise FrontEndError(f"aperture run {run} put the {direction} step at "
+                                    f"{offset * 1e12:.2f} ps, outside its bracket")
+            bracket[0 if won else 1] = offset
+            found[direction][0 if won else 1] = True
+
+    resolution = max(high - low for low, high in brackets.values())
+    if resolution > width:
+        raise FrontEndError(f"{runs} aperture runs left a bracket of {resolution * 1e12:.2f} ps")
+    for direction, (early, late) in found.items():
+        if not early or not late:
+            raise FrontEndError(f"the {direction} steps do not bracket the decision instant "
+                                f"within {APERTURE_SPAN * 1e12:.0f} ps of "
+                                f"{APERTURE_CENTRE * 1e12:.0f} ps after the ring source's edge")
+    middles = {direction: 0.5 * sum(bracket) for direction, bracket in brackets.items()}
+    return float(numpy.mean(list(middles.values()))), {"rise_s": middles["rise"],
+                                                       "fall_s": middles["fall"],
+                                                       "resolution_s": resolution}
 
 
 # ------------------------------------------------------------------------------

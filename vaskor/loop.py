@@ -12,6 +12,7 @@ BIT_RATE  = 1.0 / UI
 PRBS7     = tuple(driver.prbs7(127))
 LEG_UI    = 2.0
 HORIZON   = 16
+BLOCK     = 4096
 
 
 class LoopError(ValueError):
@@ -54,20 +55,36 @@ class SamplerWave:
         self.length, self.phases = array.shape
         flat = numpy.append(array.reshape(-1), array[0, 0])
         self.flat = flat.tolist()
+        self.slope = (flat[1:] - flat[:-1]).tolist()
+
+        # (value, rise to the next point) pairs, with the wrap point repeated
+        # for a position that rounds up to the period
+        self.points = list(zip(self.flat, self.slope)) + [(self.flat[-1], 0.0)]
+        self.silent = [(0.0, 0.0)] * len(self.points)
         self.array = array
 
     def at(self, position):
         """Voltage at a position in UI, linear between table points."""
         scaled = (position % self.length) * self.phases
-        index = int(scaled)
-        fraction = scaled - index
-        low = self.flat[index]
-        return low + (self.flat[index + 1] - low) * fraction
+        index = math.floor(scaled)
+        low, rise = self.points[index]
+        return low + rise * (scaled - index)
 
 
 # ------------------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------------------
+def leg_slots(start, step):
+    """(UI slot, frequency change) pairs of a leg that starts start UI ahead."""
+    end = start + LEG_UI
+    slots = []
+    for slot in range(int(start), int(math.ceil(end))):
+        overlap = min(end, slot + 1) - max(start, slot)
+        if overlap > 0:
+            slots.append((slot, step * overlap))
+    return slots
+
+
 class Loop:
     """Ring phase against the data, stepped one UI at a time.
 
@@ -76,8 +93,9 @@ class Loop:
     leg for LEG_UI, starting latency_ui after the later of its two sampling
     instants. offsets_v are the input offsets of the samplers d0, e0, d1, e1.
     noise_v is input-referred noise and jitter_ui white jitter of each sampling
-    instant, both Gaussian and drawn from the seeded generator. With record
-    set, phases and times keep the ring's phase and the time at each UI.
+    instant, both Gaussian and drawn from the seeded generator. These settings
+    are read once, when the loop is made. With record set, phases and times
+    keep the ring's phase and the time at each UI.
     """
 
     def __init__(self, wave, up_step, dn_step, latency_ui, noise_v=0.0,
@@ -106,6 +124,15 @@ class Loop:
         self.sj_frequency = _finite(sj_frequency_hz, "sj_frequency_hz")
         self.random = numpy.random.default_rng(seed)
 
+        # Run plan
+        self.up_leg = self._padded_leg(0.5 + self.latency, self.up_step)
+        self.dn_leg = self._padded_leg(self.latency, self.dn_step)
+        self.sides = ((self.offsets[0], self.offsets[1]), (self.offsets[2], self.offsets[3]))
+        self.raw = numpy.zeros(0)
+        self.draws = []
+        self.used = 0
+        self.block_count = None
+
         self.bit = 0
         self.time = 0.0
         self.pending = [0.0] * HORIZON
@@ -113,13 +140,39 @@ class Loop:
         self.phases = [] if record else None
         self.times = [] if record else None
 
-    def _schedule(self, start, step):
-        end = start + LEG_UI
-        first = int(start)
-        for slot in range(first, int(math.ceil(end))):
-            overlap = min(end, slot + 1) - max(start, slot)
-            if overlap > 0:
-                self.pending[slot] += step * overlap
+    @staticmethod
+    def _padded_leg(start, step):
+        """Slots and changes of a leg as one flat tuple of three slots.
+
+        A 2 UI leg touches at most three slots. A leg that starts on a whole
+        UI touches two, and the third adds a zero change to its first slot.
+        """
+        slots = leg_slots(start, step)
+        slots += [(slots[0][0], 0.0)] * (3 - len(slots))
+        return tuple(value for pair in slots for value in pair)
+
+    def _draws(self, count):
+        """Index of the next count UIs' noise and jitter in the scaled draws.
+
+        Every run takes 2 count normal draws for noise and then 2 count for
+        jitter. The generator is drawn in blocks, which continue the sequence
+        that a call a run would give, and each block is scaled once for the
+        run length in use.
+        """
+        size = 4 * count
+        if count != self.block_count or self.used + size > len(self.draws):
+            raw = self.raw[self.used:]
+            short = max(size, BLOCK - raw.size)
+            short += -(raw.size + short) % size
+            raw = numpy.concatenate((raw, self.random.standard_normal(short)))
+            table = raw.reshape(-1, size).copy()
+            table[:, :2 * count] *= self.noise
+            table[:, 2 * count:] *= self.jitter
+            self.raw, self.draws, self.used = raw, table.ravel().tolist(), 0
+            self.block_count = count
+        first = self.used
+        self.used += size
+        return first
 
     def run(self, count, f_free, prop_en=True, valid=True):
         """Advance count UIs at the free-running ring frequency f_free.
@@ -132,50 +185,81 @@ class Loop:
         f_free = _finite(f_free, "f_free")
         if f_free <= 0:
             raise LoopError(f"the ring frequency must be positive, got {f_free}")
-        noise = (self.random.standard_normal(2 * count) * self.noise).tolist()
-        jitter = (self.random.standard_normal(2 * count) * self.jitter).tolist()
-        wave_at = self.wave.at
+
+        # Everything the UI steps read, held in locals
+        first = self._draws(count)
+        draws = self.draws
+        jitter_offset = 2 * count
+        up_0, up_change_0, up_1, up_change_1, up_2, up_change_2 = self.up_leg
+        dn_0, dn_change_0, dn_1, dn_change_1, dn_2, dn_change_2 = self.dn_leg
+        sides = self.sides
+        points = self.wave.points if valid else self.wave.silent
+        length, columns = float(self.wave.length), float(self.wave.phases)
+        floor = math.floor
+        data_rate = self.data_rate
         sj = self.sj_amplitude
         omega = 2.0 * math.pi * self.sj_frequency
+        pending = self.pending
+        phase, time, last_edge = self.phase, self.time, self.last_edge
+        start_time = time
+        bit, parity = float(self.bit), self.bit & 1
+        record = self.phases is not None
+        if record:
+            record_phase, record_time = self.phases.append, self.times.append
         data, edge = [], []
-        start_time = self.time
-        phases, times = self.phases, self.times
+        add_data, add_edge, add_slot = data.append, edge.append, pending.append
 
-        for index in range(count):
-            k = self.bit
-            position = k + self.phase
-            if phases is not None:
-                phases.append(self.phase)
-                times.append(self.time)
+        # A table index is never negative, so floor serves as a faster int().
+        # Sums and comparisons stay in floats, which run faster than mixed
+        # types and give the same values.
+        for n in range(first, first + 2 * count, 2):
+            position = bit + phase
+            if record:
+                record_phase(phase)
+                record_time(time)
             if sj:
-                position -= sj * math.sin(omega * self.time)
-            side = 2 * (k & 1)
-            if valid:
-                v_data = wave_at(position + jitter[2 * index])
-                v_edge = wave_at(position + 0.5 + jitter[2 * index + 1])
-            else:
-                v_data = v_edge = 0.0
-            d = 1 if v_data + noise[2 * index] + self.offsets[side] > 0 else 0
-            e = 1 if v_edge + noise[2 * index + 1] + self.offsets[side + 1] > 0 else 0
+                position -= sj * math.sin(omega * time)
+            offset_data, offset_edge = sides[parity]
 
+            # Sampler decisions
+            j = n + jitter_offset
+            scaled = ((position + draws[j]) % length) * columns
+            i = floor(scaled)
+            low, rise = points[i]
+            v_data = low + rise * (scaled - i)
+            scaled = ((position + 0.5 + draws[j + 1]) % length) * columns
+            i = floor(scaled)
+            low, rise = points[i]
+            v_edge = low + rise * (scaled - i)
+            d = 1 if v_data + draws[n] + offset_data > 0.0 else 0
+            e = 1 if v_edge + draws[n + 1] + offset_edge > 0.0 else 0
+
+            # Proportional legs
             if prop_en:
                 if d != e:
-                    self._schedule(0.5 + self.latency, self.up_step)
-                if self.last_edge is not None and self.last_edge != d:
-                    self._schedule(self.latency, self.dn_step)
-            data.append(d)
-            edge.append(e)
-            self.last_edge = e
+                    pending[up_0] += up_change_0
+                    pending[up_1] += up_change_1
+                    pending[up_2] += up_change_2
+                if last_edge is not None and last_edge != d:
+                    pending[dn_0] += dn_change_0
+                    pending[dn_1] += dn_change_1
+                    pending[dn_2] += dn_change_2
+            add_data(d)
+            add_edge(e)
+            last_edge = e
 
-            frequency = f_free * (1.0 + self.pending[0])
-            half_period = 0.5 / frequency
-            self.phase += half_period * self.data_rate - 1.0
-            self.time += half_period
-            self.pending.pop(0)
-            self.pending.append(0.0)
-            self.bit += 1
+            # Ring half period
+            half_period = 0.5 / (f_free * (1.0 + pending[0]))
+            phase += half_period * data_rate - 1.0
+            time += half_period
+            del pending[0]
+            add_slot(0.0)
+            bit += 1.0
+            parity ^= 1
 
-        return data, edge, self.time - start_time
+        self.phase, self.time, self.last_edge = phase, time, last_edge
+        self.bit += count
+        return data, edge, time - start_time
 
 
 # ------------------------------------------------------------------------------

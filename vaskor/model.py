@@ -208,9 +208,10 @@ def check_case(case, need_ring=True):
 # Closed loop in Python
 # ------------------------------------------------------------------------------
 def nearest_code(table, target_hz):
-    """Band and code whose table frequency is nearest target_hz."""
+    """Band and code whose table frequency is nearest target_hz, the first on a tie."""
+    grid = table.grid()
     return min(((band, code) for band in range(8) for code in range(256)),
-               key=lambda key: abs(table(*key) - target_hz))
+               key=lambda key: abs(grid[key[0]][key[1]] - target_hz))
 
 
 class Receiver:
@@ -227,6 +228,7 @@ class Receiver:
         self.case = case
         self.table = RingTable.from_list(case["ring"])
         self.band, dac = nearest_code(self.table, TARGET_HZ * (1 + data_ppm * 1e-6))
+        self.band_hz = self.table.grid()[self.band]
         self.integrator = loop.Integrator(dac, SHIFT)
         self.pending = collections.deque([dac] * INTEGRAL_LATENCY_WORDS)
         self.wave = loop.SamplerWave(case["waves"][channel]["wave"])
@@ -240,7 +242,7 @@ class Receiver:
 
     def run(self, words):
         for _ in range(words):
-            data, edge, _ = self.loop.run(WORD_BITS, self.table(self.band, self.pending[0]))
+            data, edge, _ = self.loop.run(WORD_BITS, self.band_hz[self.pending[0]])
             if self.previous is not None:
                 self.integrator.add(loop.votes(*self.previous, data[0]))
             self.pending.append(self.integrator.dac)

@@ -1,6 +1,7 @@
 # ==============================================================================
-# vaskor/plots.py   Eye plots from lane runs
+# vaskor/plots.py   Eye, pull-in and training plots from bench runs
 # ==============================================================================
+import json
 import pathlib
 import sys
 
@@ -67,10 +68,56 @@ def track(run_folder, output):
     print(f"wrote {output}")
 
 
+STATES = ("RESET", "SEARCH", "FREQ", "TRACK", "IDLE", "WAKE", "FAIL")
+
+
+def training(run_folder, output):
+    """State entered, codes measured and FD count at each window end of the model bench's logic run."""
+    run_folder = pathlib.Path(run_folder)
+    source = run_folder / "logic" / "results.json"
+    if not source.exists():
+        raise FileNotFoundError(f"{source} is missing; run the model bench first")
+    result = json.loads(source.read_text())[0]
+    trace = result["trace"]
+    if len(trace) < 2:
+        raise ValueError(f"{source} holds {len(trace)} trace entries")
+    times = numpy.array([0.0] + [entry[0] for entry in trace]) * 1e6
+    states = [1] + [STATES.index(entry[1]) for entry in trace]
+    bands = [4] + [entry[2] for entry in trace]
+    dacs = [128] + [entry[3] for entry in trace]
+    counts = [entry[4] for entry in trace]
+
+    figure, axes = plt.subplots(4, 1, figsize=(6.4, 6.0), dpi=90, sharex=True)
+    axes[0].step(times, states, where="post")
+    axes[0].set_yticks(range(len(STATES)), STATES, fontsize=7)
+    axes[0].set_ylabel("state")
+    # codes are those measured over the window that ends at each entry
+    axes[1].step(times, bands, where="pre")
+    axes[1].set_ylabel("band")
+    axes[2].step(times, dacs, where="pre")
+    axes[2].set_ylabel("DAC code")
+    axes[3].plot(times[1:], counts, "o-", markersize=3)
+    axes[3].axhline(5120, color="black", linewidth=0.6)
+    axes[3].set_ylabel("FD count")
+    axes[3].set_xlabel("time after reset release (us)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    lock = result.get("lock_s")
+    if lock is not None:
+        for axis in axes:
+            axis.axvline(lock * 1e6, color="tab:green", linewidth=0.8)
+    figure.suptitle(f"Cold lock, idle and wake of the logic on the model, corner "
+                    f"{run_folder.name} (model with logic; green: lock)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] not in ("eye", "track"):
-        raise SystemExit("usage: python3 -m vaskor.plots eye|track RUN_FOLDER OUTPUT.png")
-    {"eye": eye, "track": track}[argv[1]](argv[2], argv[3])
+    plots = {"eye": eye, "track": track, "training": training}
+    if len(argv) != 4 or argv[1] not in plots:
+        raise SystemExit("usage: python3 -m vaskor.plots eye|track|training RUN_FOLDER OUTPUT.png")
+    plots[argv[1]](argv[2], argv[3])
 
 
 if __name__ == "__main__":

@@ -33,6 +33,7 @@ class RingTable:
     def __init__(self, points, measure=None):
         self.points = {}
         self.measure = measure
+        self.whole = None
         for key, hertz in dict(points).items():
             band, code = key
             self._add(_code(band, "band", BANDS), _code(code, "code", CODES), hertz)
@@ -72,6 +73,28 @@ class RingTable:
         below = max(c for c in codes if c < code)
         low, high = self.points[(band, below)], self.points[(band, above)]
         return low + (high - low) * (code - below) / (above - below)
+
+    def grid(self):
+        """Every band's frequency at every code, as eight lists of 256, kept once made.
+
+        Each value is the one that a call gives. A table that measures codes
+        as it goes has no whole grid.
+        """
+        if self.measure is not None:
+            raise TableError("a table that measures codes as they are asked for has no grid")
+        if self.whole is None:
+            self.whole = []
+            for band in range(BANDS):
+                codes = sorted(code for (b, code) in self.points if b == band)
+                row = []
+                for below, above in zip(codes[:-1], codes[1:]):
+                    low, high = self.points[(band, below)], self.points[(band, above)]
+                    row.append(low)
+                    row += [low + (high - low) * (code - below) / (above - below)
+                            for code in range(below + 1, above)]
+                row.append(self.points[(band, codes[-1])])
+                self.whole.append(row)
+        return self.whole
 
     def band_range(self, band):
         return self(band, 0), self(band, CODES - 1)
