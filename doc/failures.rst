@@ -216,6 +216,18 @@ corner named, or from ``signoff sim`` of the ctle_eye bench, on the schematic.
    iterations, because .ic acts only on the transient. Later runs start from
    the first run's first transient point.
 
+7.13 Second stage's transfer ended too soon at ss_cold
+   The second CTLE stage's static transfer is swept through the first stage,
+   so it ends where the first stage limits, at ±0.264 V. At ss_cold the
+   second stage's peaking asked for -0.061 to 0.281 V, and the model bench
+   stopped there in the whole sign-off run (the only corner that did). At
+   that end the stage still had 71% of its small-signal slope, so neither a
+   flat nor a clipped end is right. The transfer now goes on at the slope of
+   its last points for at most 15% of the sweep's half span, which is an
+   upper bound on its output because the slope still falls there, and the
+   model states it. The model bench at ss_cold then ran through
+   (``signoff sim`` of the model bench, schematic).
+
 8. Clock measurements
 ---------------------
 

@@ -261,3 +261,13 @@ def test_ctle_eye_bench_stops_outside_signoff():
     assert result.returncode == 1
     assert "not set: SIGNOFF_HEADER" in result.stderr
     assert "eye_height_mv" not in result.stdout
+
+
+def test_transfer_just_beyond_the_sweep_goes_on_at_its_end_slope():
+    front = model()
+    x, y = front.sweep["pad"], front.sweep["mid"]
+    slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
+    step = 0.5 * eye.EXTEND * (x[-1] - x[0]) / 2
+    out = front.compress(numpy.array([(x[-1] + step) * front.gains[0], 0.0]), 0)
+    assert out[0] == pytest.approx(y[-1] + slope * step)
+    assert out[0] > y[-1]

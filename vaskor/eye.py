@@ -12,6 +12,12 @@ UI            = driver.BIT_PERIOD
 RESPONSE_SPAN = 128
 PHASES        = 32
 TARGET_RATE   = 1e-12
+# The second stage's static transfer is swept through the first stage, so it
+# ends where the first stage limits; its peaking can ask for a little more.
+# Beyond the sweep the transfer goes on at the slope of its last points (an
+# upper bound, since the slope still falls there), for at most this fraction of
+# the sweep's half span; further out is an error.
+EXTEND        = 0.15
 
 
 class EyeError(ValueError):
@@ -141,12 +147,22 @@ class FrontEndModel:
         """Stage output (0 first, 1 second) from its small-signal output."""
         inside, outside = (("pad", "mid"), ("mid", "ctle"))[stage]
         equivalent = numpy.asarray(linear) / self.gains[stage]
-        low, high = self.sweep[inside][0], self.sweep[inside][-1]
-        if equivalent.min() < low or equivalent.max() > high:
+        x, y = self.sweep[inside], self.sweep[outside]
+        low, high = x[0], x[-1]
+        reach = EXTEND * (high - low) / 2
+        if equivalent.min() < low - reach or equivalent.max() > high + reach:
             raise EyeError(f"stage {stage + 1} needs its static transfer at "
                            f"{equivalent.min():.3f} to {equivalent.max():.3f} V, beyond the "
-                           f"sweep of {low:.3f} to {high:.3f} V")
-        return numpy.interp(equivalent, self.sweep[inside], self.sweep[outside])
+                           f"sweep of {low:.3f} to {high:.3f} V and its {EXTEND:.0%} extension")
+        output = numpy.interp(equivalent, x, y)
+        below, above = equivalent < low, equivalent > high
+        if below.any():
+            slope = (y[1] - y[0]) / (x[1] - x[0])
+            output[below] = y[0] + slope * (equivalent[below] - low)
+        if above.any():
+            slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
+            output[above] = y[-1] + slope * (equivalent[above] - high)
+        return output
 
     def limit(self, ctle):
         """Sampler input from the CTLE output through the LA's static transfer."""

@@ -148,7 +148,7 @@ Bits not listed read 0.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | CTRL | read/write | [0] long, [1] idle request, [2] restart (pulse, reads 0), [5:4] integral shift (a write of 3 is stored as 2) | 0x11 |
+| 0 | CTRL | read/write | [0] long, [1] idle request, [2] restart (pulse, reads 0), [5:4] integral shift, 0 to 2 (a write of 3 is stored as 2; see below) | 0x11 |
 | 1 | STATUS | read | [0] lock, [1] cal_fail, [2] ref_lost, [3] prbs_sync, [6:4] state | 0x00 |
 | 2 | BAND | read | [2:0] band | 0x04 |
 | 3 | DAC | read | [7:0] dac | 0x80 |
@@ -156,6 +156,13 @@ Bits not listed read 0.
 | 5 | FD_HI | read | that count [13:8] | 0x00 |
 | 6 | PRBS_ERR | read, a write clears | PRBS7 error count | 0x00 |
 | 7 | SCRATCH | read/write | free | 0x00 |
+
+The integral shift stops at 2 for the loop's stability. One vote moves the
+ring by about 1.1 to 1.4 ppm at shift 0, and the integral path's latency is
+about 100 UI (the model takes 96), which makes the stability factor about 67
+over 2 to the shift. Shift 2 leaves about 17, above the floor of 10 that the
+loop keeps; shift 3 would leave about 8. The reset value, shift 1, leaves
+about 33.
 
 ## 8. Parameters
 
