@@ -53,11 +53,14 @@ def model_bench(env):
         print(f"no lock within the {cosim.HORIZON_S * 1e6:.0f} us horizon; lock_cold_us "
               f"prints the horizon, a lower bound")
         figure("lock_cold_us", cosim.HORIZON_S * 1e6)
-    else:
-        figure("lock_cold_us", result["lock_s"] * 1e6)
-        figure("wake_data_us", result["wake_data_s"] * 1e6)
-        figure("wake_lock_us", result["wake_lock_s"] * 1e6)
-        print(f"lock low throughout IDLE and WAKE: {result['lock_low_in_idle']}")
+        print("wake_data_us, wake_lock_us and jtol_uipp not measured: the logic never "
+              "reached lock on this corner's model, so there is no locked loop to wake or "
+              "to shake; lock_cold fails on its own figure")
+        return
+    figure("lock_cold_us", result["lock_s"] * 1e6)
+    figure("wake_data_us", result["wake_data_s"] * 1e6)
+    figure("wake_lock_us", result["wake_lock_s"] * 1e6)
+    print(f"lock low throughout IDLE and WAKE: {result['lock_low_in_idle']}")
     figure("jtol_uipp", model.jitter_tolerance(case))
 
 

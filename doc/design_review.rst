@@ -15,6 +15,13 @@ finding in the project's terms, with its severity, the fix, and the test or
 run that covers it. Where that test needs a part that is not built yet, the
 part is named, and the item stands on signoff/pending.
 
+The runs named below are design runs (``signoff sim signoff/vaskor.toml
+BENCH``) of the release that built the model and the logic, on the schematic
+or on the model built from it: the model bench at all five corners at once
+(the run that wrote tests/cases/), the logic bench on those cases, the
+ctle_eye bench at each corner, and the lane bench at tt. The whole sign-off
+run of each release judges the same rows again.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
@@ -43,9 +50,10 @@ part is named, and the item stands on signoff/pending.
        overlap by 30% of a DAC span.
      - Logic bench (logic_bench): the tt ring table scaled in 2.5% steps over
        the whole span where a band and code reach 4.25 GHz, lock required at
-       every step, and cal_fail one step beyond each side (review V3).
-       lock_cold in the model bench at all five corners. ring_cover holds the
-       overlap.
+       every step, and cal_fail one step beyond each side (review V3): lock at
+       all 14 steps from 0.85 to 1.175, cal_fail at 0.825 and 1.2. lock_cold
+       in the model bench at all five corners: 49.26 to 58.92 µs. ring_cover
+       holds the overlap.
    * - R3
      - No leaf gated the proportional path, so offsets in SEARCH and FREQ left
        legs stuck on and FREQ trimmed the DAC far off.
@@ -55,7 +63,7 @@ part is named, and the item stands on signoff/pending.
        less) with real pd_xor leaves asserting UP. The lane netlist routes
        prop_en to all four XORs, and the model gates the legs at the same
        point. Logic bench cases with stuck UP and stuck DN votes in SEARCH
-       and FREQ (logic_bench).
+       and FREQ (logic_bench): both locked in 49.3 µs at tt's table.
    * - R4
      - A DAC step of 6.4 counts could never land within ±2 counts, so FREQ
        failed after six windows.
@@ -63,7 +71,8 @@ part is named, and the item stands on signoff/pending.
      - One DAC step is 2 counts or less at every corner, and FREQ also exits on
        a sign change between adjacent codes.
      - Project row ring_dac_step (``ring.dac_step_counts``). Logic bench case
-       with the target midway between two codes (logic_bench).
+       with the target midway between two codes (logic_bench): locked in
+       49.3 µs.
    * - R5
      - A negative short-mode boost was thought to fail a lone maximum.
      - none
@@ -100,13 +109,14 @@ part is named, and the item stands on signoff/pending.
      - minor
      - The trigger applies in TRACK only, at 8 counts once or 6 counts twice.
      - Logic bench cases at 5, 6, 7 and 8 counts for one window and for two
-       (logic_bench). The planted fault fd_bound, with the one-window bound at
-       9 counts, must fail logic_bench.
+       (logic_bench): all eight passed. The planted fault fd_bound, with the
+       one-window bound at 9 counts, must fail logic_bench; on a patched copy
+       the logic bench failed its 8-count case and no other.
    * - R11
      - Wake to data was stated below its own bias settling time.
      - minor
      - About 0.55 µs against 2 µs.
-     - wake_data in the model bench at all five corners.
+     - wake_data in the model bench at all five corners: 0.500 to 0.501 µs.
    * - S1
      - With UP and DN swapped, or a dead proportional path, the lane could
        still pass, because it starts near the locked phase.
@@ -120,7 +130,9 @@ part is named, and the item stands on signoff/pending.
        four-phase sources with no proportional path, schematic otherwise)
        moved 0.000 UI and counted the error. The planted fault ring_updn,
        with UP and DN swapped at the ring, must fail lock_cold, because the
-       model takes the signed steps from the transistors.
+       model takes the signed steps from the transistors. On a patched copy
+       the model bench at tt measured UP -0.623% and DN +0.567%, and the logic
+       found no lock within the 400 µs horizon.
    * - S2
      - The ring has a latched common-mode state (1, 0, 1, 0) that no bench
        started from.
@@ -136,23 +148,25 @@ part is named, and the item stands on signoff/pending.
        The model's data is invalid until the bias settling time measured on
        transistors has passed.
      - The model's samplers see no signal until the bias settling time
-       measured on the transistors has passed after rx_en rises. Logic bench
-       case with votes biased one way by sampler offsets during cold start
-       (logic_bench), and lock_cold in the model bench.
+       measured on the transistors has passed after rx_en rises (0.94 to
+       1.18 ns in the model bench). Logic bench case with votes biased one way
+       by sampler offsets during cold start (logic_bench): locked in 49.3 µs.
+       lock_cold in the model bench at all five corners.
    * - S4
      - When bands 4, 2 and 1 all read slow, band 0 was never measured.
      - serious
      - A fourth window measures band 0 before choosing. Cold lock becomes
        88 µs.
      - Logic bench case with a slow chip that needs band 0
-       (logic_bench).
+       (logic_bench): locked in band 0 in 58.9 µs.
    * - S5
      - The lock flag stayed set through IDLE, so wake_lock could pass at zero.
      - serious
      - lock = 0 in IDLE and WAKE, and only a complete TRACK window sets it.
      - Logic bench case of idle and wake with lock low throughout IDLE and
        WAKE (logic_bench), and wake_lock in the model bench, which starts
-       from lock low at the wake request and times lock's rising edge.
+       from lock low at the wake request and times lock's rising edge:
+       10.15 µs at all five corners, with lock low throughout IDLE and WAKE.
    * - V1
      - The whole sign-off run with its faults overran 120 minutes on a 2-core
        machine, mostly in two 216-UI lane decks a corner and a lane that
@@ -163,9 +177,11 @@ part is named, and the item stands on signoff/pending.
        demultiplexers' measured latency and one word), the secant code
        refinement and the front-end crossing run are gone, and the clock's
        measurements run several codes in one transient.
-     - Every command bench prints its CPU seconds and the lane its UIs. The
-       closing note of each release gives each bench's total from the whole
-       run.
+     - Every command bench prints its CPU seconds and the lane its UIs: 376 UI
+       a corner, about 6.5 CPU seconds a UI on the 2.0 GHz machine of this
+       release. The model bench took 472 to 509 CPU seconds a corner there,
+       over its 6-minute budget (design failure 7.14). The closing note of
+       each release gives each bench's total from the whole run.
    * - V2
      - A small-signal pulse response can't follow the CTLE's compression at
        the PRBS7 run level.
@@ -176,14 +192,15 @@ part is named, and the item stands on signoff/pending.
        bits. The full-swing single pulse turned out to be compressed as well
        (design failures 7.1 to 7.4).
      - model_eye (``ctle_eye.eye_error_pct``, 20% or less) at all five
-       corners, and ctle_eye at both slow corners.
+       corners: 0.19 to 7.64%. ctle_eye at both slow corners: 131.59 and
+       179.66 mV.
    * - V3
      - The plan's ±25% sweep of the ring in the logic bench fails on the ring
        as built.
      - serious
      - The logic bench scales the measured tt table over the span that
        reaches 4.25 GHz and requires cal_fail beyond it on both sides.
-     - logic_bench.
+     - logic_bench (see R2).
    * - V4
      - Pull-in judged from the transition-free tail left about 1 ps for the
        model's phase error.
@@ -194,7 +211,8 @@ part is named, and the item stands on signoff/pending.
        difference between the model's locked phase and its own settled phase.
      - Project rows lane_pull_in_long and lane_pull_in_short at every corner,
        and the lane's figures ``phase_offset_long_ui`` and
-       ``phase_offset_short_ui``.
+       ``phase_offset_short_ui``: at tt, pull-in 0.139 and 0.118 UI and
+       offsets 0.029 and 0.0002 UI.
    * - V5
      - The ring's reference mirror, the DAC's least significant sources and
        its bit inverters are estimated to cost range, monotonic steps and a

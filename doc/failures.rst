@@ -228,6 +228,20 @@ corner named, or from ``signoff sim`` of the ctle_eye bench, on the schematic.
    model states it. The model bench at ss_cold then ran through
    (``signoff sim`` of the model bench, schematic).
 
+7.14 Model bench over its CPU budget
+   The model bench took 472 to 509 CPU seconds a corner on the 2.0 GHz
+   machine of this release (the model design runs at all five corners),
+   against a budget of 6 CPU minutes. About 420 seconds of it are the clock's
+   transistor runs: the 24-code ring table (about 165 s), the run with the
+   lane's whole clock load (about 130 s, the demultiplexers more than double
+   its cost a nanosecond) and the two proportional runs (about 120 s). The
+   front end takes about 26 s and the logic and jitter tolerance about 26 s.
+   Shortening the table's segments is no way in (design failure 8.2), and a
+   shorter loaded run saves about 37 s at a cost of about 12 ppm. It is
+   unmet and stated. On a machine that runs the same decks about twice as
+   fast, as the first release's lane ran, it would take about 4 minutes a
+   corner (an estimate, not run).
+
 8. Clock measurements
 ---------------------
 

@@ -1,7 +1,7 @@
 # ==============================================================================
 # tests/test_cosim.py   The logic in Icarus around the model
 # ==============================================================================
-import shutil
+import sys
 import textwrap
 
 import pytest
@@ -9,8 +9,6 @@ import pytest
 from test_environment import ring_rows, synthetic_case
 from vaskor import cosim, environment
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None,
-                                  reason="iverilog is not installed")
 
 STUB = textwrap.dedent("""
     import pathlib
@@ -77,6 +75,12 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
         cosim.run(synthetic_case(), "cold_lock", tmp_path)
 
 
+def test_missing_cocotb_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", None)
+    with pytest.raises(cosim.CosimError, match="cocotb is not installed"):
+        cosim.run(synthetic_case(), "cold_lock", tmp_path)
+
+
 def test_non_finite_results_fail():
     with pytest.raises(cosim.CosimError, match="lock_s"):
         cosim._finite({"lock_s": float("nan")}, "cold_lock")
@@ -88,7 +92,6 @@ def test_non_finite_results_fail():
 # ------------------------------------------------------------------------------
 # Simulations
 # ------------------------------------------------------------------------------
-@needs_icarus
 def test_cold_lock_on_the_synthetic_ring(tmp_path):
     result = cosim.run(synthetic_case(), "cold_lock", tmp_path / "sim")
     assert result["lock_s"] is not None and 20e-6 < result["lock_s"] < 100e-6
@@ -99,7 +102,6 @@ def test_cold_lock_on_the_synthetic_ring(tmp_path):
     assert 0.0 <= result["phase"] < 1.0 and result["phase_spread"] < 0.1
 
 
-@needs_icarus
 def test_cold_lock_in_short_mode_tracks_the_short_wave(tmp_path):
     case = synthetic_case()
     case["waves"]["long"]["wave"] = [[-value for value in row] for row in case["waves"]["long"]["wave"]]
@@ -113,7 +115,6 @@ def test_a_bad_mode_fails(tmp_path):
         cosim.run(synthetic_case(), "cold_lock", tmp_path, mode="medium")
 
 
-@needs_icarus
 def test_a_lazy_ring_measures_only_the_codes_visited(tmp_path, monkeypatch):
     name, lazy = stub_ring(tmp_path, monkeypatch)
     case = synthetic_case()
@@ -130,7 +131,6 @@ def test_a_lazy_ring_measures_only_the_codes_visited(tmp_path, monkeypatch):
     assert result["ring_hz"] == pytest.approx(stub * 0.999, rel=1e-9)
 
 
-@needs_icarus
 @pytest.mark.parametrize("mode, message", [("raise", "stub ring failure"), ("nan", "not finite")])
 def test_a_crashed_simulation_fails(tmp_path, monkeypatch, mode, message):
     name, lazy = stub_ring(tmp_path, monkeypatch, mode)

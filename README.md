@@ -7,9 +7,11 @@ The phase detector's UP and DN pulses starve the ring oscillator's stages
 directly as the proportional path, while a slow digital integral path drives an
 8-bit current DAC and 3-bit switched-capacitor bands. The design is pre-layout
 on the ASAP7 predictive FinFET models at 0.7 V, with hand-written SPICE
-subcircuits, Python benches and a statistical model, and SystemVerilog logic.
-This release holds the analog lane in transistors. The logic, the model and the
-flow are not built yet.
+subcircuits, Python benches, a statistical and discrete-time model built from
+the transistor benches, and SystemVerilog logic that trains the lane on that
+model. This release holds the analog lane in transistors, the model, the logic
+with its self-checking bench, and a lane started from the codes that the logic
+found on the model. The logic's layout flow is not built yet.
 
 ## 1. Block diagram
 
@@ -27,52 +29,100 @@ padp/padn -> rx_term -> ctle (2 x ctle_stage) -> la (2 x la_stage) -+-> alexande
 ibias -> bias -> nref -> ring_dac -> vring -> ring (4 x ring_stage, bands) <- proportional legs
                                               ri rib rq rqb -> 4 x clk_buf -> ci cib cq cqb
                                                                    divider -> ck2, ck_hw
+data0..7, edge0..7, ck_hw, ref_clk -> vaskor_logic (rtl/) -> band, dac, prop_en, rx_en, long
 ```
+
+The logic in rtl/ closes the integral half of the loop, searches the band,
+trims the DAC, tracks, idles and wakes the lane. Its datasheet is
+rtl/README.md.
 
 ## 2. Results
 
 Every figure below is from the schematic (transistors with ideal passives and
-estimated wire loads), never from an extracted layout, because nothing analog
-is drawn on ASAP7. Unless a row says otherwise, it comes from the whole
-`signoff run signoff/vaskor.toml` of this release (verdict SIGNOFF OPEN, 1925 s
-wall time on 8 cores), and a range gives the worst and best over the corners
-that the row names.
+estimated wire loads) or from the model built from it, never from an extracted
+layout, because nothing analog is drawn on ASAP7. Each row names its run. The
+design runs are `signoff sim signoff/vaskor.toml BENCH` of this release, at
+the corners named; the model bench ran at all five corners at once (`make
+cases`, whose cases the logic bench reads). Rows marked *first release* come
+from the whole sign-off run of the first lane release, whose lane took its codes
+from a transistor code search; the lane of this release takes them from the
+logic on the model, and its figures at tt are in the table below. A range
+gives the worst and best over the corners named.
 
-| Row | Limit | Result | Corners |
-|---|---|---|---|
-| PRBS7 errors, long channel (prbs_long_tt, prbs_long) | 0 | 0 of 127 bits compared | all five |
-| PRBS7 errors, short channel in short mode (prbs_short) | 0 | 0 of 127 bits compared | all five |
-| Sampling-phase pull-in from a 0.1 UI offset, long / short | 0.05 UI or more | 0.076 to 0.110 / 0.076 to 0.134 UI | all five |
-| CTLE boost at 4.25 GHz, long mode | 11 dB or more | 13.54 to 15.89 dB | ss_hot, ss_cold |
-| CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.68 to 0.75 dB | ss_hot, ss_cold |
-| Sampler resolution of 20 mVppd | 60 ps or less | 25.1 to 28.4 ps | ss_hot, ss_cold |
-| Ring lowest frequency | 4.15 GHz or less | 3.154 to 3.956 GHz | all five |
-| Ring highest frequency | 4.35 GHz or more | 4.628 to 5.282 GHz | all five |
-| Ring cover of 4.15 to 4.35 GHz | 100% | 100% | all five |
-| Proportional step, UP / DN | 0.2 to 1% | 0.46 to 0.68% / 0.56 to 0.74% | all five |
-| Largest DAC step | 2 counts or less | 1.49 to 1.80 counts | all five |
-| Frequency shift with prop_en = 0 and UP asserted | 0.01% or less | 0.00033% at most | all five |
-| I to Q skew, duty cycle at the sampler clock pins | 5 ps or less, 47 to 53% | 1.03 ps at most, 48.9 to 49.4% | all five |
-| Highest ring frequency, divider errors at it | 7.3 GHz or less, 0 | 5.282 GHz at most, 0 | all five |
-| Starts from the latched 1, 0, 1, 0 state that fail | 0 | 0 | all five |
-| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.600 pJ/bit (plan budget 1.71) | tt |
+| Row | Limit | Result | Corners | Run |
+|---|---|---|---|---|
+| PRBS7 errors, long / short channel | 0 | 0 of 127 bits / 0 of 127 | tt | lane design run, logic's codes |
+| PRBS7 errors, long / short channel | 0 | 0 of 127 bits / 0 of 127 | all five | first release |
+| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.139 / 0.118 UI | tt | lane design run, logic's codes |
+| Sampling-phase pull-in, long / short | 0.05 UI or more | 0.076 to 0.110 / 0.076 to 0.134 UI | all five | first release |
+| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.599 pJ/bit (plan budget 1.71) | tt | lane design run |
+| CTLE boost at 4.25 GHz, long / short mode | 11 dB or more / 2 dB or less | 13.54 to 15.89 / 0.68 to 0.75 dB | ss_hot, ss_cold | first release |
+| Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 131.59 to 179.66 mV | ss_hot, ss_cold | ctle_eye design runs |
+| Model eye against the transistors' | 20% or less | 0.19 to 7.64% | all five | ctle_eye design runs |
+| Sampler resolution of 20 mVppd | 60 ps or less | 25.1 to 28.4 ps | ss_hot, ss_cold | first release |
+| Ring lowest / highest frequency | 4.15 GHz or less / 4.35 GHz or more | 3.154 to 3.956 / 4.628 to 5.282 GHz | all five | first release |
+| Ring cover of 4.15 to 4.35 GHz | 100% | 100% | all five | first release |
+| Proportional step, UP / DN | 0.2 to 1% | 0.46 to 0.68% / 0.56 to 0.74% | all five | first release |
+| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | all five | model design runs |
+| Wake to error-free data, model with logic | 2 us or less | 0.500 to 0.501 us | all five | model design runs |
+| Wake to lock, model with logic | 15 us or less | 10.15 us | all five | model design runs |
+| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.480 to 0.645 UIpp | all five | model design runs |
+| Failed checks of the logic bench | 0 | 0 of 41 cases | none (RTL) | logic design run |
+| Unknown outputs after reset, Icarus | 0 | 0 | none (RTL) | logic design run |
+| Project rows of the ring (ceiling, divider, DAC step, gating, skew, duty, latched start) | see signoff/vaskor.toml | all met | all five | first release |
 
-The lane found band 3 and DAC code 80 at tt (4.24967 GHz, -78 ppm), and
-codes within ±116 ppm at every corner, from a ring-only sweep refined on the
-whole receiver's clock load. The logic and the model are not built yet, so
-these codes and the sampling phase do not yet come from the model. The lane
-costs about 3.2 CPU seconds a UI. The eye at the CTLE and LA outputs at tt over
-the long channel is in doc/plots/eye_tt_long.png, the pull-in of both channels
-in doc/plots/pull_in_tt.png, and the loss of both channels in
+The figures of the model bench, per corner (model design runs, schematic and
+model):
+
+| Corner | Nearest code | Load factor | UP / DN step | Latency | Cold lock | jtol | Loop bandwidth |
+|---|---|---|---|---|---|---|---|
+| tt | band 4, 214 | 0.999994 | +0.546 / -0.646% | 0.79 UI | 49.26 us | 0.645 UIpp | 205.8 MHz |
+| ss_hot | band 1, 111 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.592 UIpp | 245.6 MHz |
+| ss_cold | band 2, 186 | 1.000016 | +0.487 / -0.607% | 0.79 UI | 49.26 us | 0.604 UIpp | 164.2 MHz |
+| ff_hot | band 7, 246 | 0.999976 | +0.694 / -0.741% | 0.76 UI | 58.92 us | 0.480 UIpp | 154.6 MHz |
+| ff_cold | band 7, 235 | 0.999994 | +0.479 / -0.595% | 0.72 UI | 49.26 us | 0.598 UIpp | 127.3 MHz |
+
+The lane at tt (lane design run, schematic) started from the codes that the
+logic found on the model, band 3 and DAC code 82, with the sampling phase
+0.1 UI off the model's locked phase (0.508 UI long, 0.497 UI short). Its ring
+ran 491 ppm fast of 4.25 GHz with the whole receiver as load, and no code was
+corrected on the transistors. The settled phase lay 0.029 UI (long) and
+0.0002 UI (short) from the model's locked phase, with the end phase taken
+over the last 32 UI while data was present. The whole-receiver transient is
+two decks of 188 UI (32 settling bits, 127 compared bits, the
+demultiplexers' latency of about 15 UI and one word), at about 6.5 CPU
+seconds a UI on the 2.0 GHz machine of this release.
+
+The model's eye at the CTLE output agrees with the transistors within 8%
+because each CTLE stage has its own linear response (from an AC sweep) and its
+own compression (from a DC sweep): the full-swing single pulse through the
+long channel is itself compressed, 142 mV at the CTLE output at tt against
+227 mV in small signal, so a model built on a small-signal pulse alone misses
+by about 20 to 33%. The model's rates are estimates: Gaussian noise from a
+.noise run of the front end, white jitter of 0.010 UI rms (assumed), sampler
+offsets left out of the rate and stated beside it (sigma 4.0 mV from the input
+pair's fins), PRBS7 and a ±100 ppm data offset. Its loop bandwidth is where
+the phase transfer falls 3 dB under 0.10 UIpp of sinusoidal jitter.
+
+The proportional latency from the later sampling edge of a vote to the start
+of the ring's phase ramp is 0.72 to 0.85 UI on the transistors (model design
+runs), within the plan's 3 UI. The first release gave about 1.4 UI for the
+XOR output, from a run of alexander_pd alone with ideal four-phase clocks. That
+figure disagrees with the ring's measured response, was not rerun, and is
+withdrawn; the model and the lane use the figure measured on the ring.
+
+Plots: the training trace at tt (state, band, DAC and FD count against time,
+model with the logic) in doc/plots/training_tt.png, the bathtub of the long
+channel at tt from the model in doc/plots/bathtub_tt_long.png (both from the
+model design run at tt), the eye at the CTLE and LA outputs at tt in
+doc/plots/eye_tt_long.png and the pull-in of both channels in
+doc/plots/pull_in_tt.png (first release), and the loss of both channels in
 doc/plots/channel_loss.png. A transistor simulation is silent and short, so
 127 error-free bits prove no low error rate.
 
 The rows below are open and stand on signoff/pending with their reasons: the
-eye at the CTLE output and the model's agreement with it (ctle_eye, model_eye),
-the model's lock and wake times (lock_cold, wake_data, wake_lock), the logic's
-bench and reset test (logic_bench, logic_reset), and the flow's slack and
-routing (flow_setup, flow_hold, flow_route). The stretch rows sampler_offset and
-jtol are not measured yet.
+flow's slack and routing (flow_setup, flow_hold, flow_route), and the stretch
+row sampler_offset, which has no bench yet.
 
 ## 3. Blocks
 
@@ -97,9 +147,9 @@ cap_scale, and every net carries wire_cap to vss.
 The divider takes each toggle loop's inversion from a pd_xor leaf with b and
 en held high, because a divider of non-inverting latches alone can't start from
 every power-up state. The alexander_pd parent forms each XOR from its two
-retimed samples as soon as both are ready, about 1.4 UI after the later
-sampling edge at tt (a design run of alexander_pd alone with ideal four-phase
-clocks, schematic).
+retimed samples as soon as both are ready. The ring's phase starts to move
+0.72 to 0.85 UI after the later sampling edge of a vote (model design runs at
+all five corners, schematic).
 
 ## 4. Use
 
@@ -107,19 +157,80 @@ Two commands cover the normal flow.
 
 | Command | What it does |
 |---|---|
-| `make lane` | The transistor lane at tt over the long channel (and the short one), printing bits compared and errors, and writing doc/plots/eye_tt_long.png |
+| `make lane` | The transistor lane at tt over both channels from the logic's codes on the model, printing bits compared, errors, pull-in, the ring's ppm error and the phase offset from the model, and writing doc/plots/eye_tt_long.png and pull_in_tt.png |
 | `make check` | The test command: pytest, then `signoff run signoff/vaskor.toml` whole, then the list of open items in signoff/pending |
 
 Other targets run one bench at one corner (`make ring CORNER=ss_hot`,
-`make ctle_ac`, `make sampler`), regenerate the channels (`make channels`), or
-rerun the benches with every wire load doubled (`make wireload`, recorded, not
-part of CI).
+`make ctle_ac`, `make sampler`, `make ctle_eye`, `make model`), the logic bench
+(`make logic`), the parse checks of the logic in Icarus and Yosys (`make rtl`),
+the model bench at all five corners and the logic bench's cases from it
+(`make cases`, which rewrites tests/cases/CORNER.json through
+tests/cases/generate.py), the training trace and bathtub from the model bench
+at tt (`make plots`), the channels (`make channels`), or the benches with every
+wire load doubled (`make wireload`, recorded, not part of CI).
 
-## 5. Tools
+## 5. Model and training
+
+The model bench (benches/receiver.py model) measures at its corner, on the
+transistors: the single full-swing pulse through the long and short channels
+to the CTLE output and the sampler inputs with the real LA and samplers as
+loads, each CTLE stage's AC and DC sweeps, the LA's gain, limit and delay, the
+front end's noise, the bias settling time after rx_en rises, the sampler's
+aperture, the ring table (every band at codes 0, 128 and 255) corrected for
+the lane's whole clock load by one loaded run, and the signed proportional
+steps and latency through the real phase detector. The model (vaskor/eye.py,
+loop.py, bathtub.py, model.py) turns these into statistical eyes, a
+discrete-time bang-bang loop of one step a UI with the logic's integral path,
+and the training of the logic: cocotb on Icarus runs the RTL around the model
+(vaskor/cosim.py) for cold lock, idle and wake. The lane bench (benches/receiver.py
+lane) runs the same logic on its own corner's model, takes the codes and the
+locked phase that it reaches, and starts the transistor lane there.
+
+The logic bench (benches/logic.py, cocotb on Icarus) checks 41 cases around
+the model's stored tables in tests/cases/: cold lock at each corner, the tt
+table scaled from 0.85 to 1.175 in 2.5% steps with cal_fail beyond both ends,
+a target midway between codes, stuck votes, frequency errors of 5 to 8 counts,
+band 0, offset votes at cold start, idle and wake, a dead reference, a mode
+change, reset in SEARCH, registers and the PRBS7 checker, and the reset test
+for unknown outputs.
+
+## 6. Registers
+
+The logic's eight registers are read and written on word_clk through
+reg_addr, reg_wdata and reg_write. Bits not listed read 0.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | read/write | [0] long, [1] idle request, [2] restart (pulse, reads 0), [5:4] integral shift 0 to 2 | 0x11 |
+| 1 | STATUS | read | [0] lock, [1] cal_fail, [2] ref_lost, [3] prbs_sync, [6:4] state | 0x00 |
+| 2 | BAND | read | [2:0] band, 7 slowest | 0x04 |
+| 3 | DAC | read | [7:0] dac, higher is faster | 0x80 |
+| 4 | FD_LO | read | last complete window's count [7:0] (5120 nominal, 195.3 ppm a count) | 0x00 |
+| 5 | FD_HI | read | that count [13:8] | 0x00 |
+| 6 | PRBS_ERR | read, a write clears | PRBS7 error count, saturating at 255 | 0x00 |
+| 7 | SCRATCH | read/write | free | 0x00 |
+
+The modes are set through CTRL: long (CTRL[0] = 1, the reset value) or short
+(0) front-end mode; idle (CTRL[1] = 1, taken in TRACK: rx_en and prop_en low,
+codes held, lock low); wake (CTRL[1] back to 0: rx_en high, then TRACK after
+0.5 us, lock again after one complete window); and restart (CTRL[2], from any
+state, also the way out of FAIL). STATUS[6:4] holds the state: 0 RESET,
+1 SEARCH, 2 FREQ, 3 TRACK, 4 IDLE, 5 WAKE, 6 FAIL.
+
+The integral shift stops at 2 for stability. One vote moves the ring by about
+1.1 to 1.4 ppm at shift 0, and the integral latency is about 100 UI, so the
+loop's stability factor is about 67 over 2 to the shift: shift 2 leaves about
+17, above the floor of 10, and shift 3 would leave about 8. A write of 3 is
+stored as 2. The reset value is shift 1.
+
+## 7. Tools
 
 The project needs ngspice, the ASAP7 models and their OSDI model under
-`$PDK_ROOT/asap7`, Python 3.11 with the packages in requirements.txt, and the
-sign-off command `signoff`. `signoff` judges every row of the specification
-from the project's benches. The last line of `signoff run` is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
-stands on signoff/pending with its reason.
+`$PDK_ROOT/asap7`, Python 3.11 with the packages in requirements.txt (cocotb
+among them), Icarus Verilog 12 or later for the logic bench, Yosys with
+read_slang for `make rtl`, and the sign-off command `signoff`. .ci/run
+installs make and iverilog from Debian's packages when they are absent.
+`signoff` judges every row of the specification from the project's benches.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failed item stands on signoff/pending with
+its reason.
