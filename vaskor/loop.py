@@ -5,7 +5,7 @@ import math
 
 import numpy
 
-from vaskor import driver
+from vaskor import driver, numbers
 
 UI        = driver.BIT_PERIOD
 BIT_RATE  = 1.0 / UI
@@ -20,13 +20,7 @@ class LoopError(ValueError):
 
 
 def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise LoopError(f"{name} must be a number, got {value!r}") from None
-    if not math.isfinite(value):
-        raise LoopError(f"{name} must be finite, got {value}")
-    return value
+    return numbers.finite(value, name, LoopError)
 
 
 # ------------------------------------------------------------------------------

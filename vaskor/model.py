@@ -6,7 +6,7 @@ import math
 
 import numpy
 
-from vaskor import driver, eye, frontend, loop
+from vaskor import driver, eye, frontend, loop, numbers
 from vaskor.ringtable import RingTable, TableError
 
 UI        = driver.BIT_PERIOD
@@ -60,13 +60,7 @@ def assumptions(case):
 
 
 def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} must be a number, got {value!r}") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is not finite: {value}")
-    return value
+    return numbers.finite(value, name, ModelError)
 
 
 # ------------------------------------------------------------------------------
