@@ -322,13 +322,19 @@ async def frequency_errors(bench, steps, horizon_s=400e-6):
     return result
 
 
-async def dead_reference(bench, horizon_s=400e-6, dead_s=2e-6):
+async def settled_lock(bench, horizon_s):
+    """Reset, cold lock, then half a window more; {"lock_s": None} without lock."""
     await bench.reset()
     first = await acquire(bench, horizon_s)
-    result = {"lock_s": first["lock_s"]}
-    if first["lock_s"] is None:
+    if first["lock_s"] is not None:
+        await bench.reference_edges(WINDOW_REFS // 2)
+    return {"lock_s": first["lock_s"]}
+
+
+async def dead_reference(bench, horizon_s=400e-6, dead_s=2e-6):
+    result = await settled_lock(bench, horizon_s)
+    if result["lock_s"] is None:
         return result
-    await bench.reference_edges(WINDOW_REFS // 2)
 
     # Reference stopped low after a rising edge
     before = bench.controls()
@@ -366,12 +372,9 @@ async def dead_reference(bench, horizon_s=400e-6, dead_s=2e-6):
 
 
 async def mode_change(bench, horizon_s=400e-6):
-    await bench.reset()
-    first = await acquire(bench, horizon_s)
-    result = {"lock_s": first["lock_s"]}
-    if first["lock_s"] is None:
+    result = await settled_lock(bench, horizon_s)
+    if result["lock_s"] is None:
         return result
-    await bench.reference_edges(WINDOW_REFS // 2)
 
     # Long to short, with shift 1 kept
     change_s = bench.now()
