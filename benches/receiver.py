@@ -112,8 +112,7 @@ def lane_bench(env):
     uis = sum(result["uis"] for result in results.values())
     cpu = sum(result["cpu"] for result in results.values())
     print(f"whole-receiver transient {uis:.0f} UI, {cpu:.0f} CPU s, {cpu / uis:.2f} CPU s a UI")
-    if env["corner"] == "tt":
-        figure("energy_pj_per_bit", results["long"]["energy"], 4)
+    figure("energy_pj_per_bit", results["long"]["energy"], 4)
 
 
 # ------------------------------------------------------------------------------

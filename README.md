@@ -51,9 +51,9 @@ gives the worst and best over the corners named.
 
 | Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
-| PRBS7 errors, long / short channel | 0 | 0 of 127 bits / 0 of 127 | tt | lane design run, logic's codes |
+| PRBS7 errors, long / short channel | 0 | 0 of 127 bits / 0 of 127 | tt, ff_hot | lane design runs, logic's codes |
 | PRBS7 errors, long / short channel | 0 | 0 of 127 bits / 0 of 127 | all five | first release |
-| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.139 / 0.118 UI | tt | lane design run, logic's codes |
+| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.139 to 0.161 / 0.099 to 0.118 UI | tt, ff_hot | lane design runs, logic's codes |
 | Sampling-phase pull-in, long / short | 0.05 UI or more | 0.076 to 0.110 / 0.076 to 0.134 UI | all five | first release |
 | Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.599 pJ/bit (plan budget 1.71) | tt | lane design run |
 | CTLE boost at 4.25 GHz, long / short mode | 11 dB or more / 2 dB or less | 13.54 to 15.89 / 0.68 to 0.75 dB | ss_hot, ss_cold | first release |
@@ -88,7 +88,12 @@ logic found on the model, band 3 and DAC code 82, with the sampling phase
 ran 491 ppm fast of 4.25 GHz with the whole receiver as load, and no code was
 corrected on the transistors. The settled phase lay 0.029 UI (long) and
 0.0002 UI (short) from the model's locked phase, with the end phase taken
-over the last 32 UI while data was present. The whole-receiver transient is
+over the last 32 UI while data was present. At ff_hot (lane design run,
+schematic) the logic chose band 6 and DAC code 152; the transistor ring ran at
+4.251410 GHz against 4.251412 GHz in the model's table (-0.39 ppm), 332 ppm
+fast of 4.25 GHz, and the settled phase lay 0.047 UI (long) and -0.005 UI
+(short) from the model's. The other corners' lanes are judged by the whole
+sign-off run. The whole-receiver transient is
 two decks of 188 UI (32 settling bits, 127 compared bits, the
 demultiplexers' latency of about 15 UI and one word), at about 6.5 CPU
 seconds a UI on the 2.0 GHz machine of this release.
