@@ -6,7 +6,7 @@ import pathlib
 
 import numpy
 
-from vaskor import bench, driver, measure, numbers, spice
+from vaskor import bench, driver, measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -100,7 +100,7 @@ def read_whole(path, tstop):
 # which is the time t_source + (k + phase + delay_ui) UI at the sampler input.
 # A sampler decides aperture after its clock's rising crossing.
 def _finite(value, name):
-    return numbers.finite(value, name, ValueError)
+    return measure.number(value, name, error=ValueError)
 
 
 def align_source(edges, phase, aperture, delay_ui, earliest):

@@ -5,7 +5,7 @@ import math
 
 import numpy
 
-from vaskor import driver, numbers
+from vaskor import driver, measure
 
 UI        = driver.BIT_PERIOD
 BIT_RATE  = 1.0 / UI
@@ -20,7 +20,7 @@ class LoopError(ValueError):
 
 
 def _finite(value, name):
-    return numbers.finite(value, name, LoopError)
+    return measure.number(value, name, error=LoopError)
 
 
 # ------------------------------------------------------------------------------

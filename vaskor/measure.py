@@ -9,15 +9,17 @@ import numpy
 # Input checks
 # ------------------------------------------------------------------------------
 
-def _number(value, name, positive=False):
+def number(value, name, positive=False, error=ValueError):
+    """value as a float; error is raised if it is no number, not finite, or
+    (with positive) not above zero. The model's modules pass their own error."""
     try:
         value = float(value)
     except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, got {value!r}") from None
+        raise error(f"{name} must be a number, got {value!r}") from None
     if not numpy.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value}")
+        raise error(f"{name} is not finite: {value}")
     if positive and value <= 0:
-        raise ValueError(f"{name} must be positive, got {value}")
+        raise error(f"{name} must be positive, got {value}")
     return value
 
 
@@ -76,7 +78,7 @@ def _bits(values, name):
 def crossings(t, v, level, direction="rise"):
     """Linearly interpolated times where v crosses level."""
     t, v = _wave(t, v)
-    level = _number(level, "level")
+    level = number(level, "level")
     if direction not in ("rise", "fall", "both"):
         raise ValueError(f"direction must be rise, fall or both, got {direction!r}")
 
@@ -135,7 +137,7 @@ def duty_cycle(t, v, level, skip=2) -> float:
 def skew(t, a, b, level, nominal, skip=2) -> float:
     """Mean delay from each rising edge of a to the next of b, less nominal."""
     t, a, b = _wave(t, a, b, names=("a", "b"))
-    nominal = _number(nominal, "nominal")
+    nominal = number(nominal, "nominal")
     skip = _count(skip, "skip")
     edges_a = crossings(t, a, level, "rise")[skip:]
     edges_b = crossings(t, b, level, "rise")
@@ -151,8 +153,8 @@ def skew(t, a, b, level, nominal, skip=2) -> float:
 
 def edge_time(t, v, low, high, direction="rise", skip=2) -> float:
     """Mean transition time between the levels low and high."""
-    low = _number(low, "low")
-    high = _number(high, "high")
+    low = number(low, "low")
+    high = number(high, "high")
     if not low < high:
         raise ValueError(f"low ({low}) must be below high ({high})")
     if direction not in ("rise", "fall"):
@@ -183,7 +185,7 @@ def sample(t, v, times, threshold):
     """Bits of v at the given times, 1 where v is above threshold."""
     t, v = _wave(t, v)
     times = _array(times, "times")
-    threshold = _number(threshold, "threshold")
+    threshold = number(threshold, "threshold")
     if times.size == 0:
         raise ValueError("times is empty")
     if times.min() < t[0] or times.max() > t[-1]:
@@ -242,8 +244,8 @@ def eye_height(t, v, ui, bits, t_first, phases=64, max_delay=16, min_bits=127):
     leave at least min_bits of them.
     """
     t, v = _wave(t, v)
-    ui = _number(ui, "ui", positive=True)
-    t_first = _number(t_first, "t_first")
+    ui = number(ui, "ui", positive=True)
+    t_first = number(t_first, "t_first")
     bits = _bits(bits, "bits")
     phases = _count(phases, "phases", 1)
     max_delay = _count(max_delay, "max_delay")
@@ -288,10 +290,10 @@ def energy_pj_per_bit(t, i_supply, vdd, t_start, t_stop, bitrate) -> float:
     power. A mean that is zero or positive points to a wiring fault and fails.
     """
     t, current = _wave(t, i_supply, names=("i_supply",))
-    vdd = _number(vdd, "vdd", positive=True)
-    bitrate = _number(bitrate, "bitrate", positive=True)
-    t_start = _number(t_start, "t_start")
-    t_stop = _number(t_stop, "t_stop")
+    vdd = number(vdd, "vdd", positive=True)
+    bitrate = number(bitrate, "bitrate", positive=True)
+    t_start = number(t_start, "t_start")
+    t_stop = number(t_stop, "t_stop")
     if not t[0] <= t_start < t_stop <= t[-1]:
         raise ValueError(f"window {t_start:.4g} to {t_stop:.4g} s is not inside "
                          f"the waveform ({t[0]:.4g} to {t[-1]:.4g} s)")

@@ -6,7 +6,7 @@ import math
 
 import numpy
 
-from vaskor import driver, eye, frontend, loop, numbers
+from vaskor import driver, eye, frontend, loop, measure
 from vaskor.ringtable import RingTable, TableError
 
 UI        = driver.BIT_PERIOD
@@ -60,7 +60,7 @@ def assumptions(case):
 
 
 def _finite(value, name):
-    return numbers.finite(value, name, ModelError)
+    return measure.number(value, name, error=ModelError)
 
 
 # ------------------------------------------------------------------------------
