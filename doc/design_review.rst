@@ -20,7 +20,8 @@ BENCH``) of the release that built the model and the logic, on the schematic
 or on the model built from it: the model bench at all five corners at once
 (the run that wrote tests/cases/), the logic bench on those cases, the
 ctle_eye bench at each corner, and the lane bench at tt. The whole sign-off
-run of each release judges the same rows again.
+run of each release judges the same rows again; where this table gives a
+figure of the whole run, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +178,15 @@ run of each release judges the same rows again.
        demultiplexers' measured latency and one word), the secant code
        refinement and the front-end crossing run are gone, and the clock's
        measurements run several codes in one transient.
-     - Every command bench prints its CPU seconds and the lane its UIs: 376 UI
-       a corner, about 6.5 CPU seconds a UI on the 2.0 GHz machine of this
-       release. The model bench took 472 to 509 CPU seconds a corner there,
-       over its 6-minute budget (design failure 7.14). The closing note of
-       each release gives each bench's total from the whole run.
+     - Every command bench prints its CPU seconds and the lane its UIs. In the
+       whole sign-off run of this release (CI on a fresh clone, 2.0 GHz
+       machine) the lane was 377 to 378 UI a corner at 5.8 to 6.7 CPU seconds
+       a UI, and the run with its faults took about 373 CPU minutes: the lane
+       241, the ring 45, the model 38, the ring_updn fault 39 (the model at
+       five corners), the rest 10. That misses the 200-minute budget on this
+       machine; the model bench, at 442 to 474 CPU seconds a corner, misses
+       its 6-minute budget (design failure 7.14). The closing note of each
+       release gives each bench's total from the whole run.
    * - V2
      - A small-signal pulse response can't follow the CTLE's compression at
        the PRBS7 run level.

@@ -242,6 +242,17 @@ corner named, or from ``signoff sim`` of the ctle_eye bench, on the schematic.
    fast, as the first release's lane ran, it would take about 4 minutes a
    corner (an estimate, not run).
 
+7.15 Model bench stopped without lock_cold's figure
+   On a copy with UP and DN swapped at the ring (the planted fault
+   ring_updn), the model bench at tt (``signoff sim``, schematic and model)
+   printed lock_cold at the 400 µs horizon and then stopped with exit 1,
+   because the jitter tolerance of a loop that never locked misses 1e-12 with
+   no jitter at all. A bench that exits 1 gives signoff no figure, so
+   lock_cold failed as not measured rather than on its figure. Without lock
+   the bench now prints lock_cold and says that wake and jitter tolerance are
+   not measured and why, and the whole run's fault check failed lock_cold on
+   400 µs at all five corners.
+
 8. Clock measurements
 ---------------------
 
@@ -305,3 +316,12 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    table made bands 0 and 1 equally near (band 0 now sits 0.5% fast at code
    128, so the choice is defined), and an idle case that read the codes before
    IDLE took effect (they are read at IDLE entry).
+
+9.4 Logic bench without its cases
+   An earlier commit of this release went to CI with tests/cases/ holding
+   only its generator, because the cases come from model bench runs and had
+   not been written; the logic bench stops when a case is missing, so it
+   could not run there. ``make cases`` now runs the model bench at the
+   five corners and writes them, and they are committed with the generator
+   named in each file. The same CI run also stopped the model bench at
+   ss_cold (design failure 7.13).

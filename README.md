@@ -40,39 +40,63 @@ rtl/README.md.
 
 Every figure below is from the schematic (transistors with ideal passives and
 estimated wire loads) or from the model built from it, never from an extracted
-layout, because nothing analog is drawn on ASAP7. Each row names its run. The
-design runs are `signoff sim signoff/vaskor.toml BENCH` of this release, at
-the corners named; the model bench ran at all five corners at once (`make
-cases`, whose cases the logic bench reads). Rows marked *first release* come
-from the whole sign-off run of the first lane release, whose lane took its codes
-from a transistor code search; the lane of this release takes them from the
-logic on the model, and its figures at tt are in the table below. A range
-gives the worst and best over the corners named.
+layout, because nothing analog is drawn on ASAP7. Unless a row or sentence
+names another run, it comes from the whole `signoff run signoff/vaskor.toml`
+inside `.ci/run` on a fresh clone of commit f29ec45 (verdict SIGNOFF OPEN,
+spec 30 of 33 items passed in 3049 s wall on 8 cores, faults 3 of 3). Later
+commits of this release change input checks and documents only. A range gives
+the worst and best over the corners that the row names.
 
-| Row | Limit | Result | Corners | Run |
-|---|---|---|---|---|
-| PRBS7 errors, long / short channel | 0 | 0 of 127 bits / 0 of 127 | tt, ff_hot | lane design runs, logic's codes |
-| PRBS7 errors, long / short channel | 0 | 0 of 127 bits / 0 of 127 | all five | first release |
-| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.139 to 0.161 / 0.099 to 0.118 UI | tt, ff_hot | lane design runs, logic's codes |
-| Sampling-phase pull-in, long / short | 0.05 UI or more | 0.076 to 0.110 / 0.076 to 0.134 UI | all five | first release |
-| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.599 pJ/bit (plan budget 1.71) | tt | lane design run |
-| CTLE boost at 4.25 GHz, long / short mode | 11 dB or more / 2 dB or less | 13.54 to 15.89 / 0.68 to 0.75 dB | ss_hot, ss_cold | first release |
-| Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 131.59 to 179.66 mV | ss_hot, ss_cold | ctle_eye design runs |
-| Model eye against the transistors' | 20% or less | 0.19 to 7.64% | all five | ctle_eye design runs |
-| Sampler resolution of 20 mVppd | 60 ps or less | 25.1 to 28.4 ps | ss_hot, ss_cold | first release |
-| Ring lowest / highest frequency | 4.15 GHz or less / 4.35 GHz or more | 3.154 to 3.956 / 4.628 to 5.282 GHz | all five | first release |
-| Ring cover of 4.15 to 4.35 GHz | 100% | 100% | all five | first release |
-| Proportional step, UP / DN | 0.2 to 1% | 0.46 to 0.68% / 0.56 to 0.74% | all five | first release |
-| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | all five | model design runs |
-| Wake to error-free data, model with logic | 2 us or less | 0.500 to 0.501 us | all five | model design runs |
-| Wake to lock, model with logic | 15 us or less | 10.15 us | all five | model design runs |
-| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.480 to 0.645 UIpp | all five | model design runs |
-| Failed checks of the logic bench | 0 | 0 of 41 cases | none (RTL) | logic design run |
-| Unknown outputs after reset, Icarus | 0 | 0 | none (RTL) | logic design run |
-| Project rows of the ring (ceiling, divider, DAC step, gating, skew, duty, latched start) | see signoff/vaskor.toml | all met | all five | first release |
+| Row | Limit | Result | Corners |
+|---|---|---|---|
+| PRBS7 errors, long / short channel, lane from the logic's codes | 0 | 0 of 127 bits / 0 of 127 | all five |
+| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.091 to 0.161 / 0.076 to 0.103 UI | all five |
+| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.599 pJ/bit (plan budget 1.71) | tt |
+| CTLE boost at 4.25 GHz, long / short mode | 11 dB or more / 2 dB or less | 13.54 to 15.89 / 0.68 to 0.75 dB | ss_hot, ss_cold |
+| Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 131.59 to 179.66 mV | ss_hot, ss_cold |
+| Model eye against the transistors' | 20% or less | 0.19 to 7.64% | all five |
+| Sampler resolution of 20 mVppd | 60 ps or less | 25.06 to 28.37 ps | ss_hot, ss_cold |
+| Ring lowest / highest frequency | 4.15 GHz or less / 4.35 GHz or more | 3.154 to 3.957 / 4.629 to 5.282 GHz | all five |
+| Ring cover of 4.15 to 4.35 GHz | 100% | 100% | all five |
+| Proportional step, UP / DN (ring bench) | 0.2 to 1% | 0.466 to 0.678% / 0.565 to 0.742% | all five |
+| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | all five |
+| Wake to error-free data, model with logic | 2 us or less | 0.500 to 0.501 us | all five |
+| Wake to lock, model with logic | 15 us or less | 10.15 us | all five |
+| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.480 to 0.645 UIpp | all five |
+| Failed checks of the logic bench | 0 | 0 of 41 cases | none (RTL) |
+| Unknown outputs after reset, Icarus | 0 | 0 | none (RTL) |
+| Ring ceiling, divider errors at it | 7.3 GHz or less, 0 | 5.282 GHz, 0 | all five |
+| Largest DAC step, shift with prop_en low | 2 counts or less, 0.01% or less | 1.45 to 1.83 counts, 0.00046% at most | all five |
+| I to Q skew, duty cycle, latched starts that fail | 5 ps or less, 47 to 53%, 0 | 0.85 ps at most, 48.87 to 49.53%, 0 | all five |
 
-The figures of the model bench, per corner (model design runs, schematic and
-model):
+The lane at each corner (same whole run, schematic), started from the codes
+and the locked phase that the logic reached on that corner's model, 0.1 UI
+early over the long channel and 0.1 UI late over the short one. No code is
+corrected on the transistors. The ring error is the ring with the lane's whole
+clock load against 4.25 GHz, and the table error is the same run against the
+model's table at the same code. The phase offset is the lane's settled phase,
+taken over the last 32 UI while data is present, less the model's locked phase.
+
+| Corner | Band, DAC | Ring error | Table error | Pull-in long / short | Phase offset long / short | Energy |
+|---|---|---|---|---|---|---|
+| tt | 3, 82 | +491.2 ppm | +3.89 ppm | 0.159 / 0.103 UI | 0.049 / 0.016 UI | 0.599 pJ/bit |
+| ss_hot | 1, 113 | +728.3 ppm | -1.89 ppm | 0.091 / 0.085 UI | 0.038 / 0.010 UI | 0.553 pJ/bit |
+| ss_cold | 2, 188 | +689.9 ppm | -9.21 ppm | 0.106 / 0.087 UI | 0.045 / 0.009 UI | 0.545 pJ/bit |
+| ff_hot | 6, 152 | +331.9 ppm | -0.39 ppm | 0.161 / 0.099 UI | 0.047 / -0.005 UI | 0.673 pJ/bit |
+| ff_cold | 6, 155 | +597.4 ppm | +0.04 ppm | 0.098 / 0.076 UI | 0.030 / 0.012 UI | 0.655 pJ/bit |
+
+The ring runs 330 to 730 ppm fast at the logic's codes while the table holds
+within 10 ppm. DN steps are 7 to 25% larger than UP steps, so in TRACK the
+mean proportional push slows the ring and the integral parks the code fast to
+make up for it; this is a reading of the loop, not tested on its own. The
+whole-receiver transient is 377 to 378 UI a corner (32 settling bits, 127
+compared bits, the demultiplexers' latency of 14 to 15 UI and one word, for
+each channel), at 5.8 to 6.7 CPU seconds a UI on the 2.0 GHz machine of this
+release.
+
+The figures of the model bench, per corner (model design runs of `make
+cases`, the run whose cases the logic bench reads; schematic and model; the
+same code gave the same lock, wake and jtol figures in the whole run):
 
 | Corner | Nearest code | Load factor | UP / DN step | Latency | Cold lock | jtol | Loop bandwidth |
 |---|---|---|---|---|---|---|---|
@@ -82,36 +106,22 @@ model):
 | ff_hot | band 7, 246 | 0.999976 | +0.694 / -0.741% | 0.76 UI | 58.92 us | 0.480 UIpp | 154.6 MHz |
 | ff_cold | band 7, 235 | 0.999994 | +0.479 / -0.595% | 0.72 UI | 49.26 us | 0.598 UIpp | 127.3 MHz |
 
-The lane at tt (lane design run, schematic) started from the codes that the
-logic found on the model, band 3 and DAC code 82, with the sampling phase
-0.1 UI off the model's locked phase (0.508 UI long, 0.497 UI short). Its ring
-ran 491 ppm fast of 4.25 GHz with the whole receiver as load, and no code was
-corrected on the transistors. The settled phase lay 0.029 UI (long) and
-0.0002 UI (short) from the model's locked phase, with the end phase taken
-over the last 32 UI while data was present. At ff_hot (lane design run,
-schematic) the logic chose band 6 and DAC code 152; the transistor ring ran at
-4.251410 GHz against 4.251412 GHz in the model's table (-0.39 ppm), 332 ppm
-fast of 4.25 GHz, and the settled phase lay 0.047 UI (long) and -0.005 UI
-(short) from the model's. The other corners' lanes are judged by the whole
-sign-off run. The whole-receiver transient is
-two decks of 188 UI (32 settling bits, 127 compared bits, the
-demultiplexers' latency of about 15 UI and one word), at about 6.5 CPU
-seconds a UI on the 2.0 GHz machine of this release.
-
 The model's eye at the CTLE output agrees with the transistors within 8%
-because each CTLE stage has its own linear response (from an AC sweep) and its
-own compression (from a DC sweep): the full-swing single pulse through the
-long channel is itself compressed, 142 mV at the CTLE output at tt against
-227 mV in small signal, so a model built on a small-signal pulse alone misses
-by about 20 to 33%. The model's rates are estimates: Gaussian noise from a
+(whole run) because each CTLE stage has its own linear response (from an AC
+sweep) and its own compression (from a DC sweep): the full-swing single pulse
+through the long channel is itself compressed, 142 mV at the CTLE output at tt
+against 227 mV in small signal, so a model built on a small-signal pulse alone
+missed by 19 to 33% (scratch decks of the front end during design, schematic;
+design failures 7.1 and 7.2). The model's rates are estimates: Gaussian noise from a
 .noise run of the front end, white jitter of 0.010 UI rms (assumed), sampler
 offsets left out of the rate and stated beside it (sigma 4.0 mV from the input
-pair's fins), PRBS7 and a ±100 ppm data offset. Its loop bandwidth is where
+pair's fins, 8 mV over the square root of the fin count), PRBS7 and a
+±100 ppm data offset. Its loop bandwidth is where
 the phase transfer falls 3 dB under 0.10 UIpp of sinusoidal jitter.
 
 The proportional latency from the later sampling edge of a vote to the start
 of the ring's phase ramp is 0.72 to 0.85 UI on the transistors (model design
-runs), within the plan's 3 UI. The first release gave about 1.4 UI for the
+runs, schematic), within the plan's 3 UI. The first release gave about 1.4 UI for the
 XOR output, from a run of alexander_pd alone with ideal four-phase clocks. That
 figure disagrees with the ring's measured response, was not rerun, and is
 withdrawn; the model and the lane use the figure measured on the ring.
@@ -121,7 +131,8 @@ model with the logic) in doc/plots/training_tt.png, the bathtub of the long
 channel at tt from the model in doc/plots/bathtub_tt_long.png (both from the
 model design run at tt), the eye at the CTLE and LA outputs at tt in
 doc/plots/eye_tt_long.png and the pull-in of both channels in
-doc/plots/pull_in_tt.png (first release), and the loss of both channels in
+doc/plots/pull_in_tt.png (the first release's whole run, schematic, whose
+lane took its codes from a transistor code search), and the loss of both channels in
 doc/plots/channel_loss.png. A transistor simulation is silent and short, so
 127 error-free bits prove no low error rate.
 
@@ -223,10 +234,14 @@ state, also the way out of FAIL). STATUS[6:4] holds the state: 0 RESET,
 1 SEARCH, 2 FREQ, 3 TRACK, 4 IDLE, 5 WAKE, 6 FAIL.
 
 The integral shift stops at 2 for stability. One vote moves the ring by about
-1.1 to 1.4 ppm at shift 0, and the integral latency is about 100 UI, so the
-loop's stability factor is about 67 over 2 to the shift: shift 2 leaves about
-17, above the floor of 10, and shift 3 would leave about 8. A write of 3 is
-stored as 2. The reset value is shift 1.
+1.1 to 1.4 ppm at shift 0 (a DAC code is 1.45 to 1.83 counts of 195.3 ppm in
+the whole run's ring bench, and a vote at shift 0 is 1/256 of a code), and the
+integral latency is about 100 UI (the model takes 96 UI from the RTL's
+pipeline), so the loop's stability factor is estimated at about 67 over 2 to
+the shift: shift 2 leaves about 17, above the floor of 10, and shift 3 would
+leave about 8. These are arithmetic, not a run; the model and the logic bench
+run at the reset value, shift 1, and shift 2 has not been run. A write of 3 is
+stored as 2.
 
 ## 7. Tools
 

@@ -158,11 +158,14 @@ Bits not listed read 0.
 | 7 | SCRATCH | read/write | free | 0x00 |
 
 The integral shift stops at 2 for the loop's stability. One vote moves the
-ring by about 1.1 to 1.4 ppm at shift 0, and the integral path's latency is
-about 100 UI (the model takes 96), which makes the stability factor about 67
-over 2 to the shift. Shift 2 leaves about 17, above the floor of 10 that the
-loop keeps; shift 3 would leave about 8. The reset value, shift 1, leaves
-about 33.
+ring by about 1.1 to 1.4 ppm at shift 0 (a DAC code is 1.45 to 1.83 counts of
+195.3 ppm in the ring bench of the whole sign-off run, schematic, and a vote at
+shift 0 is 1/256 of a code), and the integral path's latency is about 100 UI
+(the model takes 96 from this pipeline), which makes the stability factor
+about 67 over 2 to the shift. Shift 2 leaves about 17, above the floor of 10
+that the loop keeps; shift 3 would leave about 8. These figures are
+arithmetic, not a run. The reset value, shift 1 (about 33), is the one that
+the model bench and the logic bench run; shift 2 has not been run.
 
 ## 8. Parameters
 
