@@ -7,7 +7,7 @@ CORNER  ?= tt
 SIMDIR   = build/signoff/vaskor.sim
 
 .PHONY: lane check test signoff pending channels ring ctle_ac ctle sampler ctle_eye model \
-        logic rtl cases plots wireload clean
+        logic rtl cases plots wireload margins clean
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane from the logic's codes on the model
@@ -61,11 +61,27 @@ plots:
 	$(PYTHON) -m vaskor.plots training $(SIMDIR).model/spec/model/tt doc/plots/training_tt.png
 	$(PYTHON) -m vaskor.bathtub $(SIMDIR).model/spec/model/tt/case.json doc/plots/bathtub_tt_long.png
 
-# Wire-load report: every bench again with wire_cap doubled, recorded, not in CI
+# Wire-load report: every bench at every corner with wire_cap doubled, then
+# doc/margins.rst against the whole sign-off run. Recorded, not in CI. The sim
+# goes on past a failed bench, whose rows the report marks with their logs.
+WIRELOAD_OUT     ?= build/wireload
+WIRELOAD_BENCHES ?= ctle_ac sampler sampler_mc ring ctle_eye model lane logic
+WIRELOAD_JOBS    ?= 8
+CORNERS          ?= tt,ss_hot,ss_cold,ff_hot,ff_cold
+BASE_VALUES      ?= build/signoff/vaskor/spec/values.csv
+BASE_RUN         ?= the whole sign-off run in build/signoff/vaskor
+WIRELOAD_RUN     ?= make wireload in $(WIRELOAD_OUT)
+
 wireload:
-	for bench in ctle_ac sampler ring lane; do \
-	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --at wire_cap=0.3e-15 ; \
-	done
+	mkdir -p $(WIRELOAD_OUT)
+	-signoff sim $(CONFIG) $(WIRELOAD_BENCHES) --corner $(CORNERS) --at wire_cap=0.3e-15 \
+	    -j $(WIRELOAD_JOBS) --out $(WIRELOAD_OUT) > $(WIRELOAD_OUT).log 2>&1
+	$(MAKE) margins
+
+margins:
+	$(PYTHON) -m vaskor.margins --base $(BASE_VALUES) --base-run "$(BASE_RUN)" \
+	    --doubled $(WIRELOAD_OUT)/spec/values.csv --doubled-run "$(WIRELOAD_RUN)" \
+	    --logs $(WIRELOAD_OUT)/spec --template doc/margins.head.rst --out doc/margins.rst
 
 clean:
 	rm -rf build spec

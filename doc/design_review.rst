@@ -130,8 +130,9 @@ figure of the whole run, it says so.
        release a bring-up lane run at tt on a behavioural clock (ideal
        four-phase sources with no proportional path, schematic otherwise)
        moved 0.000 UI and counted the error. The planted fault ring_updn,
-       with UP and DN swapped at the ring, must fail lock_cold, because the
-       model takes the signed steps from the transistors. On a patched copy
+       with UP and DN swapped at the ring, must fail lock_cold_tt (the cold
+       lock row at tt alone, so that the fault reruns one corner), because
+       the model takes the signed steps from the transistors. On a patched copy
        the model bench at tt measured UP -0.623% and DN +0.567%, and the logic
        found no lock within the 400 µs horizon.
    * - S2
