@@ -6,7 +6,7 @@ CONFIG  := signoff/vaskor.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/vaskor.sim
 
-.PHONY: lane check test signoff pending channels ring ctle_ac ctle sampler ctle_eye model \
+.PHONY: lane check test signoff pending channels ring ctle_ac ctle sampler sampler_mc ctle_eye model \
         logic rtl cases plots wireload margins clean
 
 # ------------------------------------------------------------------------------
@@ -38,7 +38,7 @@ pending:
 channels:
 	$(PYTHON) -m vaskor.channels
 
-ring ctle_ac sampler ctle_eye model:
+ring ctle_ac sampler sampler_mc ctle_eye model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 ctle: ctle_ac
