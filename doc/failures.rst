@@ -37,6 +37,21 @@ from the whole sign-off run, and none from a model or an extracted layout.
    ``ac lin 2`` returned one frequency point in this ngspice, so the ctle_ac
    bench uses separate one-point sweeps.
 
+1.6 CTLE boost following the passives
+   Long-mode boost ran from 9.6 dB at ff_hot to 15.9 dB at ss_cold, and from
+   9.3 to 16.4 dB with the passives crossed against the process (ctle_ac at
+   the five corners and at six crossed corners). The response peaked at 9 to
+   14 GHz, so 4.25 GHz lay on its rising slope, where the boost follows the
+   time constant of rdegen and cdegen, and both scaled with the passives. At
+   tt, scaling rdegen by 0.85 cost 2.0 dB and cdegen 1.3 dB, while the loads
+   moved the boost 0.3 dB the other way. The degeneration capacitor is now the
+   gate of a 24000-fin NMOS held in inversion by vdd, whose oxide spread
+   offsets that of rdegen. A 100 kohm bleed keeps current in each
+   capacitor's channel, because with source and drain tied the operating
+   point went singular (6.2). Long-mode boost is now 12.8 to 16.4 dB at the
+   five corners and 11.4 to 18.1 dB at the crossings, and the eye at the
+   CTLE output at ff_hot grew from 65 to 109 mV (ctle_eye).
+
 2. Channels and measurement
 ---------------------------
 
