@@ -268,6 +268,18 @@ corner named, or from ``signoff sim`` of the ctle_eye bench, on the schematic.
    not measured and why, and the whole run's fault check failed lock_cold on
    400 µs at all five corners.
 
+7.16 Second stage's transfer too short after the CTLE change
+   With the MOS degeneration capacitors (1.6) the second CTLE stage peaks
+   harder at ss_cold, and the model bench there stopped because that stage
+   needed its static transfer at 0.310 V against a sweep, taken through the
+   first stage, that ended at 0.263 V and its 15% extension (``signoff sim``
+   of the model bench at ss_cold, schematic and model). The extension of 7.13
+   was a patch on the same limit. The static sweep now also drives a copy of
+   the second stage on its own over ±0.6 V at the first stage's output
+   common mode, the model reads the second stage from that copy, and the
+   extension is gone. At tt the copy agrees with the path through the first
+   stage to 2% of full scale wherever both reach.
+
 8. Clock measurements
 ---------------------
 

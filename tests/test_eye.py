@@ -31,7 +31,11 @@ def tanh_static():
     mid = 0.3 * numpy.tanh(pad / 0.6)
     ctle = 0.2 * numpy.tanh(mid / 0.4)
     la = 0.35 * numpy.tanh(ctle / 0.03)
-    return {"pad": pad, "mid": mid, "ctle": ctle, "la": la}
+    # the second stage alone, swept past what the first stage gives
+    mid_alone = numpy.linspace(-0.6, 0.6, 361)
+    ctle_alone = 0.2 * numpy.tanh(mid_alone / 0.4)
+    return {"pad": pad, "mid": mid, "ctle": ctle, "la": la, "mid_alone": mid_alone,
+            "ctle_alone": ctle_alone}
 
 
 def delta_kernel(weight=0.5, lag=0):
@@ -163,8 +167,10 @@ def test_garbled_static_transfer_fails():
 
 def test_waveform_beyond_the_sweep_fails():
     front = model()
-    with pytest.raises(eye.EyeError, match="beyond the sweep"):
+    with pytest.raises(eye.EyeError, match="beyond its sweep"):
         front.compress(numpy.array([0.0, 0.6]), 0)
+    with pytest.raises(eye.EyeError, match="beyond its sweep"):
+        front.compress(numpy.array([-0.65 * front.gains[1]]), 1)
 
 
 def test_symbols_of_a_list_and_of_an_integer_array():
@@ -263,11 +269,10 @@ def test_ctle_eye_bench_stops_outside_signoff():
     assert "eye_height_mv" not in result.stdout
 
 
-def test_transfer_just_beyond_the_sweep_goes_on_at_its_end_slope():
+def test_second_stage_reads_its_own_sweep_past_the_first_stage_limit():
     front = model()
-    x, y = front.sweep["pad"], front.sweep["mid"]
-    slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
-    step = 0.5 * eye.EXTEND * (x[-1] - x[0]) / 2
-    out = front.compress(numpy.array([(x[-1] + step) * front.gains[0], 0.0]), 0)
-    assert out[0] == pytest.approx(y[-1] + slope * step)
-    assert out[0] > y[-1]
+    beyond = 0.35
+    assert beyond > front.sweep["mid"][-1]
+    out = front.compress(numpy.array([beyond * front.gains[1], 0.0]), 1)
+    assert out[0] == pytest.approx(0.2 * numpy.tanh(beyond / 0.4), rel=1e-4)
+

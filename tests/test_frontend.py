@@ -344,3 +344,7 @@ def test_static_transfer_at_tt(tmp_path):
     assert 0.3 < slope < 0.7
     assert static["ctle"][-1] < 0.5 * slope * static["pad"][-1]
     assert numpy.all(numpy.diff(static["mid"]) > 0)
+    assert static["mid_alone"][-1] == pytest.approx(frontend.STAGE_SWEEP_V, rel=1e-3)
+    assert static["mid_alone"][-1] > 1.5 * static["mid"][-1]
+    alone = numpy.interp(static["mid"], static["mid_alone"], static["ctle_alone"])
+    assert alone == pytest.approx(static["ctle"], abs=0.02 * static["ctle"][-1])

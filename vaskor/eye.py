@@ -12,12 +12,7 @@ UI            = driver.BIT_PERIOD
 RESPONSE_SPAN = 128
 PHASES        = 32
 TARGET_RATE   = 1e-12
-# The second stage's static transfer is swept through the first stage, so it
-# ends where the first stage limits; its peaking can ask for a little more.
-# Beyond the sweep the transfer goes on at the slope of its last points (an
-# upper bound, since the slope still falls there), for at most this fraction of
-# the sweep's half span; further out is an error.
-EXTEND        = 0.15
+STAGES        = (("pad", "mid"), ("mid_alone", "ctle_alone"))
 
 
 class EyeError(ValueError):
@@ -118,21 +113,22 @@ class FrontEndModel:
         self.kernel = kernel
         self.kernel_lead = int(round(lead))
 
+        keys = ("pad", "mid", "ctle", "la", "mid_alone", "ctle_alone")
         try:
-            sweep = {key: _vector(static[key], f"static {key}")
-                     for key in ("pad", "mid", "ctle", "la")}
+            sweep = {key: _vector(static[key], f"static {key}") for key in keys}
         except (KeyError, TypeError):
-            raise EyeError("the static transfer must hold pad, mid, ctle and la") from None
+            raise EyeError("the static transfer must hold " + ", ".join(keys)) from None
         if len({values.size for values in sweep.values()}) != 1:
             raise EyeError("the static transfer's vectors differ in length")
-        for name in ("pad", "mid", "ctle"):
+        for name in ("pad", "mid", "ctle", "mid_alone"):
             if numpy.any(numpy.diff(sweep[name]) <= 0):
                 raise EyeError(f"the static transfer's {name} does not rise through the sweep")
-        if not sweep["pad"][0] < 0 < sweep["pad"][-1]:
-            raise EyeError("the static sweep does not span zero")
+        for name in ("pad", "mid_alone"):
+            if not sweep[name][0] < 0 < sweep[name][-1]:
+                raise EyeError(f"the static sweep of {name} does not span zero")
         self.sweep = sweep
         self.gains = []
-        for inside, outside in (("pad", "mid"), ("mid", "ctle")):
+        for inside, outside in STAGES:
             slope = numpy.gradient(sweep[outside], sweep[inside])
             self.gains.append(float(numpy.interp(0.0, sweep[inside], slope)))
         self.gain = self.gains[0] * self.gains[1]
@@ -145,24 +141,14 @@ class FrontEndModel:
     # --------------------------------------------------------------------------
     def compress(self, linear, stage):
         """Stage output (0 first, 1 second) from its small-signal output."""
-        inside, outside = (("pad", "mid"), ("mid", "ctle"))[stage]
+        inside, outside = STAGES[stage]
         equivalent = numpy.asarray(linear) / self.gains[stage]
         x, y = self.sweep[inside], self.sweep[outside]
-        low, high = x[0], x[-1]
-        reach = EXTEND * (high - low) / 2
-        if equivalent.min() < low - reach or equivalent.max() > high + reach:
+        if equivalent.min() < x[0] or equivalent.max() > x[-1]:
             raise EyeError(f"stage {stage + 1} needs its static transfer at "
-                           f"{equivalent.min():.3f} to {equivalent.max():.3f} V, beyond the "
-                           f"sweep of {low:.3f} to {high:.3f} V and its {EXTEND:.0%} extension")
-        output = numpy.interp(equivalent, x, y)
-        below, above = equivalent < low, equivalent > high
-        if below.any():
-            slope = (y[1] - y[0]) / (x[1] - x[0])
-            output[below] = y[0] + slope * (equivalent[below] - low)
-        if above.any():
-            slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
-            output[above] = y[-1] + slope * (equivalent[above] - high)
-        return output
+                           f"{equivalent.min():.3f} to {equivalent.max():.3f} V, beyond its "
+                           f"sweep of {x[0]:.3f} to {x[-1]:.3f} V")
+        return numpy.interp(equivalent, x, y)
 
     def limit(self, ctle):
         """Sampler input from the CTLE output through the LA's static transfer."""

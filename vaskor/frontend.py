@@ -28,6 +28,7 @@ KERNEL_LEAD_UI  = 2
 KERNEL_SPAN_UI  = 40
 SWEEP_PAD_V     = 0.9
 SWEEP_STEP_V    = 0.005
+STAGE_SWEEP_V   = 0.6
 NOISE_START     = 1e6
 NOISE_STOP      = 100e9
 SETTLE_START    = 0.15e-9
@@ -341,7 +342,11 @@ def static_transfer(header, netlist, folder, channel):
     Each pad is driven through the driver's 50 ohm from a source at vdd plus
     or minus half the differential, so the termination halves it as it does
     the driver. Returns pad, mid (first stage output), ctle and la arrays
-    sorted by pad voltage.
+    sorted by pad voltage, and mid_alone and ctle_alone sorted by mid_alone:
+    a copy of the second stage driven on its own over STAGE_SWEEP_V at the
+    first stage's output common mode. The copy reaches the inputs that the
+    second stage's peaking asks for, which the first stage can't give
+    statically.
     """
     long_mode = _channel(channel)
     name = f"dc_{channel}"
@@ -357,13 +362,24 @@ def static_transfer(header, netlist, folder, channel):
     ]
     lines += receiver_lines(long_mode)
     lines += [
+        "* second stage alone, at the first stage's output common mode",
+        "vcm   cm    0  dc 0",
+        f"balonep alonep 0 v = v(cm) + v(sweep) * {STAGE_SWEEP_V / source / 2:.6g}",
+        f"balonen alonen 0 v = v(cm) - v(sweep) * {STAGE_SWEEP_V / source / 2:.6g}",
+        f"xalone alonep alonen aloneop aloneon {'hi' if long_mode else '0'} nbias_ctle vdd 0 "
+        f"ctle_stage",
         ".control",
+        "op",
+        "let common = (v(xctle.midp) + v(xctle.midn)) / 2",
+        "alter vcm dc = $&common",
         f"dc vsweep {-source:g} {source:g} {2 * SWEEP_STEP_V:g}",
         "let pad = v(padp) - v(padn)",
         "let mid = v(xctle.midp) - v(xctle.midn)",
         "let ctle = v(ctlep) - v(ctlen)",
         "let la = v(lap) - v(lan)",
-        f"write {name}.raw pad mid ctle la",
+        "let mid_alone = v(alonep) - v(alonen)",
+        "let ctle_alone = v(aloneop) - v(aloneon)",
+        f"write {name}.raw pad mid ctle la mid_alone ctle_alone",
         ".endc",
         ".end",
     ]
@@ -373,17 +389,23 @@ def static_transfer(header, netlist, folder, channel):
         raise FrontEndError(f"{path} was not written")
     plot = spice.read_raw(path)
     result = {}
-    for key in ("pad", "mid", "ctle", "la"):
+    for key in ("pad", "mid", "ctle", "la", "mid_alone", "ctle_alone"):
         if key not in plot:
             raise FrontEndError(f"{path} lacks {key}")
         result[key] = numpy.real(plot[key])
         if not numpy.all(numpy.isfinite(result[key])):
             raise FrontEndError(f"{path}: {key} holds a value that is not finite")
     order = numpy.argsort(result["pad"])
-    result = {key: value[order] for key, value in result.items()}
+    alone = numpy.argsort(result["mid_alone"])
+    result = {key: value[alone if key.endswith("_alone") else order]
+              for key, value in result.items()}
     if result["pad"][0] > -0.8 * SWEEP_PAD_V or result["pad"][-1] < 0.8 * SWEEP_PAD_V:
         raise FrontEndError(f"{path}: the sweep covers {result['pad'][0]:.3f} to "
                             f"{result['pad'][-1]:.3f} V at the pad")
+    if result["mid_alone"][0] > -0.8 * STAGE_SWEEP_V or \
+            result["mid_alone"][-1] < 0.8 * STAGE_SWEEP_V:
+        raise FrontEndError(f"{path}: the second stage alone was swept over "
+                            f"{result['mid_alone'][0]:.3f} to {result['mid_alone'][-1]:.3f} V")
     return result
 
 

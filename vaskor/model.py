@@ -54,9 +54,7 @@ def assumptions(case):
             f"input (.noise at the balanced operating point), white jitter "
             f"{case['jitter_ui']:.3f} UI rms (assumed), sampler offsets 0 (sigma "
             f"{case['offset_sigma_v'] * 1e3:.1f} mV), PRBS7, data offset ±{DATA_PPM:.0f} ppm, "
-            f"integral latency {INTEGRAL_LATENCY_WORDS * WORD_BITS} UI, shift {SHIFT}; each "
-            f"CTLE stage's static transfer goes on at its end slope for up to "
-            f"{eye.EXTEND:.0%} of its half span past its sweep")
+            f"integral latency {INTEGRAL_LATENCY_WORDS * WORD_BITS} UI, shift {SHIFT}")
 
 
 def _finite(value, name):
