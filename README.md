@@ -145,12 +145,13 @@ row sampler_offset, which has no bench yet.
 The ten leaf blocks below are the signed-off cells. Parents (ctle, la,
 alexander_pd, demux_2to8, divider, ring, clock, vaskor_rx) only instantiate
 them. Every resistor and capacitor scales with the corner's res_scale and
-cap_scale, and every net carries wire_cap to vss.
+cap_scale, and every net carries wire_cap to vss. The CTLE's degeneration
+capacitors are MOS devices and follow the process, not cap_scale.
 
 | Leaf | Design |
 |---|---|
 | rx_term | 50 ohm per leg to vtt, 150 fF per leg for pad and ESD |
-| ctle_stage | CML pair of 384 slvt fins near weak inversion, 150 ohm loads, 285 ohm and 370 fF between the sources, and a 256-fin switch that shorts them in short mode |
+| ctle_stage | CML pair of 384 slvt fins near weak inversion, 150 ohm loads, 285 ohm between the sources with a 24000-fin NMOS capacitor in inversion on each source (its oxide spread offsets the resistor's, so the boost holds over corners), and a 256-fin switch that shorts the sources in short mode |
 | la_stage | Resistor-loaded CML stage with one 144-fin tail |
 | bias | 50 uA reference split into two diodes at equal current density, giving nbias_ctle and nbias_la (gated by rx_en) and a 40 uA nref that stays on |
 | sampler | StrongARM latch, two buffer inverters and an SR latch that holds the decision for a clock period |
