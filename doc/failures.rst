@@ -133,6 +133,20 @@ from the whole sign-off run, and none from a model or an extracted layout.
    the receiver, the coupling capacitors and the channel start from their
    operating point.
 
+5.2 Short-channel pull-in below its row after the CTLE change
+   The whole sign-off run of commit 492cc8f (CI on a fresh clone, schematic)
+   carried every bit of both channels at all five corners, but the
+   short-channel pull-in was 0.047 UI at tt and 0.049 UI at ss_cold against
+   0.05 UI, and the lane counts that as an error. The end phase was within
+   0.027 UI of the model's lock. The start was the cause: the data source is
+   delayed so that sampling starts 0.1 UI off, but the samplers vote on the
+   idle line until the pattern has crossed the channel, and those votes moved
+   the ring, so sampling started at +0.073 and +0.076 UI. The same drift gave
+   0.049 UI on the long channel at ss_hot with the wire loads doubled. Holding
+   prop_en low until one UI before the pattern reaches the samplers kept the
+   start within 0.012 UI of the planned one in a lane design run at tt on the
+   earlier CTLE. That change has not yet run at every corner.
+
 6. Clock
 --------
 

@@ -20,7 +20,52 @@ Mismatch is a threshold offset on every FinFET of the block under test, drawn
 from 32 fixed seeds at 8 mV for one fin divided by the square root of the fin
 count.
 
-@MISMATCH@
+1.1 Sampler offset
+^^^^^^^^^^^^^^^^^
+
+The sampler_mc bench seeds every FinFET of the sampler under test, loads each
+seed with its own retiming latch, spare samplers and 170 ohm source at the LA
+output common mode, and finds each seed's input offset by a 10-step
+bisection over ±40 mV (0.078 mV resolution). The clock is the real clock
+buffer pair and loads, run once without mismatch and replayed into the 32
+seeds, and the clock path is not seeded. The table below gives its design
+runs (``signoff sim``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Mean (mV)
+     - Worst seed (mV)
+     - CPU (s)
+   * - tt
+     - 7.16
+     - +2.43
+     - +17.15 (seed 18)
+     - 170
+   * - ss_cold
+     - 6.71
+     - +2.15
+     - +15.12 (seed 18)
+     - 174
+
+The model assumes 4.0 mV, from the input pair alone (8 mV over the square
+root of 8 fins, two devices). With only the input pair seeded, the same 32
+seeds gave 5.03 mV, so these draws run about 25% high for the pair, and the
+other devices of the sampler add about 5.1 mV in quadrature. The whole
+sampler's sigma is therefore nearer 6.5 mV than 4.0 mV, an estimate from
+these two runs. The model's rates leave the offset out and say so beside each
+rate. At a sampler input of about ±300 mV an offset of 7 mV moves a decision
+by well under 0.01 UI, so the lane's margins do not rest on it. With 32 seeds the
+90% interval of the tt sigma is about 5.9 to 9.1 mV.
+
+1.2 Ring reference, DAC and bias mirrors
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The seeded runs of the ring's reference mirror, the DAC's carry from 127 to
+128 and the bias mirrors into the CTLE and LA tails (review finding V5) are
+not part of this release, and review_v5_mismatch stays on signoff/pending.
 
 2. Crossed corners
 ------------------
@@ -33,7 +78,140 @@ ctle_ac, sampler, ctle_eye, ring and model (``signoff sim`` on a scratch
 configuration that holds these corners and every row without its corner
 list). The lane was not run there.
 
-@CROSSED@
+Before the CTLE's degeneration capacitors became MOS devices, the long-mode
+boost missed its 11 dB at three crossings: 9.27 dB with slow transistors hot
+and the passives at 0.85, 10.39 dB with slow transistors cold and the
+passives at 0.85, and 9.54 dB with fast transistors hot at 0.665 V. The eye at
+the CTLE output fell to 65.6 and 64.3 mV at the first and third (design
+failure 1.6). Every other row was met at every crossing. The table below gives
+the crossed-corner figures after the change for the CTLE (``signoff sim`` of
+ctle_ac and ctle_eye on commit 492cc8f) and before it for the other benches,
+whose blocks did not change (``signoff sim`` on a copy of commit 15ad107).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss hot, 0.85
+     - ss cold, 0.85
+     - ff hot, 0.665 V
+     - ss cold, 0.735 V
+     - ff hot, 1.15
+     - ff cold, 1.15
+   * - CTLE boost, long (dB)
+     - ≥ 11
+     - 11.43
+     - 13.15
+     - 12.69
+     - 16.68
+     - 14.94
+     - 18.09
+   * - CTLE boost, short (dB)
+     - ≤ 2
+     - 1.09
+     - 0.92
+     - 0.87
+     - 0.67
+     - 0.44
+     - 0.32
+   * - CTLE eye, long channel (mV)
+     - ≥ 60
+     - 103.7
+     - 150.4
+     - 108.5
+     - 194.1
+     - 134.3
+     - 195.7
+   * - Model eye error (%)
+     - ≤ 20
+     - 0.39
+     - 0.51
+     - 1.74
+     - 2.59
+     - 4.59
+     - 3.65
+   * - Sampler resolution (ps)
+     - ≤ 60
+     - 28.35
+     - 25.04
+     - 21.53
+     - 22.43
+     - 19.97
+     - 17.28
+   * - Ring lowest / highest (GHz)
+     - ≤ 4.15 / ≥ 4.35
+     - 3.389 / 4.626
+     - 3.455 / 4.790
+     - 3.802 / 5.059
+     - 3.353 / 4.997
+     - 3.705 / 5.254
+     - 3.672 / 5.285
+   * - Ring cover (%)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+   * - Proportional step UP / DN (%)
+     - 0.2 to 1
+     - 0.660 / 0.737
+     - 0.480 / 0.574
+     - 0.659 / 0.700
+     - 0.503 / 0.586
+     - 0.673 / 0.706
+     - 0.459 / 0.563
+   * - Largest DAC step (counts)
+     - ≤ 2
+     - 1.443
+     - 1.788
+     - 1.558
+     - 1.799
+     - 1.548
+     - 1.808
+   * - I to Q skew (ps), duty (%)
+     - ≤ 5, 47 to 53
+     - 0.98, 49.59
+     - 0.83, 49.24
+     - 0.78, 49.35
+     - 0.73, 49.14
+     - 0.79, 49.05
+     - 0.66, 48.65
+   * - Cold lock (µs, model)
+     - ≤ 100
+     - 58.92
+     - 49.26
+     - 58.92
+     - 49.26
+     - 58.92
+     - 49.26
+   * - Wake to data / lock (µs, model)
+     - ≤ 2 / ≤ 15
+     - 0.500 / 10.15
+     - 0.499 / 10.15
+     - 0.500 / 10.15
+     - 0.500 / 10.15
+     - 0.500 / 10.15
+     - 0.502 / 10.15
+   * - Jitter tolerance (UIpp, model, stretch)
+     - ≥ 0.43
+     - 0.480
+     - 0.539
+     - 0.492
+     - 0.580
+     - 0.568
+     - 0.563
+
+Divider errors, the gated shift and latched starts were 0 or within their
+rows at every crossing. The model's lock and jitter figures at the crossings
+are of the CTLE before the change. Two crossings are kept as project rows that
+CI runs: ctle_boost_long_ff_low_supply (fast transistors hot at 0.665 V) and
+ctle_eye_ss_low_passives (slow transistors hot with the passives at 0.85, held
+on the eye because ctle_ac's deck can't take a passive scale). The lowest
+boost, 11.43 dB with slow transistors hot and the passives at 0.85, leaves
+0.43 dB of margin.
 
 3. Wire loads doubled
 ---------------------
@@ -42,3 +220,12 @@ list). The lane was not run there.
 and writes the table below with ``make margins``. A row is judged over its own
 corners at both loads. A bench that failed to run leaves its rows marked with
 the log, never as met.
+
+The wire-load run of this release was stopped after the lane's long channel,
+to leave the cores to CI, so ring, model, sampler_mc and the lane's rows have
+no 0.30 fF figure in the table. The long channel at 0.30 fF (``make wireload``
+of commit 492cc8f, schematic) carried 127 bits with 0 errors at every corner,
+with a table error within ±11 ppm and a pull-in of 0.115, 0.049, 0.081, 0.148
+and 0.117 UI at tt, ss_hot, ss_cold, ff_hot and ff_cold. The 0.049 UI at
+ss_hot misses the pull-in row's 0.05 UI, because votes on the idle line before
+the data arrived moved the start to -0.056 UI instead of -0.1 UI.

@@ -1,0 +1,765 @@
+.. ============================================================================
+.. margins.head.rst   Text of the margin report above its generated table
+.. ============================================================================
+
+Vaskor margins
+==============
+
+A row that passes at the five locked corners says little about how far it
+stands from its limit. This report gives each row's worst figure and margin at
+the estimated wire load and with every wire load doubled, and the results of
+the mismatch and crossed-corner runs. Every figure is from the schematic
+(transistors, ideal passives, estimated wire loads) or from the model built
+from it at the same corner. None is from an extracted layout, because nothing
+analog is drawn on ASAP7, so doubling wire_cap stands in for layout.
+
+1. Mismatch
+-----------
+
+Mismatch is a threshold offset on every FinFET of the block under test, drawn
+from 32 fixed seeds at 8 mV for one fin divided by the square root of the fin
+count.
+
+1.1 Sampler offset
+^^^^^^^^^^^^^^^^^
+
+The sampler_mc bench seeds every FinFET of the sampler under test, loads each
+seed with its own retiming latch, spare samplers and 170 ohm source at the LA
+output common mode, and finds each seed's input offset by a 10-step
+bisection over ±40 mV (0.078 mV resolution). The clock is the real clock
+buffer pair and loads, run once without mismatch and replayed into the 32
+seeds, and the clock path is not seeded. The table below gives its design
+runs (``signoff sim``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Mean (mV)
+     - Worst seed (mV)
+     - CPU (s)
+   * - tt
+     - 7.16
+     - +2.43
+     - +17.15 (seed 18)
+     - 170
+   * - ss_cold
+     - 6.71
+     - +2.15
+     - +15.12 (seed 18)
+     - 174
+
+The model assumes 4.0 mV, from the input pair alone (8 mV over the square
+root of 8 fins, two devices). With only the input pair seeded, the same 32
+seeds gave 5.03 mV, so these draws run about 25% high for the pair, and the
+other devices of the sampler add about 5.1 mV in quadrature. The whole
+sampler's sigma is therefore nearer 6.5 mV than 4.0 mV, an estimate from
+these two runs. The model's rates leave the offset out and say so beside each
+rate. At a sampler input of about ±300 mV an offset of 7 mV moves a decision
+by well under 0.01 UI, so the lane's margins do not rest on it. With 32 seeds the
+90% interval of the tt sigma is about 5.9 to 9.1 mV.
+
+1.2 Ring reference, DAC and bias mirrors
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The seeded runs of the ring's reference mirror, the DAC's carry from 127 to
+128 and the bias mirrors into the CTLE and LA tails (review finding V5) are
+not part of this release, and review_v5_mismatch stays on signoff/pending.
+
+2. Crossed corners
+------------------
+
+Each block's shortest bench was run once, outside CI, at six crossings of the
+specification's ranges: slow transistors hot and cold with the passives at
+0.85, fast transistors hot at 0.665 V, slow transistors cold at 0.735 V, and
+fast transistors hot and cold with the passives at 1.15. The benches were
+ctle_ac, sampler, ctle_eye, ring and model (``signoff sim`` on a scratch
+configuration that holds these corners and every row without its corner
+list). The lane was not run there.
+
+Before the CTLE's degeneration capacitors became MOS devices, the long-mode
+boost missed its 11 dB at three crossings: 9.27 dB with slow transistors hot
+and the passives at 0.85, 10.39 dB with slow transistors cold and the
+passives at 0.85, and 9.54 dB with fast transistors hot at 0.665 V. The eye at
+the CTLE output fell to 65.6 and 64.3 mV at the first and third (design
+failure 1.6). Every other row was met at every crossing. The table below gives
+the crossed-corner figures after the change for the CTLE (``signoff sim`` of
+ctle_ac and ctle_eye on commit 492cc8f) and before it for the other benches,
+whose blocks did not change (``signoff sim`` on a copy of commit 15ad107).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss hot, 0.85
+     - ss cold, 0.85
+     - ff hot, 0.665 V
+     - ss cold, 0.735 V
+     - ff hot, 1.15
+     - ff cold, 1.15
+   * - CTLE boost, long (dB)
+     - ≥ 11
+     - 11.43
+     - 13.15
+     - 12.69
+     - 16.68
+     - 14.94
+     - 18.09
+   * - CTLE boost, short (dB)
+     - ≤ 2
+     - 1.09
+     - 0.92
+     - 0.87
+     - 0.67
+     - 0.44
+     - 0.32
+   * - CTLE eye, long channel (mV)
+     - ≥ 60
+     - 103.7
+     - 150.4
+     - 108.5
+     - 194.1
+     - 134.3
+     - 195.7
+   * - Model eye error (%)
+     - ≤ 20
+     - 0.39
+     - 0.51
+     - 1.74
+     - 2.59
+     - 4.59
+     - 3.65
+   * - Sampler resolution (ps)
+     - ≤ 60
+     - 28.35
+     - 25.04
+     - 21.53
+     - 22.43
+     - 19.97
+     - 17.28
+   * - Ring lowest / highest (GHz)
+     - ≤ 4.15 / ≥ 4.35
+     - 3.389 / 4.626
+     - 3.455 / 4.790
+     - 3.802 / 5.059
+     - 3.353 / 4.997
+     - 3.705 / 5.254
+     - 3.672 / 5.285
+   * - Ring cover (%)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+   * - Proportional step UP / DN (%)
+     - 0.2 to 1
+     - 0.660 / 0.737
+     - 0.480 / 0.574
+     - 0.659 / 0.700
+     - 0.503 / 0.586
+     - 0.673 / 0.706
+     - 0.459 / 0.563
+   * - Largest DAC step (counts)
+     - ≤ 2
+     - 1.443
+     - 1.788
+     - 1.558
+     - 1.799
+     - 1.548
+     - 1.808
+   * - I to Q skew (ps), duty (%)
+     - ≤ 5, 47 to 53
+     - 0.98, 49.59
+     - 0.83, 49.24
+     - 0.78, 49.35
+     - 0.73, 49.14
+     - 0.79, 49.05
+     - 0.66, 48.65
+   * - Cold lock (µs, model)
+     - ≤ 100
+     - 58.92
+     - 49.26
+     - 58.92
+     - 49.26
+     - 58.92
+     - 49.26
+   * - Wake to data / lock (µs, model)
+     - ≤ 2 / ≤ 15
+     - 0.500 / 10.15
+     - 0.499 / 10.15
+     - 0.500 / 10.15
+     - 0.500 / 10.15
+     - 0.500 / 10.15
+     - 0.502 / 10.15
+   * - Jitter tolerance (UIpp, model, stretch)
+     - ≥ 0.43
+     - 0.480
+     - 0.539
+     - 0.492
+     - 0.580
+     - 0.568
+     - 0.563
+
+Divider errors, the gated shift and latched starts were 0 or within their
+rows at every crossing. The model's lock and jitter figures at the crossings
+are of the CTLE before the change. Two crossings are kept as project rows that
+CI runs: ctle_boost_long_ff_low_supply (fast transistors hot at 0.665 V) and
+ctle_eye_ss_low_passives (slow transistors hot with the passives at 0.85, held
+on the eye because ctle_ac's deck can't take a passive scale). The lowest
+boost, 11.43 dB with slow transistors hot and the passives at 0.85, leaves
+0.43 dB of margin.
+
+3. Wire loads doubled
+---------------------
+
+``make wireload`` runs every bench at every corner with wire_cap at 0.30 fF
+and writes the table below with ``make margins``. A row is judged over its own
+corners at both loads. A bench that failed to run leaves its rows marked with
+the log, never as met.
+
+The wire-load run of this release was stopped after the lane's long channel,
+to leave the cores to CI, so ring, model, sampler_mc and the lane's rows have
+no 0.30 fF figure in the table. The long channel at 0.30 fF (``make wireload``
+of commit 492cc8f, schematic) carried 127 bits with 0 errors at every corner,
+with a table error within ±11 ppm and a pull-in of 0.115, 0.049, 0.081, 0.148
+and 0.117 UI at tt, ss_hot, ss_cold, ff_hot and ff_cold. The 0.049 UI at
+ss_hot misses the pull-in row's 0.05 UI, because votes on the idle line before
+the data arrived moved the start to -0.056 UI instead of -0.1 UI.
+
+.. This table is generated by vaskor/margins.py (make margins); edit
+   doc/margins.head.rst for the text above it.
+
+The table below gives each row's worst figure over the row's own corners,
+the corner where it falls, and the margin to the nearer limit in the row's
+unit and as a fraction of that limit (positive when met).
+
+* 0.15 fF: the whole sign-off run of commit 492cc8f inside .ci/run on a fresh clone (CI=true, empty HOME), schematic and model
+* 0.30 fF: make wireload of commit 492cc8f, stopped after the lane's long channel; ctle_ac, sampler, ctle_eye and logic then ran at 0.30 fF at every corner (signoff sim, schematic)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - Limit
+     - 0.15 fF worst
+     - corner
+     - margin
+     - of limit
+     - status
+     - 0.30 fF worst
+     - corner
+     - margin
+     - of limit
+     - status
+   * - prbs_long_tt
+     - bits
+     - ≤ 0
+     - 0
+     - tt
+     - +0
+     - limit 0
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+   * - prbs_long
+     - bits
+     - ≤ 0
+     - 0
+     - ff_cold
+     - +0
+     - limit 0
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - prbs_long_bits
+     - bits
+     - ≥ 127
+     - 127
+     - ff_cold
+     - +0
+     - +0.0%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - prbs_short
+     - bits
+     - ≤ 0
+     - 1
+     - ss_cold
+     - -1
+     - limit 0
+     - missed
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - prbs_short_bits
+     - bits
+     - ≥ 127
+     - 127
+     - ff_cold
+     - +0
+     - +0.0%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ctle_boost_short
+     - dB
+     - ≤ 2
+     - 0.8142
+     - ss_hot
+     - +1.186
+     - +59.3%
+     - met
+     - 0.813
+     - ss_hot
+     - +1.187
+     - +59.4%
+     - met
+   * - ctle_boost_long
+     - dB
+     - ≥ 11
+     - 13.96
+     - ss_hot
+     - +2.96
+     - +26.9%
+     - met
+     - 13.96
+     - ss_hot
+     - +2.959
+     - +26.9%
+     - met
+   * - ctle_eye
+     - mV
+     - ≥ 60
+     - 142.4
+     - ss_hot
+     - +82.38
+     - +137.3%
+     - met
+     - 142.4
+     - ss_hot
+     - +82.39
+     - +137.3%
+     - met
+   * - model_eye
+     - %
+     - ≤ 20
+     - 2.67
+     - ss_cold
+     - +17.33
+     - +86.6%
+     - met
+     - 2.66
+     - ss_cold
+     - +17.34
+     - +86.7%
+     - met
+   * - ring_low
+     - GHz
+     - ≤ 4.15
+     - 3.957
+     - ff_hot
+     - +0.1933
+     - +4.7%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_high
+     - GHz
+     - ≥ 4.35
+     - 4.629
+     - ss_hot
+     - +0.279
+     - +6.4%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_cover
+     - %
+     - ≥ 100
+     - 100
+     - ff_cold
+     - +0
+     - +0.0%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_prop_up
+     - %
+     - ≥ 0.2, ≤ 1
+     - 0.4658
+     - ff_cold
+     - +0.2658
+     - +132.9%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_prop_down
+     - %
+     - ≥ 0.2, ≤ 1
+     - 0.7425
+     - ss_hot
+     - +0.2575
+     - +25.8%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - sampler_resolve
+     - ps
+     - ≤ 60
+     - 28.37
+     - ss_hot
+     - +31.63
+     - +52.7%
+     - met
+     - 34.98
+     - ss_hot
+     - +25.02
+     - +41.7%
+     - met
+   * - sampler_offset
+     - mV
+     - none (stretch)
+     - 7.157
+     - tt
+     - 
+     - 
+     - printed, no limit
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+   * - energy
+     - pJ/bit
+     - ≤ 2.5
+     - 0.6
+     - tt
+     - +1.9
+     - +76.0%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+   * - lock_cold
+     - us
+     - ≤ 100
+     - 58.92
+     - ff_hot
+     - +41.08
+     - +41.1%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - wake_data
+     - us
+     - ≤ 2
+     - 0.5007
+     - ff_cold
+     - +1.499
+     - +75.0%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - wake_lock
+     - us
+     - ≤ 15
+     - 10.15
+     - ff_hot
+     - +4.848
+     - +32.3%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - jtol
+     - UIpp
+     - ≥ 0.43
+     - 0.5566
+     - ss_hot
+     - +0.1266
+     - +29.5%
+     - met (stretch)
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - logic_bench
+     - 
+     - ≤ 0
+     - 0
+     - tt
+     - +0
+     - limit 0
+     - met
+     - 0
+     - tt
+     - +0
+     - limit 0
+     - met
+   * - logic_reset
+     - 
+     - ≤ 0
+     - 0
+     - tt
+     - +0
+     - limit 0
+     - met
+     - 0
+     - tt
+     - +0
+     - limit 0
+     - met
+   * - flow_setup
+     - ns
+     - ≥ 0
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+   * - flow_hold
+     - ns
+     - ≥ 0
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+   * - flow_route
+     - 
+     - ≤ 0
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
+   * - ctle_boost_long_all
+     - dB
+     - ≥ 11
+     - 12.82
+     - ff_hot
+     - +1.821
+     - +16.6%
+     - met
+     - 12.82
+     - ff_hot
+     - +1.821
+     - +16.6%
+     - met
+   * - ctle_boost_long_ff_low_supply
+     - dB
+     - ≥ 11
+     - 12.69
+     - ff_hot
+     - +1.687
+     - +15.3%
+     - met
+     - 12.69
+     - ff_hot
+     - +1.687
+     - +15.3%
+     - met
+   * - ctle_eye_ss_low_passives
+     - mV
+     - ≥ 60
+     - 103.7
+     - ss_hot
+     - +43.66
+     - +72.8%
+     - met
+     - 103.7
+     - ss_hot
+     - +43.7
+     - +72.8%
+     - met
+   * - ring_ceiling
+     - GHz
+     - ≤ 7.3
+     - 5.282
+     - ff_cold
+     - +2.018
+     - +27.6%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_divider
+     - cycles
+     - ≤ 0
+     - 0
+     - ff_cold
+     - +0
+     - limit 0
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_dac_step
+     - counts
+     - ≤ 2
+     - 1.83
+     - ff_cold
+     - +0.1701
+     - +8.5%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_prop_gated
+     - %
+     - ≤ 0.01
+     - 0.0004553
+     - ss_hot
+     - +0.009545
+     - +95.4%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_iq_skew
+     - ps
+     - ≤ 5
+     - 0.8483
+     - ss_hot
+     - +4.152
+     - +83.0%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_duty
+     - %
+     - ≥ 47, ≤ 53
+     - 48.87
+     - ff_cold
+     - +1.868
+     - +4.0%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - ring_latched_start
+     - starts
+     - ≤ 0
+     - 0
+     - ff_cold
+     - +0
+     - limit 0
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - lane_pull_in_long
+     - UI
+     - ≥ 0.05
+     - 0.07129
+     - ss_hot
+     - +0.02129
+     - +42.6%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - lane_pull_in_short
+     - UI
+     - ≥ 0.05
+     - 0.04669
+     - tt
+     - -0.00331
+     - -6.6%
+     - missed
+     - 
+     - 
+     - 
+     - 
+     - not run at tt, ss_hot, ss_cold, ff_hot, ff_cold
+   * - lock_cold_tt
+     - us
+     - ≤ 100
+     - 49.26
+     - tt
+     - +50.74
+     - +50.7%
+     - met
+     - 
+     - 
+     - 
+     - 
+     - not run at tt
