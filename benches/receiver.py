@@ -25,11 +25,30 @@ def figure(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def clock_pieces(env, band, code):
+class Parts:
+    """CPU seconds of each part of a bench, this process and its children together."""
+
+    def __init__(self):
+        self.seconds = {}
+        self.last = bench.cpu_seconds()
+
+    def mark(self, name):
+        now = bench.cpu_seconds()
+        self.seconds[name] = self.seconds.get(name, 0.0) + now - self.last
+        self.last = now
+
+    def report(self, bench_name):
+        print(f"{bench_name} CPU by part: "
+              + ", ".join(f"{name} {value:.0f} s" for name, value in self.seconds.items()))
+
+
+def clock_pieces(env, band, code, parts):
     """Load factor, signed proportional steps and latency at one code."""
     args = (env["header"], env["netlist"], env["folder"])
     factor = ring.load_factor(*args, band, code)
+    parts.mark("load factor")
     up_step, dn_step, latency = ring.proportional(*args, band, code)
+    parts.mark("proportional steps")
     print(f"clock at band {band} code {code}: load factor {factor:.6f}, UP {up_step * 100:+.3f}%, "
           f"DN {dn_step * 100:+.3f}%, latency {latency:.2f} UI")
     return factor, up_step, dn_step, latency
@@ -40,15 +59,19 @@ def clock_pieces(env, band, code):
 # ------------------------------------------------------------------------------
 def model_bench(env):
     args = (env["header"], env["netlist"], env["folder"])
+    parts = Parts()
     ring_only = RingTable(ring.measure_table(*args, TABLE_CODES))
+    parts.mark("ring table")
     band, code = model.nearest_code(ring_only, TARGET_HZ)
-    factor, up_step, dn_step, latency = clock_pieces(env, band, code)
+    factor, up_step, dn_step, latency = clock_pieces(env, band, code, parts)
     table = ring_only.scaled(factor)
 
     case = model.measure_case(env, table, factor, up_step, dn_step, latency)
+    parts.mark("front end")
     (env["folder"] / "case.json").write_text(json.dumps(case, indent=1))
 
     result = cosim.run(case, "wake", env["folder"] / "logic")
+    parts.mark("logic")
     if result["lock_s"] is None:
         print(f"no lock within the {cosim.HORIZON_S * 1e6:.0f} us horizon; lock_cold_us "
               f"prints the horizon, a lower bound")
@@ -56,12 +79,15 @@ def model_bench(env):
         print("wake_data_us, wake_lock_us and jtol_uipp not measured: the logic never "
               "reached lock on this corner's model, so there is no locked loop to wake or "
               "to shake; lock_cold fails on its own figure")
+        parts.report("model")
         return
     figure("lock_cold_us", result["lock_s"] * 1e6)
     figure("wake_data_us", result["wake_data_s"] * 1e6)
     figure("wake_lock_us", result["wake_lock_s"] * 1e6)
     print(f"lock low throughout IDLE and WAKE: {result['lock_low_in_idle']}")
     figure("jtol_uipp", model.jitter_tolerance(case))
+    parts.mark("jitter tolerance")
+    parts.report("model")
 
 
 # ------------------------------------------------------------------------------
@@ -69,13 +95,16 @@ def model_bench(env):
 # ------------------------------------------------------------------------------
 def lane_bench(env):
     args = (env["header"], env["netlist"], env["folder"])
-    factor, up_step, dn_step, latency = clock_pieces(env, *CORRECTION)
+    parts = Parts()
+    factor, up_step, dn_step, latency = clock_pieces(env, *CORRECTION, parts)
     case = model.measure_case(env, None, factor, up_step, dn_step, latency)
+    parts.mark("front end")
     lazy = {"header": env["header"], "netlist": env["netlist"], "folder": str(env["folder"])}
 
     # codes and locked phase of each channel from the logic on the model
     locked = cosim.run_modes(case, "cold_lock", env["folder"] / "logic", ("long", "short"),
                              lazy_ring=lazy)
+    parts.mark("logic and ring codes")
     for channel, result in locked.items():
         if result["lock_s"] is None:
             raise bench.BenchError(f"the logic found no lock on the model in {channel} mode")
@@ -85,6 +114,7 @@ def lane_bench(env):
 
     # ring phase from the same start as the lane, with its whole clock load
     frequency, edges = ring.loaded_clock(*args, band, dac, CLOCK_STOP)
+    parts.mark("loaded clock")
     modelled = locked["long"]["ring_hz"]
     print(f"band {band} dac {dac}: {frequency / 1e9:.6f} GHz on the transistors with the lane's "
           f"clock load, {modelled / 1e9:.6f} GHz in the model's table")
@@ -102,7 +132,8 @@ def lane_bench(env):
               f"starts {lane.START_OFFSET[channel]:+.2f} UI from the model's lock")
         results[channel] = lane.run(env, channel, band, dac, bits, t_source,
                                     locked[channel]["phase"], case["aperture_s"],
-                                    wave["delay_ui"], ring.lane_start("xrx.xclock"))
+                                    wave["delay_ui"], ring.lane_start("xrx.xclock"), edges)
+        parts.mark(f"{channel} lane")
 
     for channel in ("long", "short"):
         figure(f"errors_{channel}", results[channel]["errors"])
@@ -113,6 +144,7 @@ def lane_bench(env):
     cpu = sum(result["cpu"] for result in results.values())
     print(f"whole-receiver transient {uis:.0f} UI, {cpu:.0f} CPU s, {cpu / uis:.2f} CPU s a UI")
     figure("energy_pj_per_bit", results["long"]["energy"], 4)
+    parts.report("lane")
 
 
 # ------------------------------------------------------------------------------

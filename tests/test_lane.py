@@ -205,6 +205,81 @@ def test_lead_in_rejects_a_source_before_the_lead_in(t_source):
 
 
 # ------------------------------------------------------------------------------
+# Proportional path held off while the line is idle
+# ------------------------------------------------------------------------------
+def pwl_points(line):
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [float(value.rstrip("p")) * 1e-12 if value.endswith("p") else value
+            for value in body]
+
+
+@pytest.mark.parametrize("t_source, delay_ui", [(0.52e-9, 2.25), (0.61e-9, 0.89)])
+def test_prop_enable_is_low_until_one_ui_before_the_pattern_reaches_the_samplers(t_source,
+                                                                                   delay_ui):
+    [line] = lane.prop_enable(t_source, delay_ui)
+    points = pwl_points(line)
+    assert line.startswith("vprop prop_en 0 pwl(")
+    times, levels = points[0::2], points[1::2]
+    assert levels == ["{vdd}", "0", "0", "{vdd}"]
+    assert times[0] == "0" and times[1] < 100e-12
+    assert times[2] == pytest.approx(t_source + (delay_ui - 1) * UI, abs=0.06e-12)
+    assert times[3] > times[2]
+
+
+def test_prop_enable_follows_the_delay():
+    early = pwl_points(lane.prop_enable(0.55e-9, 0.9)[0])[4]
+    late = pwl_points(lane.prop_enable(0.55e-9, 2.3)[0])[4]
+    assert late - early == pytest.approx(1.4 * UI, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("t_source, delay_ui", [
+    (lane.LEAD_IN_START + 2.5 * UI, 2.25),
+    (numpy.nan, 2.25),
+    (0.52e-9, numpy.nan),
+])
+def test_prop_enable_rejects_a_short_lead_in_or_garbled_input(t_source, delay_ui):
+    with pytest.raises(ValueError):
+        lane.prop_enable(t_source, delay_ui)
+
+
+def test_receiver_lines_take_prop_en_from_its_own_net():
+    [line] = [line for line in lane.receiver_lines(3, 82, True) if line.startswith("xrx ")]
+    ports = line.split()[1:]
+    assert ports[4:7] == ["hi", "prop_en", "hi"]
+
+
+# ------------------------------------------------------------------------------
+# Clock against the loaded run
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [+2e-12, -3e-12])
+def test_clock_drift_known_offset_before_the_arrival(offset):
+    loaded = 116e-12 + numpy.arange(12) * PERIOD
+    edges = loaded + offset
+    edges[5:] += 40e-12
+    arrival = loaded[4] + 10e-12
+    assert lane.clock_drift(edges, loaded, arrival) == pytest.approx(offset, abs=1e-18)
+
+
+def test_clock_drift_matches_edges_by_count_across_the_arrival():
+    loaded = 116e-12 + numpy.arange(12) * PERIOD
+    edges = loaded + 5e-12
+    arrival = loaded[4] + 2e-12
+    assert lane.clock_drift(edges, loaded, arrival) == pytest.approx(5e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges, arrival", [
+    (numpy.array([]), 1e-9),
+    (1e-9 + numpy.arange(5) * PERIOD, 0.5e-9),
+    (numpy.array([0.1e-9, numpy.nan]), 1e-9),
+    (0.1e-9 + numpy.arange(5) * PERIOD, numpy.nan),
+])
+def test_clock_drift_rejects_missing_edges(edges, arrival):
+    loaded = 0.1e-9 + numpy.arange(5) * PERIOD
+    with pytest.raises(ValueError):
+        lane.clock_drift(edges, loaded, arrival)
+
+
+# ------------------------------------------------------------------------------
 # Word sampling
 # ------------------------------------------------------------------------------
 WORDS        = 6
@@ -295,3 +370,53 @@ def test_sample_words_reject_a_dead_clock_or_missing_output():
     with pytest.raises(KeyError):
         lane.sample_words(t, {key: value for key, value in waves.items()
                               if key != "v(edge6)"}, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Solver
+# ------------------------------------------------------------------------------
+def fake_runs(monkeypatch, logs):
+    """spice.run that writes each log in turn and fails where the log holds an error."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        log = logs[len(decks) - 1]
+        (folder / f"{name}.log").write_text(log)
+        if "Error" in log:
+            raise spice.SpiceError(f"ngspice run failed, see {folder / name}.log")
+        return log
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    return decks
+
+
+def test_simulate_runs_klu_first(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["done"])
+    assert lane.simulate(["lane"], 2e-9, ["v(ck_hw)"], tmp_path, "lane_long") == "klu"
+    assert len(decks) == 1
+    assert ".options rshunt=1e9 klu" in decks[0].splitlines()
+
+
+def test_simulate_repeats_under_sparse_without_an_operating_point(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed, timestep too small", "done"])
+    assert lane.simulate(["lane"], 2e-9, ["v(ck_hw)"], tmp_path, "lane_long") == "sparse"
+    assert ".options rshunt=1e9 sparse" in decks[1].splitlines()
+    assert decks[0].replace(" klu", " sparse") == decks[1]
+
+
+@pytest.mark.parametrize("logs", [
+    ["Error: timestep too small; time = 4.9e-09"],
+    ["Error: Transient op failed, timestep too small", "Error: Transient op failed"],
+])
+def test_simulate_raises_on_any_other_failure(tmp_path, monkeypatch, logs):
+    decks = fake_runs(monkeypatch, logs)
+    with pytest.raises(spice.SpiceError):
+        lane.simulate(["lane"], 2e-9, ["v(ck_hw)"], tmp_path, "lane_long")
+    assert len(decks) == len(logs)
+
+
+def test_transient_keeps_the_one_picosecond_step():
+    [line] = [line for line in lane.transient(20e-9, ["v(ck_hw)"], "lane.raw")
+              if line.startswith("tran ")]
+    assert line == "tran 1p 20000.0p 0 1p"

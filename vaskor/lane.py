@@ -18,8 +18,10 @@ SETTLE_BITS    = 32
 COMPARED_BITS  = 127
 TRAILING_BITS  = 2
 SENT_BITS      = SETTLE_BITS + COMPARED_BITS + TRAILING_BITS
-LATENCY_UI     = 17
+LATENCY_UI     = 11
 WORD_UI        = 8
+PROP_LEAD_UI   = 1
+PROP_SETTLE_UI = 2
 START_OFFSET   = {"long": -0.1, "short": +0.1}
 PULL_IN_MIN    = 0.05
 START_EDGES    = 3
@@ -29,6 +31,10 @@ LEAD_IN_START  = 5e-12
 LOGIC_LOAD     = "0.3f"
 PARENTS        = ("ctle", "la", "alexander_pd", "demux_2to8", "divider", "ring",
                   "clock", "vaskor_rx")
+
+# A 1.5 ps step moved the locked phase of the long channel by 0.011 UI at tt,
+# and 2 ps stopped in the long channel's ladder, so the lane keeps 1 ps.
+MAX_STEP       = "1p"
 
 OUTPUTS = [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["ck_hw"]
 
@@ -47,7 +53,7 @@ def includes(env, channel=None):
 def receiver_lines(band, dac, long_mode):
     bands = ["hi" if band >> bit & 1 else "0" for bit in range(3)]
     dacs = ["hi" if dac >> bit & 1 else "0" for bit in range(8)]
-    ports = (["padp", "padn", "vtt", "ibias", "hi" if long_mode else "0", "hi", "hi"]
+    ports = (["padp", "padn", "vtt", "ibias", "hi" if long_mode else "0", "prop_en", "hi"]
              + bands + dacs + OUTPUTS + ["vdd", "0"])
     lines = [
         "* supplies, bias reference and static control levels",
@@ -69,19 +75,62 @@ def receiver_lines(band, dac, long_mode):
     return lines
 
 
-def transient(tstop, saves, raw):
+def prop_enable(t_source, delay_ui):
+    """prop_en source: high at the operating point, low while the line is idle,
+    and high again PROP_LEAD_UI before the pattern reaches the samplers.
+
+    The lead-in's ones reach the samplers only after the channel's delay, and
+    until then the samplers decide on an idle line. Their votes moved the
+    ring by up to 3.7 ps before the data came, in either direction and by an
+    amount that changed with the solver, so the proportional path waits for
+    the ones. It is high at the operating point because KLU found no
+    operating point at ss_cold with the proportional legs off.
+    """
+    t_source = _finite(t_source, "t_source")
+    delay_ui = _finite(delay_ui, "delay_ui")
+    ramp = driver.RAMP_TIME
+    rise = t_source + (delay_ui - PROP_LEAD_UI) * UI
+    ones = LEAD_IN_START + (delay_ui + PROP_SETTLE_UI) * UI
+    if not rise >= ones:
+        raise ValueError(f"prop_en would rise at {rise * 1e12:.1f} ps, before the lead-in has "
+                         f"reached the samplers for {PROP_SETTLE_UI} UI at {ones * 1e12:.1f} ps")
+    return [f"vprop prop_en 0 pwl(0 {{vdd}} {ramp * 1e12:.1f}p 0 {rise * 1e12:.1f}p 0 "
+            f"{(rise + ramp) * 1e12:.1f}p {{vdd}})"]
+
+
+def transient(tstop, saves, raw, solver="klu"):
     # rshunt: decks that hold the demultiplexers find no operating point at
     # -20 C without it.
     return [
-        ".options rshunt=1e9",
+        f".options rshunt=1e9 {solver}",
         ".control",
         "set num_threads=1",
         f"save {' '.join(saves)}",
-        f"tran 1p {tstop * 1e12:.1f}p 0 1p",
+        f"tran 1p {tstop * 1e12:.1f}p 0 {MAX_STEP}",
         f"write {raw} {' '.join(saves)}",
         ".endc",
         ".end",
     ]
+
+
+def simulate(lines, tstop, saves, folder, name):
+    """Run a lane deck under KLU, or under Sparse where KLU finds no operating point.
+
+    KLU takes about a tenth less CPU on the lane deck. It can miss an
+    operating point that Sparse finds, and with prop_en low until the data
+    comes both give the same clock to 0.05 ps. Returns the solver used.
+    """
+    for solver in ("klu", "sparse"):
+        try:
+            spice.run("\n".join(lines + transient(tstop, saves, f"{name}.raw", solver)),
+                      folder, name)
+            return solver
+        except spice.SpiceError:
+            log = pathlib.Path(folder) / f"{name}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if solver != "klu" or "op failed" not in text.lower():
+                raise
+            print(f"{name}: no operating point under KLU, so the run is repeated under Sparse")
 
 
 def read_whole(path, tstop):
@@ -150,6 +199,19 @@ def pull_in(track, times, arrival, data_end, channel):
     return start, end, moved
 
 
+def clock_drift(edges, loaded_edges, arrival):
+    """Lane ci edge less the loaded run's, at the last edge before arrival."""
+    edges = numpy.asarray(edges, dtype=float)
+    loaded_edges = numpy.asarray(loaded_edges, dtype=float)
+    arrival = _finite(arrival, "arrival")
+    count = min(numpy.count_nonzero(edges < arrival), numpy.count_nonzero(loaded_edges < arrival))
+    if count == 0 or not (numpy.all(numpy.isfinite(edges))
+                          and numpy.all(numpy.isfinite(loaded_edges))):
+        raise ValueError(f"no finite ci edge before the data's arrival at "
+                         f"{arrival * 1e9:.3f} ns in both runs")
+    return float(edges[count - 1] - loaded_edges[count - 1])
+
+
 def lead_in(t_source):
     # Steady ones from the start, because an idle line leaves the samplers
     # metastable and their votes would move the ring's phase before the
@@ -177,12 +239,13 @@ def sample_words(t, waves, vdd):
 # ------------------------------------------------------------------------------
 # Lane run and comparison
 # ------------------------------------------------------------------------------
-def run(env, channel, band, dac, bits, t_source, lock, aperture, delay_ui, initial):
+def run(env, channel, band, dac, bits, t_source, lock, aperture, delay_ui, initial,
+        loaded_edges):
     """One transistor lane run; returns its errors, bits, phases, energy and CPU."""
     name = f"lane_{channel}"
-    # The run ends one word after the last compared bit leaves the
-    # demultiplexers, which took 15.2 UI (long) and 14.8 UI (short) from its
-    # slot at the source in a design run at tt.
+    # The last bit of a word left the demultiplexers at most 10.3 UI after
+    # its slot at the source in the five-corner whole run. One word more
+    # covers the last compared bit at any place in its word.
     tstop = t_source + (SETTLE_BITS + COMPARED_BITS + LATENCY_UI + WORD_UI) * UI
     count, start = lead_in(t_source)
     lines = [f"vaskor lane {channel}"] + includes(env, channel)
@@ -190,14 +253,14 @@ def run(env, channel, band, dac, bits, t_source, lock, aperture, delay_ui, initi
                                  outputs=("txp", "txn"))
     lines += [f"xchannel txp txn padp padn 0 channel_{channel}"]
     lines += receiver_lines(band, dac, long_mode=channel == "long")
+    lines += prop_enable(t_source, delay_ui)
     lines += initial
     saves = ([f"v({node})" for node in OUTPUTS]
              + ["v(xrx.ci)", "v(xrx.ctlep)", "v(xrx.ctlen)", "v(xrx.lap)", "v(xrx.lan)",
                 "i(vdd)"])
-    lines += transient(tstop, saves, f"{name}.raw")
 
     before = bench.cpu_seconds()
-    spice.run("\n".join(lines), env["folder"], name)
+    solver = simulate(lines, tstop, saves, env["folder"], name)
     cpu = bench.cpu_seconds() - before
     waves = read_whole(env["folder"] / f"{name}.raw", tstop)
     t = waves["time"]
@@ -217,6 +280,7 @@ def run(env, channel, band, dac, bits, t_source, lock, aperture, delay_ui, initi
     arrival = t_source + (delay_ui + 1) * UI - aperture
     data_end = t_source + (len(bits) + delay_ui) * UI - aperture
     start_phase, end_phase, moved = pull_in(track, ci_edges, arrival, data_end, channel)
+    drift = clock_drift(ci_edges, loaded_edges, t_source + delay_ui * UI)
 
     # latency of the demultiplexers: last compared bit's word against its source time
     word_time = numpy.diff(times).mean()
@@ -233,7 +297,10 @@ def run(env, channel, band, dac, bits, t_source, lock, aperture, delay_ui, initi
     print(f"{channel}: {compared} bits compared at a delay of {delay} bits, {errors} data errors, "
           f"{edge_errors} edge errors, sampling phase {start_phase:+.3f} -> {end_phase:+.3f} UI "
           f"from the model's lock (pull-in {moved:+.3f} UI), last compared bit out "
-          f"{latency:.1f} UI after it was sent, {cpu:.0f} CPU s for {tstop / UI:.0f} UI")
+          f"{latency:.1f} UI after it was sent, {cpu:.0f} CPU s for {tstop / UI:.0f} UI under "
+          f"{'KLU' if solver == 'klu' else 'Sparse'}")
+    print(f"{channel}: the last ci edge before the data reached the samplers came "
+          f"{drift * 1e12:+.2f} ps from the loaded clock run's")
     return {
         "errors": errors + edge_errors + (0 if moved >= PULL_IN_MIN else 1),
         "bits": compared,
