@@ -7,7 +7,7 @@ CORNER  ?= tt
 SIMDIR   = build/signoff/vaskor.sim
 
 .PHONY: lane check test signoff pending channels ring ctle_ac ctle sampler sampler_mc ctle_eye model \
-        logic rtl cases plots wireload margins clean
+        logic rtl cases plots wireload margins ring_mc clean
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane from the logic's codes on the model
@@ -82,6 +82,18 @@ margins:
 	$(PYTHON) -m vaskor.margins --base $(BASE_VALUES) --base-run "$(BASE_RUN)" \
 	    --doubled $(WIRELOAD_OUT)/spec/values.csv --doubled-run "$(WIRELOAD_RUN)" \
 	    --logs $(WIRELOAD_OUT)/spec --template doc/margins.head.rst --out doc/margins.rst
+
+# Ring, DAC and bias mirrors over the 32 mismatch seeds at CORNER. Recorded,
+# not in CI, so the bench has no entry in $(CONFIG). signoff sim runs it from
+# a scratch configuration written here, which gives the bench the corner's
+# header and the cells' netlist.
+ring_mc:
+	mkdir -p build/ring_mc
+	printf '%s\n' 'include = "$(CONFIG)"' '[[bench]]' 'name = "ring_mc"' \
+	    'command = "$(PYTHON) benches/ring_mc.py"' \
+	    'cell = ["ring_stage", "ring_dac", "clk_buf", "bias", "ctle_stage", "la_stage"]' \
+	    'minutes = 480' > build/ring_mc/ring_mc.toml
+	signoff sim build/ring_mc/ring_mc.toml ring_mc --corner $(CORNER) --out build/ring_mc/$(CORNER)
 
 clean:
 	rm -rf build spec

@@ -224,7 +224,10 @@ figure of the whole run, it says so.
        its bit inverters are estimated to cost range, monotonic steps and a
        phase kick under mismatch.
      - serious
-     - To be measured under 32 fixed seeds of threshold mismatch, and mended
+     - Measured under 32 fixed seeds of threshold mismatch, to be mended
        where a seed loses cover or FREQ's sign-change exit.
-     - The mismatch runs of the margins work (not built; listed on
-       signoff/pending).
+     - ``make ring_mc`` (benches/ring_mc.py), design runs at tt, ss_hot and
+       ss_cold, schematic: cover 100% at every seed, glitch kick 0.028 UI at
+       most, but DAC steps at the carries of -10.7 to +15.0 counts, with 12 to 15 seeds
+       stepping backwards at 127 to 128 (design failure 6.7). The DAC is not
+       mended, and review_v5_mismatch stands on signoff/pending.

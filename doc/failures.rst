@@ -180,6 +180,20 @@ from the whole sign-off run, and none from a model or an extracted layout.
    by 5.5%. The band overlap at ss_hot was 16%, so the band unit went from
    2.4 to 1.9 fF.
 
+6.7 DAC not monotonic at its major carry under mismatch
+   Under 32 seeds of threshold mismatch (``make ring_mc``, schematic, design
+   runs at tt, ss_hot and ss_cold) the worst frequency step from code 127 to
+   128 was +13.2, +9.2 and +15.0 counts, and 14, 12 and 15 seeds stepped
+   backwards there. The LSB sources carry 0.44 uA a fin, so they sit
+   in weak inversion, where 8 mV of threshold moves a fin's current by an
+   estimated 24% (slope factor 1.3). The carry compares the 128-fin MSB with
+   the 127 fins of the lower bits, so its step spreads like 255 single fins,
+   an estimated 3.8 LSB one sigma.
+   The mend, not yet made, is a unary upper segment with many more fins a
+   unit, which costs pbias and switch capacitance that the settling and
+   glitch figures must then hold. It stands on signoff/pending with these
+   figures.
+
 7. Model
 --------
 

@@ -63,9 +63,82 @@ by well under 0.01 UI, so the lane's margins do not rest on it. With 32 seeds th
 1.2 Ring reference, DAC and bias mirrors
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The seeded runs of the ring's reference mirror, the DAC's carry from 127 to
-128 and the bias mirrors into the CTLE and LA tails (review finding V5) are
-not part of this release, and review_v5_mismatch stays on signoff/pending.
+The ring_mc bench (``make ring_mc``) seeds the bias block, the DAC, the four
+ring stages and the four clock buffers of one die, and the CTLE and LA stages
+for their tail currents, with every instance drawing its own stream. For each
+seed it reads the reference and tail currents at the operating point, the
+ring's frequency over every band and code, the frequency step at the DAC's
+carries (63 to 64, 127 to 128 and 191 to 192) and the phase kick of the
+switching glitch at the 127 to 128 carry. A seed whose run aborts or whose
+figure can't be read stops the bench. The table below gives its design runs
+(``signoff sim`` through the make target, schematic, 32 seeds). The tt and
+ss_hot runs were made on the tree before the CTLE's MOS degeneration
+capacitors, whose tail devices are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+   * - Ring cover of 4.15 to 4.35 GHz, worst seed (%)
+     - 100
+     - 100
+     - 100
+   * - Ring frequency sigma (%)
+     - 2.24
+     - 1.55
+     - 2.35
+   * - Highest frequency, lowest seed (GHz)
+     - 4.866
+     - 4.521
+     - 4.612
+   * - Lowest frequency, highest seed (GHz)
+     - 3.846
+     - 3.319
+     - 3.458
+   * - Reference current sigma (%)
+     - 3.92
+     - 3.00
+     - 3.87
+   * - CTLE tail current sigma, worst seed (%)
+     - 4.26, +8.3
+     - 3.68, -6.2
+     - 4.38, +7.9
+   * - LA tail current sigma, worst seed (%)
+     - 3.68, -7.9
+     - 3.02, -5.8
+     - 3.63, -7.2
+   * - DAC step at 127 to 128, worst seed (counts)
+     - +13.19
+     - +9.23
+     - +15.02
+   * - DAC step over the three carries, lowest (counts)
+     - -9.04
+     - -5.86
+     - -10.67
+   * - Seeds that step backwards at 127 to 128, at any carry
+     - 14, 20
+     - 12, 17
+     - 15, 22
+   * - Glitch phase kick at 127 to 128, worst seed (UI)
+     - 0.019
+     - 0.028
+     - 0.022
+   * - CPU (s)
+     - 6220
+     - 5322
+     - 4741
+
+The reference mirror costs no cover: every seed still reaches the whole
+window at all three corners, with at least 0.17 GHz to spare at the top. The
+tail currents spread by about 4% one sigma (8.3% at the worst seed), and no
+front-end row was run with seeded tails. The DAC fails. Its carry steps spread far
+beyond the 2-count step of ring_dac_step, and about half the seeds step
+backwards at 127 to 128, which breaks the monotonic steps that FREQ's
+sign-change exit assumes (design failure 6.7). The DAC is not mended in this
+release, and review_v5_mismatch stands on signoff/pending with these figures.
 
 2. Crossed corners
 ------------------

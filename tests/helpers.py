@@ -1,6 +1,8 @@
 # ==============================================================================
-# tests/helpers.py   Plain ngspice runs for the channel and driver tests
+# tests/helpers.py   Plain ngspice runs and bench scripts loaded as modules
 # ==============================================================================
+import importlib.util
+import pathlib
 import subprocess
 
 import numpy as np
@@ -19,3 +21,12 @@ def run_ngspice(deck, folder, output="out.txt", min_rows=1):
     data = np.loadtxt(folder / output, skiprows=1, ndmin=2)
     assert data.shape[0] >= min_rows, log
     return data
+
+
+def load_script(name, path):
+    """A script of the project (benches/, tests/cases/) imported as a module."""
+    root = pathlib.Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location(name, root / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

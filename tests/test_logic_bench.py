@@ -2,7 +2,6 @@
 # tests/test_logic_bench.py   Case plan, checks and case generator of the logic bench
 # ==============================================================================
 import copy
-import importlib.util
 import json
 import pathlib
 import subprocess
@@ -10,21 +9,15 @@ import sys
 
 import pytest
 
+from helpers import load_script
 from test_environment import ring_rows, synthetic_case
 from vaskor import environment
 
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, PROJECT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-logic = load("logic_bench_script", "benches/logic.py")
-generate = load("case_generator", "tests/cases/generate.py")
+logic = load_script("logic_bench_script", "benches/logic.py")
+generate = load_script("case_generator", "tests/cases/generate.py")
 TABLE = environment.ring_table(synthetic_case())
 TOP = ring_rows()[2][2] / 1.08
 

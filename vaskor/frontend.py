@@ -509,12 +509,10 @@ def settle_time(t, v, start, window=2 * UI, band=SETTLE_BAND, tail=SETTLE_TAIL):
     a transition of the pattern. The final swing is the mean of the last tail
     windows, which must themselves agree within a quarter of band.
     """
-    t = numpy.asarray(t, dtype=float)
-    v = numpy.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size != v.size or t.size < 2 or numpy.any(numpy.diff(t) <= 0):
-        raise FrontEndError("settle_time needs increasing times and one value each")
-    if not numpy.all(numpy.isfinite(v)):
-        raise FrontEndError("the settling waveform holds a value that is not finite")
+    try:
+        t, v = measure.waveform(t, v)
+    except ValueError as error:
+        raise FrontEndError(f"the settling waveform: {error}") from None
     edges = numpy.arange(start, t[-1] + 1e-18, window)
     if edges.size < 2 * tail + 2:
         raise FrontEndError(f"the run holds {edges.size - 1} windows after the enable, "

@@ -43,7 +43,8 @@ def _array(values, name):
     return array
 
 
-def _wave(t, *signals, names=("v",)):
+def waveform(t, *signals, names=("v",)):
+    """Times and signals as float arrays, checked: finite, one value a time, rising times."""
     t = _array(t, "t")
     if t.size < 2:
         raise ValueError(f"t has {t.size} points, at least 2 are needed")
@@ -77,7 +78,7 @@ def _bits(values, name):
 
 def crossings(t, v, level, direction="rise"):
     """Linearly interpolated times where v crosses level."""
-    t, v = _wave(t, v)
+    t, v = waveform(t, v)
     level = number(level, "level")
     if direction not in ("rise", "fall", "both"):
         raise ValueError(f"direction must be rise, fall or both, got {direction!r}")
@@ -136,7 +137,7 @@ def duty_cycle(t, v, level, skip=2) -> float:
 
 def skew(t, a, b, level, nominal, skip=2) -> float:
     """Mean delay from each rising edge of a to the next of b, less nominal."""
-    t, a, b = _wave(t, a, b, names=("a", "b"))
+    t, a, b = waveform(t, a, b, names=("a", "b"))
     nominal = number(nominal, "nominal")
     skip = _count(skip, "skip")
     edges_a = crossings(t, a, level, "rise")[skip:]
@@ -183,7 +184,7 @@ def edge_time(t, v, low, high, direction="rise", skip=2) -> float:
 
 def sample(t, v, times, threshold):
     """Bits of v at the given times, 1 where v is above threshold."""
-    t, v = _wave(t, v)
+    t, v = waveform(t, v)
     times = _array(times, "times")
     threshold = number(threshold, "threshold")
     if times.size == 0:
@@ -243,7 +244,7 @@ def eye_height(t, v, ui, bits, t_first, phases=64, max_delay=16, min_bits=127):
     wholly within the waveform are counted, and every searched delay must
     leave at least min_bits of them.
     """
-    t, v = _wave(t, v)
+    t, v = waveform(t, v)
     ui = number(ui, "ui", positive=True)
     t_first = number(t_first, "t_first")
     bits = _bits(bits, "bits")
@@ -274,7 +275,7 @@ def eye_height(t, v, ui, bits, t_first, phases=64, max_delay=16, min_bits=127):
 
 def pulse_response_peak(t, v):
     """Time and value of the largest sample of a pulse response."""
-    t, v = _wave(t, v)
+    t, v = waveform(t, v)
     index = int(numpy.argmax(v))
     return float(t[index]), float(v[index])
 
@@ -289,7 +290,7 @@ def energy_pj_per_bit(t, i_supply, vdd, t_start, t_stop, bitrate) -> float:
     The supply current follows ngspice, negative while the source delivers
     power. A mean that is zero or positive points to a wiring fault and fails.
     """
-    t, current = _wave(t, i_supply, names=("i_supply",))
+    t, current = waveform(t, i_supply, names=("i_supply",))
     vdd = number(vdd, "vdd", positive=True)
     bitrate = number(bitrate, "bitrate", positive=True)
     t_start = number(t_start, "t_start")

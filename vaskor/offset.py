@@ -98,12 +98,10 @@ def split(t, positive, negative, when):
 def corners(t, v, tolerance):
     """Indices of a piecewise-linear copy of a waveform within tolerance of
     every sample, both ends kept."""
-    t = numpy.asarray(t, dtype=float)
-    v = numpy.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or numpy.any(numpy.diff(t) <= 0):
-        raise OffsetError("corners needs rising times and matching values")
-    if not numpy.all(numpy.isfinite(v)):
-        raise OffsetError("a waveform to copy holds a value that is not finite")
+    try:
+        t, v = measure.waveform(t, v)
+    except ValueError as error:
+        raise OffsetError(f"a waveform to copy: {error}") from None
     kept = [0]
     start = 0
     while start < t.size - 1:

@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# ring_mc.py   Ring reference, DAC and bias mirrors under mismatch
+# ==============================================================================
+import concurrent.futures
+import math
+import pathlib
+import sys
+
+import numpy
+
+ROOT = pathlib.Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from vaskor import bench, mismatch, ring, spice  # noqa: E402
+from vaskor.ringtable import RingTable  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+SIGMA_VT      = 8e-3            # V for one fin, divided by sqrt(nfin) on every FinFET
+TARGET_HZ     = 4.25e9
+WINDOW_LOW    = 4.15e9
+WINDOW_HIGH   = 4.35e9
+UI_PER_CYCLE  = 2
+CARRIES       = ((127, 128), (63, 64), (191, 192))
+CARRY_HOLD    = 1.1e-9
+CARRY_SETTLE  = (1.3e-9, 0.9e-9)
+KICK_PERIODS  = 2
+KICK_AGREE    = 0.005
+IBIAS         = "50u"
+VRING_SHARE   = 0.59
+RUNS_AT_ONCE  = 2
+# RingError, MismatchError and TableError are ValueErrors, and a KeyError is a
+# vector that a run did not write.
+ERRORS        = (ValueError, KeyError, spice.SpiceError, bench.BenchError)
+
+# Every instance draws from its own stream, 1000 * slot + seed, so that no two
+# cells of one die share draws. The first devices of bias and ring_dac are the
+# two halves of the reference mirror, and a shared stream would cancel them.
+STREAM = 1000
+SLOTS = {
+    "bias":       (1,),
+    "ring_dac":   (2,),
+    "ring_stage": (3, 4, 5, 6),
+    "clk_buf":    (7, 8, 9, 10),
+    "ctle_stage": (11, 12),
+    "la_stage":   (13, 14),
+}
+RING_CELLS = ("bias", "ring_dac", "ring_stage", "clk_buf")
+DC_CELLS   = ("bias", "ring_dac", "ctle_stage", "la_stage")
+DC_SOURCES = ("vring", "vctle1", "vctle2", "vla1", "vla2")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def label(seed):
+    return "nominal" if seed is None else f"seed {seed:2d}"
+
+
+def tag(seed):
+    return "nominal" if seed is None else f"s{seed}"
+
+
+# ------------------------------------------------------------------------------
+# Seeded copies
+# ------------------------------------------------------------------------------
+def copies(cells, seed, kinds):
+    """Subcircuit text and instance names of one die, one seeded copy per instance.
+
+    seed None keeps the cells as they are, for the nominal die.
+    """
+    texts, names = [], {}
+    for kind in kinds:
+        names[kind] = []
+        for slot in SLOTS[kind]:
+            if seed is None:
+                names[kind].append(kind)
+                continue
+            name = f"{kind}_s{seed}_{slot}"
+            text, _ = mismatch.seeded(cells, kind, STREAM * slot + seed, name=name,
+                                      sigma=SIGMA_VT)
+            texts.append(text)
+            names[kind].append(name)
+    return texts, names
+
+
+def ring_parent(ring_text, stages, name):
+    """The ring parent renamed, its four instances placed on the given stage cells."""
+    lines = mismatch.subcircuit(ring_text, "ring")
+    fields = lines[0].split()
+    out = [" ".join([fields[0], name] + fields[2:])]
+    placed = 0
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            if fields[-1] != "ring_stage" or placed >= len(stages):
+                raise bench.BenchError(f"ring.sp holds an instance that is not one of "
+                                       f"{len(stages)} ring_stage: {line}")
+            line = " ".join(fields[:-1] + [stages[placed]])
+            placed += 1
+        out.append(line)
+    if placed != len(stages):
+        raise bench.BenchError(f"ring.sp holds {placed} ring_stage instances, not {len(stages)}")
+    return "\n".join(out) + "\n"
+
+
+def placed_core(names, ring_name):
+    """ring.ring_core with each instance on its own copy."""
+    buffers = iter(names["clk_buf"])
+    lines = []
+    for line in ring.ring_core().splitlines():
+        fields = line.split()
+        if fields[0] == "xdac":
+            fields[-1] = names["ring_dac"][0]
+        elif fields[0] == "xring":
+            fields[-1] = ring_name
+        elif fields[0].startswith("xb"):
+            fields[-1] = next(buffers)
+        lines.append(" ".join(fields))
+    return lines
+
+
+def bias_lines(bias_name):
+    """Bench current into the bias cell with en high, as the receiver holds it."""
+    return [
+        "vdd     vdd    0      {vdd}",
+        "vref    ref    0      {vdd}",
+        f"iref    ref    ibias  dc {IBIAS}",
+        f"xbias   ibias  vdd    nbias_ctle nbias_la nref vdd 0   {bias_name}",
+    ] + [f"cw_{net:<10} {net:<10} 0  {{wire_cap}}"
+         for net in ("ibias", "nref", "nbias_ctle", "nbias_la")]
+
+
+# ------------------------------------------------------------------------------
+# Mirrors at DC
+# ------------------------------------------------------------------------------
+# One op at code 128 with vring held. An op leaves each current within reltol
+# (1e-3) of itself, which is ample for the mirrors but up to 2 LSB of the ring
+# current, so the DAC's steps come from the ring runs alone.
+def dc_deck(header, netlist, texts, names, raw_name, seed, code=128):
+    ctle, la = names["ctle_stage"], names["la_stage"]
+    lines = [f"* ring reference and bias mirrors at DC, {label(seed)}",
+             f".include {header}", f".include {netlist}", ""] + texts
+    lines += bias_lines(names["bias"][0])
+    lines += [f"vd{bit}     d{bit}     0      {{vdd*{(code >> bit) & 1}}}" for bit in range(8)]
+    lines += [
+        "xdac    d0 d1 d2 d3 d4 d5 d6 d7 nref vring vdd 0   " + names["ring_dac"][0],
+        f"vring   vring  0      {{{VRING_SHARE}*vdd}}",
+        "",
+        "* each stage on its own supply, which carries its tails",
+        "vctle1  sctle1 0      {vdd}",
+        "vctle2  sctle2 0      {vdd}",
+        "vla1    sla1   0      {vdd}",
+        "vla2    sla2   0      {vdd}",
+        f"xctle1  vdd    vdd    c1p c1n vdd nbias_ctle sctle1 0   {ctle[0]}",
+        f"xctle2  c1p    c1n    c2p c2n vdd nbias_ctle sctle2 0   {ctle[1]}",
+        f"xla1    c2p    c2n    l1p l1n nbias_la sla1 0   {la[0]}",
+        f"xla2    l1p    l1n    l2p l2n nbias_la sla2 0   {la[1]}",
+        "",
+        # Without rshunt some ss_cold dies found no operating point.
+        ".options rshunt=1e12",
+        ".control",
+        "op",
+        f"write {raw_name} " + " ".join(f"i({source})" for source in DC_SOURCES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def dc_currents(plot):
+    """Current drawn from each of DC_SOURCES, positive into the circuit."""
+    currents = {}
+    for source in DC_SOURCES:
+        vector = plot.get(f"i({source})")
+        if vector is None or vector.size != 1 or not numpy.isfinite(vector[0]):
+            raise bench.BenchError(f"the DC run holds no current of {source}")
+        value = float(numpy.real(vector[0]))
+        currents[source] = value if source == "vring" else -value
+        if not currents[source] > 0:
+            raise bench.BenchError(f"{source} carries {value:g} A, which runs the wrong way")
+    return currents
+
+
+def dc_die(header, netlist, folder, cells, seed):
+    """Ring reference current and the four stages' tail currents of one die."""
+    texts, names = copies(cells, seed, DC_CELLS)
+    name = f"dc_{tag(seed)}"
+    (folder / f"{name}.raw").unlink(missing_ok=True)
+    spice.run(dc_deck(header, netlist, texts, names, f"{name}.raw", seed), folder, name)
+    return dc_currents(spice.read_raw(folder / f"{name}.raw"))
+
+
+# ------------------------------------------------------------------------------
+# Phase kick
+# ------------------------------------------------------------------------------
+def phase_kick(edges, switch, start, end, periods=KICK_PERIODS):
+    """Ring cycles gained at a code change over an ideal step of frequency.
+
+    edges holds crossing times of each kind. The ideal phase runs at the
+    period of the last periods before switch up to it and at the period of
+    the last periods before end after it. A positive kick is an advance.
+    Every kind must agree within KICK_AGREE cycles.
+    """
+    if not start < switch < end:
+        raise ring.RingError(f"switch at {switch:g} s lies outside {start:g} to {end:g} s")
+    kicks = []
+    for kind, times in sorted(edges.items()):
+        times = numpy.asarray(times, dtype=float)
+        if times.ndim != 1 or not numpy.all(numpy.isfinite(times)) \
+                or numpy.any(numpy.diff(times) <= 0):
+            raise ring.RingError(f"{kind} crossings are not finite and rising")
+        before = times[(times > start) & (times <= switch)]
+        after = times[(times > switch) & (times <= end)]
+        if before.size < periods + 1 or after.size < periods + 2:
+            raise ring.RingError(f"no oscillation: {kind} crosses {before.size} times before "
+                                 f"and {after.size} after the switch at {switch * 1e9:.3f} ns")
+        period_before = (before[-1] - before[-1 - periods]) / periods
+        period_after = (after[-1] - after[-1 - periods]) / periods
+        expected = ((switch - before[-1]) / period_before
+                    + (after[-1] - switch) / period_after)
+        kicks.append(after.size - expected)
+    if not kicks:
+        raise ring.RingError("no crossings to read the phase kick from")
+    if max(kicks) - min(kicks) > KICK_AGREE:
+        raise ring.RingError(f"the crossings disagree on the kick at {switch * 1e9:.3f} ns by "
+                             f"{max(kicks) - min(kicks):.4f} cycles")
+    return float(numpy.mean(kicks))
+
+
+def tap_edges(wave):
+    """Rising and falling crossings of the I and Q differences."""
+    try:
+        t = wave["time"]
+        signals = {"i": wave["v(ri)"] - wave["v(rib)"], "q": wave["v(rq)"] - wave["v(rqb)"]}
+    except KeyError as error:
+        raise ring.RingError(f"the run did not save {error}") from None
+    return {f"{name}_{direction}": ring.crossings(t, signal, 0.0, direction)
+            for name, signal in signals.items() for direction in ("rise", "fall")}
+
+
+# ------------------------------------------------------------------------------
+# Figures over the seeds
+# ------------------------------------------------------------------------------
+def dac_step(f_low, f_high):
+    """Signed step in frequency-detector counts from the lower code to the higher."""
+    if not (math.isfinite(f_low) and math.isfinite(f_high) and f_low > 0 and f_high > 0):
+        raise bench.BenchError(f"a DAC step needs two positive frequencies, got {f_low!r} "
+                               f"and {f_high!r}")
+    return (f_high / f_low - 1.0) / ring.COUNT
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign; the first of equals."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise bench.BenchError("no finite values to take the worst of")
+    return max(values, key=abs)
+
+
+def sigma_percent(values, name):
+    mean, sigma = mismatch.spread(values, name)
+    if not mean > 0:
+        raise bench.BenchError(f"{name} has a mean of {mean:g}, not positive")
+    return 100.0 * sigma / mean
+
+
+def shift(table, nominal):
+    """Geometric mean of a die's table over the nominal die's, at the nominal's codes."""
+    ratios = [table(*key) / hertz for key, hertz in nominal.points.items()]
+    if not ratios or not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise bench.BenchError("the tables share no finite frequencies")
+    return math.exp(float(numpy.mean(numpy.log(ratios))))
+
+
+# ------------------------------------------------------------------------------
+# Ring runs
+# ------------------------------------------------------------------------------
+def ring_run(env, cells, ring_text, seed, name, segments):
+    """Waves of one die through (duration, (band, code)) segments, and their windows."""
+    plan, windows = ring.schedule([(duration, ring.code_levels(*key))
+                                   for duration, key in segments])
+    texts, names = copies(cells, seed, RING_CELLS)
+    ring_name = "ring" if seed is None else f"ring_s{seed}"
+    body = texts + [ring_parent(ring_text, names["ring_stage"], ring_name)]
+    body += ring.pwl_lines(plan, ring.CODE_NETS) + bias_lines(names["bias"][0])
+    body += [f"v{net:<7} {net:<6} 0      0" for net in ring.LEGS]
+    body += placed_core(names, ring_name)
+    stop = windows[-1][1]
+    text = ring.held_deck(env["header"], env["netlist"], "\n".join(body), stop,
+                          ring.RING_SAVES, f"{name}.raw", parents=(),
+                          title=f"seeded ring, {label(seed)}")
+    return ring.run_deck(text, env["folder"], name, stop), windows
+
+
+def table_run(env, cells, ring_text, seed):
+    """Every band at codes 0 and 255."""
+    keys = ring.table_order([(band, code) for band in range(ring.BANDS) for code in (0, 255)])
+    segments = [(ring.settle_time(previous, key), key)
+                for previous, key in zip([None] + keys[:-1], keys)]
+    wave, windows = ring_run(env, cells, ring_text, seed, f"table_{tag(seed)}", segments)
+    return RingTable(dict(zip(keys, ring.segment_frequencies(wave, windows))))
+
+
+def lock_band(table, target_hz=TARGET_HZ):
+    """The band whose code 128, between its measured ends, lies nearest the target."""
+    error = {band: abs(math.log(table(band, 128) / target_hz)) for band in range(ring.BANDS)}
+    return min(error, key=error.get)
+
+
+def carry_run(env, cells, ring_text, seed, band):
+    """Signed DAC steps in counts at each carry, and the kick in UI going up
+    and coming back over the first."""
+    (low, high), *others = CARRIES
+    segments = [(ring.START_SETTLE, (band, low)), (CARRY_HOLD, (band, high)),
+                (CARRY_HOLD, (band, low))]
+    for other_low, other_high in others:
+        segments += [(CARRY_SETTLE[0], (band, other_low)), (CARRY_SETTLE[1], (band, other_high))]
+    wave, windows = ring_run(env, cells, ring_text, seed, f"carry_{tag(seed)}_b{band}", segments)
+    frequencies = ring.segment_frequencies(wave, windows)
+
+    # the first carry's low side is read after a one-code step
+    steps = {(low, high): dac_step(frequencies[2], frequencies[1])}
+    for index, carry in enumerate(others):
+        steps[carry] = dac_step(frequencies[3 + 2 * index], frequencies[4 + 2 * index])
+
+    edges = tap_edges(wave)
+    kicks = [UI_PER_CYCLE * phase_kick(edges, windows[index][0] + ring.EDGE / 2,
+                                       windows[index - 1][0], windows[index][1])
+             for index in (1, 2)]
+    return steps, kicks, late_mean(wave, "v(vring)", windows[1][1])
+
+
+def late_mean(wave, node, end, span=0.3e-9):
+    """Mean of a node over the last span before end."""
+    late = (wave["time"] > end - span) & (wave["time"] <= end)
+    values = wave[node][late]
+    if values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise ring.RingError(f"{node} holds no finite points in the {span * 1e9:g} ns "
+                             f"before {end * 1e9:.3f} ns")
+    return float(numpy.mean(values))
+
+
+def ring_die(env, cells, ring_text, seed):
+    table = table_run(env, cells, ring_text, seed)
+    band = lock_band(table)
+    steps, kicks, vring = carry_run(env, cells, ring_text, seed, band)
+    ranges = [table.band_range(number) for number in range(ring.BANDS)]
+    return {"table": table, "band": band, "steps": steps, "kicks": kicks, "vring": vring,
+            "cover": ring.cover_percent(ranges, WINDOW_LOW, WINDOW_HIGH)}
+
+
+def guarded(task, seed, *args):
+    """task(*args), with any failure named by its die."""
+    try:
+        return task(*args)
+    except ERRORS as error:
+        raise bench.BenchError(f"{label(seed)}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def dc_part(env, cells):
+    before = bench.cpu_seconds()
+    dies = {seed: guarded(dc_die, seed, env["header"], env["netlist"], env["folder"], cells,
+                          seed)
+            for seed in (None,) + mismatch.SEEDS}
+    nominal = dies[None]
+    for seed, die in dies.items():
+        print(f"{label(seed)} dc: reference {die['vring'] * 1e6:.2f} uA "
+              f"({100 * (die['vring'] / nominal['vring'] - 1):+.2f}%), ctle tails "
+              + " ".join(f"{die[source] * 1e3:.4f}" for source in ("vctle1", "vctle2"))
+              + " mA, la tails "
+              + " ".join(f"{die[source] * 1e3:.4f}" for source in ("vla1", "vla2")) + " mA",
+              flush=True)
+
+    seeded = [dies[seed] for seed in mismatch.SEEDS]
+    figure("ref_current_sigma_pct", sigma_percent([die["vring"] for die in seeded],
+                                                  "reference current"))
+    shifts = [100 * (die["vring"] / nominal["vring"] - 1) for die in seeded]
+    figure("ref_current_low_pct", min(shifts))
+    figure("ref_current_high_pct", max(shifts))
+    for kind, sources in (("ctle", ("vctle1", "vctle2")), ("la", ("vla1", "vla2"))):
+        errors = [100 * (die[source] / nominal[source] - 1)
+                  for die in seeded for source in sources]
+        currents = [die[source] for die in seeded for source in sources]
+        figure(f"tail_{kind}_sigma_pct", sigma_percent(currents, f"{kind} tails"))
+        figure(f"tail_{kind}_worst_pct", worst_signed(errors))
+    print(f"dc CPU {bench.cpu_seconds() - before:.1f} s", flush=True)
+
+
+def run_dies(task, seeds, *args):
+    """task(*args, seed) for every seed, RUNS_AT_ONCE at a time.
+
+    The first die that fails stops the bench: the dies not yet started are
+    dropped and its error is raised once the running ones end.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = {seed: pool.submit(guarded, task, seed, *args, seed) for seed in seeds}
+        done, _ = concurrent.futures.wait(futures.values(),
+                                          return_when=concurrent.futures.FIRST_EXCEPTION)
+        failed = [seed for seed, future in futures.items()
+                  if future in done and future.exception() is not None]
+        if failed:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise futures[failed[0]].exception()
+        return {seed: future.result() for seed, future in futures.items()}
+
+
+def ring_part(env, cells):
+    before = bench.cpu_seconds()
+    ring_text = (ring.CIRCUITS / "ring.sp").read_text()
+    seeds = (None,) + mismatch.SEEDS
+    dies = run_dies(ring_die, seeds, env, cells, ring_text)
+
+    for seed, die in dies.items():
+        table = die["table"]
+        steps = ", ".join(f"{low}-{high} {value:+.3f}" for (low, high), value in
+                          die["steps"].items())
+        print(f"{label(seed)} ring: f(7,0) {table(ring.BANDS - 1, 0) / 1e9:.4f} GHz, "
+              f"f(0,255) {table(0, ring.CODES - 1) / 1e9:.4f} GHz, cover {die['cover']:.1f}%, "
+              f"band {die['band']}, steps {steps} counts, kick up {die['kicks'][0]:+.4f} UI, "
+              f"back {die['kicks'][1]:+.4f} UI, vring {die['vring']:.4f} V", flush=True)
+
+    seeded = [dies[seed] for seed in mismatch.SEEDS]
+    covers = [die["cover"] for die in seeded]
+    steps = [value for die in seeded for value in die["steps"].values()]
+    first = [die["steps"][CARRIES[0]] for die in seeded]
+    figure("cover_min_pct", min(covers))
+    figure("seeds_without_cover", sum(cover < 100.0 for cover in covers))
+    figure("freq_sigma_pct", sigma_percent([shift(die["table"], dies[None]["table"])
+                                            for die in seeded], "frequency shift"))
+    figure("f_high_min_ghz", min(die["table"](0, ring.CODES - 1) for die in seeded) / 1e9)
+    figure("f_low_max_ghz", max(die["table"](ring.BANDS - 1, 0) for die in seeded) / 1e9)
+    figure("dac_step_carry_counts", worst_signed(first))
+    figure("dac_step_worst_counts", worst_signed(steps))
+    figure("dac_step_min_counts", min(steps))
+    figure("dac_step_max_counts", max(steps))
+    figure("seeds_not_monotonic", sum(min(die["steps"].values()) <= 0 for die in seeded))
+    figure("glitch_kick_ui", worst_signed([kick for die in seeded for kick in die["kicks"]]))
+    print(f"ring CPU {bench.cpu_seconds() - before:.0f} s", flush=True)
+
+
+def main():
+    forms = sys.argv[1:] or ["dc", "ring"]
+    if not forms or any(form not in ("dc", "ring") for form in forms):
+        raise bench.BenchError(f"the forms are dc and ring, got {' '.join(forms)}")
+    env = bench.environment("ring_mc")
+    try:
+        cells = pathlib.Path(env["netlist"]).read_text()
+    except OSError as error:
+        raise bench.BenchError(f"cannot read the netlist: {error}") from None
+    print(f"{len(mismatch.SEEDS)} seeds with delvtrand of {SIGMA_VT * 1e3:g} mV/sqrt(nfin) "
+          f"sigma on every FinFET of {', '.join(SLOTS)}, each instance drawn on its own",
+          flush=True)
+    if "dc" in forms:
+        dc_part(env, cells)
+    if "ring" in forms:
+        ring_part(env, cells)
+
+
+if __name__ == "__main__":
+    bench.run(main, "ring_mc")

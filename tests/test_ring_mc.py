@@ -1,0 +1,367 @@
+# ==============================================================================
+# tests/test_ring_mc.py   Measures and seeded netlists of the mismatch bench
+# ==============================================================================
+import math
+import pathlib
+import re
+import time
+
+import numpy
+import pytest
+
+from helpers import load_script
+
+from vaskor import bench, mismatch, ring
+from vaskor.ringtable import RingTable
+
+PROJECT = pathlib.Path(__file__).resolve().parent.parent
+
+
+mc = load_script("ring_mc_bench", "benches/ring_mc.py")
+
+PERIOD = 235e-12
+SWITCH = 2.0e-9
+START  = 0.5e-9
+END    = 3.5e-9
+
+
+# ------------------------------------------------------------------------------
+# Synthetic ring crossings
+# ------------------------------------------------------------------------------
+def edges(before, after, jump, switch=SWITCH, stop=END):
+    """Crossings of the four kinds for a ring whose period changes from before
+    to after at switch, with jump cycles added there."""
+    kinds = {}
+    for index, kind in enumerate(("i_rise", "q_rise", "i_fall", "q_fall")):
+        offset = index / 4
+        times = []
+        cycles = offset
+        while True:
+            time = cycles * before if cycles * before <= switch else \
+                switch + (cycles - switch / before - jump) * after
+            if time > stop:
+                break
+            if time > 0:
+                times.append(time)
+            cycles += 1
+        kinds[kind] = numpy.array(times)
+    return kinds
+
+
+@pytest.mark.parametrize("jump", [0.01, -0.01, 0.0, 0.004])
+def test_kick_reads_the_phase_jump_in_cycles(jump):
+    kinds = edges(PERIOD, PERIOD * (1 - 300e-6), jump)
+    assert mc.phase_kick(kinds, SWITCH, START, END) == pytest.approx(jump, abs=1e-6)
+
+
+def test_kick_takes_no_step_of_frequency_for_a_jump():
+    slower = edges(PERIOD, PERIOD * 1.002, 0.0)
+    assert mc.phase_kick(slower, SWITCH, START, END) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_kick_fails_when_the_kinds_disagree():
+    kinds = edges(PERIOD, PERIOD, 0.0)
+    kinds["q_fall"] = edges(PERIOD, PERIOD, 0.02)["q_fall"]
+    with pytest.raises(ring.RingError, match="disagree"):
+        mc.phase_kick(kinds, SWITCH, START, END)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "backwards", "outside"])
+def test_kick_refuses_garbled_crossings(change):
+    kinds = edges(PERIOD, PERIOD, 0.0)
+    switch = SWITCH
+    if change == "short":
+        kinds["i_rise"] = kinds["i_rise"][kinds["i_rise"] < SWITCH + PERIOD]
+    elif change == "nan":
+        kinds["i_rise"][3] = math.nan
+    elif change == "backwards":
+        kinds["i_rise"] = kinds["i_rise"][::-1]
+    else:
+        switch = END + 1e-9
+    with pytest.raises(ring.RingError):
+        mc.phase_kick(kinds, switch, START, END)
+
+
+def test_tap_edges_need_every_tap():
+    t = numpy.linspace(0, 2e-9, 2001)
+    wave = {"time": t, "v(ri)": numpy.sin(2 * numpy.pi * t / PERIOD), "v(rib)": 0 * t,
+            "v(rq)": numpy.cos(2 * numpy.pi * t / PERIOD)}
+    with pytest.raises(ring.RingError, match="rqb"):
+        mc.tap_edges(wave)
+    wave["v(rqb)"] = 0 * t
+    found = mc.tap_edges(wave)
+    assert sorted(found) == ["i_fall", "i_rise", "q_fall", "q_rise"]
+    assert numpy.diff(found["i_rise"]) == pytest.approx(PERIOD, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# DAC steps and worst values
+# ------------------------------------------------------------------------------
+def test_dac_step_is_signed_counts():
+    low = 4.25e9
+    assert mc.dac_step(low, low * (1 + 2 * ring.COUNT)) == pytest.approx(2.0)
+    assert mc.dac_step(low * (1 + 2 * ring.COUNT), low) == pytest.approx(-2.0, rel=1e-3)
+    assert mc.dac_step(low, low) == 0.0
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 4e9), (4e9, math.nan), (-4e9, 4e9),
+                                       (4e9, math.inf)])
+def test_dac_step_refuses_bad_frequencies(low, high):
+    with pytest.raises(bench.BenchError):
+        mc.dac_step(low, high)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, -3.0, 2.0], -3.0),
+    ([-3.0, 1.0, 2.0], -3.0),
+    ([2.0, 1.0, -3.0], -3.0),
+    ([3.0, -1.0], 3.0),
+    ([-1.0, 3.0], 3.0),
+])
+def test_worst_keeps_the_sign_in_either_order(values, expected):
+    assert mc.worst_signed(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf]])
+def test_worst_refuses_missing_values(values):
+    with pytest.raises(bench.BenchError):
+        mc.worst_signed(values)
+
+
+def test_sigma_percent():
+    assert mc.sigma_percent([1.0, 2.0, 3.0], "x") == pytest.approx(50.0)
+    with pytest.raises(mismatch.MismatchError):
+        mc.sigma_percent([1.0], "x")
+    with pytest.raises(mismatch.MismatchError):
+        mc.sigma_percent([1.0, math.nan], "x")
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+def table(scale=1.0, band_step=0.04, span=0.08, top=4.9e9):
+    points = {}
+    for band in range(ring.BANDS):
+        low = scale * top / (1 + span) * (1 - band_step) ** band
+        points[(band, 0)] = low
+        points[(band, 255)] = low * (1 + span)
+    return RingTable(points)
+
+
+def test_shift_is_the_common_scale():
+    nominal = table()
+    assert mc.shift(table(1.02), nominal) == pytest.approx(1.02)
+    assert mc.shift(table(0.97), nominal) == pytest.approx(0.97)
+
+
+def test_lock_band_is_the_nearest_at_code_128():
+    reference = table()
+    middles = {band: reference(band, 128) for band in range(ring.BANDS)}
+    nearest = min(middles, key=lambda band: abs(math.log(middles[band] / 4.25e9)))
+    assert mc.lock_band(reference) == nearest
+    assert mc.lock_band(reference, middles[6] * 1.001) == 6
+    assert mc.lock_band(reference, middles[1] / 1.001) == 1
+
+
+# ------------------------------------------------------------------------------
+# Seeded netlists
+# ------------------------------------------------------------------------------
+CELLS = (PROJECT / "circuits" / "ring_stage.sp").read_text() \
+    + (PROJECT / "circuits" / "ring_dac.sp").read_text() \
+    + (PROJECT / "circuits" / "bias.sp").read_text() \
+    + (PROJECT / "circuits" / "clk_buf.sp").read_text()
+RING = (PROJECT / "circuits" / "ring.sp").read_text()
+
+
+def draws(text):
+    return [float(value) for value in re.findall(r"delvtrand=\{([-0-9.]+)\*", text)]
+
+
+def test_every_instance_gets_its_own_draws():
+    texts, names = mc.copies(CELLS, 5, mc.RING_CELLS)
+    assert len(names["ring_stage"]) == 4 and len(set(names["ring_stage"])) == 4
+    stages = [draws(text) for text in texts if text.startswith(".subckt ring_stage_s5_")]
+    assert len(stages) == 4
+    assert all(stages[0] != other for other in stages[1:])
+
+    # the reference mirror's two halves lead their cells and must not share a draw
+    bias = draws(next(text for text in texts if text.startswith(".subckt bias_s5_")))
+    dac = draws(next(text for text in texts if text.startswith(".subckt ring_dac_s5_")))
+    assert bias[0] != dac[0]
+
+
+def test_nominal_die_keeps_the_cells():
+    texts, names = mc.copies(CELLS, None, mc.RING_CELLS)
+    assert texts == []
+    assert names["ring_stage"] == ["ring_stage"] * 4 and names["bias"] == ["bias"]
+
+
+def test_ring_parent_places_each_stage():
+    text = mc.ring_parent(RING, ["a", "b", "c", "d"], "ring_s7")
+    assert text.startswith(".subckt ring_s7 vring ")
+    instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert instances == ["a", "b", "c", "d"]
+    with pytest.raises(bench.BenchError):
+        mc.ring_parent(RING, ["a", "b", "c"], "ring_s7")
+    with pytest.raises(bench.BenchError):
+        mc.ring_parent(RING, ["a", "b", "c", "d", "e"], "ring_s7")
+
+
+def test_placed_core_puts_each_buffer_on_its_copy():
+    names = {"ring_dac": ["dac_x"], "clk_buf": ["b1", "b2", "b3", "b4"]}
+    lines = mc.placed_core(names, "ring_x")
+    last = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("x")}
+    assert last == {"xdac": "dac_x", "xring": "ring_x", "xbi": "b1", "xbib": "b2",
+                    "xbq": "b3", "xbqb": "b4"}
+
+
+# ------------------------------------------------------------------------------
+# DC currents
+# ------------------------------------------------------------------------------
+def dc_plot(**changes):
+    plot = {"i(vring)": numpy.array([8.5e-4]), "i(vctle1)": numpy.array([-1.7e-3]),
+            "i(vctle2)": numpy.array([-1.6e-3]), "i(vla1)": numpy.array([-1.4e-3]),
+            "i(vla2)": numpy.array([-1.3e-3])}
+    plot.update(changes)
+    return {name: value for name, value in plot.items() if value is not None}
+
+
+def test_dc_currents_are_positive_into_the_circuit():
+    currents = mc.dc_currents(dc_plot())
+    assert currents == pytest.approx({"vring": 8.5e-4, "vctle1": 1.7e-3, "vctle2": 1.6e-3,
+                                      "vla1": 1.4e-3, "vla2": 1.3e-3})
+
+
+@pytest.mark.parametrize("changes", [
+    {"i(vla2)": None},
+    {"i(vring)": numpy.array([math.nan])},
+    {"i(vctle1)": numpy.array([1.7e-3])},
+    {"i(vring)": numpy.array([-8.5e-4])},
+    {"i(vla1)": numpy.array([-1.4e-3, -1.4e-3])},
+])
+def test_dc_currents_refuse_missing_or_reversed_values(changes):
+    with pytest.raises(bench.BenchError):
+        mc.dc_currents(dc_plot(**changes))
+
+
+# ------------------------------------------------------------------------------
+# Ring supply and failed dies
+# ------------------------------------------------------------------------------
+def test_late_mean_reads_the_end_of_the_window():
+    t = numpy.linspace(0, 2e-9, 2001)
+    wave = {"time": t, "v(vring)": numpy.where(t > 1.5e-9, 0.42, 0.30)}
+    assert mc.late_mean(wave, "v(vring)", 2.0e-9) == pytest.approx(0.42)
+    assert mc.late_mean(wave, "v(vring)", 1.2e-9) == pytest.approx(0.30)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "after"])
+def test_late_mean_refuses_a_missing_supply(change):
+    t = numpy.linspace(0, 2e-9, 2001)
+    wave = {"time": t, "v(vring)": 0.42 + 0 * t}
+    end = 2.0e-9
+    if change == "missing":
+        del wave["v(vring)"]
+    elif change == "nan":
+        wave["v(vring)"][-5] = math.nan
+    else:
+        end = 3.0e-9
+    with pytest.raises((ring.RingError, KeyError)):
+        mc.late_mean(wave, "v(vring)", end)
+
+
+def fake_die(scale, steps, kicks):
+    return {"table": table(scale), "band": 3, "steps": dict(zip(mc.CARRIES, steps)),
+            "kicks": kicks, "vring": 0.41, "cover": 100.0}
+
+
+def printed(capsys):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ring_figures_keep_the_worst_carry_and_kick_in_either_order(monkeypatch, capsys, order):
+    dies = {None: fake_die(1.0, (1.0, 1.0, 1.0), (0.0, 0.0)),
+            0: fake_die(1.02, (1.5, -0.5, 2.0), (0.004, -0.002)),
+            1: fake_die(0.98, (-3.0, 4.0, 1.0), (0.001, 0.010))}
+    seeds = (0, 1)[::order]
+    monkeypatch.setattr(mc.mismatch, "SEEDS", seeds)
+    monkeypatch.setattr(mc, "ring_die", lambda env, cells, text, seed: dies[seed])
+    monkeypatch.setattr(mc.ring, "CIRCUITS", PROJECT / "circuits")
+    mc.ring_part({}, "")
+    found = printed(capsys)
+    assert found["dac_step_carry_counts"] == -3.0
+    assert found["dac_step_worst_counts"] == 4.0
+    assert found["dac_step_min_counts"] == -3.0
+    assert found["seeds_not_monotonic"] == 2
+    assert found["glitch_kick_ui"] == pytest.approx(0.010)
+    assert found["freq_sigma_pct"] == pytest.approx(100 * numpy.std([1.02, 0.98], ddof=1),
+                                                    rel=1e-4)
+    assert found["f_high_min_ghz"] == pytest.approx(0.98 * 4.9)
+
+
+@pytest.mark.parametrize("error", [ring.RingError("ends at 3.1 ns of 5.0 ns"),
+                                   mc.spice.SpiceError("ngspice run failed"),
+                                   KeyError("v(vring)")])
+def test_a_failed_die_stops_the_ring_part(monkeypatch, capsys, error):
+    started = []
+
+    def die(env, cells, text, seed):
+        started.append(seed)
+        if seed == 2:
+            raise error
+        if seed is not None and seed > 2:
+            time.sleep(0.05)
+        return fake_die(1.0, (1.0, 1.0, 1.0), (0.0, 0.0))
+
+    monkeypatch.setattr(mc.mismatch, "SEEDS", tuple(range(12)))
+    monkeypatch.setattr(mc, "ring_die", die)
+    with pytest.raises(bench.BenchError, match="seed  2"):
+        mc.ring_part({}, "")
+    assert "=" not in capsys.readouterr().out
+    assert len(started) < 8
+
+
+def test_a_failed_operating_point_stops_the_dc_part(monkeypatch, capsys):
+    def die(header, netlist, folder, cells, seed):
+        if seed == 1:
+            raise mc.spice.SpiceError("ngspice run failed, see dc_s1.log")
+        return {"vring": 8.5e-4, "vctle1": 1.7e-3, "vctle2": 1.6e-3, "vla1": 1.4e-3,
+                "vla2": 1.3e-3}
+
+    monkeypatch.setattr(mc.mismatch, "SEEDS", (0, 1, 2))
+    monkeypatch.setattr(mc, "dc_die", die)
+    env = {"header": "h", "netlist": "n", "folder": pathlib.Path(".")}
+    with pytest.raises(bench.BenchError, match="seed  1: ngspice"):
+        mc.dc_part(env, "")
+    assert "=" not in capsys.readouterr().out
+
+
+def test_dc_figures_are_known_spreads(monkeypatch, capsys):
+    reference = {None: 8.0e-4, 0: 8.4e-4, 1: 7.6e-4, 2: 8.0e-4}
+    tails = {None: 1.0e-3, 0: 1.1e-3, 1: 1.0e-3, 2: 0.95e-3}
+
+    def die(header, netlist, folder, cells, seed):
+        return {"vring": reference[seed], "vctle1": tails[seed], "vctle2": tails[seed],
+                "vla1": 1.3e-3, "vla2": 1.3e-3}
+
+    monkeypatch.setattr(mc.mismatch, "SEEDS", (0, 1, 2))
+    monkeypatch.setattr(mc, "dc_die", die)
+    mc.dc_part({"header": "h", "netlist": "n", "folder": pathlib.Path(".")}, "")
+    found = printed(capsys)
+    assert found["ref_current_sigma_pct"] == pytest.approx(5.0)
+    assert found["ref_current_low_pct"] == pytest.approx(-5.0)
+    assert found["ref_current_high_pct"] == pytest.approx(5.0)
+    assert found["tail_ctle_worst_pct"] == pytest.approx(10.0)
+    assert found["tail_la_sigma_pct"] == 0.0
+
+
+def test_seeded_copies_carry_the_stated_sigma():
+    texts, _ = mc.copies(CELLS, 3, ("ring_dac",))
+    assert texts[0].count(f"*{mc.SIGMA_VT:g}/sqrt(") == len(draws(texts[0])) > 10
+
+
+def test_unknown_form_stops_before_any_run(monkeypatch):
+    monkeypatch.setattr(mc.sys, "argv", ["ring_mc.py", "transient"])
+    with pytest.raises(bench.BenchError, match="forms"):
+        mc.main()

@@ -178,13 +178,17 @@ Two commands cover the normal flow.
 | `make check` | The test command: pytest, then `signoff run signoff/vaskor.toml` whole, then the list of open items in signoff/pending |
 
 Other targets run one bench at one corner (`make ring CORNER=ss_hot`,
-`make ctle_ac`, `make sampler`, `make ctle_eye`, `make model`), the logic bench
+`make ctle_ac`, `make sampler`, `make sampler_mc`, `make ctle_eye`, `make model`),
+the ring, DAC and bias mirrors over 32 mismatch seeds (`make ring_mc
+CORNER=ss_cold`, about 5000 CPU seconds, recorded, not part of CI), the logic bench
 (`make logic`), the parse checks of the logic in Icarus and Yosys (`make rtl`),
 the model bench at all five corners and the logic bench's cases from it
 (`make cases`, which rewrites tests/cases/CORNER.json through
 tests/cases/generate.py), the training trace and bathtub from the model bench
-at tt (`make plots`), the channels (`make channels`), or the benches with every
-wire load doubled (`make wireload`, recorded, not part of CI).
+at tt (`make plots`), the channels (`make channels`), or every bench at every
+corner with the wire loads doubled, followed by the margin report
+doc/margins.rst (`make wireload`, recorded, not part of CI; `make margins`
+rewrites the report alone).
 
 ## 5. Model and training
 
