@@ -42,71 +42,89 @@ Every figure below is from the schematic (transistors with ideal passives and
 estimated wire loads) or from the model built from it, never from an extracted
 layout, because nothing analog is drawn on ASAP7. Unless a row or sentence
 names another run, it comes from the whole `signoff run signoff/vaskor.toml`
-inside `.ci/run` on a fresh clone of commit f29ec45 (verdict SIGNOFF OPEN,
-spec 30 of 33 items passed in 3049 s wall on 8 cores, faults 3 of 3). Later
-commits of this release change input checks and documents only. A range gives
-the worst and best over the corners that the row names.
+inside `.ci/run` on a fresh clone of commit 492cc8f (spec 32 of 37 items
+passed, faults 3 of 3). That run failed two lane rows of the short channel
+because the lane's start drifted before the data arrived (design failure 5.2),
+and the lane was mended afterwards. The lane's rows (PRBS7 errors and bits,
+pull-in and energy) therefore come from lane design runs of commit 69df14a,
+one a corner (`signoff sim signoff/vaskor.toml lane --corner CORNER`,
+schematic). Between the two commits only the lane bench changed, so the other
+benches' figures stand. A range gives the worst and best over the corners that
+the row names, and the margin is the worst figure's distance from its limit,
+in the row's unit and as a fraction of the limit, with the corner where it
+falls.
 
-| Row | Limit | Result | Corners |
-|---|---|---|---|
-| PRBS7 errors, long / short channel, lane from the logic's codes | 0 | 0 of 127 bits / 0 of 127 | all five |
-| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.091 to 0.161 / 0.076 to 0.103 UI | all five |
-| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.599 pJ/bit (plan budget 1.71) | tt |
-| CTLE boost at 4.25 GHz, long / short mode | 11 dB or more / 2 dB or less | 13.54 to 15.89 / 0.68 to 0.75 dB | ss_hot, ss_cold |
-| Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 131.59 to 179.66 mV | ss_hot, ss_cold |
-| Model eye against the transistors' | 20% or less | 0.19 to 7.64% | all five |
-| Sampler resolution of 20 mVppd | 60 ps or less | 25.06 to 28.37 ps | ss_hot, ss_cold |
-| Ring lowest / highest frequency | 4.15 GHz or less / 4.35 GHz or more | 3.154 to 3.957 / 4.629 to 5.282 GHz | all five |
-| Ring cover of 4.15 to 4.35 GHz | 100% | 100% | all five |
-| Proportional step, UP / DN (ring bench) | 0.2 to 1% | 0.466 to 0.678% / 0.565 to 0.742% | all five |
-| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | all five |
-| Wake to error-free data, model with logic | 2 us or less | 0.500 to 0.501 us | all five |
-| Wake to lock, model with logic | 15 us or less | 10.15 us | all five |
-| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.480 to 0.645 UIpp | all five |
-| Failed checks of the logic bench | 0 | 0 of 41 cases | none (RTL) |
-| Unknown outputs after reset, Icarus | 0 | 0 | none (RTL) |
-| Ring ceiling, divider errors at it | 7.3 GHz or less, 0 | 5.282 GHz, 0 | all five |
-| Largest DAC step, shift with prop_en low | 2 counts or less, 0.01% or less | 1.45 to 1.83 counts, 0.00046% at most | all five |
-| I to Q skew, duty cycle, latched starts that fail | 5 ps or less, 47 to 53%, 0 | 0.85 ps at most, 48.87 to 49.53%, 0 | all five |
+| Row | Limit | Result | Margin (worst corner) | Corners |
+|---|---|---|---|---|
+| PRBS7 errors, long / short channel, lane from the logic's codes | 0 | 0 of 127 bits / 0 of 127 | 0 bits (limit 0) | all five |
+| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.101 to 0.119 / 0.060 to 0.080 UI | +0.051 UI (+101%) at ss_hot / +0.010 UI (+19%) at ff_cold | all five |
+| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.600 pJ/bit | +1.900 pJ/bit (+76%) at tt | tt |
+| CTLE boost at 4.25 GHz, long mode | 11 dB or more | 12.82 to 16.43 dB | +1.82 dB (+17%) at ff_hot | all five (locked row at ss_hot, ss_cold) |
+| CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.69 to 0.81 dB | +1.19 dB (+59%) at ss_hot | ss_hot, ss_cold |
+| Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 142.38 to 197.08 mV | +82.38 mV (+137%) at ss_hot | ss_hot, ss_cold |
+| Model eye against the transistors' | 20% or less | 1.00 to 2.67% | +17.33% (+87%) at ss_cold | all five |
+| Sampler resolution of 20 mVppd | 60 ps or less | 25.06 to 28.37 ps | +31.63 ps (+53%) at ss_hot | ss_hot, ss_cold |
+| Sampler offset sigma over 32 seeds (stretch) | none | 7.16 mV | no limit | tt |
+| Ring lowest frequency | 4.15 GHz or less | 3.154 to 3.957 GHz | +0.193 GHz (+5%) at ff_hot | all five |
+| Ring highest frequency | 4.35 GHz or more | 4.629 to 5.282 GHz | +0.279 GHz (+6%) at ss_hot | all five |
+| Ring cover of 4.15 to 4.35 GHz | 100% | 100% | at the limit at every corner | all five |
+| Proportional step, UP / DN (ring bench) | 0.2 to 1% | 0.466 to 0.678% / 0.565 to 0.742% | +0.266% (+133%) at ff_cold / +0.258% (+26%) at ss_hot | all five |
+| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | +41.08 us (+41%) at ff_hot | all five |
+| Wake to error-free data, model with logic | 2 us or less | 0.500 to 0.501 us | +1.499 us (+75%) at ff_cold | all five |
+| Wake to lock, model with logic | 15 us or less | 10.15 us | +4.85 us (+32%) at ff_hot | all five |
+| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.557 to 0.615 UIpp | +0.127 UIpp (+29%) at ss_hot | all five |
+| Failed checks of the logic bench | 0 | 0 of 41 cases | at the limit | none (RTL) |
+| Unknown outputs after reset, Icarus | 0 | 0 | at the limit | none (RTL) |
+| Ring ceiling | 7.3 GHz or less | 4.629 to 5.282 GHz | +2.018 GHz (+28%) at ff_cold | all five |
+| Largest DAC step | 2 counts or less | 1.45 to 1.83 counts | +0.17 counts (+9%) at ff_cold | all five |
+| Shift with prop_en low | 0.01% or less | 0.00046% at most | +0.0095% (+95%) at ss_hot | all five |
+| I to Q skew | 5 ps or less | 0.85 ps at most | +4.15 ps (+83%) at ss_hot | all five |
+| Duty cycle | 47 to 53% | 48.87 to 49.53% | +1.87% (+4%) at ff_cold | all five |
+| Divider errors, latched starts that fail | 0, 0 | 0, 0 | at the limit | all five |
+| CTLE boost, fast transistors hot at 0.665 V (crossed corner) | 11 dB or more | 12.69 dB | +1.69 dB (+15%) at ff_hot | ff_hot at 0.665 V |
+| CTLE eye, slow transistors hot, passives at 0.85 (crossed corner) | 60 mV or more | 103.66 mV | +43.66 mV (+73%) at ss_hot | ss_hot, passives 0.85 |
 
-The lane at each corner (same whole run, schematic), started from the codes
-and the locked phase that the logic reached on that corner's model, 0.1 UI
-early over the long channel and 0.1 UI late over the short one. No code is
-corrected on the transistors. The ring error is the ring with the lane's whole
-clock load against 4.25 GHz, and the table error is the same run against the
-model's table at the same code. The phase offset is the lane's settled phase,
-taken over the last 32 UI while data is present, less the model's locked phase.
+The lane at each corner (the lane design runs above, schematic), started from
+the codes and the locked phase that the logic reached on that corner's model,
+0.1 UI early over the long channel and 0.1 UI late over the short one. No code
+is corrected on the transistors. The ring error is the ring with the lane's
+whole clock load against 4.25 GHz, and the table error is the same run against
+the model's table at the same code. The phase offset is the lane's settled
+phase, taken over the last 32 UI while data is present, less the model's
+locked phase.
 
 | Corner | Band, DAC | Ring error | Table error | Pull-in long / short | Phase offset long / short | Energy |
 |---|---|---|---|---|---|---|
-| tt | 3, 82 | +491.2 ppm | +3.89 ppm | 0.159 / 0.103 UI | 0.049 / 0.016 UI | 0.599 pJ/bit |
-| ss_hot | 1, 113 | +728.3 ppm | -1.89 ppm | 0.091 / 0.085 UI | 0.038 / 0.010 UI | 0.553 pJ/bit |
-| ss_cold | 2, 188 | +689.9 ppm | -9.21 ppm | 0.106 / 0.087 UI | 0.045 / 0.009 UI | 0.545 pJ/bit |
-| ff_hot | 6, 152 | +331.9 ppm | -0.39 ppm | 0.161 / 0.099 UI | 0.047 / -0.005 UI | 0.673 pJ/bit |
-| ff_cold | 6, 155 | +597.4 ppm | +0.04 ppm | 0.098 / 0.076 UI | 0.030 / 0.012 UI | 0.655 pJ/bit |
+| tt | 3, 82 | +491.2 ppm | +3.89 ppm | 0.112 / 0.070 UI | 0.023 / 0.023 UI | 0.600 pJ/bit |
+| ss_hot | 1, 113 | +728.3 ppm | -1.89 ppm | 0.101 / 0.071 UI | 0.016 / 0.023 UI | 0.553 pJ/bit |
+| ss_cold | 2, 188 | +689.9 ppm | -9.21 ppm | 0.106 / 0.070 UI | 0.019 / 0.025 UI | 0.545 pJ/bit |
+| ff_hot | 6, 153 | +614.5 ppm | -0.32 ppm | 0.102 / 0.080 UI | 0.010 / 0.010 UI | 0.674 pJ/bit |
+| ff_cold | 6, 156 | +926.9 ppm | -0.07 ppm | 0.119 / 0.060 UI | 0.022 / 0.028 UI | 0.656 pJ/bit |
 
-The ring runs 330 to 730 ppm fast at the logic's codes while the table holds
-within 10 ppm. DN steps are 7 to 25% larger than UP steps, so in TRACK the
-mean proportional push slows the ring and the integral parks the code fast to
-make up for it; this is a reading of the loop, not tested on its own. The
-whole-receiver transient is 377 to 378 UI a corner (32 settling bits, 127
-compared bits, the demultiplexers' latency of 14 to 15 UI and one word, for
-each channel), at 5.8 to 6.7 CPU seconds a UI on the 2.0 GHz machine of this
-release.
+The proportional path stays off until one UI before the pattern reaches the
+samplers, so sampling starts 0.085 to 0.097 UI from the model's lock on both
+channels at every corner. The ring runs 490 to 930 ppm fast at the logic's
+codes while the table holds within 10 ppm. DN steps are 7 to 25% larger than
+UP steps, so in TRACK the mean proportional push slows the ring and the
+integral parks the code fast to make up for it; this is a reading of the loop,
+not tested on its own. The whole-receiver transient is 365 to 366 UI a corner
+(32 settling bits, 127 compared bits, 11 UI of the demultiplexers' latency and
+one word, for each channel), at 4.7 to 5.2 CPU seconds a UI under KLU on the
+2.0 GHz machine of this release.
 
 The figures of the model bench, per corner (model design runs of `make
 cases`, the run whose cases the logic bench reads; schematic and model; the
-same code gave the same lock, wake and jtol figures in the whole run):
+whole run gave the same lock, wake and jtol figures):
 
 | Corner | Nearest code | Load factor | UP / DN step | Latency | Cold lock | jtol | Loop bandwidth |
 |---|---|---|---|---|---|---|---|
-| tt | band 4, 214 | 0.999994 | +0.546 / -0.646% | 0.79 UI | 49.26 us | 0.645 UIpp | 205.8 MHz |
-| ss_hot | band 1, 111 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.592 UIpp | 245.6 MHz |
-| ss_cold | band 2, 186 | 1.000016 | +0.487 / -0.607% | 0.79 UI | 49.26 us | 0.604 UIpp | 164.2 MHz |
-| ff_hot | band 7, 246 | 0.999976 | +0.694 / -0.741% | 0.76 UI | 58.92 us | 0.480 UIpp | 154.6 MHz |
-| ff_cold | band 7, 235 | 0.999994 | +0.479 / -0.595% | 0.72 UI | 49.26 us | 0.598 UIpp | 127.3 MHz |
+| tt | band 4, 214 | 0.999994 | +0.546 / -0.646% | 0.79 UI | 49.26 us | 0.604 UIpp | 168.9 MHz |
+| ss_hot | band 1, 111 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.557 UIpp | 197.5 MHz |
+| ss_cold | band 2, 186 | 1.000016 | +0.487 / -0.607% | 0.79 UI | 49.26 us | 0.580 UIpp | 111.3 MHz |
+| ff_hot | band 7, 246 | 0.999976 | +0.694 / -0.741% | 0.76 UI | 58.92 us | 0.580 UIpp | 262.6 MHz |
+| ff_cold | band 7, 235 | 0.999994 | +0.479 / -0.595% | 0.72 UI | 49.26 us | 0.615 UIpp | 175.0 MHz |
 
-The model's eye at the CTLE output agrees with the transistors within 8%
+The model's eye at the CTLE output agrees with the transistors within 3%
 (whole run) because each CTLE stage has its own linear response (from an AC
 sweep) and its own compression (from a DC sweep): the full-swing single pulse
 through the long channel is itself compressed, 142 mV at the CTLE output at tt
@@ -131,14 +149,19 @@ model with the logic) in doc/plots/training_tt.png, the bathtub of the long
 channel at tt from the model in doc/plots/bathtub_tt_long.png (both from the
 model design run at tt), the eye at the CTLE and LA outputs at tt in
 doc/plots/eye_tt_long.png and the pull-in of both channels in
-doc/plots/pull_in_tt.png (the first release's whole run, schematic, whose
-lane took its codes from a transistor code search), and the loss of both channels in
+doc/plots/pull_in_tt.png (the lane design run at tt above, schematic), and the
+loss of both channels in
 doc/plots/channel_loss.png. A transistor simulation is silent and short, so
 127 error-free bits prove no low error rate.
 
 The rows below are open and stand on signoff/pending with their reasons: the
-flow's slack and routing (flow_setup, flow_hold, flow_route), and the stretch
-row sampler_offset, which has no bench yet.
+flow's slack and routing (flow_setup, flow_hold, flow_route), the DAC's steps
+under mismatch (review_v5_mismatch) and the CPU budget of the whole run
+(cpu_budget).
+
+### Margins
+
+MARGINS_SUMMARY
 
 ## 3. Blocks
 
