@@ -143,9 +143,12 @@ from the whole sign-off run, and none from a model or an extracted layout.
    idle line until the pattern has crossed the channel, and those votes moved
    the ring, so sampling started at +0.073 and +0.076 UI. The same drift gave
    0.049 UI on the long channel at ss_hot with the wire loads doubled. Holding
-   prop_en low until one UI before the pattern reaches the samplers kept the
-   start within 0.012 UI of the planned one in a lane design run at tt on the
-   earlier CTLE. That change has not yet run at every corner.
+   prop_en low until one UI before the pattern reaches the samplers mends it.
+   In lane design runs of commit 69df14a at the five corners (schematic) the
+   start was -0.085 to -0.097 UI on the long channel and +0.088 to +0.094 UI
+   on the short one, every bit was carried, and the pull-in was at least
+   0.101 and 0.060 UI. With the wire loads doubled it was at least 0.091 and
+   0.063 UI (``make wireload``).
 
 6. Clock
 --------

@@ -294,11 +294,13 @@ and writes the table below with ``make margins``. A row is judged over its own
 corners at both loads. A bench that failed to run leaves its rows marked with
 the log, never as met.
 
-The wire-load run of this release was stopped after the lane's long channel,
-to leave the cores to CI, so ring, model, sampler_mc and the lane's rows have
-no 0.30 fF figure in the table. The long channel at 0.30 fF (``make wireload``
-of commit 492cc8f, schematic) carried 127 bits with 0 errors at every corner,
-with a table error within ±11 ppm and a pull-in of 0.115, 0.049, 0.081, 0.148
-and 0.117 UI at tt, ss_hot, ss_cold, ff_hot and ff_cold. The 0.049 UI at
-ss_hot misses the pull-in row's 0.05 UI, because votes on the idle line before
-the data arrived moved the start to -0.056 UI instead of -0.1 UI.
+Every row was met at every corner with the wire loads doubled. The lane
+carried 127 bits with 0 errors on both channels at every corner, with a
+pull-in of at least 0.091 UI on the long channel and 0.063 UI on the short
+one, and the lane's start drift of the earlier wire-load run (design failure
+5.2) is gone. The largest losses of margin against the estimated wire load
+are the sampler's resolution time, which rises from 28.4 to 35.0 ps at
+ss_hot against 60 ps, and the cold lock at ff_hot, which rises from 58.9 to
+68.6 µs against 100 µs. The cold lock has taken only 49.3, 58.9 and 68.6 µs
+in every run so far, steps of 9.7 µs, and the cause of the extra step at
+ff_hot was not examined. The CTLE's boost and eye moved by less than 0.1%.

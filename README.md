@@ -161,7 +161,29 @@ under mismatch (review_v5_mismatch) and the CPU budget of the whole run
 
 ### Margins
 
-MARGINS_SUMMARY
+doc/margins.rst gives every row's worst figure and margin at the estimated
+wire load of 0.15 fF (the runs above) and with every wire load doubled to
+0.30 fF (`make wireload` of commit 69df14a, schematic and model), and the
+mismatch and crossed-corner runs. With the wire loads doubled every row was
+still met at every corner. The largest losses were the sampler's resolution
+time (28.4 to 35.0 ps at ss_hot against 60 ps) and the cold lock at ff_hot
+(58.9 to 68.6 us against 100 us), and the short channel's pull-in kept at
+least 0.063 UI against 0.05.
+
+Under 32 seeds of threshold mismatch (8 mV for one fin over the square root
+of the fin count, design runs, schematic), the sampler's input offset is
+7.16 mV one sigma at tt (sampler_mc, whole run) against the 4.0 mV that the
+model assumes, and the ring still covers 4.15 to 4.35 GHz at every seed at
+tt, ss_hot and ss_cold (`make ring_mc`). The DAC does not hold its steps: at
+the carry from 127 to 128 the worst seed stepped +15.0 counts at ss_cold, and
+12 to 15 seeds of 32 stepped backwards there, so review_v5_mismatch stands on
+signoff/pending (design failure 6.7). At six crossings of the specification's
+ranges (slow transistors with the passives at 0.85, fast transistors hot at
+0.665 V, slow transistors cold at 0.735 V, fast transistors with the passives
+at 1.15), the CTLE's long-mode boost was the only row that missed, at three of
+them, before its degeneration capacitors became MOS devices (design failure
+1.6). It is now 11.43 dB or more at every crossing, and two crossings are
+project rows in CI.
 
 ## 3. Blocks
 
