@@ -304,3 +304,33 @@ ss_hot against 60 ps, and the cold lock at ff_hot, which rises from 58.9 to
 68.6 µs against 100 µs. The cold lock has taken only 49.3, 58.9 and 68.6 µs
 in every run so far, steps of 9.7 µs, and the cause of the extra step at
 ff_hot was not examined. The CTLE's boost and eye moved by less than 0.1%.
+
+The eye at the CTLE output over the long channel is a locked row at the slow
+corners only, and the project row ctle_eye_all holds it at all five. The
+table below gives it at every corner and both loads (the runs named under the
+margin table).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire load
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - 0.15 fF (mV)
+     - 159.51
+     - 142.38
+     - 197.08
+     - 108.61
+     - 162.06
+   * - 0.30 fF (mV)
+     - 159.52
+     - 142.39
+     - 197.09
+     - 108.62
+     - 162.07
+
+The lowest eye, 108.6 mV at ff_hot, was about 65 mV before the MOS
+degeneration capacitors (design failure 1.6).

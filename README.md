@@ -62,6 +62,7 @@ falls.
 | CTLE boost at 4.25 GHz, long mode | 11 dB or more | 12.82 to 16.43 dB | +1.82 dB (+17%) at ff_hot | all five (locked row at ss_hot, ss_cold) |
 | CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.69 to 0.81 dB | +1.19 dB (+59%) at ss_hot | ss_hot, ss_cold |
 | Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 142.38 to 197.08 mV | +82.38 mV (+137%) at ss_hot | ss_hot, ss_cold |
+| Eye height at the CTLE output, every corner (project row) | 60 mV or more | 108.61 to 197.08 mV | +48.61 mV (+81%) at ff_hot | all five |
 | Model eye against the transistors' | 20% or less | 1.00 to 2.67% | +17.33% (+87%) at ss_cold | all five |
 | Sampler resolution of 20 mVppd | 60 ps or less | 25.06 to 28.37 ps | +31.63 ps (+53%) at ss_hot | ss_hot, ss_cold |
 | Sampler offset sigma over 32 seeds (stretch) | none | 7.16 mV | no limit | tt |
