@@ -150,6 +150,29 @@ from the whole sign-off run, and none from a model or an extracted layout.
    0.101 and 0.060 UI. With the wire loads doubled it was at least 0.091 and
    0.063 UI (``make wireload``).
 
+5.3 Lane over the CPU budget
+   The whole run of commit 010566c with its faults took 324 CPU minutes
+   against 200, and the lane took 220 of them (2525 to 2737 CPU s a corner,
+   CI on a fresh clone). KLU, and a tail cut to the demultiplexers' latency and
+   one word, took about a sixth off the lane against the whole run of commit
+   492cc8f (3098 to 3229 CPU s a corner). The rest was tried on a 3 ns
+   slice of the long-channel deck at tt (scratch runs, schematic). Device
+   evaluation takes 90% of the transient (162 of 183 s), at 3.5 Newton
+   iterations a point, and the matrix solve is negligible. A reltol of 2e-3,
+   or a vntol of 1e-5 with an abstol of 1e-10, cut the iterations by 4% only.
+   A step left to the truncation error, or capped at 3 or 5 ps, stopped at
+   72 to 819 ps with "timestep too small" on a node of the channel's ladder,
+   under trapezoidal and gear integration, and under trapezoidal integration
+   also with 1 fF added on every inductor junction of the ladder. The channel
+   alone into 50 ohm ran at a 5 ps cap without trouble, and the receiver
+   behind a 1 ohm stand-in for the channel stopped at 47 ps on the driver's
+   output, so the failure comes with the receiver's load.
+   Gear at a 2 ps step ran the slice in 109 s against 183 s, but over a
+   whole deck it stopped the short channel at 2.76 ns. A 1.5 ps step under
+   trapezoidal integration moved the locked phase by 0.011 UI and was not
+   kept. The lane therefore keeps its 1 ps step, and cpu_budget stands on
+   signoff/pending.
+
 6. Clock
 --------
 
