@@ -161,7 +161,7 @@ from the whole sign-off run, and none from a model or an extracted layout.
    iterations a point, and the matrix solve is negligible. A reltol of 2e-3,
    or a vntol of 1e-5 with an abstol of 1e-10, cut the iterations by 4% only.
    A step left to the truncation error, or capped at 3 or 5 ps, stopped at
-   72 to 819 ps with "timestep too small" on a node of the channel's ladder,
+   51 to 819 ps with "timestep too small" on a node of the channel's ladder,
    under trapezoidal and gear integration, and under trapezoidal integration
    also with 1 fF added on every inductor junction of the ladder. The channel
    alone into 50 ohm ran at a 5 ps cap without trouble, and the receiver
