@@ -21,10 +21,6 @@ CORRECTION   = (4, 128)
 CLOCK_STOP   = lane.EARLIEST + 12 * lane.UI
 
 
-def figure(name, value, digits=6):
-    print(f"{name} = {value:.{digits}g}", flush=True)
-
-
 class Parts:
     """CPU seconds of each part of a bench, this process and its children together."""
 
@@ -75,17 +71,17 @@ def model_bench(env):
     if result["lock_s"] is None:
         print(f"no lock within the {cosim.HORIZON_S * 1e6:.0f} us horizon; lock_cold_us "
               f"prints the horizon, a lower bound")
-        figure("lock_cold_us", cosim.HORIZON_S * 1e6)
+        bench.figure("lock_cold_us", cosim.HORIZON_S * 1e6)
         print("wake_data_us, wake_lock_us and jtol_uipp not measured: the logic never "
               "reached lock on this corner's model, so there is no locked loop to wake or "
               "to shake; lock_cold fails on its own figure")
         parts.report("model")
         return
-    figure("lock_cold_us", result["lock_s"] * 1e6)
-    figure("wake_data_us", result["wake_data_s"] * 1e6)
-    figure("wake_lock_us", result["wake_lock_s"] * 1e6)
+    bench.figure("lock_cold_us", result["lock_s"] * 1e6)
+    bench.figure("wake_data_us", result["wake_data_s"] * 1e6)
+    bench.figure("wake_lock_us", result["wake_lock_s"] * 1e6)
     print(f"lock low throughout IDLE and WAKE: {result['lock_low_in_idle']}")
-    figure("jtol_uipp", model.jitter_tolerance(case))
+    bench.figure("jtol_uipp", model.jitter_tolerance(case))
     parts.mark("jitter tolerance")
     parts.report("model")
 
@@ -118,8 +114,8 @@ def lane_bench(env):
     modelled = locked["long"]["ring_hz"]
     print(f"band {band} dac {dac}: {frequency / 1e9:.6f} GHz on the transistors with the lane's "
           f"clock load, {modelled / 1e9:.6f} GHz in the model's table")
-    figure("ring_error_ppm", (frequency / TARGET_HZ - 1) * 1e6, 4)
-    figure("table_error_ppm", (frequency / modelled - 1) * 1e6, 4)
+    bench.figure("ring_error_ppm", (frequency / TARGET_HZ - 1) * 1e6, 4)
+    bench.figure("table_error_ppm", (frequency / modelled - 1) * 1e6, 4)
 
     bits = driver.prbs7(lane.SENT_BITS)
     results = {}
@@ -136,14 +132,14 @@ def lane_bench(env):
         parts.mark(f"{channel} lane")
 
     for channel in ("long", "short"):
-        figure(f"errors_{channel}", results[channel]["errors"])
-        figure(f"bits_{channel}", results[channel]["bits"])
-        figure(f"pull_in_{channel}_ui", results[channel]["pull_in"], 4)
-        figure(f"phase_offset_{channel}_ui", results[channel]["phase_offset"], 4)
+        bench.figure(f"errors_{channel}", results[channel]["errors"])
+        bench.figure(f"bits_{channel}", results[channel]["bits"])
+        bench.figure(f"pull_in_{channel}_ui", results[channel]["pull_in"], 4)
+        bench.figure(f"phase_offset_{channel}_ui", results[channel]["phase_offset"], 4)
     uis = sum(result["uis"] for result in results.values())
     cpu = sum(result["cpu"] for result in results.values())
     print(f"whole-receiver transient {uis:.0f} UI, {cpu:.0f} CPU s, {cpu / uis:.2f} CPU s a UI")
-    figure("energy_pj_per_bit", results["long"]["energy"], 4)
+    bench.figure("energy_pj_per_bit", results["long"]["energy"], 4)
     parts.report("lane")
 
 

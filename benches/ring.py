@@ -14,16 +14,11 @@ from vaskor.ringtable import RingTable  # noqa: E402
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-TARGET_HZ        = 4.25e9
-WINDOW_LOW       = 4.15e9
-WINDOW_HIGH      = 4.35e9
 TABLE_CODES      = [(band, code) for band in range(ring.BANDS) for code in (0, 128, 255)]
-CARRIES          = ((63, 64), (127, 128), (191, 192))
 LOCK_SETTLE      = 1.7e-9
 PAIR_SETTLE      = 0.8e-9
 GATED_SETTLE     = 0.7e-9
 LEG_SETTLE       = 1.0e-9
-CARRY_SETTLE     = (1.3e-9, 0.9e-9)
 CLOCK_SETTLE     = 1.1e-9
 DIVIDER_SETTLE   = 1.0e-9
 DIVIDER_CYCLES   = 16
@@ -31,10 +26,6 @@ LATCHED_CODES    = ((7, 0), (0, 255))
 LATCHED_AFTER    = 2.0e-9
 LATCHED_CYCLES   = 5
 LEGS             = ("up0", "up1", "dn0", "dn1")
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 # ------------------------------------------------------------------------------
@@ -59,7 +50,7 @@ def lock_run(env, band, dac):
     DAC step in counts at the lock code and each carry, from one segmented run."""
     pair = (dac, dac + 1) if dac < ring.CODES - 1 else (dac - 1, dac)
     other = pair[1] if pair[0] == dac else pair[0]
-    carries = [carry for carry in CARRIES if carry != pair]
+    carries = [carry for carry in ring.CARRIES if carry != pair]
 
     def at(code, seconds, **legs):
         return (seconds, dict(ring.code_levels(band, code), **leg_levels(**legs)))
@@ -75,7 +66,7 @@ def lock_run(env, band, dac):
         ("dn", at(dac, LEG_SETTLE, en=1, asserted=("dn0",))),
     ]
     for low, high in carries:
-        segments += [(low, at(low, CARRY_SETTLE[0])), (high, at(high, CARRY_SETTLE[1]))]
+        segments += [(low, at(low, ring.CARRY_SETTLE[0])), (high, at(high, ring.CARRY_SETTLE[1]))]
 
     body = ring.supply_lines() + leg_lines() + [ring.ring_core()]
     nets = ring.CODE_NETS + ["en"] + [f"a{leg}" for leg in LEGS]
@@ -171,31 +162,32 @@ def main():
                       lambda band, code: ring.measure_code(*args, band, code))
 
     # lock codes
-    band, dac, f_lock = ring.find_codes(*args, TARGET_HZ, table=table)
+    band, dac, f_lock = ring.find_codes(*args, ring.TARGET_HZ, table=table)
     print(f"lock codes: band {band}, code {dac}, {f_lock / 1e9:.5f} GHz")
 
     # range and cover
     ranges = {number: table.band_range(number) for number in range(ring.BANDS)}
     for number, (low, high) in ranges.items():
         print(f"band {number}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    figure("f_low_ghz", table(ring.BANDS - 1, 0) / 1e9)
-    figure("f_high_ghz", table(0, ring.CODES - 1) / 1e9)
-    figure("cover_pct", ring.cover_percent(ranges.values(), WINDOW_LOW, WINDOW_HIGH))
+    bench.figure("f_low_ghz", table(ring.BANDS - 1, 0) / 1e9)
+    bench.figure("f_high_ghz", table(0, ring.CODES - 1) / 1e9)
+    cover = ring.cover_percent(ranges.values(), ring.WINDOW_LOW, ring.WINDOW_HIGH)
+    bench.figure("cover_pct", cover)
 
     # proportional step, gated path and DAC steps
     steps, counts, lock_frequencies = lock_run(env, band, dac)
     f_idle = steps["idle"]
-    figure("prop_up_pct", 100.0 * (steps["up"] / f_idle - 1.0))
-    figure("prop_down_pct", 100.0 * (1.0 - steps["dn"] / f_idle))
+    bench.figure("prop_up_pct", 100.0 * (steps["up"] / f_idle - 1.0))
+    bench.figure("prop_down_pct", 100.0 * (1.0 - steps["dn"] / f_idle))
     for (low, high), value in counts.items():
         print(f"dac step {low} to {high}: {value:.3f} counts")
-    figure("dac_step_counts", max(counts.values()))
-    figure("prop_off_error_pct", 100.0 * abs(steps["gated"] - f_idle) / f_idle)
+    bench.figure("dac_step_counts", max(counts.values()))
+    bench.figure("prop_off_error_pct", 100.0 * abs(steps["gated"] - f_idle) / f_idle)
 
     # clock phases and load factor with the lane load
     skew, duty = clock_phases(env, band, dac)
-    figure("iq_skew_ps", skew * 1e12)
-    figure("duty_pct", duty)
+    bench.figure("iq_skew_ps", skew * 1e12)
+    bench.figure("duty_pct", duty)
     factor = ring.load_factor(*args, band, dac)
     print(f"load factor at band {band} code {dac}: {factor:.6f} "
           f"({(factor - 1) * 1e6:+.0f} ppm)")
@@ -204,11 +196,11 @@ def main():
     error, f_divider = divider_error(env, 0, ring.CODES - 1, table(0, ring.CODES - 1))
     print(f"divider run at {f_divider / 1e9:.4f} GHz")
     measured = list(table.points.values()) + lock_frequencies + [f_divider]
-    figure("f_max_ghz", max(measured) / 1e9)
-    figure("div_error_cycles", error)
+    bench.figure("f_max_ghz", max(measured) / 1e9)
+    bench.figure("div_error_cycles", error)
 
     # start from the latched common-mode state
-    figure("latched_start_failures", latched_start_failures(env, table))
+    bench.figure("latched_start_failures", latched_start_failures(env, table))
     for name, stop, cpu in ring.run_log():
         print(f"run {name}: {stop * 1e9:.2f} ns, {cpu:.0f} CPU s")
 

@@ -19,13 +19,10 @@ from vaskor.ringtable import RingTable  # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------
 SIGMA_VT      = 8e-3            # V for one fin, divided by sqrt(nfin) on every FinFET
-TARGET_HZ     = 4.25e9
-WINDOW_LOW    = 4.15e9
-WINDOW_HIGH   = 4.35e9
 UI_PER_CYCLE  = 2
-CARRIES       = ((127, 128), (63, 64), (191, 192))
+FIRST_CARRY   = (127, 128)
+CARRIES       = (FIRST_CARRY,) + tuple(carry for carry in ring.CARRIES if carry != FIRST_CARRY)
 CARRY_HOLD    = 1.1e-9
-CARRY_SETTLE  = (1.3e-9, 0.9e-9)
 KICK_PERIODS  = 2
 KICK_AGREE    = 0.005
 IBIAS         = "50u"
@@ -50,10 +47,6 @@ SLOTS = {
 RING_CELLS = ("bias", "ring_dac", "ring_stage", "clk_buf")
 DC_CELLS   = ("bias", "ring_dac", "ctle_stage", "la_stage")
 DC_SOURCES = ("vring", "vctle1", "vctle2", "vla1", "vla2")
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def label(seed):
@@ -306,7 +299,7 @@ def table_run(env, cells, ring_text, seed):
     return RingTable(dict(zip(keys, ring.segment_frequencies(wave, windows))))
 
 
-def lock_band(table, target_hz=TARGET_HZ):
+def lock_band(table, target_hz=ring.TARGET_HZ):
     """The band whose code 128, between its measured ends, lies nearest the target."""
     error = {band: abs(math.log(table(band, 128) / target_hz)) for band in range(ring.BANDS)}
     return min(error, key=error.get)
@@ -319,7 +312,7 @@ def carry_run(env, cells, ring_text, seed, band):
     segments = [(ring.START_SETTLE, (band, low)), (CARRY_HOLD, (band, high)),
                 (CARRY_HOLD, (band, low))]
     for other_low, other_high in others:
-        segments += [(CARRY_SETTLE[0], (band, other_low)), (CARRY_SETTLE[1], (band, other_high))]
+        segments += [(ring.CARRY_SETTLE[0], (band, other_low)), (ring.CARRY_SETTLE[1], (band, other_high))]
     wave, windows = ring_run(env, cells, ring_text, seed, f"carry_{tag(seed)}_b{band}", segments)
     frequencies = ring.segment_frequencies(wave, windows)
 
@@ -351,7 +344,7 @@ def ring_die(env, cells, ring_text, seed):
     steps, kicks, vring = carry_run(env, cells, ring_text, seed, band)
     ranges = [table.band_range(number) for number in range(ring.BANDS)]
     return {"table": table, "band": band, "steps": steps, "kicks": kicks, "vring": vring,
-            "cover": ring.cover_percent(ranges, WINDOW_LOW, WINDOW_HIGH)}
+            "cover": ring.cover_percent(ranges, ring.WINDOW_LOW, ring.WINDOW_HIGH)}
 
 
 def guarded(task, seed, *args):
@@ -380,17 +373,17 @@ def dc_part(env, cells):
               flush=True)
 
     seeded = [dies[seed] for seed in mismatch.SEEDS]
-    figure("ref_current_sigma_pct", sigma_percent([die["vring"] for die in seeded],
+    bench.figure("ref_current_sigma_pct", sigma_percent([die["vring"] for die in seeded],
                                                   "reference current"))
     shifts = [100 * (die["vring"] / nominal["vring"] - 1) for die in seeded]
-    figure("ref_current_low_pct", min(shifts))
-    figure("ref_current_high_pct", max(shifts))
+    bench.figure("ref_current_low_pct", min(shifts))
+    bench.figure("ref_current_high_pct", max(shifts))
     for kind, sources in (("ctle", ("vctle1", "vctle2")), ("la", ("vla1", "vla2"))):
         errors = [100 * (die[source] / nominal[source] - 1)
                   for die in seeded for source in sources]
         currents = [die[source] for die in seeded for source in sources]
-        figure(f"tail_{kind}_sigma_pct", sigma_percent(currents, f"{kind} tails"))
-        figure(f"tail_{kind}_worst_pct", worst_signed(errors))
+        bench.figure(f"tail_{kind}_sigma_pct", sigma_percent(currents, f"{kind} tails"))
+        bench.figure(f"tail_{kind}_worst_pct", worst_signed(errors))
     print(f"dc CPU {bench.cpu_seconds() - before:.1f} s", flush=True)
 
 
@@ -431,18 +424,18 @@ def ring_part(env, cells):
     covers = [die["cover"] for die in seeded]
     steps = [value for die in seeded for value in die["steps"].values()]
     first = [die["steps"][CARRIES[0]] for die in seeded]
-    figure("cover_min_pct", min(covers))
-    figure("seeds_without_cover", sum(cover < 100.0 for cover in covers))
-    figure("freq_sigma_pct", sigma_percent([shift(die["table"], dies[None]["table"])
+    bench.figure("cover_min_pct", min(covers))
+    bench.figure("seeds_without_cover", sum(cover < 100.0 for cover in covers))
+    bench.figure("freq_sigma_pct", sigma_percent([shift(die["table"], dies[None]["table"])
                                             for die in seeded], "frequency shift"))
-    figure("f_high_min_ghz", min(die["table"](0, ring.CODES - 1) for die in seeded) / 1e9)
-    figure("f_low_max_ghz", max(die["table"](ring.BANDS - 1, 0) for die in seeded) / 1e9)
-    figure("dac_step_carry_counts", worst_signed(first))
-    figure("dac_step_worst_counts", worst_signed(steps))
-    figure("dac_step_min_counts", min(steps))
-    figure("dac_step_max_counts", max(steps))
-    figure("seeds_not_monotonic", sum(min(die["steps"].values()) <= 0 for die in seeded))
-    figure("glitch_kick_ui", worst_signed([kick for die in seeded for kick in die["kicks"]]))
+    bench.figure("f_high_min_ghz", min(die["table"](0, ring.CODES - 1) for die in seeded) / 1e9)
+    bench.figure("f_low_max_ghz", max(die["table"](ring.BANDS - 1, 0) for die in seeded) / 1e9)
+    bench.figure("dac_step_carry_counts", worst_signed(first))
+    bench.figure("dac_step_worst_counts", worst_signed(steps))
+    bench.figure("dac_step_min_counts", min(steps))
+    bench.figure("dac_step_max_counts", max(steps))
+    bench.figure("seeds_not_monotonic", sum(min(die["steps"].values()) <= 0 for die in seeded))
+    bench.figure("glitch_kick_ui", worst_signed([kick for die in seeded for kick in die["kicks"]]))
     print(f"ring CPU {bench.cpu_seconds() - before:.0f} s", flush=True)
 
 

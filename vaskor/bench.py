@@ -26,6 +26,11 @@ def environment(bench):
     }
 
 
+def figure(name, value, digits=6):
+    """One 'name = value' line, the form in which signoff reads a bench's figures."""
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
 def cpu_seconds():
     """CPU time of this process and every finished child, in seconds."""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -16,6 +16,10 @@ CIRCUITS = PROJECT / "circuits"
 BANDS       = 8
 CODES       = 256
 COUNT       = 195.3e-6
+TARGET_HZ   = 4.25e9
+WINDOW_LOW  = 4.15e9
+WINDOW_HIGH = 4.35e9
+CARRIES     = ((63, 64), (127, 128), (191, 192))
 MAX_STEP    = "1p"
 EDGE        = 10e-12
 SETTLE_TIME = 1.0e-9
@@ -28,6 +32,7 @@ SETTLE_TIME = 1.0e-9
 # segment lasts long enough for its last period to read within about 50 ppm
 # of segments held 1.6 ns at tt. A segment must also hold two periods.
 START_SETTLE     = 1.6e-9
+CARRY_SETTLE     = (1.3e-9, 0.9e-9)
 CODE_SETTLE      = 1.1e-9
 BAND_UP_SETTLE   = 1.1e-9
 BAND_DOWN_SETTLE = 0.95e-9

@@ -48,13 +48,13 @@ because the lane's start drifted before the data arrived (design failure 5.2),
 and the lane was mended afterwards. The lane's rows (PRBS7 errors and bits,
 pull-in and energy) therefore come from lane design runs of commit 69df14a,
 one a corner (`signoff sim signoff/vaskor.toml lane --corner CORNER`,
-schematic). Between the two commits no circuit changed, and of the benches only the lane did, so the other
-benches' figures stand. The project row ctle_eye_all was added after both runs,
-and its figures are the whole run's ctle_eye figures at each corner. A range
-gives the worst and best over the corners that
-the row names, and the margin is the worst figure's distance from its limit,
-in the row's unit and as a fraction of the limit, with the corner where it
-falls.
+schematic). Between the two commits no circuit changed, and of the benches
+only the lane did, so the other benches' figures stand. The project row
+ctle_eye_all was added after both runs, and its figures are the whole run's
+ctle_eye figures at each corner. A range gives the worst and best over the
+corners that the row names, and the margin is the worst figure's distance
+from its limit, in the row's unit and as a fraction of the limit, with the
+corner where it falls.
 
 | Row | Limit | Result | Margin (worst corner) | Corners |
 |---|---|---|---|---|
