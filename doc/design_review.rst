@@ -42,7 +42,7 @@ figure of the whole run, it says so.
      - Rows ring_low, ring_high and ring_cover at all five corners. Project
        rows ring_ceiling (``ring.f_max_ghz``) and ring_divider
        (``ring.div_error_cycles``) in the ring bench. flow_setup at 0.54 ns
-       needs the logic and the flow (not built).
+       needs the logic's flow (not built).
    * - R2
      - A band search that always kept the faster bracketing band left targets
        that no DAC code reached, so FREQ failed.
@@ -217,8 +217,8 @@ figure of the whole run, it says so.
        difference between the model's locked phase and its own settled phase.
      - Project rows lane_pull_in_long and lane_pull_in_short at every corner,
        and the lane's figures ``phase_offset_long_ui`` and
-       ``phase_offset_short_ui``: at tt, pull-in 0.139 and 0.118 UI and
-       offsets 0.029 and 0.0002 UI.
+       ``phase_offset_short_ui``: at tt, pull-in 0.112 and 0.070 UI and
+       offsets 0.023 and 0.023 UI (whole run of commit 010566c, schematic).
    * - V5
      - The ring's reference mirror, the DAC's least significant sources and
        its bit inverters are estimated to cost range, monotonic steps and a
