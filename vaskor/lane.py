@@ -14,7 +14,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Lane settings
 # ------------------------------------------------------------------------------
 UI             = driver.BIT_PERIOD
-SETTLE_BITS    = 32
+# Bits sent before the compared ones. PRBS7's longest run is 7, so the first
+# compared bit follows at least one whole run after the lead-in's ones. With
+# 8, the five-corner runs of commit 874e2b5, cut at the shorter stop, gave
+# 0 errors and the same pull-in within 0.015 UI as with 32 (design failure 5.3).
+SETTLE_BITS    = 8
 COMPARED_BITS  = 127
 TRAILING_BITS  = 2
 SENT_BITS      = SETTLE_BITS + COMPARED_BITS + TRAILING_BITS
