@@ -174,20 +174,23 @@ figure of the whole run, it says so.
        machine, mostly in two 216-UI lane decks a corner and a lane that
        repeated the model's clock runs.
      - serious
-     - The lane's whole-receiver transient is at most 400 UI a corner (two
-       decks of 188 UI: 32 settling bits, 127 compared bits, the
-       demultiplexers' measured latency and one word), the secant code
-       refinement and the front-end crossing run are gone, and the clock's
-       measurements run several codes in one transient.
-     - Every command bench prints its CPU seconds and the lane its UIs. In the
-       whole sign-off run of this release (CI on a fresh clone, 2.0 GHz
-       machine) the lane was 377 to 378 UI a corner at 5.8 to 6.7 CPU seconds
-       a UI, and the run with its faults took about 373 CPU minutes: the lane
-       241, the ring 45, the model 38, the ring_updn fault 39 (the model at
-       five corners), the rest 10. That misses the 200-minute budget on this
-       machine; the model bench, at 442 to 474 CPU seconds a corner, misses
-       its 6-minute budget (design failure 7.14). The closing note of each
-       release gives each bench's total from the whole run.
+     - The lane's whole-receiver transient is two decks of 158 UI a corner
+       (8 settling bits, one whole PRBS7 run after the lead-in; 127
+       compared bits; the demultiplexers' measured latency and one word),
+       under KLU. The secant code refinement and the front-end crossing run
+       are gone, and the clock's measurements run several codes in one
+       transient. The 2 ps step was tried and not kept: it stops the whole
+       decks (design failure 5.3).
+     - Every command bench prints its CPU seconds and the lane its UIs. The
+       whole run of commit 874e2b5 (CI on a fresh clone, 2.0 GHz machine)
+       took 318 CPU minutes with its faults: the lane 216 (2432 to 2719 CPU
+       s a corner, 182-UI decks), the ring 41, the model 38, the ring_updn
+       fault 10, the rest 14. The budget is not met, and cpu_budget stands on
+       signoff/pending as out of reach after three recorded attempts ("CPU
+       budget of the whole run, attempts 1 to 3"). The model bench, at 421 to
+       519 CPU seconds a corner there, misses its 6-minute budget (design
+       failure 7.14). The closing note of each release gives each bench's
+       total from the whole run.
    * - V2
      - A small-signal pulse response can't follow the CTLE's compression at
        the PRBS7 run level.

@@ -8,8 +8,9 @@ Vaskor design failures
 Each failure below was met while designing, in a simulation or a test. The
 cause and the fix are given for each. Every figure in these notes comes from a
 design run of the block named in the note (a scratch ngspice deck or
-``signoff sim`` of its bench at the corner given), on the schematic. None comes
-from the whole sign-off run, and none from a model or an extracted layout.
+``signoff sim`` of its bench at the corner given), on the schematic or on the
+model built from it, unless the note names a whole sign-off run. None comes from
+an extracted layout.
 
 1. Front end
 ------------
@@ -170,8 +171,18 @@ from the whole sign-off run, and none from a model or an extracted layout.
    Gear at a 2 ps step ran the slice in 109 s against 183 s, but over a
    whole deck it stopped the short channel at 2.76 ns. A 1.5 ps step under
    trapezoidal integration moved the locked phase by 0.011 UI and was not
-   kept. The lane therefore keeps its 1 ps step, and cpu_budget stands on
-   signoff/pending.
+   kept. The lane therefore keeps its 1 ps step.
+   A 2 ps step with a Newton limit of 100 then stopped the whole long-channel
+   decks at 4.07 ns (tt) and 0.33 ns (ff_cold), and ten other solver settings
+   at 2 ps stopped the ff_cold deck at 54 to 625 ps, seven of them at the
+   same point whatever the Newton limit, solver or pivoting. The lane now
+   sends 8 settling bits in place of 32, which takes 13% off its transient
+   with the same bits and pull-in (the decks of commit 874e2b5 cut at the
+   shorter stop, then the lane design runs). The three attempts are recorded
+   one a file ("CPU budget of the whole run, attempts 1 to 3"), with the
+   analysis that puts the whole run at about 285 CPU minutes at a 1 ps step,
+   so cpu_budget stands on signoff/pending as out of reach with its best
+   figure.
 
 6. Clock
 --------

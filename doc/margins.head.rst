@@ -294,11 +294,11 @@ and writes the table below with ``make margins``. A row is judged over its own
 corners at both loads. A bench that failed to run leaves its rows marked with
 the log, never as met.
 
-Every row was met at every corner with the wire loads doubled. The lane
-carried 127 bits with 0 errors on both channels at every corner, with a
-pull-in of at least 0.091 UI on the long channel and 0.063 UI on the short
-one, and the lane's start drift of the earlier wire-load run (design failure
-5.2) is gone. The largest losses of margin against the estimated wire load
+Every row was met at every corner with the wire loads doubled. The lane,
+run again at 0.30 fF after its settling was cut to 8 bits, carried 127 bits
+with 0 errors on both channels at every corner, with a pull-in of at least
+0.088 UI on the long channel and 0.061 UI on the short one, and the lane's
+start drift of the earlier wire-load run (design failure 5.2) is gone. The largest losses of margin against the estimated wire load
 are the sampler's resolution time, which rises from 28.4 to 35.0 ps at
 ss_hot against 60 ps, and the cold lock at ff_hot, which rises from 58.9 to
 68.6 µs against 100 µs. The cold lock has taken only 49.3, 58.9 and 68.6 µs

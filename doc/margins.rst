@@ -294,11 +294,11 @@ and writes the table below with ``make margins``. A row is judged over its own
 corners at both loads. A bench that failed to run leaves its rows marked with
 the log, never as met.
 
-Every row was met at every corner with the wire loads doubled. The lane
-carried 127 bits with 0 errors on both channels at every corner, with a
-pull-in of at least 0.091 UI on the long channel and 0.063 UI on the short
-one, and the lane's start drift of the earlier wire-load run (design failure
-5.2) is gone. The largest losses of margin against the estimated wire load
+Every row was met at every corner with the wire loads doubled. The lane,
+run again at 0.30 fF after its settling was cut to 8 bits, carried 127 bits
+with 0 errors on both channels at every corner, with a pull-in of at least
+0.088 UI on the long channel and 0.061 UI on the short one, and the lane's
+start drift of the earlier wire-load run (design failure 5.2) is gone. The largest losses of margin against the estimated wire load
 are the sampler's resolution time, which rises from 28.4 to 35.0 ps at
 ss_hot against 60 ps, and the cold lock at ff_hot, which rises from 58.9 to
 68.6 µs against 100 µs. The cold lock has taken only 49.3, 58.9 and 68.6 µs
@@ -342,8 +342,8 @@ The table below gives each row's worst figure over the row's own corners,
 the corner where it falls, and the margin to the nearer limit in the row's
 unit and as a fraction of that limit (positive when met).
 
-* 0.15 fF: the whole sign-off run of commit 492cc8f inside .ci/run on a fresh clone (CI=true, empty HOME), schematic and model, with the lane's rows from lane design runs of commit 69df14a, one a corner (signoff sim, schematic), because the lane's start was mended after that run; ctle_eye_all, added after both runs, is read from the same runs' ctle_eye figures at each corner
-* 0.30 fF: make wireload of commit 69df14a (signoff sim of every bench at every corner with wire_cap at 0.30 fF, schematic and model)
+* 0.15 fF: the whole sign-off run of commit 492cc8f inside .ci/run on a fresh clone (CI=true, empty HOME), schematic and model, with the lane's rows from lane design runs of commit 0a0d02b, one a corner (signoff sim, schematic), because the lane's start was mended and its settling cut to 8 bits after that run; ctle_eye_all, added after both runs, is read from the same runs' ctle_eye figures at each corner
+* 0.30 fF: make wireload of commit 69df14a (signoff sim of every bench at every corner with wire_cap at 0.30 fF, schematic and model), with the lane's rows from signoff sim of the lane at every corner with wire_cap at 0.30 fF on commit 0a0d02b, after its settling cut to 8 bits
 
 .. list-table::
    :header-rows: 1
@@ -572,12 +572,12 @@ unit and as a fraction of that limit (positive when met).
    * - energy
      - pJ/bit
      - ≤ 2.5
-     - 0.6
+     - 0.5999
      - tt
      - +1.9
      - +76.0%
      - met
-     - 0.6054
+     - 0.6053
      - tt
      - +1.895
      - +75.8%
@@ -845,28 +845,28 @@ unit and as a fraction of that limit (positive when met).
    * - lane_pull_in_long
      - UI
      - ≥ 0.05
-     - 0.1005
-     - ss_hot
-     - +0.0505
-     - +101.0%
+     - 0.1024
+     - ss_cold
+     - +0.0524
+     - +104.8%
      - met
-     - 0.09136
+     - 0.08756
      - ss_hot
-     - +0.04136
-     - +82.7%
+     - +0.03756
+     - +75.1%
      - met
    * - lane_pull_in_short
      - UI
      - ≥ 0.05
-     - 0.05957
+     - 0.06246
      - ff_cold
-     - +0.00957
-     - +19.1%
+     - +0.01246
+     - +24.9%
      - met
-     - 0.0634
+     - 0.06102
      - ff_hot
-     - +0.0134
-     - +26.8%
+     - +0.01102
+     - +22.0%
      - met
    * - lock_cold_tt
      - us

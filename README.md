@@ -46,10 +46,13 @@ inside `.ci/run` on a fresh clone of commit 492cc8f (spec 32 of 37 items
 passed, faults 3 of 3). That run failed two lane rows of the short channel
 because the lane's start drifted before the data arrived (design failure 5.2),
 and the lane was mended afterwards. The lane's rows (PRBS7 errors and bits,
-pull-in and energy) therefore come from lane design runs of commit 69df14a,
+pull-in and energy) therefore come from lane design runs of commit 0a0d02b,
 one a corner (`signoff sim signoff/vaskor.toml lane --corner CORNER`,
-schematic). Between the two commits no circuit changed, and of the benches
-only the lane did, so the other benches' figures stand. The project row
+schematic), which also sends 8 settling bits in place of 32 (design failure
+5.3). Between the two commits no circuit changed, and of the benches only
+the lane changed what it measures (the ring bench's code was reorganised, and
+the whole run of commit 874e2b5 printed the same ring figures), so the other
+benches' figures stand. The project row
 ctle_eye_all was added after both runs, and its figures are the whole run's
 ctle_eye figures at each corner. A range gives the worst and best over the
 corners that the row names, and the margin is the worst figure's distance
@@ -59,7 +62,7 @@ corner where it falls.
 | Row | Limit | Result | Margin (worst corner) | Corners |
 |---|---|---|---|---|
 | PRBS7 errors, long / short channel, lane from the logic's codes | 0 | 0 of 127 bits / 0 of 127 | 0 bits (limit 0) | all five |
-| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.101 to 0.119 / 0.060 to 0.080 UI | +0.051 UI (+101%) at ss_hot / +0.010 UI (+19%) at ff_cold | all five |
+| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.102 to 0.126 / 0.062 to 0.074 UI | +0.052 UI (+105%) at ss_cold / +0.012 UI (+25%) at ff_cold | all five |
 | Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.600 pJ/bit | +1.900 pJ/bit (+76%) at tt | tt |
 | CTLE boost at 4.25 GHz, long mode | 11 dB or more | 12.82 to 16.43 dB | +1.82 dB (+17%) at ff_hot | all five (locked row at ss_hot, ss_cold) |
 | CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.69 to 0.81 dB | +1.19 dB (+59%) at ss_hot | ss_hot, ss_cold |
@@ -98,11 +101,11 @@ locked phase.
 
 | Corner | Band, DAC | Ring error | Table error | Pull-in long / short | Phase offset long / short | Energy |
 |---|---|---|---|---|---|---|
-| tt | 3, 82 | +491.2 ppm | +3.89 ppm | 0.112 / 0.070 UI | 0.023 / 0.023 UI | 0.600 pJ/bit |
-| ss_hot | 1, 113 | +728.3 ppm | -1.89 ppm | 0.101 / 0.071 UI | 0.016 / 0.023 UI | 0.553 pJ/bit |
-| ss_cold | 2, 188 | +689.9 ppm | -9.21 ppm | 0.106 / 0.070 UI | 0.019 / 0.025 UI | 0.545 pJ/bit |
-| ff_hot | 6, 153 | +614.5 ppm | -0.32 ppm | 0.102 / 0.080 UI | 0.010 / 0.010 UI | 0.674 pJ/bit |
-| ff_cold | 6, 156 | +926.9 ppm | -0.07 ppm | 0.119 / 0.060 UI | 0.022 / 0.028 UI | 0.656 pJ/bit |
+| tt | 3, 82 | +491.2 ppm | +3.89 ppm | 0.126 / 0.067 UI | 0.037 / 0.026 UI | 0.600 pJ/bit |
+| ss_hot | 1, 113 | +728.3 ppm | -1.89 ppm | 0.106 / 0.070 UI | 0.021 / 0.024 UI | 0.553 pJ/bit |
+| ss_cold | 2, 188 | +689.9 ppm | -9.21 ppm | 0.102 / 0.074 UI | 0.016 / 0.020 UI | 0.545 pJ/bit |
+| ff_hot | 6, 153 | +614.5 ppm | -0.32 ppm | 0.111 / 0.071 UI | 0.019 / 0.020 UI | 0.674 pJ/bit |
+| ff_cold | 6, 156 | +926.9 ppm | -0.07 ppm | 0.121 / 0.062 UI | 0.024 / 0.025 UI | 0.656 pJ/bit |
 
 The proportional path stays off until one UI before the pattern reaches the
 samplers, so sampling starts 0.085 to 0.097 UI from the model's lock on both
@@ -110,10 +113,14 @@ channels at every corner. The ring runs 490 to 930 ppm fast at the logic's
 codes while the table holds within 10 ppm. DN steps are 7 to 25% larger than
 UP steps, so in TRACK the mean proportional push slows the ring and the
 integral parks the code fast to make up for it; this is a reading of the loop,
-not tested on its own. The whole-receiver transient is 365 to 366 UI a corner
-(32 settling bits, 127 compared bits, 11 UI of the demultiplexers' latency and
-one word, for each channel), at 4.7 to 5.2 CPU seconds a UI under KLU on the
-2.0 GHz machine of this release.
+not tested on its own. The whole-receiver transient is 317 to 318 UI a corner
+(8 settling bits, 127 compared bits, 11 UI of the demultiplexers' latency and
+one word, for each channel). The five lane design runs shared the machine with
+each other and with three more lanes, and took 6.0 to 6.6 CPU seconds a UI
+under KLU on the 2.0 GHz machine of this release; in the whole run of commit
+874e2b5 (182-UI decks, CI on a fresh clone) the lane took 5.5 to 6.2, and in
+lane design runs with fewer runs beside them 4.7 to 5.2, so the CPU a UI
+depends on how busy the machine is.
 
 The figures of the model bench, per corner (model design runs of `make
 cases`, the run whose cases the logic bench reads; schematic and model; the
@@ -160,18 +167,20 @@ doc/plots/channel_loss.png. A transistor simulation is silent and short, so
 The rows below are open and stand on signoff/pending with their reasons: the
 flow's slack and routing (flow_setup, flow_hold, flow_route), the DAC's steps
 under mismatch (review_v5_mismatch) and the CPU budget of the whole run
-(cpu_budget).
+(cpu_budget, out of reach after three recorded attempts, "CPU budget of the
+whole run, attempts 1 to 3").
 
 ### Margins
 
 doc/margins.rst gives every row's worst figure and margin at the estimated
 wire load of 0.15 fF (the runs above) and with every wire load doubled to
-0.30 fF (`make wireload` of commit 69df14a, schematic and model), and the
+0.30 fF (`make wireload` of commit 69df14a, schematic and model, with the
+lane run again at 0.30 fF on commit 0a0d02b after its settling cut), and the
 mismatch and crossed-corner runs. With the wire loads doubled every row was
 still met at every corner. The largest losses were the sampler's resolution
 time (28.4 to 35.0 ps at ss_hot against 60 ps) and the cold lock at ff_hot
 (58.9 to 68.6 us against 100 us), and the short channel's pull-in kept at
-least 0.063 UI against 0.05.
+least 0.061 UI against 0.05.
 
 Under 32 seeds of threshold mismatch (8 mV for one fin over the square root
 of the fin count, design runs, schematic), the sampler's input offset is
