@@ -178,7 +178,10 @@ an extracted layout.
    same point whatever the Newton limit, solver or pivoting. The lane now
    sends 8 settling bits in place of 32, which takes 13% off its transient
    with the same bits and pull-in (the decks of commit 874e2b5 cut at the
-   shorter stop, then the lane design runs). The three attempts are recorded
+   shorter stop, then the lane design runs). The whole run of commit 6ce7ef7
+   still took 326 CPU minutes against 318 for 874e2b5, because the benches ran
+   slower that time (the unchanged ring and model benches took 11% and 21%
+   more). The three attempts are recorded
    one a file ("CPU budget of the whole run, attempts 1 to 3"), with the
    analysis that puts the whole run at about 285 CPU minutes at a 1 ps step,
    so cpu_budget stands on signoff/pending as out of reach with its best

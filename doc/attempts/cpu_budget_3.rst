@@ -71,7 +71,11 @@ fewer devices. Neither was found.
 
 Best figure
 -----------
-318 CPU minutes, the whole run of commit 874e2b5 with its faults. The
-settling cut takes about 20 CPU minutes off that; the whole run of the
-commit that carries it is the next figure, given in that release's closing
-note.
+318 CPU minutes, the whole run of commit 874e2b5 with its faults (CI on a
+fresh clone). The whole run of commit 6ce7ef7, which carries the settling
+cut, took 326 CPU minutes: its lane transients took 1923 to 2078 CPU s a
+corner for 317 UI (6.1 to 6.5 CPU s a UI) against 2003 to 2281 CPU s for
+365 UI in the run of 874e2b5, but the benches ran slower that time: the
+ring and model benches, which did not change, took 11% and 21% more. The
+CPU that a bench prints moves by that much from one whole run to the next
+on this machine.

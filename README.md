@@ -118,9 +118,10 @@ not tested on its own. The whole-receiver transient is 317 to 318 UI a corner
 one word, for each channel). The five lane design runs shared the machine with
 each other and with three more lanes, and took 6.0 to 6.6 CPU seconds a UI
 under KLU on the 2.0 GHz machine of this release; in the whole run of commit
-874e2b5 (182-UI decks, CI on a fresh clone) the lane took 5.5 to 6.2, and in
-lane design runs with fewer runs beside them 4.7 to 5.2, so the CPU a UI
-depends on how busy the machine is.
+874e2b5 (182-UI decks, CI on a fresh clone) the lane took 5.5 to 6.2, in that
+of commit 6ce7ef7 (158-UI decks) 6.1 to 6.5, and in lane design runs with
+fewer runs beside them 4.7 to 5.2, so the CPU a UI depends on how busy the
+machine is.
 
 The figures of the model bench, per corner (model design runs of `make
 cases`, the run whose cases the logic bench reads; schematic and model; the
