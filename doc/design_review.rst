@@ -185,10 +185,7 @@ figure of the whole run, it says so.
        whole run of commit 874e2b5 (CI on a fresh clone, 2.0 GHz machine)
        took 318 CPU minutes with its faults: the lane 216 (2432 to 2719 CPU
        s a corner, 182-UI decks), the ring 41, the model 38, the ring_updn
-       fault 10, the rest 14. The whole run of commit 6ce7ef7, with 158-UI
-       decks, took 326, because the benches ran slower that time (the
-       unchanged ring and model benches took 11% and 21% more). The budget is
-       not met, and cpu_budget stands on
+       fault 10, the rest 14. The budget is not met, and cpu_budget stands on
        signoff/pending as out of reach after three recorded attempts ("CPU
        budget of the whole run, attempts 1 to 3"). The model bench, at 421 to
        519 CPU seconds a corner there, misses its 6-minute budget (design

@@ -173,15 +173,12 @@ an extracted layout.
    trapezoidal integration moved the locked phase by 0.011 UI and was not
    kept. The lane therefore keeps its 1 ps step.
    A 2 ps step with a Newton limit of 100 then stopped the whole long-channel
-   decks at 4.07 ns (tt) and 0.33 ns (ff_cold), and ten other solver settings
-   at 2 ps stopped the ff_cold deck at 54 to 625 ps, seven of them at the
-   same point whatever the Newton limit, solver or pivoting. The lane now
-   sends 8 settling bits in place of 32, which takes 13% off its transient
-   with the same bits and pull-in (the decks of commit 874e2b5 cut at the
-   shorter stop, then the lane design runs). The whole run of commit 6ce7ef7
-   still took 326 CPU minutes against 318 for 874e2b5, because the benches ran
-   slower that time (the unchanged ring and model benches took 11% and 21%
-   more). The three attempts are recorded
+   decks at 4.07 ns (tt) and 0.33 ns (ff_cold), and eleven other solver
+   settings at 2 ps stopped the ff_cold deck at 54 to 625 ps, seven of them
+   at the same point whatever the Newton limit, solver or pivoting. The lane
+   now sends 8 settling bits in place of 32, which takes 13% off its UIs with
+   the same bits and pull-in (the decks of commit 874e2b5 cut at the shorter
+   stop, then the lane design runs). The three attempts are recorded
    one a file ("CPU budget of the whole run, attempts 1 to 3"), with the
    analysis that puts the whole run at about 285 CPU minutes at a 1 ps step,
    so cpu_budget stands on signoff/pending as out of reach with its best
@@ -231,8 +228,10 @@ an extracted layout.
    an estimated 3.8 LSB one sigma.
    The mend, not yet made, is a unary upper segment with many more fins a
    unit, which costs pbias and switch capacitance that the settling and
-   glitch figures must then hold. It stands on signoff/pending with these
-   figures.
+   glitch figures must then hold. The ring bench's DAC start (pbias at
+   0.55 V) and its segment times (vring settling in about 130 ps) fit the
+   present DAC only, and must be measured again with the mended one. It
+   stands on signoff/pending with these figures.
 
 7. Model
 --------

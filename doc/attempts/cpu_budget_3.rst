@@ -19,8 +19,9 @@ bench's deck; schematic; one ngspice thread a run).
 - **Other solver settings at 2 ps**, on the ff_cold long-channel deck, each
   run to 3 ns: Sparse in place of KLU, gear integration, xmu 0.4, reltol
   1e-4, gmin 1e-10, a Newton limit of 500, abstol 1e-9 with vntol 1e-5,
-  rshunt 1e7, and KLU with pivtol 1e-30 and pivrel 1e-6 or pivrel 0.1.
-  Every one stopped, at 54 to 625 ps. Seven of them stopped at the same
+  rshunt 1e7, KLU with pivtol 1e-30 and pivrel 1e-6 or pivrel 0.1, and
+  Sparse with pivtol 1e-30 and pivrel 1e-6. Every one of the eleven
+  stopped, at 54 to 625 ps. Seven of them stopped at the same
   point, 334.07 ps, whatever the Newton limit, solver or pivoting. Just
   before the stop, the solver reported a singular matrix at a
   device-internal node (the thermal node of a FinFET in a divider latch,
@@ -77,5 +78,6 @@ cut, took 326 CPU minutes: its lane transients took 1923 to 2078 CPU s a
 corner for 317 UI (6.1 to 6.5 CPU s a UI) against 2003 to 2281 CPU s for
 365 UI in the run of 874e2b5, but the benches ran slower that time: the
 ring and model benches, which did not change, took 11% and 21% more. The
-CPU that a bench prints moves by that much from one whole run to the next
-on this machine.
+whole run of commit ad4d35d, with the same decks, took 336 CPU minutes, its
+ring bench 12% more than in the run of 6ce7ef7. The CPU that a bench prints
+moves by that much from one whole run to the next on this machine.
