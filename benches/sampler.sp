@@ -1,17 +1,57 @@
-Vaskor sampler resolution time for 20 mVppd at the LA output level
+Vaskor sampler resolution time for 20 mVppd at the LA output common mode
 * ==============================================================================
-* sampler.sp   Sampler resolution time, both input polarities
+* sampler.sp   Sampler resolution time at the LA's common mode
 * ==============================================================================
+.include circuits/ctle.sp
+.include circuits/la.sp
+
 .param per      = 235.3p
-.param vcm      = {vdd-0.15}
-.param rsource  = {170*res_scale}
+.param rsource  = {230*res_scale}     $ LA output resistance at rest, tt
 .param step     = 20m
 .param tswitch  = {60p+0.75*per+40p}     $ middle of the reset phase at the sampler
 
-* ------------------------------------------------------------------------------
-* Supplies
-* ------------------------------------------------------------------------------
+* The deck is read twice. The first pass holds the front end alone for its
+* operating point, and the control section then sets vcm to the LA's output
+* common mode and reloads the deck with the sampler bench in its place.
+.param front_end = 1
+.param vcm       = 0
+
 vsupply vdd 0 {vdd}
+
+.if (front_end == 1)
+
+* ------------------------------------------------------------------------------
+* Front end at rest, long mode
+* ------------------------------------------------------------------------------
+* With no driver the pads sit at vtt, as behind the lane's coupling capacitors.
+vtermin vtt   0 {vdd}
+venable en    0 {vdd}
+vlong   long  0 {vdd}
+ibias   vdd   ibias_node dc 50u
+
+xterm   padp padn vtt 0 rx_term
+xbias   ibias_node en nbias_ctle nbias_la nref vdd 0 bias
+xctle   padp padn ctlep ctlen long nbias_ctle vdd 0 ctle
+xla     ctlep ctlen lap lan nbias_la vdd 0 la
+
+* Alexander detector's samplers, two in reset and two evaluating
+xsd0    lap lan 0   sd0p sd0n vdd 0 sampler
+xse0    lap lan 0   se0p se0n vdd 0 sampler
+xsd1    lap lan vdd sd1p sd1n vdd 0 sampler
+xse1    lap lan vdd se1p se1n vdd 0 sampler
+
+cw_padp       padp       0 {wire_cap}
+cw_padn       padn       0 {wire_cap}
+cw_ctlep      ctlep      0 {wire_cap}
+cw_ctlen      ctlen      0 {wire_cap}
+cw_lap        lap        0 {wire_cap}
+cw_lan        lan        0 {wire_cap}
+cw_ibias_node ibias_node 0 {wire_cap}
+cw_nbias_ctle nbias_ctle 0 {wire_cap}
+cw_nbias_la   nbias_la   0 {wire_cap}
+cw_nref       nref       0 {wire_cap}
+
+.else
 
 * ------------------------------------------------------------------------------
 * Clock pair at ring swing, each through its own clk_buf
@@ -30,7 +70,7 @@ xbufb   ringbr clkb vdd 0 clk_buf
 .ic v(clk)=0 v(clkb)={vdd}
 
 * ------------------------------------------------------------------------------
-* Differential input, LA output level and resistance
+* Differential input at the LA's common mode and output resistance
 * ------------------------------------------------------------------------------
 * Polarity alternates every clock so that each edge flips the decision.
 vdiff   diff 0 pulse({step/2} {-step/2} {tswitch} 10p 10p {per-10p} {2*per})
@@ -76,8 +116,10 @@ cw_outp    outp    0 {wire_cap}
 cw_outn    outn    0 {wire_cap}
 cw_retimed retimed 0 {wire_cap}
 
+.endif
+
 * ------------------------------------------------------------------------------
-* Resolution time at edge 8 (positive input) and edge 9 (negative input)
+* LA common mode, then resolution time at edge 8 (positive) and 9 (negative)
 * ------------------------------------------------------------------------------
 * The clk_buf coupling settles over the first eight edges. A wrong decision
 * leaves outp unchanged until a later edge, so it reads as a resolution time
@@ -86,9 +128,28 @@ cw_retimed retimed 0 {wire_cap}
 .csparam period = {per}
 .tran 0.5p {60p+10*per} 0 0.5p
 .control
+op
+let la_common = (v(lap) + v(lan))/2
+let la_split = (v(lap) - v(lan))*1e3
+let la_drop = supply - la_common
+echo "LA outputs $&la_split mV apart at rest, common mode $&la_drop V below vdd"
+echo "la_common_mode_v = $&la_common"
+set la_level = "$&la_common"
+alterparam vcm = $la_level
+alterparam front_end = 0
+reset
+
 run
 let half = supply/2
 let index = vector(length(time))
+
+* A source left at the placeholder vcm would still give a figure, so one
+* that misses the measured level prints an error, which voids the run.
+let applied = (v(srcp)[0] + v(srcn)[0])/2
+let moved = abs(applied - $la_level)*1e3
+if moved gt 0.1
+  echo "Error: the input common mode is $&applied V, not the LA's $la_level V"
+end
 
 * first crossing after each window opens, linearly interpolated
 let opened = time gt (60p + 8*period - 20p)

@@ -24,8 +24,7 @@ RING_PERIOD    = 235.3e-12
 RING_SWING     = 0.45
 RING_EDGE      = 20e-12
 RING_DROP      = 20e-12
-COMMON_DROP    = 0.15
-SOURCE_OHMS    = 170
+SOURCE_OHMS    = 230             # LA output resistance at rest, tt
 REFERENCE_V    = 20e-3
 REPLAY_LEAD    = 10e-12
 REPLAY_ERROR   = 2e-3
@@ -55,6 +54,16 @@ CLOCK_LOADS = [
 
 
 # ------------------------------------------------------------------------------
+# LA output common mode
+# ------------------------------------------------------------------------------
+def la_common_mode(env):
+    try:
+        return frontend.la_common_mode(env["header"], env["netlist"], env["folder"], env["vdd"])
+    except (spice.SpiceError, frontend.FrontEndError) as error:
+        raise bench.BenchError(f"front-end operating point failed: {error}") from None
+
+
+# ------------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------------
 def ring_sources():
@@ -66,12 +75,13 @@ def ring_sources():
     return [f"vring  ringi  0 PWL({ring})", f"vringb ringib 0 PWL({ringb})"]
 
 
-def sampler_lines(suffix, level, cell):
-    """Input level through the source resistance, the sampler with its
-    retiming latch, and the two spare samplers on the same input."""
+def sampler_lines(suffix, level, cell, common):
+    """Input level about the common mode through the source resistance, the
+    sampler with its retiming latch, and the two spare samplers on the same
+    input."""
     lines = [
-        f"vsrcp_{suffix} srcp_{suffix} 0 {{vdd-{COMMON_DROP}{level / 2:+.9e}}}",
-        f"vsrcn_{suffix} srcn_{suffix} 0 {{vdd-{COMMON_DROP}{-level / 2:+.9e}}}",
+        f"vsrcp_{suffix} srcp_{suffix} 0 {common + level / 2:.9e}",
+        f"vsrcn_{suffix} srcn_{suffix} 0 {common - level / 2:.9e}",
         f"rsrcp_{suffix} srcp_{suffix} inp_{suffix} {{{SOURCE_OHMS}*res_scale}}",
         f"rsrcn_{suffix} srcn_{suffix} inn_{suffix} {{{SOURCE_OHMS}*res_scale}}",
         f"xdut_{suffix} inp_{suffix} inn_{suffix} clk outp_{suffix} outn_{suffix} vdd 0 {cell}",
@@ -115,7 +125,7 @@ def control_lines(stop, saves, raw):
 # ------------------------------------------------------------------------------
 # Reference clock
 # ------------------------------------------------------------------------------
-def reference_deck(header, netlist, raw):
+def reference_deck(header, netlist, common, raw):
     """The resolution bench's circuit with an unseeded sampler, up to one edge.
     Every node is saved, for the operating point of the seeded decks."""
     lines = ["vaskor sampler clock with the lane load", f".include {header}",
@@ -125,7 +135,7 @@ def reference_deck(header, netlist, raw):
         "xbuf    ringr  clk  vdd 0 clk_buf",
         "xbufb   ringbr clkb vdd 0 clk_buf",
     ]
-    lines += sampler_lines("ref", REFERENCE_V, "sampler") + CLOCK_LOADS
+    lines += sampler_lines("ref", REFERENCE_V, "sampler", common) + CLOCK_LOADS
     lines += [f"cw_{net} {net} 0 {{wire_cap}}" for net in ("ringr", "ringbr", "clk", "clkb")]
 
     # At their operating point the clk_buf outputs sit at the trip point, where
@@ -186,14 +196,14 @@ def seed_nodeset(waves, seeds):
 # ------------------------------------------------------------------------------
 # Seeded samplers
 # ------------------------------------------------------------------------------
-def seeded_deck(header, netlist, copies, replay, levels, raw, nodeset=()):
+def seeded_deck(header, netlist, copies, replay, levels, common, raw, nodeset=()):
     """Every seed at its own level on the replayed clocks, and the vectors saved."""
     lines = ["vaskor sampler offset over seeds", f".include {header}", f".include {netlist}",
              "", "vsupply vdd 0 {vdd}"] + replay
     saves = ["v(clk)"]
     for seed, level in levels.items():
         lines += ["", f"* seed {seed} at {level * 1e3:+.6f} mV"] + copies[seed].splitlines()
-        lines += sampler_lines(seed, level, f"sampler_seed{seed}")
+        lines += sampler_lines(seed, level, f"sampler_seed{seed}", common)
         saves += [f"v(outp_{seed})", f"v(outn_{seed})", f"v(xdut_{seed}.setb)",
                   f"v(xdut_{seed}.resetb)"]
     lines += ["", held_decisions(levels)] + list(nodeset)
@@ -203,11 +213,12 @@ def seeded_deck(header, netlist, copies, replay, levels, raw, nodeset=()):
 class Runner:
     """decide() for offset.bisect, one transient of every seed at its level."""
 
-    def __init__(self, env, copies, replay, nodeset):
+    def __init__(self, env, copies, replay, nodeset, common):
         self.env = env
         self.copies = copies
         self.replay = replay
         self.nodeset = nodeset
+        self.common = common
         self.count = 0
         self.reads = 0
         self.unresolved = 0
@@ -217,7 +228,8 @@ class Runner:
         self.count += 1
         levels = {seed: asked.get(seed, 0.0) for seed in self.copies}
         text, saves = seeded_deck(self.env["header"], self.env["netlist"], self.copies,
-                                  self.replay, levels, f"{name}.raw", self.nodeset)
+                                  self.replay, levels, self.common, f"{name}.raw",
+                                  self.nodeset)
         try:
             spice.run(text, self.env["folder"], name)
             waves = frontend.read_transient(self.env["folder"], name, STOP, saves)
@@ -245,8 +257,16 @@ class Runner:
 def main():
     env = bench.environment("sampler_mc")
 
+    # input common mode
+    common, split = la_common_mode(env)
+    print(f"every sampler input sits at the LA's output common mode, "
+          f"{(env['vdd'] - common) * 1e3:.1f} mV below vdd, from one operating point of rx_term, "
+          f"bias, CTLE, LA and four samplers with the pads at rest (outputs {split * 1e3:+.4f} mV "
+          f"apart)")
+    bench.figure("la_common_mode_v", common)
+
     # reference clock
-    text = reference_deck(env["header"], env["netlist"], "reference.raw")
+    text = reference_deck(env["header"], env["netlist"], common, "reference.raw")
     try:
         spice.run(text, env["folder"], "reference")
         reference = frontend.read_transient(env["folder"], "reference", REFERENCE_STOP,
@@ -266,7 +286,7 @@ def main():
           f"path are unseeded")
 
     # bisection
-    runner = Runner(env, copies, replay, seed_nodeset(reference, SEEDS))
+    runner = Runner(env, copies, replay, seed_nodeset(reference, SEEDS), common)
     offsets, resolution = offset.bisect(runner, SEEDS, *BRACKET, STEPS)
     mean, sigma, worst, worst_offset = offset.summary(offsets)
 
@@ -278,8 +298,6 @@ def main():
           f"{runner.reads} reads with setb and resetb not yet split by vdd/2")
     print(f"offset_mean_mv = {mean * 1e3:.4g}")
     print(f"worst seed {worst} at {worst_offset * 1e3:+.3f} mV")
-    print(f"model's assumed sigma {frontend.offset_sigma(env['netlist']) * 1e3:.2f} mV "
-          f"(input pair only)")
     print(f"offset_sigma_mv = {sigma * 1e3:.4g}", flush=True)
 
 

@@ -10,10 +10,11 @@ Vaskor design review
 
 The plan was reviewed before design by reading and arithmetic only. A second
 review of the plan added five cases (S1 to S5), and a review of the first lane
-against the plan added five more (V1 to V5). The table below lists every
-finding in the project's terms, with its severity, the fix, and the test or
-run that covers it. Where that test needs a part that is not built yet, the
-part is named, and the item stands on signoff/pending.
+against the plan added five more (V1 to V5). A review of the trained lane
+added six (W1 to W6). The table below lists every finding in the project's
+terms, with its severity, the fix, and the test or run that covers it. Where
+that test needs a part that is not built yet, the part is named, and the item
+stands on signoff/pending.
 
 The runs named below are design runs (``signoff sim signoff/vaskor.toml
 BENCH``) of the release that built the model and the logic, on the schematic
@@ -21,7 +22,8 @@ or on the model built from it: the model bench at all five corners at once
 (the run that wrote tests/cases/), the logic bench on those cases, the
 ctle_eye bench at each corner, and the lane bench at tt. The whole sign-off
 run of each release judges the same rows again; where this table gives a
-figure of the whole run, it says so.
+figure of the whole run, it says so. The rows W3 and W4 give design runs
+of the release that took the logic through the flow.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +236,66 @@ figure of the whole run, it says so.
        most, but DAC steps at the carries of -10.7 to +15.0 counts, with 12 to 15 seeds
        stepping backwards at 127 to 128 (design failure 6.7). The DAC is not
        mended, and review_v5_mismatch stands on signoff/pending.
+   * - W1
+     - The lane compared after 8 settling bits, where the specification
+       states 32, and an earlier fix had allowed the cut to save CPU.
+     - serious
+     - 32 settling bits before the 127 compared ones, at every corner.
+     - Not built in this release: the lane still sends 8 settling bits, and
+       review_w1_settling stands on signoff/pending until the lane bench
+       prints 32 settling bits at every corner.
+   * - W2
+     - The short channel starts 0.1 UI late, the way a fast ring drifts, so
+       drift alone (an estimated 0.058 to 0.109 UI over the compared bits)
+       could meet its pull-in row with a dead proportional path.
+     - serious
+     - Each channel starts 0.1 UI from lock on the side that the ring's
+       measured drift opposes, and the lane prints the side and the drift.
+     - Not built in this release: review_w2_start_side stands on
+       signoff/pending until lane_pull_in_long and lane_pull_in_short are
+       judged from the side that the drift opposes, with the side printed.
+   * - W3
+     - The sampler benches drove the sampler at vdd - 0.15 V, above the LA's
+       output common mode.
+     - moderate
+     - The sampler and sampler_mc benches, and the model's aperture deck,
+       take the common mode from an operating point of the front end (pads
+       at rest, rx_term, bias, CTLE, LA and four samplers) at the corner,
+       and drive the sampler there through 230 ohm, the LA's output
+       resistance at rest at tt.
+     - sampler_resolve and sampler_offset, each printing
+       ``la_common_mode_v``. Design runs of this release (schematic): the LA
+       sits 0.193 to 0.196 V below vdd at the slow corners and 0.177 V at tt.
+       sampler_resolve 28.26 ps at ss_hot and 25.02 ps at ss_cold (28.37
+       and 25.06 ps at vdd - 0.15 V), sampler_offset 6.742 mV at tt
+       (7.157 mV before).
+   * - W4
+     - The model assumed 4.0 mV of sampler offset from the input pair, left
+       it out of its rates, and the sampler_mc bench measured 7.16 mV.
+     - minor
+     - The model takes the whole sampler's measured sigma as a stated
+       assumption that names its run, and folds it into every rate at the
+       sampler node with the noise (root sum of squares, the rate averaged
+       over dice).
+     - The model bench's printed assumptions and rates. Model design runs of
+       this release (``make cases``, five corners): jtol moved by -0.023 to
+       +0.023 UIpp, of which the offset alone accounts for 0 to -0.012 UIpp
+       and the integral path's extra word for the rest.
+   * - W5
+     - The DAC steps backwards at its 127 to 128 carry under mismatch, and
+       the model can't take a table that is not monotonic.
+     - serious
+     - A DAC that is monotonic by construction, every step positive at every
+       seed, and the model and logic bench running the worst seeds' tables.
+     - Not built in this release: review_v5_mismatch and
+       ring_dac_step_carries stand on signoff/pending.
+   * - W6
+     - The lane costs 5 to 7 CPU seconds a UI, and a 2 ps step stops in a
+       sampler's sub-femtofarad nodes at ff_cold.
+     - serious
+     - The sampler's small nodes made visible to step control, the
+       demultiplexers at about half their FinFETs, 900 FinFETs or fewer in
+       the receiver, and a 2 ps step where bits and phase match a 1 ps run.
+     - Not built in this release: cpu_budget stands on signoff/pending. Each
+       command bench prints its CPU seconds, and the closing note gives each
+       bench's total from the whole run.

@@ -419,3 +419,29 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    five corners and writes them, and they are committed with the generator
    named in each file. The same CI run also stopped the model bench at
    ss_cold (design failure 7.13).
+
+9.5 Integral add over the word_clk period at ck_hw = 0.54 ns
+   A trial of the stock flow on the logic of the previous release (routed,
+   OpenSTA at the slow Liberty corner with a 5% derate) missed setup by
+   97.7 ps on word_clk, from the CTRL shift register through the shifted
+   vote, the 16-bit add and the saturation into the accumulator. With the
+   shifted vote registered alone, synthesis still left -53 ps. The step is
+   now registered, and the add selects the high byte, its increment or its
+   decrement by the carry out of a carry-select low byte, so saturation needs
+   only that carry and the high byte. The integral path is one word longer
+   (7 words, 112 UI), and the model takes the new figure.
+
+9.6 Divider output used as data on ck_hw
+   The same trial missed ck_hw setup by 36.1 ps into the deserialiser's first
+   half-word flops, whose enables came from the word_clk divider flop. That
+   flop drove 18 data loads beside the clock tree, with a 222 ps slew. A
+   separate phase flop, reset to the opposite value so that synthesis can't
+   merge it with the divider, now drives the enables, and the word_clk net
+   carries clock pins only.
+
+9.7 FREQ step within picoseconds of the word_clk period
+   A scratch synthesis on the slow Liberty with ideal clocks and the 5%
+   derate left -3.8 ps on the FREQ step's product and -14.2 ps on its target
+   code. The product is split by gain nibble into two registered halves, and
+   the target code and the room to each bracketing code are registered, so a
+   FREQ code loads one word_clk edge later than before.

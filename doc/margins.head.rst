@@ -50,15 +50,17 @@ runs (``signoff sim``, schematic).
      - +15.12 (seed 18)
      - 174
 
-The model assumes 4.0 mV, from the input pair alone (8 mV over the square
-root of 8 fins, two devices). With only the input pair seeded, the same 32
-seeds gave 5.03 mV, so these draws run about 25% high for the pair, and the
-other devices of the sampler add about 5.1 mV in quadrature. The whole
-sampler's sigma is therefore nearer 6.5 mV than 4.0 mV, an estimate from
-these two runs. The model's rates leave the offset out and say so beside each
-rate. At a sampler input of about ±300 mV an offset of 7 mV moves a decision
-by well under 0.01 UI, so the lane's margins do not rest on it. With 32 seeds the
-90% interval of the tt sigma is about 5.9 to 9.1 mV.
+These runs drove the sampler at vdd - 0.15 V through 170 ohm. The bench now
+takes the LA's output common mode from an operating point of the front end
+at the corner (0.5228 V at tt) and a 230 ohm source, and gave 6.742 mV at tt
+with a mean of +2.05 mV (design run ``signoff sim signoff/vaskor.toml
+sampler_mc --corner tt``, schematic). The model takes that figure and folds
+it into every rate at the sampler node with the noise. The input pair alone
+(8 mV over the square root of 8 fins, two devices) would give 4.0 mV, which
+the model assumed before. At a sampler input of about ±300 mV an offset of
+7 mV moves a decision by well under 0.01 UI, so the lane's margins do not
+rest on it. With 32 seeds the 90% interval of the tt sigma is about 5.6 to
+8.5 mV.
 
 1.2 Ring reference, DAC and bias mirrors
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -12,11 +12,11 @@ module vaskor_prbs_checker (
 
     localparam logic [4:0] LOSS_ERRORS = 5'd8;
 
-    logic [6:0] history;
-    logic [6:0] pattern;
-    logic       previous_clean;
-    logic [4:0] word_errors;
-    logic       word_checked;
+    logic [6:0]  history;
+    logic [15:0] expected;
+    logic        previous_clean;
+    logic [4:0]  word_errors;
+    logic        word_checked;
 
     // -------------------------------------------------------------------------
     // Predictions
@@ -24,23 +24,29 @@ module vaskor_prbs_checker (
     // Bit 0 of each stream is the oldest, and bits 0 to 6 are the last seven
     // bits of the previous word. Each bit is b(n) = b(n-6) xor b(n-7).
     wire [22:0] received;
-    wire [22:0] expected;
+    wire [22:0] following;
     wire [15:0] clean;
     wire [15:0] errors;
     wire [4:0]  error_bits;
     wire [8:0]  error_sum;
 
-    assign received      = {data_word, history};
-    assign expected[6:0] = pattern;
-    assign errors        = data_word ^ expected[22:7];
+    assign received = {data_word, history};
+    assign errors   = data_word ^ expected;
 
     for (genvar i = 0; i < 16; i++) begin : predictions
-        assign expected[i+7] = expected[i+1] ^ expected[i];
-
         // Seven zeros never occur in PRBS7, and they would pass every
         // prediction, so they count as a miss while hunting.
         assign clean[i] = received[i+7] == (received[i+1] ^ received[i])
                           && received[i +: 7] != 7'd0;
+    end
+
+    // The whole expected word is registered a word ahead, from the last seven
+    // bits of this word as received (at sync) or as expected (in sync), so
+    // that the compare and the error count start from a register.
+    assign following[6:0] = in_sync ? expected[15:9] : received[22:16];
+
+    for (genvar i = 0; i < 16; i++) begin : successors
+        assign following[i+7] = following[i+1] ^ following[i];
     end
 
     vaskor_ones_count error_ones (.bits(errors), .count(error_bits));
@@ -55,20 +61,18 @@ module vaskor_prbs_checker (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history        <= '0;
-            pattern        <= '0;
+            expected       <= '0;
             previous_clean <= 1'b0;
             in_sync        <= 1'b0;
         end else begin
-            history <= received[22:16];
+            history  <= received[22:16];
+            expected <= following[22:7];
             if (!in_sync) begin
                 previous_clean <= &clean;
-                if (&clean && previous_clean) begin
+                if (&clean && previous_clean)
                     in_sync <= 1'b1;
-                    pattern <= received[22:16];
-                end
             end else begin
                 previous_clean <= 1'b0;
-                pattern        <= expected[22:16];
                 if (word_checked && word_errors >= LOSS_ERRORS)
                     in_sync <= 1'b0;
             end

@@ -81,10 +81,15 @@ module vaskor_sequencer (
     logic        error_fast;
     logic [13:0] error_magnitude;
     logic [8:0]  step_error;
-    logic [16:0] step_product;
+    logic [12:0] step_high;
+    logic [12:0] step_low;
     logic [7:0]  freq_step;
+    logic [8:0]  room_down;
+    logic [8:0]  room_up;
+    logic [7:0]  freq_code;
     logic        freq_seed;
-    logic        freq_rounding;
+    logic        freq_scaled;
+    logic        freq_stepped;
     logic        freq_apply;
 
     // Next values
@@ -122,12 +127,15 @@ module vaskor_sequencer (
     // -------------------------------------------------------------------------
     // FREQ step
     // -------------------------------------------------------------------------
-    // The step is error * FREQ_GAIN / 256, rounded, kept within 1 to 255, and
-    // formed over two cycles after the window result.
-    logic [8:0] step_rounded;
-    logic [7:0] step_limited;
+    // The step is error * FREQ_GAIN / 256, rounded, kept within 1 to 255. The
+    // product is split by gain nibble, with the rounding half in the low part,
+    // and summed in the next cycle, so no cycle holds a whole multiplier.
+    logic [16:0] step_product;
+    logic [8:0]  step_rounded;
+    logic [7:0]  step_limited;
 
-    assign step_rounded = step_product[16:8] + {8'd0, step_product[7]};
+    assign step_product = {step_high, 4'd0} + {4'd0, step_low};
+    assign step_rounded = step_product[16:8];
     assign step_limited = (step_rounded == 9'd0)   ? 8'd1
                         : (step_rounded > 9'd255) ? 8'd255
                         : step_rounded[7:0];
@@ -137,20 +145,25 @@ module vaskor_sequencer (
     // -------------------------------------------------------------------------
     // The step is held inside the codes already bracketed, so a step that
     // overshoots across a large DAC step closes onto adjacent codes instead of
-    // swinging around them.
+    // swinging around them. The room to each bracket is registered a cycle
+    // ahead, so the bound is a compare beside the add and not after it.
     logic [8:0] code_down;
     logic [8:0] code_up;
     logic [7:0] target_down;
     logic [7:0] target_up;
+    logic       past_slow;
+    logic       past_fast;
     logic [7:0] freq_target;
 
     assign code_down   = {1'b0, dac} - {1'b0, freq_step};
     assign code_up     = {1'b0, dac} + {1'b0, freq_step};
     assign target_down = code_down[8] ? 8'd0 : code_down[7:0];
     assign target_up   = code_up[8] ? 8'd255 : code_up[7:0];
+    assign past_slow   = $signed({1'b0, freq_step}) >= $signed(room_down);
+    assign past_fast   = $signed({1'b0, freq_step}) >= $signed(room_up);
     assign freq_target = error_fast
-        ? ((slow_seen && target_down <= slow_point) ? slow_point + 8'd1 : target_down)
-        : ((fast_seen && target_up >= fast_point)   ? fast_point - 8'd1 : target_up);
+        ? ((slow_seen && past_slow) ? slow_point + 8'd1 : target_down)
+        : ((fast_seen && past_fast) ? fast_point - 8'd1 : target_up);
 
     // -------------------------------------------------------------------------
     // Adjacent codes of opposite sign
@@ -319,7 +332,7 @@ module vaskor_sequencer (
                     end
                 end else if (freq_apply) begin
                     code_load_next = 1'b1;
-                    load_code_next = freq_target;
+                    load_code_next = freq_code;
                     restart_next   = 1'b1;
                 end
             end
@@ -403,7 +416,8 @@ module vaskor_sequencer (
     // -------------------------------------------------------------------------
     // Code loads and window restarts leave one cycle after the decision, so a
     // window result that lands in either cycle belongs to the old codes and is
-    // dropped.
+    // dropped. A FREQ step passes three registers after the decision (partial
+    // products, step, target code) before its load.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= RESET;
@@ -431,7 +445,8 @@ module vaskor_sequencer (
             below_fast     <= 1'b0;
             measured       <= 1'b0;
             freq_seed      <= 1'b0;
-            freq_rounding  <= 1'b0;
+            freq_scaled    <= 1'b0;
+            freq_stepped   <= 1'b0;
             freq_apply     <= 1'b0;
         end else begin
             state          <= state_next;
@@ -460,8 +475,9 @@ module vaskor_sequencer (
             below_fast     <= {1'b0, dac} + 9'd1 == {1'b0, fast_point};
             measured       <= window_done && !restart_next && !window_restart;
             freq_seed      <= freq_seed_next;
-            freq_rounding  <= freq_start_next;
-            freq_apply     <= freq_rounding;
+            freq_scaled    <= freq_start_next;
+            freq_stepped   <= freq_scaled;
+            freq_apply     <= freq_stepped;
         end
     end
 
@@ -473,8 +489,12 @@ module vaskor_sequencer (
             error_fast      <= 1'b0;
             error_magnitude <= '0;
             step_error      <= '0;
-            step_product    <= '0;
+            step_high       <= '0;
+            step_low        <= '0;
             freq_step       <= '0;
+            room_down       <= '0;
+            room_up         <= '0;
+            freq_code       <= '0;
         end else begin
             if (freq_seed_next) begin
                 error_fast      <= chosen_fast;
@@ -487,8 +507,12 @@ module vaskor_sequencer (
                 step_error      <= (count_magnitude > 14'(STEP_ERROR_LIMIT))
                                    ? STEP_ERROR_LIMIT : count_magnitude[8:0];
             end
-            step_product <= step_error * FREQ_GAIN;
-            freq_step    <= step_limited;
+            step_high <= step_error * FREQ_GAIN[7:4];
+            step_low  <= step_error * FREQ_GAIN[3:0] + 13'd128;
+            freq_step <= step_limited;
+            room_down <= {1'b0, dac} - {1'b0, slow_point};
+            room_up   <= {1'b0, fast_point} - {1'b0, dac};
+            freq_code <= freq_target;
         end
     end
 

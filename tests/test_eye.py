@@ -238,6 +238,34 @@ def test_statistical_eye_is_zero_when_noise_closes_it():
     assert eye.statistical_eye(table, bits, 0.005) == (0.0, 0.0)
 
 
+@pytest.mark.parametrize("noise, offset, sigma", [(3e-3, 4e-3, 5e-3), (4e-3, 3e-3, 5e-3),
+                                                  (2e-3, 0.0, 2e-3)])
+def test_combined_sigma_is_the_root_sum_of_squares(noise, offset, sigma):
+    assert eye.combined_sigma(noise, offset) == pytest.approx(sigma, rel=1e-12)
+
+
+@pytest.mark.parametrize("margin", [5e-3, 20e-3, 40e-3])
+def test_combined_sigma_gives_the_rate_averaged_over_dice(margin):
+    noise, offset = 4e-3, 6.742e-3
+    nodes, weights = numpy.polynomial.hermite_e.hermegauss(80)
+    weights = weights / weights.sum()
+    level = numpy.array([margin])
+    over_dice = sum(weight * eye.error_rate(level, [1], node * offset, noise)
+                    for node, weight in zip(nodes, weights))
+    combined = eye.error_rate(level, [1], 0.0, eye.combined_sigma(noise, offset))
+    assert combined == pytest.approx(over_dice, rel=1e-6)
+    assert combined > eye.error_rate(level, [1], 0.0, noise)
+
+
+@pytest.mark.parametrize("noise, offset, message", [
+    (0.0, 1e-3, "noise_v"), (-1e-3, 1e-3, "noise_v"), ("x", 1e-3, "noise_v"),
+    (1e-3, -1e-3, "offset_sigma_v"), (1e-3, math.nan, "offset_sigma_v"),
+    (1e-3, None, "offset_sigma_v"), (1e-3, "6.7 mV", "offset_sigma_v")])
+def test_combined_sigma_refuses_garbled_input(noise, offset, message):
+    with pytest.raises(eye.EyeError, match=message):
+        eye.combined_sigma(noise, offset)
+
+
 def test_error_rate_of_one_level():
     assert eye.error_rate(numpy.array([0.01]), [1], 0.0, 0.01) == pytest.approx(special.ndtr(-1))
     assert eye.error_rate(numpy.array([0.01]), [0], 0.0, 0.01) == pytest.approx(special.ndtr(1))

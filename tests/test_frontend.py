@@ -181,7 +181,7 @@ def test_operating_point_sets_every_node_voltage_and_nothing_else():
 
 def test_aperture_deck_steps_each_sampler_once_at_its_time():
     deck, stop, source_edge, saves = frontend.aperture_deck(
-        "header.spice", "cells.spice", {"rise": 20e-12, "fall": 30e-12}, "run.raw")
+        "header.spice", "cells.spice", {"rise": 20e-12, "fall": 30e-12}, "run.raw", 0.5228)
     assert stop == pytest.approx(source_edge + frontend.RING_PERIOD / 2)
     assert "save all" in deck and ".nodeset" not in deck
     half_ramp = frontend.APERTURE_EDGE / 0.8 / 2
@@ -194,9 +194,23 @@ def test_aperture_deck_steps_each_sampler_once_at_its_time():
                                            source_edge + step + half_ramp], abs=1e-16)
         assert levels == pytest.approx([-sign * 0.075, -sign * 0.075, sign * 0.075])
     again, _, _, _ = frontend.aperture_deck("header.spice", "cells.spice",
-                                            {"rise": 20e-12, "fall": 30e-12}, "run.raw",
+                                            {"rise": 20e-12, "fall": 30e-12}, "run.raw", 0.5228,
                                             [".nodeset v(clk)=0"])
     assert "save all" not in again and ".nodeset v(clk)=0" in again
+
+
+@pytest.mark.parametrize("common", [0.4694, 0.5228])
+def test_aperture_deck_holds_every_sampler_input_at_the_common_mode(common):
+    deck, _, _, _ = frontend.aperture_deck("header.spice", "cells.spice",
+                                           {"rise": 20e-12, "fall": 30e-12}, "run.raw", common)
+    assert "0.15" not in deck
+    for direction in frontend.DIRECTIONS:
+        for leg, sign in (("p", "+"), ("n", "-")):
+            line = next(line for line in deck.splitlines()
+                        if line.startswith(f"b{direction}{leg} "))
+            assert line.endswith(f"v = {common:.6f} {sign} v({direction}_d) / 2")
+    quiet = next(line for line in deck.splitlines() if line.startswith("vquiet "))
+    assert float(quiet.split()[-1]) == pytest.approx(common, abs=1e-6)
 
 
 def fake_sampler(monkeypatch, decision, clock_delay=21e-12, drift=0.0):
@@ -208,9 +222,9 @@ def fake_sampler(monkeypatch, decision, clock_delay=21e-12, drift=0.0):
     runs = []
     real_deck = frontend.aperture_deck
 
-    def deck(header, netlist, steps, raw, nodeset=()):
+    def deck(header, netlist, steps, raw, common, nodeset=()):
         runs.append(dict(steps))
-        return real_deck(header, netlist, steps, raw, nodeset)
+        return real_deck(header, netlist, steps, raw, common, nodeset)
 
     def waves(folder, name, stop, vectors):
         steps = runs[-1]
@@ -239,7 +253,7 @@ def fake_sampler(monkeypatch, decision, clock_delay=21e-12, drift=0.0):
 @pytest.mark.parametrize("decision", [-6e-12, 1.7e-12, 12e-12])
 def test_aperture_bisects_to_the_decision_instant(monkeypatch, tmp_path, decision):
     runs = fake_sampler(monkeypatch, decision)
-    instant, details = frontend.aperture("h", "n", tmp_path, 0.7)
+    instant, details = frontend.aperture("h", "n", tmp_path, 0.7, 0.52)
     assert details["resolution_s"] <= frontend.APERTURE_WIDTH
     assert abs(instant - decision) < 0.5 * details["resolution_s"] + 0.3e-12
     assert details["rise_s"] == pytest.approx(details["fall_s"], abs=0.3e-12)
@@ -249,41 +263,75 @@ def test_aperture_bisects_to_the_decision_instant(monkeypatch, tmp_path, decisio
 def test_aperture_fails_outside_its_span_or_on_a_moving_clock(monkeypatch, tmp_path):
     fake_sampler(monkeypatch, 60e-12)
     with pytest.raises(frontend.FrontEndError, match="do not bracket"):
-        frontend.aperture("h", "n", tmp_path, 0.7)
+        frontend.aperture("h", "n", tmp_path, 0.7, 0.52)
     fake_sampler(monkeypatch, 1.7e-12, drift=0.3e-12)
     with pytest.raises(frontend.FrontEndError, match="from the first run"):
-        frontend.aperture("h", "n", tmp_path, 0.7)
+        frontend.aperture("h", "n", tmp_path, 0.7, 0.52)
+
+
+@pytest.mark.parametrize("common", [0.0, 0.7, -0.5, math.nan, "vdd-0.15"])
+def test_aperture_refuses_a_common_mode_outside_the_supply(monkeypatch, tmp_path, common):
+    runs = fake_sampler(monkeypatch, 1.7e-12)
+    with pytest.raises(frontend.FrontEndError, match="common"):
+        frontend.aperture("h", "n", tmp_path, 0.7, common)
+    assert runs == []
 
 
 # ------------------------------------------------------------------------------
-# Offset sigma
+# LA output common mode
 # ------------------------------------------------------------------------------
-SAMPLER = """.subckt sampler inp inn clk outp outn vdd vss
-Ntail  tail   clk     vss   vss  nmos_slvt  nfin=8   l=20n
-Nin1   dp     inp     tail  vss  nmos_slvt  nfin={first}   l=20n
-Nin2   dn     inn     tail  vss  nmos_slvt  nfin={second}   l=20n
-Nnx1   setb   resetb  dp    vss  nmos_slvt  nfin=4   l=20n
-.ends sampler
-"""
+def test_rest_deck_holds_the_front_end_in_long_mode_and_writes_the_la_outputs():
+    deck = frontend.rest_deck("header.spice", "cells.spice", "rest.raw")
+    lines = deck.splitlines()
+    assert lines[0] == "vaskor front end operating point"
+    assert any(line.startswith("xctle ") and " hi nbias_ctle " in line for line in lines)
+    assert sum(line.startswith("xs") and line.endswith(" sampler") for line in lines) == 4
+    assert "op" in lines and "write rest.raw v(lap) v(lan)" in lines
+    assert not any(line.startswith("tran") for line in lines)
 
 
-@pytest.mark.parametrize("first, second, sigma", [(8, 8, 4e-3), (2, 2, 8e-3), (4, 16, 4.472e-3),
-                                                  (16, 4, 4.472e-3)])
-def test_offset_sigma_from_fin_count(tmp_path, first, second, sigma):
-    path = tmp_path / "cells.spice"
-    path.write_text(SAMPLER.format(first=first, second=second))
-    assert frontend.offset_sigma(path) == pytest.approx(sigma, rel=1e-3)
+@pytest.mark.parametrize("positive, negative, split", [(0.5230, 0.5226, 0.4e-3),
+                                                       (0.5226, 0.5230, -0.4e-3)])
+def test_common_mode_of_the_la_outputs(positive, negative, split):
+    point = {"v(lap)": numpy.array([positive]), "v(lan)": numpy.array([negative])}
+    common, found = frontend.common_mode(point, 0.7)
+    assert common == pytest.approx(0.5228, abs=1e-9)
+    assert found == pytest.approx(split, abs=1e-9)
 
 
-def test_offset_sigma_of_the_project_sampler():
-    assert frontend.offset_sigma(ROOT / "circuits" / "sampler.sp") == pytest.approx(4e-3)
+@pytest.mark.parametrize("point, message", [
+    ({"v(lap)": numpy.array([0.52])}, "0 values of v\\(lan\\)"),
+    ({"v(lap)": numpy.array([0.52, 0.53]), "v(lan)": numpy.array([0.52])}, "2 values"),
+    ({"v(lap)": numpy.array([0.52]), "v(lan)": numpy.array([0.71])}, "outside the supply"),
+    ({"v(lap)": numpy.array([0.0]), "v(lan)": numpy.array([0.0])}, "outside the supply"),
+    ({"v(lap)": numpy.array([0.525]), "v(lan)": numpy.array([0.520])}, "apart at rest"),
+    ({"v(lap)": numpy.array([0.520]), "v(lan)": numpy.array([0.525])}, "apart at rest"),
+])
+def test_common_mode_refuses_a_missing_or_unbalanced_point(point, message):
+    with pytest.raises(frontend.FrontEndError, match=message):
+        frontend.common_mode(point, 0.7)
 
 
-def test_offset_sigma_fails_without_a_sampler(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt other a b\n.ends\n")
-    with pytest.raises(frontend.FrontEndError, match="no sampler"):
-        frontend.offset_sigma(path)
+def test_la_common_mode_reads_its_own_run(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        write_raw(pathlib.Path(folder) / f"{name}.raw",
+                  {"v(lap)": [0.5229], "v(lan)": [0.5227]})
+        return ""
+
+    monkeypatch.setattr(frontend.spice, "run", run)
+    common, split = frontend.la_common_mode("h", "n", tmp_path, 0.7)
+    assert common == pytest.approx(0.5228, abs=1e-9)
+    assert split == pytest.approx(0.2e-3, abs=1e-9)
+    assert len(decks) == 1
+
+
+def test_la_common_mode_fails_when_the_run_writes_nothing(monkeypatch, tmp_path):
+    monkeypatch.setattr(frontend.spice, "run", lambda text, folder, name: "")
+    with pytest.raises(frontend.FrontEndError, match="was not written"):
+        frontend.la_common_mode("h", "n", tmp_path, 0.7)
 
 
 # ------------------------------------------------------------------------------

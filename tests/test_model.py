@@ -29,12 +29,12 @@ def ring_rows():
     return rows
 
 
-def synthetic_case(up_step=0.005, dn_step=-0.006):
+def synthetic_case(up_step=0.005, dn_step=-0.006, offset_sigma_v=4e-3):
     wave = {"phases": PHASES, "delay_ui": 2.3, "wave": clean_wave().tolist()}
     return {
         "corner": "tt", "note": "synthetic case of tests/test_model.py", "ring": ring_rows(),
         "ring_load_factor": 0.99, "up_step": up_step, "dn_step": dn_step, "latency_ui": 3.0,
-        "bias_settle_s": 1e-9, "noise_v": 0.01, "offset_sigma_v": 4e-3, "jitter_ui": 0.01,
+        "bias_settle_s": 1e-9, "noise_v": 0.01, "offset_sigma_v": offset_sigma_v, "jitter_ui": 0.01,
         "aperture_s": 1.5e-12, "waves": {"long": wave, "short": copy.deepcopy(wave)},
     }
 
@@ -52,6 +52,9 @@ def test_synthetic_case_passes():
     (lambda case: case.update(aperture_s=math.nan), "aperture_s is not finite"),
     (lambda case: case.update(up_step="big"), "up_step must be a number"),
     (lambda case: case.update(noise_v=0.0), "noise_v must be positive"),
+    (lambda case: case.update(offset_sigma_v=-4e-3), "offset_sigma_v must be positive"),
+    (lambda case: case.update(offset_sigma_v="6.7 mV"), "offset_sigma_v must be a number"),
+    (lambda case: case.pop("offset_sigma_v"), "lacks offset_sigma_v"),
     (lambda case: case["ring"].pop(4), "band 1 lacks code 128"),
     (lambda case: case["ring"][2].__setitem__(2, 1e9), "ring: band 0 is not monotonic"),
     (lambda case: case["ring"][5].__setitem__(2, math.inf), "ring: band 1 code 255"),
@@ -76,8 +79,83 @@ def test_case_without_ring_passes_only_where_the_ring_is_lazy():
 
 
 # ------------------------------------------------------------------------------
+# Stated assumptions
+# ------------------------------------------------------------------------------
+def test_the_sampler_offset_is_the_whole_sampler_measured_one():
+    assert model.SAMPLER_OFFSET_SIGMA_V == pytest.approx(6.742e-3)
+    assert model.INTEGRAL_LATENCY_WORDS * model.WORD_BITS == 112
+
+
+def test_assumptions_state_noise_offset_and_its_source_and_jitter():
+    case = synthetic_case(offset_sigma_v=model.SAMPLER_OFFSET_SIGMA_V)
+    case["noise_v"] = 5e-3
+    text = model.assumptions(case)
+    assert "noise 5.00 mV rms" in text
+    assert "offset sigma 6.74 mV across dice (whole sampler over 32 seeds, sampler_mc" in text
+    assert "schematic" in text
+    assert "root sum of squares, 8.39 mV" in text
+    assert "CTLE's and LA's own offsets are not included" in text
+    assert "jitter 0.010 UI rms (assumed)" in text
+    assert "integral latency 112 UI" in text
+
+
+def test_assumptions_name_no_source_for_an_offset_of_another_origin():
+    text = model.assumptions(synthetic_case(offset_sigma_v=3e-3))
+    assert "offset sigma 3.00 mV across dice (as the case gives it)" in text
+    assert "sampler_mc" not in text
+
+
+@pytest.mark.parametrize("noise, offset, sigma", [(3e-3, 4e-3, 5e-3), (4e-3, 3e-3, 5e-3)])
+def test_decision_sigma_adds_noise_and_offset_in_root_sum_of_squares(noise, offset, sigma):
+    case = synthetic_case(offset_sigma_v=offset)
+    case["noise_v"] = noise
+    assert model.decision_sigma(case) == pytest.approx(sigma, rel=1e-12)
+
+
+class TwoLevels:
+    """A front end whose every node holds each bit at ±level at every phase."""
+
+    def __init__(self, level):
+        self.level = level
+        self.nodes = []
+
+    def wave(self, bits, node):
+        self.nodes.append(node)
+        table = numpy.outer([2 * bit - 1 for bit in bits], numpy.ones(4)) * self.level
+        return table, 0.0
+
+
+def test_node_eye_adds_the_sampler_offset_at_the_sampler_node_only():
+    from scipy import special
+    front, noise, level = TwoLevels(0.1), 2e-3, 0.1
+    ones = sum(model.PRBS7)
+    zeros = len(model.PRBS7) - ones
+
+    def expected(sigma):
+        return (2 * level + sigma * special.ndtri(1e-12 * 127 / ones)
+                + sigma * special.ndtri(1e-12 * 127 / zeros))
+
+    ctle, _, ctle_sigma = model.node_eye(front, "ctle", noise)
+    sampler, _, sampler_sigma = model.node_eye(front, "sampler", noise)
+    assert front.nodes == ["ctle", "sampler"]
+    assert ctle_sigma == pytest.approx(noise)
+    assert sampler_sigma == pytest.approx(math.hypot(noise, 6.742e-3))
+    assert ctle == pytest.approx(expected(noise), abs=2e-4)
+    assert sampler == pytest.approx(expected(sampler_sigma), abs=2e-4)
+    with pytest.raises(model.eye.EyeError):
+        model.node_eye(front, "sampler", 0.0)
+
+
+# ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
+def test_integral_path_holds_seven_words_of_codes():
+    receiver = model.Receiver(synthetic_case(), "long", 0.0)
+    assert len(receiver.pending) == 7
+    receiver.run(3)
+    assert len(receiver.pending) == 7
+
+
 def test_nearest_code_finds_the_target():
     table = model.RingTable.from_list(ring_rows())
     band, code = model.nearest_code(table, model.TARGET_HZ)
@@ -91,6 +169,17 @@ def test_receiver_locks_at_the_eye_centre_with_either_offset(ppm):
     assert abs(positions.mean() % 1.0 - 0.5) < 0.06
     assert positions.std() < 0.05
     assert model.estimated_rate(receiver, 200 * model.WORD_BITS) < 1e-20
+
+
+def test_estimated_rate_takes_noise_and_offset_in_root_sum_of_squares():
+    case = synthetic_case(offset_sigma_v=0.04)
+    case["noise_v"] = 0.03
+    receiver = model.Receiver(case, "long", model.DATA_PPM).run(300)
+    start = 200 * model.WORD_BITS
+    rate = model.estimated_rate(receiver, start)
+    assert rate == pytest.approx(model.estimated_rate(receiver, start, sigma_v=0.05), rel=1e-12)
+    assert rate > 1e3 * model.estimated_rate(receiver, start, sigma_v=0.03)
+    assert rate < 1e-3 * model.estimated_rate(receiver, start, sigma_v=0.07)
 
 
 def test_swapped_steps_lock_on_the_crossings():
@@ -169,6 +258,17 @@ def test_bathtub_of_the_synthetic_case(tmp_path):
     assert 0.0 < result["spread_ui"] < 0.05
     edge = numpy.interp(0.02, result["phases"], result["loop"])
     assert edge > 1e-3
+
+
+def test_bathtub_floor_is_the_noise_and_offset_in_root_sum_of_squares():
+    from scipy import special
+    from vaskor import bathtub
+    case = synthetic_case(offset_sigma_v=0.04)
+    case["noise_v"] = 0.03
+    result = bathtub.curves(case)
+    assert result["sigma_v"] == pytest.approx(0.05)
+    centre = float(numpy.interp(0.5, result["phases"], result["still"]))
+    assert centre == pytest.approx(special.ndtr(-0.3 / 0.05), rel=1e-6)
 
 
 def test_bathtub_of_swapped_steps_is_locked_on_the_crossings():

@@ -16,6 +16,7 @@ sampler_mc = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sampler_mc)
 
 VDD = 0.7
+COMMON = 0.52
 CELL = """.subckt sampler inp inn clk outp outn vdd vss
 Nin1 dp inp tail vss nmos_slvt nfin=8 l=20n
 Nin2 dn inn tail vss nmos_slvt nfin=8 l=20n
@@ -34,11 +35,13 @@ def copies(seeds):
 # ------------------------------------------------------------------------------
 def test_seeded_deck_gives_every_seed_its_copy_level_and_hold():
     text, saves = sampler_mc.seeded_deck("h.spice", "n.spice", copies([0, 1]), ["vclk clk 0 0"],
-                                         {0: 20e-3, 1: -6e-3}, "run.raw")
+                                         {0: 20e-3, 1: -6e-3}, COMMON, "run.raw")
     assert ".subckt sampler_seed0 " in text and ".subckt sampler_seed1 " in text
-    assert "vsrcp_0 srcp_0 0 {vdd-0.15+1.000000000e-02}" in text
-    assert "vsrcn_0 srcn_0 0 {vdd-0.15-1.000000000e-02}" in text
-    assert "vsrcp_1 srcp_1 0 {vdd-0.15-3.000000000e-03}" in text
+    assert "vsrcp_0 srcp_0 0 5.300000000e-01" in text
+    assert "vsrcn_0 srcn_0 0 5.100000000e-01" in text
+    assert "vsrcp_1 srcp_1 0 5.170000000e-01" in text
+    assert "vsrcn_1 srcn_1 0 5.230000000e-01" in text
+    assert "vdd-0.15" not in text
     assert re.search(r"^xdut_1 inp_1 inn_1 clk outp_1 outn_1 vdd 0 sampler_seed1$", text,
                      re.MULTILINE)
     holds = re.search(r"^\.ic (.*)$", text, re.MULTILINE).group(1).split()
@@ -50,6 +53,51 @@ def test_seeded_deck_gives_every_seed_its_copy_level_and_hold():
     assert f"tran 1p {sampler_mc.STOP * 1e12:.1f}p" in text
 
 
+def test_reference_deck_drives_its_sampler_at_the_common_mode():
+    text = sampler_mc.reference_deck("h.spice", "n.spice", 0.47, "reference.raw")
+    assert "vsrcp_ref srcp_ref 0 4.800000000e-01" in text
+    assert "vsrcn_ref srcn_ref 0 4.600000000e-01" in text
+
+
+# ------------------------------------------------------------------------------
+# LA output common mode
+# ------------------------------------------------------------------------------
+def test_common_mode_reads_the_operating_point_that_ngspice_wrote(monkeypatch, tmp_path):
+    def written(deck, folder, name):
+        assert name == "la_common_mode" and "write la_common_mode.raw" in deck
+        (folder / "la_common_mode.raw").write_text(
+            "Title: stand-in\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\n"
+            "No. Points: 1\nVariables:\n\t0\tv(lap)\tvoltage\n\t1\tv(lan)\tvoltage\n"
+            "Values:\n 0\t5.228050000e-01\n\t5.228030000e-01\n")
+        return ""
+
+    monkeypatch.setattr(sampler_mc.spice, "run", written)
+    env = {"header": "h.spice", "netlist": "n.spice", "folder": tmp_path, "vdd": VDD}
+    common, split = sampler_mc.la_common_mode(env)
+    assert common == pytest.approx(0.522804, abs=1e-9)
+    assert split == pytest.approx(2e-6, abs=1e-9)
+
+
+def test_a_failed_operating_point_stops_the_bench(monkeypatch, tmp_path):
+    def failed(deck, folder, name):
+        raise spice.SpiceError("ngspice run failed with exit code 1, see front_end.log")
+
+    monkeypatch.setattr(sampler_mc.spice, "run", failed)
+    env = {"header": "h.spice", "netlist": "n.spice", "folder": tmp_path, "vdd": VDD}
+    with pytest.raises(bench.BenchError, match="front-end operating point failed"):
+        sampler_mc.la_common_mode(env)
+
+
+def test_an_operating_point_that_wrote_no_raw_file_stops_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(sampler_mc.spice, "run", lambda deck, folder, name: "")
+    env = {"header": "h.spice", "netlist": "n.spice", "folder": tmp_path, "vdd": VDD}
+    with pytest.raises(bench.BenchError, match="front-end operating point failed: .*was not written"):
+        sampler_mc.la_common_mode(env)
+
+
+# ------------------------------------------------------------------------------
+# Clock replay
+# ------------------------------------------------------------------------------
 def reference_waves(low_before=0.0, stop=None):
     stop = stop or sampler_mc.REFERENCE_STOP
     t = numpy.arange(0, stop + 0.25e-12, 0.5e-12)
@@ -160,7 +208,8 @@ def simulated(monkeypatch, tmp_path):
         monkeypatch.setattr(sampler_mc.frontend, "read_transient", simulator.transient)
         env = {"header": "h.spice", "netlist": "n.spice", "folder": tmp_path, "vdd": VDD}
         nodeset = sampler_mc.seed_nodeset(operating_point(), thresholds)
-        return simulator, sampler_mc.Runner(env, copies(thresholds), ["vclk clk 0 0"], nodeset)
+        return simulator, sampler_mc.Runner(env, copies(thresholds), ["vclk clk 0 0"], nodeset,
+                                            COMMON)
     return make
 
 

@@ -30,11 +30,15 @@ def loop_density(case, channel="long", data_ppm=model.DATA_PPM, words=LOCK_WORDS
 
 
 def curves(case, channel="long"):
-    """Rate against sampling phase: noise alone, and noise, jitter and loop together."""
+    """Rate against sampling phase, averaged over dice.
+
+    The still curve takes the noise and the sampler offset across dice
+    alone, the loop curve adds the white jitter and the loop's phase.
+    """
     model.check_case(case)
     table = numpy.asarray(case["waves"][channel]["wave"], dtype=float)
     bits = model.PRBS7
-    sigma = case["noise_v"]
+    sigma = model.decision_sigma(case)
     phases, still = eye.bathtub(table, bits, sigma)
     worst = None
     for data_ppm in (-model.DATA_PPM, model.DATA_PPM):
@@ -45,7 +49,7 @@ def curves(case, channel="long"):
             worst = {"data_ppm": data_ppm, "lock_phase": mean % 1.0, "rate_at_lock": at_lock,
                      "loop": moving, "spread_ui": float(numpy.sqrt(numpy.average(
                          density[0] ** 2, weights=density[1])))}
-    worst.update({"phases": phases, "noise": still})
+    worst.update({"phases": phases, "still": still, "sigma_v": sigma})
     return worst
 
 
@@ -57,8 +61,9 @@ def plot(case, output, channel="long"):
     result = curves(case, channel)
     floor = 1e-30
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=90)
-    axis.semilogy(result["phases"], numpy.maximum(result["noise"], floor),
-                  label=f"noise {case['noise_v'] * 1e3:.1f} mV rms")
+    axis.semilogy(result["phases"], numpy.maximum(result["still"], floor),
+                  label=f"noise {case['noise_v'] * 1e3:.1f} mV rms and sampler offset "
+                        f"{case['offset_sigma_v'] * 1e3:.1f} mV sigma across dice")
     axis.semilogy(result["phases"], numpy.maximum(result["loop"], floor),
                   label=f"with {case['jitter_ui']:.3f} UI rms jitter (assumed) and loop phase")
     axis.axvline(result["lock_phase"], color="black", linewidth=0.8, linestyle="--",
@@ -67,7 +72,7 @@ def plot(case, output, channel="long"):
     axis.set_ylim(floor, 1)
     axis.set_xlim(0, 1)
     axis.set_xlabel("sampling phase (UI)")
-    axis.set_ylabel("estimated error rate")
+    axis.set_ylabel("estimated error rate, mean over dice")
     axis.set_title(f"Model bathtub, {channel} channel, corner {case['corner']}, "
                    f"{result['data_ppm']:+.0f} ppm", fontsize=10)
     axis.grid(alpha=0.3)

@@ -258,6 +258,23 @@ class FrontEndModel:
 # ------------------------------------------------------------------------------
 # Statistical eye
 # ------------------------------------------------------------------------------
+def combined_sigma(noise_v, offset_sigma_v):
+    """Root sum of squares of the noise and a sampler offset sigma across dice.
+
+    An offset that is Gaussian across dice and independent of the noise
+    moves the threshold, and the error probability averaged over dice is
+    that of one Gaussian of this sigma about the fixed threshold.
+    """
+    noise_v = _positive(noise_v, "noise_v")
+    try:
+        offset_sigma_v = float(offset_sigma_v)
+    except (TypeError, ValueError):
+        raise EyeError(f"offset_sigma_v must be a number, got {offset_sigma_v!r}") from None
+    if not math.isfinite(offset_sigma_v) or offset_sigma_v < 0:
+        raise EyeError(f"offset_sigma_v must be finite and not negative, got {offset_sigma_v}")
+    return math.hypot(noise_v, offset_sigma_v)
+
+
 def error_rate(levels, bits, threshold, sigma):
     """Mean error probability of the bits at their noise-free levels.
 

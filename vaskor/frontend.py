@@ -36,7 +36,7 @@ SETTLE_SPAN     = 2.37e-9
 SETTLE_BAND     = 0.10
 SETTLE_TAIL     = 3
 APERTURE_STEP_V = 0.15
-APERTURE_SOURCE = 170.0
+APERTURE_SOURCE = 230.0         # LA output resistance at rest, tt
 APERTURE_EDGE   = 20e-12
 APERTURE_CENTRE = 25e-12
 APERTURE_SPAN   = 56e-12
@@ -44,7 +44,7 @@ APERTURE_WIDTH  = 1e-12
 APERTURE_RUNS   = 8
 APERTURE_DRIFT  = 0.1e-12
 RING_PERIOD     = 2 * UI
-OFFSET_PER_FIN  = 8e-3
+LA_BALANCE_V    = 1e-3
 
 SAMPLER_CLOCKS  = ("0", "0", "hi", "hi")
 
@@ -567,21 +567,61 @@ def bias_settle(header, netlist, folder):
 
 
 # ------------------------------------------------------------------------------
+# LA output common mode
+# ------------------------------------------------------------------------------
+def rest_deck(header, netlist, raw):
+    """Operating point of rx_term, bias, CTLE in long mode, LA and four samplers, pads at rest."""
+    lines = ["vaskor front end operating point"] + includes(header, netlist)
+    lines += receiver_lines(long_mode=True)
+    lines += [".control", "op", f"write {raw} v(lap) v(lan)", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def common_mode(point, vdd):
+    """The LA's output common mode and split, in volts, from its operating point."""
+    levels = {}
+    for name in ("v(lap)", "v(lan)"):
+        values = numpy.atleast_1d(point.get(name, []))
+        if values.size != 1:
+            raise FrontEndError(f"the front end's operating point holds {values.size} values "
+                                f"of {name}, not one")
+        levels[name] = float(numpy.real(values[0]))
+        if not 0 < levels[name] < vdd:
+            raise FrontEndError(f"{name} of the front end at rest is {levels[name]!r} V, outside "
+                                f"the supply of {vdd:g} V")
+    split = levels["v(lap)"] - levels["v(lan)"]
+    if abs(split) > LA_BALANCE_V:
+        raise FrontEndError(f"the LA outputs sit {split * 1e3:+.3f} mV apart at rest, more than "
+                            f"{LA_BALANCE_V * 1e3:g} mV")
+    return 0.5 * (levels["v(lap)"] + levels["v(lan)"]), split
+
+
+def la_common_mode(header, netlist, folder, vdd):
+    """(common mode, split) of the LA outputs at rest, from one operating point."""
+    name = "la_common_mode"
+    spice.run(rest_deck(header, netlist, f"{name}.raw"), folder, name)
+    path = pathlib.Path(folder) / f"{name}.raw"
+    if not path.exists():
+        raise FrontEndError(f"{path} was not written")
+    return common_mode(spice.read_raw(path), vdd)
+
+
+# ------------------------------------------------------------------------------
 # Sampler aperture
 # ------------------------------------------------------------------------------
 DIRECTIONS = {"rise": 1, "fall": -1}
 
 
-def aperture_deck(header, netlist, steps, raw, nodeset=()):
-    """One clock cycle of two samplers at LA output level, one input step each.
+def aperture_deck(header, netlist, steps, raw, common, nodeset=()):
+    """One clock cycle of two samplers at the LA's output common mode, one input step each.
 
     The rise sampler's input steps from negative to positive and the fall
     sampler's the other way, each crossing zero steps[direction] after the
-    ring source's 50% rising point. The clock is a ring-swing source through
-    clk_buf with the sampler bench's retiming and divider load. nodeset holds
-    .nodeset lines, and without them the run saves every node for
-    operating_point(). Returns the deck, its stop time, the source's 50%
-    point and the vectors saved.
+    ring source's 50% rising point. Both inputs and the quiet spare's sit at
+    common (volts). The clock is a ring-swing source through clk_buf with the
+    sampler bench's retiming and divider load. nodeset holds .nodeset lines,
+    and without them the run saves every node for operating_point(). Returns
+    the deck, its stop time, the source's 50% point and the vectors saved.
     """
     swing = 0.45
     start = 50e-12
@@ -628,8 +668,8 @@ def aperture_deck(header, netlist, steps, raw, nodeset=()):
         wave = " ".join(f"{time * 1e12:.4f}p {value:+.5f}" for time, value in points)
         lines += [
             f"v{direction}  {direction}_d 0 PWL({wave})",
-            f"b{direction}p {direction}_srcp 0 v = {{vdd}} - 0.15 + v({direction}_d) / 2",
-            f"b{direction}n {direction}_srcn 0 v = {{vdd}} - 0.15 - v({direction}_d) / 2",
+            f"b{direction}p {direction}_srcp 0 v = {common:.6f} + v({direction}_d) / 2",
+            f"b{direction}n {direction}_srcn 0 v = {common:.6f} - v({direction}_d) / 2",
             f"r{direction}p {direction}_srcp {direction}_inp {{{APERTURE_SOURCE:g}*res_scale}}",
             f"r{direction}n {direction}_srcn {direction}_inn {{{APERTURE_SOURCE:g}*res_scale}}",
             f"x{direction} {direction}_inp {direction}_inn clk {direction}_outp {direction}_outn "
@@ -654,7 +694,7 @@ def aperture_deck(header, netlist, steps, raw, nodeset=()):
         "xdiv2   0 clk  clkb div2  vdd 0 cmos_latch",
         "xdiv3   0 clkb clk  div3  vdd 0 cmos_latch size=4",
         "xdiv4   0 clkb clk  div4  vdd 0 cmos_latch size=4",
-        "vquiet  quiet  0  {vdd - 0.15}",
+        f"vquiet  quiet  0  {common:.6f}",
         f"rquietp quiet quietp {{{APERTURE_SOURCE:g}*res_scale}}",
         f"rquietn quiet quietn {{{APERTURE_SOURCE:g}*res_scale}}",
         "xspareb quietp quietn clkb sparebp sparebn vdd 0 sampler",
@@ -705,16 +745,21 @@ def aperture_trial(t, diff, out, edge, sign):
     return float(crossings[0] - edge), bool(sign * numpy.real(out[-1]) > 0)
 
 
-def aperture(header, netlist, folder, vdd, width=APERTURE_WIDTH, runs=APERTURE_RUNS):
+def aperture(header, netlist, folder, vdd, common, width=APERTURE_WIDTH, runs=APERTURE_RUNS):
     """Sampler decision instant after its clock's 50% rising crossing, in seconds.
 
-    Each run bisects the rise and fall brackets, which start as APERTURE_SPAN
-    about APERTURE_CENTRE after the ring source's edge, and the first run's
-    clock edge turns them into times after the clock edge. The runs stop once
-    both brackets are width or less, and fail after runs. Both ends of each
+    The sampler inputs sit at common, the LA's output common mode. Each run
+    bisects the rise and fall brackets, which start as APERTURE_SPAN about
+    APERTURE_CENTRE after the ring source's edge, and the first run's clock
+    edge turns them into times after the clock edge. The runs stop once both
+    brackets are width or less, and fail after runs. Both ends of each
     bracket must come from trials. The result is the mean of the two
     brackets' midpoints.
     """
+    common = measure.number(common, "common", error=FrontEndError)
+    if not 0 < common < vdd:
+        raise FrontEndError(f"the sampler input common mode {common!r} V lies outside the "
+                            f"supply of {vdd:g} V")
     folder = pathlib.Path(folder)
     earliest = APERTURE_CENTRE - APERTURE_SPAN / 2
     brackets = {direction: [earliest, earliest + APERTURE_SPAN] for direction in DIRECTIONS}
@@ -726,7 +771,7 @@ def aperture(header, netlist, folder, vdd, width=APERTURE_WIDTH, runs=APERTURE_R
         steps = {direction: 0.5 * sum(bracket) + delay for direction, bracket in brackets.items()}
         name = f"aperture_{run}"
         deck, stop, source_edge, saves = aperture_deck(header, netlist, steps, f"{name}.raw",
-                                                       nodeset)
+                                                       common, nodeset)
         spice.run(deck, folder, name)
         waves = read_transient(folder, name, stop, saves)
         edge = clock_edge(waves["time"], waves["v(clk)"], vdd, source_edge)
@@ -766,28 +811,3 @@ def aperture(header, netlist, folder, vdd, width=APERTURE_WIDTH, runs=APERTURE_R
     return float(numpy.mean(list(middles.values()))), {"rise_s": middles["rise"],
                                                        "fall_s": middles["fall"],
                                                        "resolution_s": resolution}
-
-
-# ------------------------------------------------------------------------------
-# Sampler offset
-# ------------------------------------------------------------------------------
-SAMPLER_PAIR = re.compile(r"^\s*(N\S+)\s+\S+\s+(inp|inn)\s+\S+\s+\S+\s+\S+.*?\bnfin\s*=\s*(\d+)",
-                          re.IGNORECASE)
-
-
-def offset_sigma(netlist):
-    """Input offset sigma of the sampler from its input pair's fin count.
-
-    Each device gets OFFSET_PER_FIN over the square root of its fins, and the
-    pair's offset is the difference of two such devices.
-    """
-    text = pathlib.Path(netlist).read_text()
-    match = re.search(r"^\s*\.subckt\s+sampler\b(.*?)^\s*\.ends", text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise FrontEndError(f"{netlist} holds no sampler subcircuit")
-    fins = [int(found.group(3)) for found in map(SAMPLER_PAIR.match, match.group(1).splitlines())
-            if found]
-    if len(fins) != 2:
-        raise FrontEndError(f"the sampler has {len(fins)} devices gated by inp or inn, not 2")
-    return math.sqrt(sum((OFFSET_PER_FIN / math.sqrt(count)) ** 2 for count in fins))

@@ -26,14 +26,26 @@ JITTER_UI = 0.01
 # the next. The LA compresses it while it limits, so this is pessimistic.
 
 # Words from a word's votes to the DAC code they move, for the logic's
-# pipeline of about 100 UI.
-INTEGRAL_LATENCY_WORDS = 6
+# pipeline of about 116 UI with the step registered before the accumulator's
+# add.
+INTEGRAL_LATENCY_WORDS = 7
 
 # Integral shift, the CTRL register's reset value.
 SHIFT = 1
 
-# Sampler offsets in the loop. The sampler input swings about ±300 mV, so an
-# offset of 4 mV sigma moves the decisions by well under 0.01 UI.
+# Sampler offset sigma across dice, taken at every corner. It is the whole
+# sampler's input offset over 32 seeds of threshold mismatch (8 mV for one fin
+# over the square root of the fin count) at the LA's output common mode, from
+# the design run `signoff sim signoff/vaskor.toml sampler_mc --corner tt` of
+# this release (schematic, 0.5228 V common mode, 230 ohm source, mean
+# +2.05 mV). The CTLE's and LA's own offsets are not included.
+SAMPLER_OFFSET_SIGMA_V = 6.742e-3
+OFFSET_SOURCE          = "whole sampler over 32 seeds, sampler_mc design run at tt, schematic"
+
+# The loop runs with no sampler offsets. Their spread across dice enters every
+# rate through the sampler sigma instead, and the shift that they give the
+# locked phase is left out. Behind the LA's swing of about ±300 mV they move
+# the decisions by well under 0.01 UI (estimated).
 OFFSETS_V = (0.0, 0.0, 0.0, 0.0)
 
 DATA_PPM        = 100.0
@@ -48,13 +60,43 @@ class ModelError(ValueError):
     pass
 
 
+def decision_sigma(case):
+    """Sigma at the sampler node: the noise and the sampler offset across dice."""
+    return eye.combined_sigma(case["noise_v"], case["offset_sigma_v"])
+
+
+def sigma_terms(noise_v, offset_sigma_v):
+    """The noise and offset behind a rate at the sampler node, for printing beside it."""
+    source = OFFSET_SOURCE if offset_sigma_v == SAMPLER_OFFSET_SIGMA_V else "as the case gives it"
+    return (f"Gaussian noise {noise_v * 1e3:.2f} mV rms at the sampler input (.noise at the "
+            f"balanced operating point) and sampler offset sigma {offset_sigma_v * 1e3:.2f} mV "
+            f"across dice ({source}) in root sum of squares, "
+            f"{eye.combined_sigma(noise_v, offset_sigma_v) * 1e3:.2f} mV; the CTLE's and LA's "
+            f"own offsets are not included")
+
+
 def assumptions(case):
     """What a rate from the model assumes, for printing beside it."""
-    return (f"estimate with Gaussian noise {case['noise_v'] * 1e3:.2f} mV rms at the sampler "
-            f"input (.noise at the balanced operating point), white jitter "
-            f"{case['jitter_ui']:.3f} UI rms (assumed), sampler offsets 0 (sigma "
-            f"{case['offset_sigma_v'] * 1e3:.1f} mV), PRBS7, data offset ±{DATA_PPM:.0f} ppm, "
-            f"integral latency {INTEGRAL_LATENCY_WORDS * WORD_BITS} UI, shift {SHIFT}")
+    terms = sigma_terms(case["noise_v"], case["offset_sigma_v"])
+    return (f"estimate averaged over dice with {terms}; white jitter {case['jitter_ui']:.3f} "
+            f"UI rms (assumed), the loop itself run with no sampler offsets, PRBS7, data offset "
+            f"±{DATA_PPM:.0f} ppm, integral latency {INTEGRAL_LATENCY_WORDS * WORD_BITS} UI, "
+            f"shift {SHIFT}")
+
+
+def node_eye(front, node, noise_v):
+    """Statistical eye of PRBS7 at a node: (opening in volts, phase in UI, sigma).
+
+    The sampler node adds the sampler offset across dice to its noise. The
+    CTLE node takes its own noise alone.
+    """
+    table, _ = front.wave(PRBS7, node)
+    if node == "sampler":
+        sigma = eye.combined_sigma(noise_v, SAMPLER_OFFSET_SIGMA_V)
+    else:
+        sigma = eye.combined_sigma(noise_v, 0.0)
+    opening, phase = eye.statistical_eye(table, PRBS7, sigma)
+    return opening, phase, sigma
 
 
 def _finite(value, name):
@@ -94,28 +136,34 @@ def front_end(env, channels=tuple(frontend.CHANNELS)):
         print(f"{channel} channel: noise {noise['ctle_v'] * 1e3:.2f} mV rms at the CTLE output, "
               f"{noise['la_v'] * 1e3:.2f} mV at the sampler input, {noise['input_v'] * 1e3:.2f} mV "
               f"input-referred; {frontend.spice_cpu() - before:.1f} CPU s")
-        for node, sigma in (("ctle", noise["ctle_v"]), ("sampler", noise["la_v"])):
-            table, _ = front.wave(PRBS7, node)
-            opening, phase = eye.statistical_eye(table, PRBS7, sigma)
-            print(f"{channel} channel: statistical eye at the {node} node {opening * 1e3:.1f} mV "
-                  f"at phase {phase:.3f} UI, estimated at {TARGET_RATE:g} with Gaussian noise "
-                  f"{sigma * 1e3:.2f} mV rms; sampler offset sigma "
-                  f"{frontend.offset_sigma(env['netlist']) * 1e3:.1f} mV not included")
+        opening, phase, _ = node_eye(front, "ctle", noise["ctle_v"])
+        print(f"{channel} channel: statistical eye at the ctle node {opening * 1e3:.1f} mV at "
+              f"phase {phase:.3f} UI, estimated at {TARGET_RATE:g} with Gaussian noise "
+              f"{noise['ctle_v'] * 1e3:.2f} mV rms alone, no offset included")
+        opening, phase, _ = node_eye(front, "sampler", noise["la_v"])
+        print(f"{channel} channel: statistical eye at the sampler node {opening * 1e3:.1f} mV at "
+              f"phase {phase:.3f} UI, estimated at {TARGET_RATE:g} averaged over dice with "
+              f"{sigma_terms(noise['la_v'], SAMPLER_OFFSET_SIGMA_V)}")
 
     before = frontend.spice_cpu()
     settle, parts = frontend.bias_settle(*args)
     print(f"bias settles {settle * 1e9:.3f} ns after rx_en (CTLE {parts['ctle_s'] * 1e9:.3f} ns, "
           f"LA {parts['la_s'] * 1e9:.3f} ns); {frontend.spice_cpu() - before:.1f} CPU s")
     before = frontend.spice_cpu()
-    aperture, details = frontend.aperture(*args, env["vdd"])
+    common, split = frontend.la_common_mode(*args, env["vdd"])
+    aperture, details = frontend.aperture(*args, env["vdd"], common)
+    print(f"sampler aperture inputs at the LA's output common mode {common:.4f} V "
+          f"({(env['vdd'] - common) * 1e3:.1f} mV below vdd, outputs {split * 1e3:+.4f} mV "
+          f"apart), from one operating point of the front end at rest in long mode")
     print(f"sampler decides {aperture * 1e12:.2f} ps after its clock's rising crossing "
           f"(rising input {details['rise_s'] * 1e12:.2f} ps, falling "
           f"{details['fall_s'] * 1e12:.2f} ps, bracket {details['resolution_s'] * 1e12:.2f} ps); "
           f"{frontend.spice_cpu() - before:.1f} CPU s")
-    sigma = frontend.offset_sigma(env["netlist"])
-    print(f"sampler offset sigma {sigma * 1e3:.2f} mV from its input pair's fins")
+    print(f"sampler offset sigma {SAMPLER_OFFSET_SIGMA_V * 1e3:.3f} mV across dice, assumed at "
+          f"every corner ({OFFSET_SOURCE}); the CTLE's and LA's own offsets are not included")
     print(f"front-end measurements: {frontend.spice_cpu() - start:.1f} CPU s")
-    result.update({"bias_settle_s": settle, "aperture_s": aperture, "offset_sigma_v": sigma})
+    result.update({"bias_settle_s": settle, "aperture_s": aperture,
+                   "offset_sigma_v": SAMPLER_OFFSET_SIGMA_V})
     return result
 
 
@@ -293,15 +341,17 @@ def loop_bandwidth(case, channel="long", data_ppm=DATA_PPM, low_hz=0.5e6, high_h
 # ------------------------------------------------------------------------------
 # Error rate estimate
 # ------------------------------------------------------------------------------
-def estimated_rate(receiver, start, noise_v=None, points=9):
-    """Mean error probability of the data decisions from UI start on.
+def estimated_rate(receiver, start, sigma_v=None, points=9):
+    """Mean error probability of the data decisions from UI start on, averaged over dice.
 
     Each decision takes the wave at its sampling position, white Gaussian
-    jitter by Gauss-Hermite quadrature and Gaussian noise. The bit that
-    each UI must decide is fixed once at the start, so a slip counts as errors.
+    jitter by Gauss-Hermite quadrature, and one Gaussian of sigma_v (by
+    default the case's noise and sampler offset sigma in root sum of squares)
+    about a threshold at zero. The bit that each UI must decide is fixed once
+    at the start, so a slip counts as errors.
     """
     positions, _, _ = receiver.positions(start)
-    sigma = receiver.case["noise_v"] if noise_v is None else noise_v
+    sigma = decision_sigma(receiver.case) if sigma_v is None else sigma_v
     index = start + numpy.arange(positions.size)
     absolute = index + positions
     shift = int(math.floor(numpy.median(absolute[:64] - index[:64])))
@@ -322,9 +372,10 @@ def jitter_tolerance(case, channel="long", steps=8, high_uipp=1.5, words=1000, v
                      bandwidth_hz=None):
     """Largest SJ in UIpp at ten times the loop bandwidth with an estimated rate of 1e-12.
 
-    Both data offsets of ±DATA_PPM must hold. The rate is an estimate from
-    the noise at the sampler input and the assumed white jitter. The
-    bandwidth is measured on the loop unless bandwidth_hz is given.
+    Both data offsets of ±DATA_PPM must hold. The rate is an estimate
+    averaged over dice from the noise at the sampler input, the sampler
+    offset sigma and the assumed white jitter. The bandwidth is measured on
+    the loop unless bandwidth_hz is given.
     """
     check_case(case)
     bandwidth = bandwidth_hz

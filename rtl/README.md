@@ -39,6 +39,16 @@ period of setup and one of hold. The flow must time it as a path from the
 ck_hw flops to the word_clk flops (word_clk generated from ck_hw by a divide
 of two).
 
+The half-word enables come from a phase flop of their own (first_half, the
+complement of word_clk, reset high), which also feeds the divider. The
+word_clk net therefore drives only clock pins and the word_clk port, and no
+path uses it as data. The two flops must not be merged in synthesis or in the
+flow.
+
+The logic is timed with ck_hw at 540 ps, which covers a 7.3 GHz ring, and
+word_clk at 1080 ps. Long arithmetic is split across registers to fit
+(sections 3.1 and 4).
+
 rst_n clears every flop at once and is released through a two-flop
 synchroniser in each domain. word_clk stays low while rst_n is low. Every
 output is 0 or 1 from the moment rst_n falls, whatever the inputs, while
@@ -85,6 +95,12 @@ within 2 of 5120, or when the two nearest codes on either side are adjacent,
 in which case the code with the smaller error is kept (on a tie, the code
 just measured). After 6 FREQ windows without either, it goes to FAIL.
 
+The step is formed in three registers after the decision on a result (the
+product in two halves split by gain nibble, the rounded and limited step, and
+the bounded code), and the code is loaded on the next edge. The room from the
+DAC code to each bracketing code is registered beside the step, so the bound
+is a compare in parallel with the add.
+
 TRACK loads the accumulator with the DAC code in its top byte and 0x80 below,
 and starts a fresh window. Windows run back to back. The rules below apply to
 each complete TRACK window.
@@ -117,8 +133,27 @@ Each word gives one vote, the UP count less the DN count over its 16 bits,
 with UP(n) = d(n) xor e(n) and DN(n) = e(n) xor d(n+1). For the last bit,
 d(n+1) is the first data bit of the next word. In TRACK each vote, shifted
 left by CTRL[5:4], is added to the 16-bit accumulator, which saturates at 0
-and 0xFFFF, and dac is its top byte. The accumulator takes a word's vote on
-the fourth word_clk edge after the word appears on rx_data.
+and 0xFFFF, and dac is its top byte.
+
+The shifted vote (the step) is registered before the add, so the add and the
+saturation have a whole word_clk cycle. A step is at most 128 in size, so the
+high byte of the accumulator moves by one at most, and it is selected from
+its increment and decrement by the carry out of the low byte. The stages are
+listed below, counted in word_clk edges after the edge that puts a word on
+rx_data.
+
+| Edge | Register loaded |
+|---|---|
+| 1 | The word moves to the previous-word register, while the next word is on rx_data |
+| 2 | UP and DN counts |
+| 3 | Vote |
+| 4 | Step (vote shifted by CTRL[5:4]) |
+| 5 | Accumulator |
+
+The accumulator therefore takes a word's vote on the fifth word_clk edge
+after the word appears on rx_data. The model counts this pipeline as 7 words
+(112 UI) from a word to the DAC code that its vote moves, one word more than
+before the step register.
 
 ## 5. Frequency detector
 
@@ -160,12 +195,13 @@ Bits not listed read 0.
 The integral shift stops at 2 for the loop's stability. One vote moves the
 ring by about 1.1 to 1.4 ppm at shift 0 (a DAC code is 1.45 to 1.83 counts of
 195.3 ppm in the ring bench of the whole sign-off run, schematic, and a vote at
-shift 0 is 1/256 of a code), and the integral path's latency is about 100 UI
-(the model takes 96 from this pipeline), which makes the stability factor
-about 67 over 2 to the shift. Shift 2 leaves about 17, above the floor of 10
-that the loop keeps; shift 3 would leave about 8. These figures are
-arithmetic, not a run. The reset value, shift 1 (about 33), is the one that
-the model bench and the logic bench run; shift 2 has not been run.
+shift 0 is 1/256 of a code), and the integral path's latency is about 116 UI
+(the model takes 112 from this pipeline, step register included). The
+stability factor falls inversely with the latency, from about 67 over 2 to
+the shift at 100 UI to about 58 over 2 to the shift. Shift 2 leaves about 14,
+above the floor of 10 that the loop keeps; shift 3 would leave about 7. These
+figures are arithmetic, not a run. The reset value, shift 1 (about 29), is the
+one that the model bench and the logic bench run; shift 2 has not been run.
 
 ## 8. Parameters
 
