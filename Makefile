@@ -95,5 +95,31 @@ ring_mc:
 	    'minutes = 480' > build/ring_mc/ring_mc.toml
 	signoff sim build/ring_mc/ring_mc.toml ring_mc --corner $(CORNER) --out build/ring_mc/$(CORNER)
 
+# ------------------------------------------------------------------------------
+# Logic through the stock flow
+# ------------------------------------------------------------------------------
+.PHONY: flow flow_png demux_timing
+
+FLOW_WORK   ?= build/flow
+FLOW_GDS     = $(FLOW_WORK)/results/asap7/vaskor_logic/base/6_final.gds
+DEMUX_OUT   ?= build/demux_timing
+DEMUX_JOBS  ?= 5
+
+flow:
+	$(PYTHON) flow/run_flow.py --work $(FLOW_WORK)
+
+flow_png:
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_GDS) -rd png=doc/plots/logic_layout.png
+
+# Demultiplexer clock-to-output at every corner, for the half-word input
+# delays of the logic's SDC. Recorded, not in CI, so signoff sim runs it from
+# a scratch configuration written here, as ring_mc does.
+demux_timing:
+	mkdir -p $(DEMUX_OUT)
+	printf '%s\n' 'include = "$(CONFIG)"' '[[bench]]' 'name = "demux_timing"' \
+	    'deck = "benches/demux_timing.sp"' > $(DEMUX_OUT)/demux_timing.toml
+	signoff sim $(DEMUX_OUT)/demux_timing.toml demux_timing --corner $(CORNERS) \
+	    -j $(DEMUX_JOBS) --out $(DEMUX_OUT)
+
 clean:
 	rm -rf build spec

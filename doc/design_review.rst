@@ -43,8 +43,9 @@ of the release that took the logic through the flow.
        the highest frequency.
      - Rows ring_low, ring_high and ring_cover at all five corners. Project
        rows ring_ceiling (``ring.f_max_ghz``) and ring_divider
-       (``ring.div_error_cycles``) in the ring bench. flow_setup at 0.54 ns
-       needs the logic's flow (not built).
+       (``ring.div_error_cycles``) in the ring bench. flow_setup with ck_hw
+       at 0.54 ns: +0.098 ns at the slow corner (flow design run of commit
+       4c49b7f, routed layout with the flow's SPEF).
    * - R2
      - A band search that always kept the faster bracketing band left targets
        that no DAC code reached, so FREQ failed.

@@ -445,3 +445,33 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    code. The product is split by gain nibble into two registered halves, and
    the target code and the room to each bracketing code are registered, so a
    FREQ code loads one word_clk edge later than before.
+
+10. Logic layout
+----------------
+
+10.1 Demultiplexer deck without an operating point at the cold corners
+   The clock-to-output deck of the divider and one demultiplexer found no
+   operating point at ss_cold and ff_cold, because the divider's latches have
+   no unique DC state. The run starts with uic from held divider outputs, and
+   the first two ck_hw periods are not measured.
+
+10.2 Hold on the register port at the fast corner
+   With a minimum input delay of 0 on reg_addr, reg_wdata and reg_write, the
+   fast corner missed hold by 0.6 ps (reg_addr to a register). The flow's
+   repair, with both corners in one session, saw about 150 ps more hold slack
+   than the one-corner timing, because word_clk's latency mixed the corners,
+   and stopped repairing. The SDC now states the register master's hold
+   budget, 20 ps after the word_clk edge, and the flow repairs with a 20 ps
+   hold margin; the fast hold slack is +18.5 ps.
+
+10.3 Layout picture script exiting 0 on an error
+   ``klayout -zz`` exits 0 when its script raises SystemExit with a message,
+   so a missing GDS gave no error. The script exits with an explicit code.
+
+10.4 Layout fault by utilisation too costly or caught as a crash
+   Raised core utilisation, the planned layout fault, either still routed
+   clean (70%), left the detailed router at 8 to 10 CPU minutes a pass with
+   1258 violations after pass 0 (85%), or stopped in global placement (95%,
+   GPL-0301), which the sign-off counts as no catch. The fault is a detailed
+   router stopped after its second pass, which ends with violations and runs
+   through to its reports.

@@ -1,0 +1,50 @@
+# ==============================================================================
+# config.mk   Stock-flow settings for the Vaskor logic
+# ==============================================================================
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+export PLATFORM            = asap7
+export DESIGN_NAME         = vaskor_logic
+export DESIGN_NICKNAME     = vaskor_logic
+export VERILOG_FILES       = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE            = $(FLOW_DIR)/vaskor_logic.sdc
+export SYNTH_HDL_FRONTEND  = slang
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+# Synthesis maps to the slow Liberty, and repair works on both corners.
+export CORNER              = WC
+export CORNERS             = slow fast
+export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+export CORE_UTILIZATION    = 65
+export CORE_ASPECT_RATIO   = 1
+export CORE_MARGIN         = 1
+export PLACE_DENSITY       = 0.75
+
+# ------------------------------------------------------------------------------
+# Clock tree and repair
+# ------------------------------------------------------------------------------
+# The flow's buffer on the word_clk output port makes clock tree synthesis
+# skip the whole word_clk net as already buffered, so ports stay unbuffered.
+export DONT_BUFFER_PORTS   = 1
+export PRE_CTS_TCL         = $(FLOW_DIR)/pre_cts.tcl
+export HOLD_SLACK_MARGIN   = 20
+
+# ------------------------------------------------------------------------------
+# Routing and finish
+# ------------------------------------------------------------------------------
+# The router stops at this pass (passes count from 0), which bounds its work.
+# The clean design has finished at pass 3 or 4. Power analysis is not used,
+# so it is skipped.
+export DETAILED_ROUTE_END_ITERATION = 10
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =

@@ -11,7 +11,9 @@ subcircuits, Python benches, a statistical and discrete-time model built from
 the transistor benches, and SystemVerilog logic that trains the lane on that
 model. This release holds the analog lane in transistors, the model, the logic
 with its self-checking bench, and a lane started from the codes that the logic
-found on the model. The logic's layout flow is not built yet.
+found on the model. The logic is placed and routed by the kit's stock
+OpenROAD flow and timed after routing at the kit's slow and fast Liberty
+corners.
 
 ## 1. Block diagram
 
@@ -54,7 +56,13 @@ the lane changed what it measures (the ring bench's code was reorganised, and
 the whole run of commit 874e2b5 printed the same ring figures), so the other
 benches' figures stand. The project row
 ctle_eye_all was added after both runs, and its figures are the whole run's
-ctle_eye figures at each corner. A range gives the worst and best over the
+ctle_eye figures at each corner. The sampler rows, jitter tolerance and the
+model bench's table below come from design runs of commit 4c49b7f, which
+drives the sampler at the LA's output common mode and folds the sampler's
+offset into the model's rates (schematic and model). The rows of the routed
+logic come from the flow design run of the same commit (`signoff sim
+signoff/vaskor.toml flow`, layout: routed cells with the SPEF that the flow
+extracts). A range gives the worst and best over the
 corners that the row names, and the margin is the worst figure's distance
 from its limit, in the row's unit and as a fraction of the limit, with the
 corner where it falls.
@@ -69,8 +77,8 @@ corner where it falls.
 | Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 142.38 to 197.08 mV | +82.38 mV (+137%) at ss_hot | ss_hot, ss_cold |
 | Eye height at the CTLE output, every corner (project row) | 60 mV or more | 108.61 to 197.08 mV | +48.61 mV (+81%) at ff_hot | all five |
 | Model eye against the transistors' | 20% or less | 1.00 to 2.67% | +17.33% (+87%) at ss_cold | all five |
-| Sampler resolution of 20 mVppd | 60 ps or less | 25.06 to 28.37 ps | +31.63 ps (+53%) at ss_hot | ss_hot, ss_cold |
-| Sampler offset sigma over 32 seeds (stretch) | none | 7.16 mV | no limit | tt |
+| Sampler resolution of 20 mVppd | 60 ps or less | 25.02 to 28.26 ps | +31.74 ps (+53%) at ss_hot | ss_hot, ss_cold |
+| Sampler offset sigma over 32 seeds (stretch) | none | 6.74 mV | no limit | tt |
 | Ring lowest frequency | 4.15 GHz or less | 3.154 to 3.957 GHz | +0.193 GHz (+5%) at ff_hot | all five |
 | Ring highest frequency | 4.35 GHz or more | 4.629 to 5.282 GHz | +0.279 GHz (+6%) at ss_hot | all five |
 | Ring cover of 4.15 to 4.35 GHz | 100% | 100% | at the limit at every corner | all five |
@@ -78,7 +86,7 @@ corner where it falls.
 | Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | +41.08 us (+41%) at ff_hot | all five |
 | Wake to error-free data, model with logic | 2 us or less | 0.500 to 0.501 us | +1.499 us (+75%) at ff_cold | all five |
 | Wake to lock, model with logic | 15 us or less | 10.15 us | +4.85 us (+32%) at ff_hot | all five |
-| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.557 to 0.615 UIpp | +0.127 UIpp (+29%) at ss_hot | all five |
+| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.563 to 0.604 UIpp | +0.133 UIpp (+31%) at ff_hot | all five |
 | Failed checks of the logic bench | 0 | 0 of 41 cases | at the limit | none (RTL) |
 | Unknown outputs after reset, Icarus | 0 | 0 | at the limit | none (RTL) |
 | Ring ceiling | 7.3 GHz or less | 4.629 to 5.282 GHz | +2.018 GHz (+28%) at ff_cold | all five |
@@ -89,6 +97,9 @@ corner where it falls.
 | Divider errors, latched starts that fail | 0, 0 | 0, 0 | at the limit | all five |
 | CTLE boost, fast transistors hot at 0.665 V (crossed corner) | 11 dB or more | 12.69 dB | +1.69 dB (+15%) at ff_hot | ff_hot at 0.665 V |
 | CTLE eye, slow transistors hot, passives at 0.85 (crossed corner) | 60 mV or more | 103.66 mV | +43.66 mV (+73%) at ss_hot | ss_hot, passives 0.85 |
+| Setup slack of the routed logic, ck_hw at 0.54 ns | 0 ns or more | +0.098 ns | +0.098 ns at the slow corner | slow and fast Liberty, 5% derate |
+| Hold slack of the routed logic | 0 ns or more | +0.019 ns | +0.019 ns at the fast corner | slow and fast Liberty, 5% derate |
+| Router violations of the routed logic | 0 | 0 | at the limit | one layout |
 
 The lane at each corner (the lane design runs above, schematic), started from
 the codes and the locked phase that the logic reached on that corner's model,
@@ -124,16 +135,16 @@ fewer runs beside them 4.7 to 5.2, so the CPU a UI depends on how busy the
 machine is.
 
 The figures of the model bench, per corner (model design runs of `make
-cases`, the run whose cases the logic bench reads; schematic and model; the
-whole run gave the same lock, wake and jtol figures):
+cases` on commit 4c49b7f, the run whose cases the logic bench reads;
+schematic and model):
 
 | Corner | Nearest code | Load factor | UP / DN step | Latency | Cold lock | jtol | Loop bandwidth |
 |---|---|---|---|---|---|---|---|
 | tt | band 4, 214 | 0.999994 | +0.546 / -0.646% | 0.79 UI | 49.26 us | 0.604 UIpp | 168.9 MHz |
-| ss_hot | band 1, 111 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.557 UIpp | 197.5 MHz |
-| ss_cold | band 2, 186 | 1.000016 | +0.487 / -0.607% | 0.79 UI | 49.26 us | 0.580 UIpp | 111.3 MHz |
-| ff_hot | band 7, 246 | 0.999976 | +0.694 / -0.741% | 0.76 UI | 58.92 us | 0.580 UIpp | 262.6 MHz |
-| ff_cold | band 7, 235 | 0.999994 | +0.479 / -0.595% | 0.72 UI | 49.26 us | 0.615 UIpp | 175.0 MHz |
+| ss_hot | band 1, 111 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.580 UIpp | 190.5 MHz |
+| ss_cold | band 2, 186 | 1.000016 | +0.487 / -0.607% | 0.79 UI | 49.26 us | 0.592 UIpp | 115.5 MHz |
+| ff_hot | band 7, 246 | 0.999976 | +0.694 / -0.741% | 0.76 UI | 58.92 us | 0.563 UIpp | 268.8 MHz |
+| ff_cold | band 7, 235 | 0.999994 | +0.479 / -0.595% | 0.72 UI | 49.26 us | 0.592 UIpp | 179.5 MHz |
 
 The model's eye at the CTLE output agrees with the transistors within 3%
 (whole run) because each CTLE stage has its own linear response (from an AC
@@ -142,11 +153,31 @@ through the long channel is itself compressed, 142 mV at the CTLE output at tt
 against 227 mV in small signal, so a model built on a small-signal pulse alone
 missed by 19 to 33% (scratch decks of the front end during design, schematic;
 design failures 7.1 and 7.2). The model's rates are estimates: Gaussian noise from a
-.noise run of the front end, white jitter of 0.010 UI rms (assumed), sampler
-offsets left out of the rate and stated beside it (sigma 4.0 mV from the input
-pair's fins, 8 mV over the square root of the fin count), PRBS7 and a
-±100 ppm data offset. Its loop bandwidth is where
-the phase transfer falls 3 dB under 0.10 UIpp of sinusoidal jitter.
+.noise run of the front end, white jitter of 0.010 UI rms (assumed), the
+sampler's offset across dice added to the noise at the sampler node in root
+sum of squares, PRBS7 and a ±100 ppm data offset, so each rate is the rate
+averaged over dice. The offset sigma is the whole sampler's, 6.74 mV over 32
+seeds at tt at the LA's common mode (sampler_mc design run of commit 4c49b7f,
+schematic), taken at every corner. The CTLE's and LA's own offsets are not
+included, and the loop runs with no sampler offsets. Its loop bandwidth is
+where the phase transfer falls 3 dB under 0.10 UIpp of sinusoidal jitter.
+
+With the offset in the rates and the integral path one word longer (section
+6), jtol moved by -0.023 to +0.023 UIpp over the corners. Run one change at a
+time on the same cases (model study runs, Python on the cases of `make
+cases`), the offset alone lowers jtol by 0 to 0.012 UIpp, and the rest comes
+from the latency through the loop bandwidth, which sets the SJ frequency. At
+tt the bathtub at 1e-12 with jitter and loop phase is 0.656 UI wide against
+0.648 UI before (+0.016 UI from the latency, -0.008 UI from the offset).
+
+The sampler benches drive the sampler at the LA's output common mode, taken
+from one operating point of the front end at rest (rx_term, bias, CTLE in
+long mode, LA and four samplers) at the corner, through 230 ohm, the LA's
+output resistance at rest at tt. The LA sits 0.177 V below vdd at tt and
+0.193 to 0.196 V below it at the slow corners (design runs of commit 4c49b7f,
+schematic). At vdd - 0.15 V the resolution time was 25.06 ps at ss_cold and
+28.37 ps at ss_hot, and at the LA's common mode it is 25.02 and 28.26 ps. The
+offset sigma at tt moved from 7.16 to 6.74 mV.
 
 The proportional latency from the later sampling edge of a vote to the start
 of the ring's phase ramp is 0.72 to 0.85 UI on the transistors (model design
@@ -165,11 +196,13 @@ loss of both channels in
 doc/plots/channel_loss.png. A transistor simulation is silent and short, so
 127 error-free bits prove no low error rate.
 
-The rows below are open and stand on signoff/pending with their reasons: the
-flow's slack and routing (flow_setup, flow_hold, flow_route), the DAC's steps
-under mismatch (review_v5_mismatch) and the CPU budget of the whole run
-(cpu_budget, out of reach after three recorded attempts, "CPU budget of the
-whole run, attempts 1 to 3").
+The items below are open and stand on signoff/pending with their reasons:
+the lane's 8 settling bits where the specification states 32
+(review_w1_settling), the short channel's start on the side that the ring's
+drift favours (review_w2_start_side), the DAC's steps under mismatch
+(review_v5_mismatch and ring_dac_step_carries) and the CPU budget of the whole
+run (cpu_budget, with three recorded attempts, "CPU budget of the whole run,
+attempts 1 to 3", reopened by the third review for circuit changes).
 
 ### Margins
 
@@ -185,8 +218,8 @@ least 0.061 UI against 0.05.
 
 Under 32 seeds of threshold mismatch (8 mV for one fin over the square root
 of the fin count, design runs, schematic), the sampler's input offset is
-7.16 mV one sigma at tt (sampler_mc, whole run) against the 4.0 mV that the
-model assumes, and the ring still covers 4.15 to 4.35 GHz at every seed at
+6.74 mV one sigma at tt at the LA's common mode (sampler_mc design run of
+commit 4c49b7f), which the model takes into its rates, and the ring still covers 4.15 to 4.35 GHz at every seed at
 tt, ss_hot and ss_cold (`make ring_mc`). The DAC does not hold its steps: at
 the carry from 127 to 128 the worst seed stepped +15.0 counts at ss_cold, and
 12 to 15 seeds of 32 stepped backwards there, so review_v5_mismatch stands on
@@ -197,6 +230,61 @@ at 1.15), the CTLE's long-mode boost was the only row that missed, at three of
 them, before its degeneration capacitors became MOS devices (design failure
 1.6). It is now 11.43 dB or more at every crossing, and two crossings are
 project rows in CI.
+
+### Logic layout
+
+flow/run_flow.py takes rtl/ through the stock OpenROAD flow for ASAP7 (`make
+-f $FLOW_HOME/Makefile` with flow/config.mk and flow/vaskor_logic.sdc, in a
+run folder outside the sources, NUM_CORES from the cores it may use). It then
+times the routed logic at each Liberty corner in its own OpenROAD session
+(flow/timing.tcl) on the final database with the SPEF that the flow extracts,
+propagated clocks and a 5% derate (late 1.05, early 0.95), and prints the
+worse slack of the two corners and the router's violation count. The main
+settings are listed below.
+
+| Setting | Value |
+|---|---|
+| Synthesis | SystemVerilog read by slang, mapped on the slow (WC) Liberty |
+| Repair and timing corners | slow (0.63 V, 100 C) and fast (0.77 V, 25 C) NLDM |
+| Core utilisation, placement density | 65%, 0.75 |
+| ck_hw | 540 ps, a ring at the 7.3 GHz ceiling that ring_ceiling holds |
+| word_clk | divide-by-2 of ck_hw, generated on the gate after the divider flop, kept through clock tree synthesis by set_dont_touch |
+| data_hw, edge_hw | 54 ps max, 23 ps min after ck_hw falls, 78 ps edges |
+| reg_addr, reg_wdata, reg_write, ref_clk | 324 ps max, 20 ps min after word_clk rises; ref_clk has no hold check |
+| Outputs | valid 324 ps before the next word_clk edge, 2 fF each |
+| Exceptions | one ck_hw period of hold on the ck_hw to word_clk crossing, rst_n false |
+| Ports | unbuffered, so clock tree synthesis takes the whole word_clk net |
+| Detailed router | stops at pass 10 at most (the clean layout finishes at pass 4) |
+
+The half-word input delays are the demultiplexers' clock-to-output with a
+2 fF load, measured by `make demux_timing` (schematic): 53.7 ps at ss_hot and
+47.9 ps at ss_cold at most, 26.8 ps at ff_hot and 23.3 ps at ff_cold at
+least. The routed logic's half-word inputs are 1.1 to 1.7 fF with their wires
+at the slow corner, and the lane loads each demultiplexer output with 1.7 fF.
+
+The flow design run of commit 4c49b7f (`signoff sim signoff/vaskor.toml
+flow`, layout) gave the figures below. It placed 3339 cells (426 flops, 178
+taps) in a 578.7 um2 core, and took 1749 CPU seconds for the flow and
+13 for timing, 751 s on 4 cores.
+
+| Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
+|---|---|---|---|---|
+| slow | +97.7 ps | integrator accumulator to reg_rdata (output budget) | +26.0 ps | reg_addr to a register |
+| fast | +203.9 ps | edge_hw to the deserialiser | +18.5 ps | reg_addr to a register |
+
+The router's own check is the only layout check run on the logic. The flow's
+`make lvs` fails as installed and is not called, and ASAP7 has no DRC deck
+here beyond the router's. The picture of the routed logic,
+doc/plots/logic_layout.png, is drawn by `klayout -zz` (flow/layout_png.py,
+`make flow_png`) from the GDS of that run. The planted layout fault,
+flow_router_passes, stops the detailed router after its second pass, which a
+designer might set to shorten a run: on a patched copy the router ended with
+80 violations and flow_route failed (1535 CPU seconds). Raised utilisation was
+tried first, and it either still routed (70%), cost 8 to 10 CPU minutes a
+router pass (85%), or stopped in placement (95%), which the sign-off counts as
+no catch.
+
+![Routed logic, flow design run of commit 4c49b7f](doc/plots/logic_layout.png)
 
 ## 3. Blocks
 
@@ -243,7 +331,11 @@ CORNER=ss_cold`, about 5000 CPU seconds, recorded, not part of CI), the logic be
 the model bench at all five corners and the logic bench's cases from it
 (`make cases`, which rewrites tests/cases/CORNER.json through
 tests/cases/generate.py), the training trace and bathtub from the model bench
-at tt (`make plots`), the channels (`make channels`), or every bench at every
+at tt (`make plots`), the logic through the stock flow (`make flow`, in
+build/flow), its layout picture (`make flow_png`, from the GDS of `make
+flow`), the demultiplexers' clock-to-output at every corner for the logic's
+input delays (`make demux_timing`, recorded, not part of CI), the channels
+(`make channels`), or every bench at every
 corner with the wire loads doubled, followed by the margin report
 doc/margins.rst (`make wireload`, recorded, not part of CI; `make margins`
 rewrites the report alone).
@@ -299,10 +391,11 @@ state, also the way out of FAIL). STATUS[6:4] holds the state: 0 RESET,
 The integral shift stops at 2 for stability. One vote moves the ring by about
 1.1 to 1.4 ppm at shift 0 (a DAC code is 1.45 to 1.83 counts of 195.3 ppm in
 the whole run's ring bench, and a vote at shift 0 is 1/256 of a code), and the
-integral latency is about 100 UI (the model takes 96 UI from the RTL's
-pipeline), so the loop's stability factor is estimated at about 67 over 2 to
-the shift: shift 2 leaves about 17, above the floor of 10, and shift 3 would
-leave about 8. These are arithmetic, not a run; the model and the logic bench
+integral latency is about 116 UI (the model takes 112 UI from the RTL's
+pipeline, whose step register was added so that the logic meets timing with
+ck_hw at 0.54 ns), so the loop's stability factor is estimated at about 58
+over 2 to the shift: shift 2 leaves about 14, above the floor of 10, and
+shift 3 would leave about 7. These are arithmetic, not a run; the model and the logic bench
 run at the reset value, shift 1, and shift 2 has not been run. A write of 3 is
 stored as 2.
 
@@ -311,8 +404,11 @@ stored as 2.
 The project needs ngspice, the ASAP7 models and their OSDI model under
 `$PDK_ROOT/asap7`, Python 3.11 with the packages in requirements.txt (cocotb
 among them), Icarus Verilog 12 or later for the logic bench, Yosys with
-read_slang for `make rtl`, and the sign-off command `signoff`. .ci/run
-installs make and iverilog from Debian's packages when they are absent.
+read_slang for `make rtl`, the stock OpenROAD flow under `$FLOW_HOME` with
+its ASAP7 platform, OpenROAD and KLayout for the logic's layout, and the
+sign-off command `signoff`. .ci/run installs make and iverilog from Debian's
+packages when they are absent and stops with a list of whatever else is
+missing.
 `signoff` judges every row of the specification from the project's benches.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item stands on signoff/pending with
