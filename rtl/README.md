@@ -169,12 +169,13 @@ and the next reference edge opens a fresh one.
 The checker follows x^7 + x^6 + 1 on rx_data at any alignment. While hunting
 it predicts each bit from the seven before it. It declares sync at the end of
 a word after 32 clean predictions in a row, which at word boundaries means two
-clean words. A bit whose seven predecessors are all zero never counts as clean,
-so an all-zero input never syncs. In sync it runs its own 7-bit state,
-counts every mismatched bit once in PRBS_ERR (saturating at 255), and returns
-to hunting after a word with 8 or more mismatches. Counting lags the
-comparison by one word, so the word compared while sync is being lost is not
-counted.
+clean words. A bit whose seven predecessors are all zero never counts as
+clean, so an all-zero input never syncs. In sync it runs on its own pattern,
+whose next word is registered a word ahead from the last seven bits of the
+word it expected, counts every mismatched bit once in PRBS_ERR (saturating at
+255), and returns to hunting after a word with 8 or more mismatches. Counting
+lags the comparison by one word, so the word compared while sync is being lost
+is not counted.
 
 ## 7. Registers
 
