@@ -299,4 +299,7 @@ of the release that took the logic through the flow.
        the receiver, and a 2 ps step where bits and phase match a 1 ps run.
      - Not built in this release: cpu_budget stands on signoff/pending. Each
        command bench prints its CPU seconds, and the closing note gives each
-       bench's total from the whole run.
+       bench's total from the whole run. The whole run of commit aa81236 (CI
+       on a fresh clone) took 329 CPU minutes with its four faults: the lane
+       177, the ring 43, the model 33, the flow 28.5 and its fault 28, the
+       ring_updn fault 8, the rest 12.

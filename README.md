@@ -41,28 +41,16 @@ rtl/README.md.
 ## 2. Results
 
 Every figure below is from the schematic (transistors with ideal passives and
-estimated wire loads) or from the model built from it, never from an extracted
-layout, because nothing analog is drawn on ASAP7. Unless a row or sentence
-names another run, it comes from the whole `signoff run signoff/vaskor.toml`
-inside `.ci/run` on a fresh clone of commit 492cc8f (spec 32 of 37 items
-passed, faults 3 of 3). That run failed two lane rows of the short channel
-because the lane's start drifted before the data arrived (design failure 5.2),
-and the lane was mended afterwards. The lane's rows (PRBS7 errors and bits,
-pull-in and energy) therefore come from lane design runs of commit 0a0d02b,
-one a corner (`signoff sim signoff/vaskor.toml lane --corner CORNER`,
-schematic), which also sends 8 settling bits in place of 32 (design failure
-5.3). Between the two commits no circuit changed, and of the benches only
-the lane changed what it measures (the ring bench's code was reorganised, and
-the whole run of commit 874e2b5 printed the same ring figures), so the other
-benches' figures stand. The project row
-ctle_eye_all was added after both runs, and its figures are the whole run's
-ctle_eye figures at each corner. The sampler rows, jitter tolerance and the
-model bench's table below come from design runs of commit 4c49b7f, which
-drives the sampler at the LA's output common mode and folds the sampler's
-offset into the model's rates (schematic and model). The rows of the routed
-logic come from the flow design run of the same commit (`signoff sim
-signoff/vaskor.toml flow`, layout: routed cells with the SPEF that the flow
-extracts). A range gives the worst and best over the
+estimated wire loads) or from the model built from it, except the three rows
+of the routed logic, which come from its layout (routed cells with the SPEF
+that the flow extracts). Nothing analog is drawn on ASAP7. Unless a row or
+sentence names another run, a figure comes from the whole `signoff run
+signoff/vaskor.toml` inside `.ci/run` on a fresh clone of commit aa81236,
+whose verdict was SIGNOFF PASS (spec 38 of 38 items in 2332 s, faults 4 of 4
+in 565 s). The lane in that run sends 8 settling bits before its compared
+bits, where the specification states 32, and its short channel starts on the
+side that the ring's drift favours. Both stand on signoff/pending (design
+review W1 and W2). A range gives the worst and best over the
 corners that the row names, and the margin is the worst figure's distance
 from its limit, in the row's unit and as a fraction of the limit, with the
 corner where it falls.
@@ -70,7 +58,7 @@ corner where it falls.
 | Row | Limit | Result | Margin (worst corner) | Corners |
 |---|---|---|---|---|
 | PRBS7 errors, long / short channel, lane from the logic's codes | 0 | 0 of 127 bits / 0 of 127 | 0 bits (limit 0) | all five |
-| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.102 to 0.126 / 0.062 to 0.074 UI | +0.052 UI (+105%) at ss_cold / +0.012 UI (+25%) at ff_cold | all five |
+| Sampling-phase pull-in from 0.1 UI off, long / short | 0.05 UI or more | 0.106 to 0.126 / 0.061 to 0.072 UI | +0.056 UI (+112%) at ss_hot / +0.011 UI (+22%) at ff_cold | all five |
 | Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.600 pJ/bit | +1.900 pJ/bit (+76%) at tt | tt |
 | CTLE boost at 4.25 GHz, long mode | 11 dB or more | 12.82 to 16.43 dB | +1.82 dB (+17%) at ff_hot | all five (locked row at ss_hot, ss_cold) |
 | CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.69 to 0.81 dB | +1.19 dB (+59%) at ss_hot | ss_hot, ss_cold |
@@ -101,7 +89,7 @@ corner where it falls.
 | Hold slack of the routed logic | 0 ns or more | +0.019 ns | +0.019 ns at the fast corner | slow and fast Liberty, 5% derate |
 | Router violations of the routed logic | 0 | 0 | at the limit | one layout |
 
-The lane at each corner (the lane design runs above, schematic), started from
+The lane at each corner (the whole run above, schematic), started from
 the codes and the locked phase that the logic reached on that corner's model,
 0.1 UI early over the long channel and 0.1 UI late over the short one. No code
 is corrected on the transistors. The ring error is the ring with the lane's
@@ -112,31 +100,31 @@ locked phase.
 
 | Corner | Band, DAC | Ring error | Table error | Pull-in long / short | Phase offset long / short | Energy |
 |---|---|---|---|---|---|---|
-| tt | 3, 82 | +491.2 ppm | +3.89 ppm | 0.126 / 0.067 UI | 0.037 / 0.026 UI | 0.600 pJ/bit |
-| ss_hot | 1, 113 | +728.3 ppm | -1.89 ppm | 0.106 / 0.070 UI | 0.021 / 0.024 UI | 0.553 pJ/bit |
-| ss_cold | 2, 188 | +689.9 ppm | -9.21 ppm | 0.102 / 0.074 UI | 0.016 / 0.020 UI | 0.545 pJ/bit |
-| ff_hot | 6, 153 | +614.5 ppm | -0.32 ppm | 0.111 / 0.071 UI | 0.019 / 0.020 UI | 0.674 pJ/bit |
-| ff_cold | 6, 156 | +926.9 ppm | -0.07 ppm | 0.121 / 0.062 UI | 0.024 / 0.025 UI | 0.656 pJ/bit |
+| tt | 3, 82 | +491.2 ppm | +3.89 ppm | 0.126 / 0.066 UI | 0.037 / 0.027 UI | 0.600 pJ/bit |
+| ss_hot | 1, 113 | +728.3 ppm | -1.89 ppm | 0.106 / 0.072 UI | 0.021 / 0.022 UI | 0.554 pJ/bit |
+| ss_cold | 2, 188 | +689.9 ppm | -9.21 ppm | 0.123 / 0.070 UI | 0.036 / 0.024 UI | 0.546 pJ/bit |
+| ff_hot | 6, 153 | +614.5 ppm | -0.32 ppm | 0.111 / 0.069 UI | 0.019 / 0.021 UI | 0.674 pJ/bit |
+| ff_cold | 6, 156 | +926.9 ppm | -0.07 ppm | 0.121 / 0.061 UI | 0.025 / 0.027 UI | 0.656 pJ/bit |
 
 The proportional path stays off until one UI before the pattern reaches the
-samplers, so sampling starts 0.085 to 0.097 UI from the model's lock on both
-channels at every corner. The ring runs 490 to 930 ppm fast at the logic's
+samplers, so sampling started 0.085 to 0.097 UI from the model's lock on both
+channels at every corner (lane design runs of commit 69df14a, schematic). The ring runs 490 to 930 ppm fast at the logic's
 codes while the table holds within 10 ppm. DN steps are 7 to 25% larger than
 UP steps, so in TRACK the mean proportional push slows the ring and the
 integral parks the code fast to make up for it; this is a reading of the loop,
 not tested on its own. The whole-receiver transient is 317 to 318 UI a corner
 (8 settling bits, 127 compared bits, 11 UI of the demultiplexers' latency and
-one word, for each channel). The five lane design runs shared the machine with
-each other and with three more lanes, and took 6.0 to 6.6 CPU seconds a UI
-under KLU on the 2.0 GHz machine of this release; in the whole run of commit
-874e2b5 (182-UI decks, CI on a fresh clone) the lane took 5.5 to 6.2, in that
-of commit 6ce7ef7 (158-UI decks) 6.1 to 6.5, and in lane design runs with
-fewer runs beside them 4.7 to 5.2, so the CPU a UI depends on how busy the
-machine is.
+one word, for each channel), and each demultiplexer output carries 1.7 fF,
+the routed logic's input with its wire. In the whole run it took 4.8 to 5.4
+CPU seconds a UI under KLU on the 2.0 GHz machine of this release, against
+6.0 to 6.6 in the lane design runs of commit 0a0d02b, which shared the
+machine with three more lanes,
+so the CPU a UI depends on how busy the machine is.
 
 The figures of the model bench, per corner (model design runs of `make
 cases` on commit 4c49b7f, the run whose cases the logic bench reads;
-schematic and model):
+schematic and model; the whole run gave the same lock, wake and jtol
+figures):
 
 | Corner | Nearest code | Load factor | UP / DN step | Latency | Cold lock | jtol | Loop bandwidth |
 |---|---|---|---|---|---|---|---|
@@ -207,7 +195,7 @@ attempts 1 to 3", reopened by the third review for circuit changes).
 ### Margins
 
 doc/margins.rst gives every row's worst figure and margin at the estimated
-wire load of 0.15 fF (the runs above) and with every wire load doubled to
+wire load of 0.15 fF (the whole and design runs that the report names) and with every wire load doubled to
 0.30 fF (`make wireload` of commit 69df14a, schematic and model, with the
 lane run again at 0.30 fF on commit 0a0d02b after its settling cut), and the
 mismatch and crossed-corner runs. With the wire loads doubled every row was
@@ -257,15 +245,17 @@ settings are listed below.
 | Detailed router | stops at pass 10 at most (the clean layout finishes at pass 4) |
 
 The half-word input delays are the demultiplexers' clock-to-output with a
-2 fF load, measured by `make demux_timing` (schematic): 53.7 ps at ss_hot and
+2 fF load, measured by `make demux_timing` on the circuits of commit 4c49b7f
+(schematic): 53.7 ps at ss_hot and
 47.9 ps at ss_cold at most, 26.8 ps at ff_hot and 23.3 ps at ff_cold at
 least. The routed logic's half-word inputs are 1.1 to 1.7 fF with their wires
 at the slow corner, and the lane loads each demultiplexer output with 1.7 fF.
 
-The flow design run of commit 4c49b7f (`signoff sim signoff/vaskor.toml
-flow`, layout) gave the figures below. It placed 3339 cells (426 flops, 178
-taps) in a 578.7 um2 core, and took 1749 CPU seconds for the flow and
-13 for timing, 751 s on 4 cores.
+The whole run gave the figures below (layout), the same as the flow design
+run of commit 4c49b7f. The flow placed 3339 cells (426 flops, 178 taps) in a
+578.7 um2 core, and took 1698 CPU seconds and 12 for timing, 649 s on 8
+cores beside the other benches (1749 and 13 CPU seconds, 751 s, in the
+design run on 4 cores).
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---|---|---|---|
@@ -276,10 +266,10 @@ The router's own check is the only layout check run on the logic. The flow's
 `make lvs` fails as installed and is not called, and ASAP7 has no DRC deck
 here beyond the router's. The picture of the routed logic,
 doc/plots/logic_layout.png, is drawn by `klayout -zz` (flow/layout_png.py,
-`make flow_png`) from the GDS of that run. The planted layout fault,
+`make flow_png`) from the GDS of the flow design run. The planted layout fault,
 flow_router_passes, stops the detailed router after its second pass, which a
-designer might set to shorten a run: on a patched copy the router ended with
-80 violations and flow_route failed (1535 CPU seconds). Raised utilisation was
+designer might set to shorten a run: in the whole run the router ended with
+80 violations on the patched copy and flow_route failed (1669 CPU seconds). Raised utilisation was
 tried first, and it either still routed (70%), cost 8 to 10 CPU minutes a
 router pass (85%), or stopped in placement (95%), which the sign-off counts as
 no catch.
