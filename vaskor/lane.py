@@ -32,7 +32,7 @@ START_EDGES    = 3
 END_WINDOW_UI  = 32
 EARLIEST       = 0.5e-9
 LEAD_IN_START  = 5e-12
-LOGIC_LOAD     = "1.7f"          # routed logic input with its wire, slow Liberty
+LOGIC_LOAD     = "1.7f"          # with wire_cap, the routed logic's largest input
 PARENTS        = ("ctle", "la", "alexander_pd", "demux_2to8", "divider", "ring",
                   "clock", "vaskor_rx")
 

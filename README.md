@@ -114,8 +114,8 @@ UP steps, so in TRACK the mean proportional push slows the ring and the
 integral parks the code fast to make up for it; this is a reading of the loop,
 not tested on its own. The whole-receiver transient is 317 to 318 UI a corner
 (8 settling bits, 127 compared bits, 11 UI of the demultiplexers' latency and
-one word, for each channel), and each demultiplexer output carries 1.7 fF,
-the routed logic's input with its wire. In the whole run it took 4.8 to 5.4
+one word, for each channel), and each demultiplexer output carries 1.85 fF
+with its wire load, the routed logic's largest input. In the whole run it took 4.8 to 5.4
 CPU seconds a UI under KLU on the 2.0 GHz machine of this release, against
 6.0 to 6.6 in the lane design runs of commit 0a0d02b, which shared the
 machine with three more lanes,
@@ -248,8 +248,10 @@ The half-word input delays are the demultiplexers' clock-to-output with a
 2 fF load, measured by `make demux_timing` on the circuits of commit 4c49b7f
 (schematic): 53.7 ps at ss_hot and
 47.9 ps at ss_cold at most, 26.8 ps at ff_hot and 23.3 ps at ff_cold at
-least. The routed logic's half-word inputs are 1.1 to 1.7 fF with their wires
-at the slow corner, and the lane loads each demultiplexer output with 1.7 fF.
+least. The routed logic's half-word inputs are 1.25 to 1.87 fF with their
+wires (the larger of each pin's slow Liberty values, on the layout of the
+whole run), and the lane loads each demultiplexer output with 1.7 fF beside
+its 0.15 fF wire load.
 
 The whole run gave the figures below (layout), the same as the flow design
 run of commit 4c49b7f. The flow placed 3339 cells (426 flops, 178 taps) in a
