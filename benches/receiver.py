@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, cosim, driver, lane, model, ring  # noqa: E402
+from vaskor import bench, cosim, driver, frontend, lane, model, ring  # noqa: E402
 from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -146,6 +146,10 @@ def lane_bench(env):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+# Failures that end a bench with its cause and CPU line, beside bench.run's own
+REPORTED = (frontend.FrontEndError, cosim.CosimError)
+
+
 def main():
     benches = {"model": model_bench, "lane": lane_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
@@ -156,4 +160,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.run(main, sys.argv[1] if len(sys.argv) > 1 else "receiver")
+    bench.run(main, sys.argv[1] if len(sys.argv) > 1 else "receiver", errors=REPORTED)

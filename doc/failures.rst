@@ -462,7 +462,8 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    than the one-corner timing, because word_clk's latency mixed the corners,
    and stopped repairing. The SDC now states the register master's hold
    budget, 20 ps after the word_clk edge, and the flow repairs with a 20 ps
-   hold margin; the fast hold slack is +18.5 ps.
+   hold margin; the fast hold slack is +18.5 ps (flow design run of commit
+   4c49b7f and the whole run of aa81236, layout).
 
 10.3 Layout picture script exiting 0 on an error
    ``klayout -zz`` exits 0 when its script raises SystemExit with a message,

@@ -108,18 +108,18 @@ locked phase.
 
 The proportional path stays off until one UI before the pattern reaches the
 samplers, so sampling started 0.085 to 0.097 UI from the model's lock on both
-channels at every corner (lane design runs of commit 69df14a, schematic). The ring runs 490 to 930 ppm fast at the logic's
-codes while the table holds within 10 ppm. DN steps are 7 to 25% larger than
-UP steps, so in TRACK the mean proportional push slows the ring and the
-integral parks the code fast to make up for it; this is a reading of the loop,
-not tested on its own. The whole-receiver transient is 317 to 318 UI a corner
-(8 settling bits, 127 compared bits, 11 UI of the demultiplexers' latency and
-one word, for each channel), and each demultiplexer output carries 1.85 fF
-with its wire load, the routed logic's largest input. In the whole run it took 4.8 to 5.4
-CPU seconds a UI under KLU on the 2.0 GHz machine of this release, against
-6.0 to 6.6 in the lane design runs of commit 0a0d02b, which shared the
-machine with three more lanes,
-so the CPU a UI depends on how busy the machine is.
+channels at every corner (lane design runs of commit 69df14a, schematic). The
+ring runs 490 to 930 ppm fast at the logic's codes while the table holds
+within 10 ppm. DN steps are 7 to 25% larger than UP steps, so in TRACK the
+mean proportional push slows the ring and the integral parks the code fast to
+make up for it; this is a reading of the loop, not tested on its own. The
+whole-receiver transient is 317 to 318 UI a corner (8 settling bits, 127
+compared bits, 11 UI of the demultiplexers' latency and one word, for each
+channel), and each demultiplexer output carries 1.85 fF with its wire load,
+the routed logic's largest input. In the whole run it took 4.8 to 5.4 CPU
+seconds a UI under KLU on the 2.0 GHz machine of this release, against 6.0 to
+6.6 in the lane design runs of commit 0a0d02b, which shared the machine with
+three more lanes, so the CPU a UI depends on how busy the machine is.
 
 The figures of the model bench, per corner (model design runs of `make
 cases` on commit 4c49b7f, the run whose cases the logic bench reads;
@@ -140,15 +140,16 @@ sweep) and its own compression (from a DC sweep): the full-swing single pulse
 through the long channel is itself compressed, 142 mV at the CTLE output at tt
 against 227 mV in small signal, so a model built on a small-signal pulse alone
 missed by 19 to 33% (scratch decks of the front end during design, schematic;
-design failures 7.1 and 7.2). The model's rates are estimates: Gaussian noise from a
-.noise run of the front end, white jitter of 0.010 UI rms (assumed), the
-sampler's offset across dice added to the noise at the sampler node in root
-sum of squares, PRBS7 and a ±100 ppm data offset, so each rate is the rate
-averaged over dice. The offset sigma is the whole sampler's, 6.74 mV over 32
-seeds at tt at the LA's common mode (sampler_mc design run of commit 4c49b7f,
-schematic), taken at every corner. The CTLE's and LA's own offsets are not
-included, and the loop runs with no sampler offsets. Its loop bandwidth is
-where the phase transfer falls 3 dB under 0.10 UIpp of sinusoidal jitter.
+design failures 7.1 and 7.2). The model's rates are estimates: Gaussian noise
+from a .noise run of the front end, white jitter of 0.010 UI rms (assumed),
+the sampler's offset across dice added to the noise at the sampler node in
+root sum of squares, PRBS7 and a ±100 ppm data offset, so each rate is the
+rate averaged over dice. The offset sigma is the whole sampler's, 6.74 mV over
+32 seeds at tt at the LA's common mode (sampler_mc design run of commit
+4c49b7f, schematic), taken at every corner. The CTLE's and LA's own offsets
+are not included, and the loop runs with no sampler offsets. Its loop
+bandwidth is where the phase transfer falls 3 dB under 0.10 UIpp of sinusoidal
+jitter.
 
 With the offset in the rates and the integral path one word longer (section
 6), jtol moved by -0.023 to +0.023 UIpp over the corners. Run one change at a
@@ -169,10 +170,11 @@ offset sigma at tt moved from 7.16 to 6.74 mV.
 
 The proportional latency from the later sampling edge of a vote to the start
 of the ring's phase ramp is 0.72 to 0.85 UI on the transistors (model design
-runs, schematic), within the plan's 3 UI. The first release gave about 1.4 UI for the
-XOR output, from a run of alexander_pd alone with ideal four-phase clocks. That
-figure disagrees with the ring's measured response, was not rerun, and is
-withdrawn; the model and the lane use the figure measured on the ring.
+runs, schematic), within the plan's 3 UI. The first release gave about 1.4 UI
+for the XOR output, from a run of alexander_pd alone with ideal four-phase
+clocks. That figure disagrees with the ring's measured response, was not
+rerun, and is withdrawn; the model and the lane use the figure measured on the
+ring.
 
 Plots: the training trace at tt (state, band, DAC and FD count against time,
 model with the logic) in doc/plots/training_tt.png, the bathtub of the long
@@ -195,29 +197,29 @@ attempts 1 to 3", reopened by the third review for circuit changes).
 ### Margins
 
 doc/margins.rst gives every row's worst figure and margin at the estimated
-wire load of 0.15 fF (the whole and design runs that the report names) and with every wire load doubled to
-0.30 fF (`make wireload` of commit 69df14a, schematic and model, with the
-lane run again at 0.30 fF on commit 0a0d02b after its settling cut), and the
-mismatch and crossed-corner runs. With the wire loads doubled every row was
-still met at every corner. The largest losses were the sampler's resolution
-time (28.4 to 35.0 ps at ss_hot against 60 ps) and the cold lock at ff_hot
-(58.9 to 68.6 us against 100 us), and the short channel's pull-in kept at
-least 0.061 UI against 0.05.
+wire load of 0.15 fF (the whole and design runs that the report names) and
+with every wire load doubled to 0.30 fF (`make wireload` of commit 69df14a,
+schematic and model, with the lane run again at 0.30 fF on commit 0a0d02b
+after its settling cut), and the mismatch and crossed-corner runs. With the
+wire loads doubled every row was still met at every corner. The largest losses
+were the sampler's resolution time (28.4 to 35.0 ps at ss_hot against 60 ps)
+and the cold lock at ff_hot (58.9 to 68.6 us against 100 us), and the short
+channel's pull-in kept at least 0.061 UI against 0.05.
 
-Under 32 seeds of threshold mismatch (8 mV for one fin over the square root
-of the fin count, design runs, schematic), the sampler's input offset is
-6.74 mV one sigma at tt at the LA's common mode (sampler_mc design run of
-commit 4c49b7f), which the model takes into its rates, and the ring still covers 4.15 to 4.35 GHz at every seed at
-tt, ss_hot and ss_cold (`make ring_mc`). The DAC does not hold its steps: at
-the carry from 127 to 128 the worst seed stepped +15.0 counts at ss_cold, and
-12 to 15 seeds of 32 stepped backwards there, so review_v5_mismatch stands on
-signoff/pending (design failure 6.7). At six crossings of the specification's
-ranges (slow transistors with the passives at 0.85, fast transistors hot at
-0.665 V, slow transistors cold at 0.735 V, fast transistors with the passives
-at 1.15), the CTLE's long-mode boost was the only row that missed, at three of
-them, before its degeneration capacitors became MOS devices (design failure
-1.6). It is now 11.43 dB or more at every crossing, and two crossings are
-project rows in CI.
+Under 32 seeds of threshold mismatch (8 mV for one fin over the square root of
+the fin count, design runs, schematic), the sampler's input offset is 6.74 mV
+one sigma at tt at the LA's common mode (sampler_mc design run of commit
+4c49b7f), which the model takes into its rates, and the ring still covers 4.15
+to 4.35 GHz at every seed at tt, ss_hot and ss_cold (`make ring_mc`). The DAC
+does not hold its steps: at the carry from 127 to 128 the worst seed stepped
++15.0 counts at ss_cold, and 12 to 15 seeds of 32 stepped backwards there, so
+review_v5_mismatch stands on signoff/pending (design failure 6.7). At six
+crossings of the specification's ranges (slow transistors with the passives at
+0.85, fast transistors hot at 0.665 V, slow transistors cold at 0.735 V, fast
+transistors with the passives at 1.15), the CTLE's long-mode boost was the
+only row that missed, at three of them, before its degeneration capacitors
+became MOS devices (design failure 1.6). It is now 11.43 dB or more at every
+crossing, and two crossings are project rows in CI.
 
 ### Logic layout
 
@@ -271,10 +273,10 @@ doc/plots/logic_layout.png, is drawn by `klayout -zz` (flow/layout_png.py,
 `make flow_png`) from the GDS of the flow design run. The planted layout fault,
 flow_router_passes, stops the detailed router after its second pass, which a
 designer might set to shorten a run: in the whole run the router ended with
-80 violations on the patched copy and flow_route failed (1669 CPU seconds). Raised utilisation was
-tried first, and it either still routed (70%), cost 8 to 10 CPU minutes a
-router pass (85%), or stopped in placement (95%), which the sign-off counts as
-no catch.
+80 violations on the patched copy and flow_route failed (1669 CPU seconds).
+Raised utilisation was tried first in flow design runs, and it either still
+routed (70%), cost 8 to 10 CPU minutes a router pass (85%), or stopped in
+placement (95%), which the sign-off counts as no catch.
 
 ![Routed logic, flow design run of commit 4c49b7f](doc/plots/logic_layout.png)
 
@@ -315,22 +317,21 @@ Two commands cover the normal flow.
 | `make lane` | The transistor lane at tt over both channels from the logic's codes on the model, printing bits compared, errors, pull-in, the ring's ppm error and the phase offset from the model, and writing doc/plots/eye_tt_long.png and pull_in_tt.png |
 | `make check` | The test command: pytest, then `signoff run signoff/vaskor.toml` whole, then the list of open items in signoff/pending |
 
-Other targets run one bench at one corner (`make ring CORNER=ss_hot`,
-`make ctle_ac`, `make sampler`, `make sampler_mc`, `make ctle_eye`, `make model`),
+Other targets run one bench at one corner (`make ring CORNER=ss_hot`, `make
+ctle_ac`, `make sampler`, `make sampler_mc`, `make ctle_eye`, `make model`),
 the ring, DAC and bias mirrors over 32 mismatch seeds (`make ring_mc
-CORNER=ss_cold`, about 5000 CPU seconds, recorded, not part of CI), the logic bench
-(`make logic`), the parse checks of the logic in Icarus and Yosys (`make rtl`),
-the model bench at all five corners and the logic bench's cases from it
+CORNER=ss_cold`, about 5000 CPU seconds, recorded, not part of CI), the logic
+bench (`make logic`), the parse checks of the logic in Icarus and Yosys (`make
+rtl`), the model bench at all five corners and the logic bench's cases from it
 (`make cases`, which rewrites tests/cases/CORNER.json through
 tests/cases/generate.py), the training trace and bathtub from the model bench
 at tt (`make plots`), the logic through the stock flow (`make flow`, in
 build/flow), its layout picture (`make flow_png`, from the GDS of `make
 flow`), the demultiplexers' clock-to-output at every corner for the logic's
 input delays (`make demux_timing`, recorded, not part of CI), the channels
-(`make channels`), or every bench at every
-corner with the wire loads doubled, followed by the margin report
-doc/margins.rst (`make wireload`, recorded, not part of CI; `make margins`
-rewrites the report alone).
+(`make channels`), or every bench at every corner with the wire loads doubled,
+followed by the margin report doc/margins.rst (`make wireload`, recorded, not
+part of CI; `make margins` rewrites the report alone).
 
 ## 5. Model and training
 
@@ -345,9 +346,10 @@ steps and latency through the real phase detector. The model (vaskor/eye.py,
 loop.py, bathtub.py, model.py) turns these into statistical eyes, a
 discrete-time bang-bang loop of one step a UI with the logic's integral path,
 and the training of the logic: cocotb on Icarus runs the RTL around the model
-(vaskor/cosim.py) for cold lock, idle and wake. The lane bench (benches/receiver.py
-lane) runs the same logic on its own corner's model, takes the codes and the
-locked phase that it reaches, and starts the transistor lane there.
+(vaskor/cosim.py) for cold lock, idle and wake. The lane bench
+(benches/receiver.py lane) runs the same logic on its own corner's model,
+takes the codes and the locked phase that it reaches, and starts the
+transistor lane there.
 
 The logic bench (benches/logic.py, cocotb on Icarus) checks 41 cases around
 the model's stored tables in tests/cases/: cold lock at each corner, the tt
@@ -386,10 +388,10 @@ the whole run's ring bench, and a vote at shift 0 is 1/256 of a code), and the
 integral latency is about 116 UI (the model takes 112 UI from the RTL's
 pipeline, whose step register was added so that the logic meets timing with
 ck_hw at 0.54 ns), so the loop's stability factor is estimated at about 58
-over 2 to the shift: shift 2 leaves about 14, above the floor of 10, and
-shift 3 would leave about 7. These are arithmetic, not a run; the model and the logic bench
-run at the reset value, shift 1, and shift 2 has not been run. A write of 3 is
-stored as 2.
+over 2 to the shift: shift 2 leaves about 14, above the floor of 10, and shift
+3 would leave about 7. These are arithmetic, not a run; the model and the
+logic bench run at the reset value, shift 1, and shift 2 has not been run. A
+write of 3 is stored as 2.
 
 ## 7. Tools
 
