@@ -3,6 +3,7 @@
 # ring_mc.py   Ring reference, DAC and bias mirrors under mismatch
 # ==============================================================================
 import concurrent.futures
+import json
 import math
 import pathlib
 import sys
@@ -318,14 +319,18 @@ def carry_run(env, cells, ring_text, seed, band):
 
     # the first carry's low side is read after a one-code step
     steps = {(low, high): dac_step(frequencies[2], frequencies[1])}
-    for index, carry in enumerate(others):
-        steps[carry] = dac_step(frequencies[3 + 2 * index], frequencies[4 + 2 * index])
+    points = {(band, low): frequencies[2], (band, high): frequencies[1]}
+    for index, (other_low, other_high) in enumerate(others):
+        steps[(other_low, other_high)] = dac_step(frequencies[3 + 2 * index],
+                                                  frequencies[4 + 2 * index])
+        points[(band, other_low)] = frequencies[3 + 2 * index]
+        points[(band, other_high)] = frequencies[4 + 2 * index]
 
     edges = tap_edges(wave)
     kicks = [UI_PER_CYCLE * phase_kick(edges, windows[index][0] + ring.EDGE / 2,
                                        windows[index - 1][0], windows[index][1])
              for index in (1, 2)]
-    return steps, kicks, late_mean(wave, "v(vring)", windows[1][1])
+    return steps, kicks, late_mean(wave, "v(vring)", windows[1][1]), points
 
 
 def late_mean(wave, node, end, span=0.3e-9):
@@ -341,10 +346,24 @@ def late_mean(wave, node, end, span=0.3e-9):
 def ring_die(env, cells, ring_text, seed):
     table = table_run(env, cells, ring_text, seed)
     band = lock_band(table)
-    steps, kicks, vring = carry_run(env, cells, ring_text, seed, band)
+    steps, kicks, vring, points = carry_run(env, cells, ring_text, seed, band)
     ranges = [table.band_range(number) for number in range(ring.BANDS)]
     return {"table": table, "band": band, "steps": steps, "kicks": kicks, "vring": vring,
+            "points": {**table.points, **points},
             "cover": ring.cover_percent(ranges, ring.WINDOW_LOW, ring.WINDOW_HIGH)}
+
+
+def write_table(folder, corner, seed, die):
+    """One die's measured points, every band's ends and its lock band's carries,
+    as a ring table file that the model and the logic bench can load."""
+    rows = [[band, code, hertz] for (band, code), hertz in sorted(die["points"].items())]
+    record = {"corner": corner, "seed": seed, "sigma_vt": SIGMA_VT, "band": die["band"],
+              "steps": {f"{low}-{high}": value for (low, high), value in die["steps"].items()},
+              "ring": rows}
+    path = folder / "tables" / f"{tag(seed)}.json"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
 
 
 def guarded(task, seed, *args):
@@ -412,6 +431,7 @@ def ring_part(env, cells):
     dies = run_dies(ring_die, seeds, env, cells, ring_text)
 
     for seed, die in dies.items():
+        write_table(env["folder"], env["corner"], seed, die)
         table = die["table"]
         steps = ", ".join(f"{low}-{high} {value:+.3f}" for (low, high), value in
                           die["steps"].items())

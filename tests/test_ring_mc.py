@@ -1,6 +1,7 @@
 # ==============================================================================
 # tests/test_ring_mc.py   Measures and seeded netlists of the mismatch bench
 # ==============================================================================
+import json
 import math
 import pathlib
 import re
@@ -270,8 +271,11 @@ def test_late_mean_refuses_a_missing_supply(change):
 
 
 def fake_die(scale, steps, kicks):
-    return {"table": table(scale), "band": 3, "steps": dict(zip(mc.CARRIES, steps)),
-            "kicks": kicks, "vring": 0.41, "cover": 100.0}
+    die_table = table(scale)
+    points = dict(die_table.points)
+    points.update({(3, 127): 4.2e9 * scale, (3, 128): 4.2e9 * scale * (1 + steps[0] * mc.ring.COUNT)})
+    return {"table": die_table, "band": 3, "steps": dict(zip(mc.CARRIES, steps)),
+            "kicks": kicks, "vring": 0.41, "cover": 100.0, "points": points}
 
 
 def printed(capsys):
@@ -280,7 +284,8 @@ def printed(capsys):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_ring_figures_keep_the_worst_carry_and_kick_in_either_order(monkeypatch, capsys, order):
+def test_ring_figures_keep_the_worst_carry_and_kick_in_either_order(monkeypatch, capsys, order,
+                                                                   tmp_path):
     dies = {None: fake_die(1.0, (1.0, 1.0, 1.0), (0.0, 0.0)),
             0: fake_die(1.02, (1.5, -0.5, 2.0), (0.004, -0.002)),
             1: fake_die(0.98, (-3.0, 4.0, 1.0), (0.001, 0.010))}
@@ -288,7 +293,7 @@ def test_ring_figures_keep_the_worst_carry_and_kick_in_either_order(monkeypatch,
     monkeypatch.setattr(mc.mismatch, "SEEDS", seeds)
     monkeypatch.setattr(mc, "ring_die", lambda env, cells, text, seed: dies[seed])
     monkeypatch.setattr(mc.ring, "CIRCUITS", PROJECT / "circuits")
-    mc.ring_part({}, "")
+    mc.ring_part({"folder": tmp_path, "corner": "tt"}, "")
     found = printed(capsys)
     assert found["dac_step_carry_counts"] == -3.0
     assert found["dac_step_worst_counts"] == 4.0
@@ -317,7 +322,7 @@ def test_a_failed_die_stops_the_ring_part(monkeypatch, capsys, error):
     monkeypatch.setattr(mc.mismatch, "SEEDS", tuple(range(12)))
     monkeypatch.setattr(mc, "ring_die", die)
     with pytest.raises(bench.BenchError, match="seed  2"):
-        mc.ring_part({}, "")
+        mc.ring_part({"folder": pathlib.Path("/nonexistent"), "corner": "tt"}, "")
     assert "=" not in capsys.readouterr().out
     assert len(started) < 8
 
@@ -365,3 +370,16 @@ def test_unknown_form_stops_before_any_run(monkeypatch):
     monkeypatch.setattr(mc.sys, "argv", ["ring_mc.py", "transient"])
     with pytest.raises(bench.BenchError, match="forms"):
         mc.main()
+
+
+def test_each_die_writes_its_measured_points_with_a_backward_step(tmp_path):
+    die = fake_die(1.0, (-2.0, 1.0, 1.0), (0.0, 0.0))
+    path = mc.write_table(tmp_path, "ss_cold", 5, die)
+    record = json.loads(path.read_text())
+    assert path.name == "s5.json"
+    assert record["corner"] == "ss_cold" and record["seed"] == 5 and record["band"] == 3
+    rows = {(band, code): hertz for band, code, hertz in record["ring"]}
+    assert rows[(3, 128)] < rows[(3, 127)]
+    assert rows[(3, 128)] / rows[(3, 127)] - 1 == pytest.approx(-2.0 * mc.ring.COUNT)
+    assert record["steps"]["127-128"] == -2.0
+    assert len(rows) == len(die["points"])
