@@ -102,13 +102,16 @@ margins:
 # not in CI, so the bench has no entry in $(CONFIG). signoff sim runs it from
 # a scratch configuration written here, which gives the bench the corner's
 # header and the cells' netlist.
+RING_MC_RUNS ?= 2
+
 ring_mc:
 	mkdir -p build/ring_mc
 	printf '%s\n' 'include = "$(CONFIG)"' '[[bench]]' 'name = "ring_mc"' \
 	    'command = "$(PYTHON) benches/ring_mc.py"' \
 	    'cell = ["ring_stage", "ring_dac", "clk_buf", "bias", "ctle_stage", "la_stage"]' \
 	    'minutes = 480' > build/ring_mc/ring_mc.toml
-	signoff sim build/ring_mc/ring_mc.toml ring_mc --corner $(CORNER) --out build/ring_mc/$(CORNER)
+	RING_MC_RUNS=$(RING_MC_RUNS) signoff sim build/ring_mc/ring_mc.toml ring_mc \
+	    --corner $(CORNER) --out build/ring_mc/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic through the stock flow

@@ -16,7 +16,7 @@ from vaskor.ringtable import RingTable  # noqa: E402
 # ------------------------------------------------------------------------------
 TABLE_CODES      = [(band, code) for band in range(ring.BANDS) for code in (0, 128, 255)]
 LOCK_SETTLE      = 1.7e-9
-PAIR_SETTLE      = 0.8e-9
+CODE_HOLD        = ring.SPAN_SETTLE
 GATED_SETTLE     = 0.7e-9
 LEG_SETTLE       = 1.0e-9
 CLOCK_SETTLE     = 1.1e-9
@@ -46,38 +46,68 @@ def leg_levels(en=0, asserted=()):
 
 
 def lock_run(env, band, dac):
-    """Frequencies at the lock code idle, gated and with one UP or DN leg, and the
-    DAC step in counts at the lock code and each carry, from one segmented run."""
-    pair = (dac, dac + 1) if dac < ring.CODES - 1 else (dac - 1, dac)
+    """Frequencies at the lock code idle, gated and with one UP or DN leg, at
+    its pair's other code and at the ends of the slope span, and the mean of
+    vring at the lock code, from one segmented run."""
+    pair = ring.lock_pair(dac)
     other = pair[1] if pair[0] == dac else pair[0]
-    carries = [carry for carry in ring.CARRIES if carry != pair]
+    low, high = ring.slope_span(dac)
 
     def at(code, seconds, **legs):
         return (seconds, dict(ring.code_levels(band, code), **leg_levels(**legs)))
 
     # The run opens on the pair's other code, so that the lock code follows a
-    # one-code step and reads within a ppm, which the gated shift needs.
+    # one-code step, which the gated shift needs. The legs follow at the lock
+    # code, so that no code step precedes them.
     segments = [
         ("start", at(other, LOCK_SETTLE)),
-        ("idle", at(dac, PAIR_SETTLE)),
+        ("idle", at(dac, CODE_HOLD)),
         ("gated", at(dac, GATED_SETTLE, asserted=("up0", "up1"))),
-        ("other", at(other, PAIR_SETTLE)),
         ("up", at(dac, LEG_SETTLE, en=1, asserted=("up0",))),
         ("dn", at(dac, LEG_SETTLE, en=1, asserted=("dn0",))),
+        ("other", at(other, CODE_HOLD)),
+        ("low", at(low, CODE_HOLD)),
+        ("high", at(high, CODE_HOLD)),
     ]
-    for low, high in carries:
-        segments += [(low, at(low, ring.CARRY_SETTLE[0])), (high, at(high, ring.CARRY_SETTLE[1]))]
 
     body = ring.supply_lines() + leg_lines() + [ring.ring_core()]
     nets = ring.CODE_NETS + ["en"] + [f"a{leg}" for leg in LEGS]
-    frequencies = ring.segment_run(env["header"], env["netlist"], env["folder"],
-                                   f"lock_b{band}_c{dac}", [step for _, step in segments],
-                                   body, nets, title=f"ring steps at band {band} code {dac}")
+    plan, windows = ring.schedule([step for _, step in segments])
+    name, stop = f"lock_b{band}_c{dac}", windows[-1][1]
+    text = ring.held_deck(env["header"], env["netlist"],
+                          "\n".join(ring.pwl_lines(plan, nets) + body), stop, ring.RING_SAVES,
+                          f"{name}.raw", title=f"ring steps at band {band} code {dac}")
+    wave = ring.run_deck(text, env["folder"], name, stop)
+    frequencies = ring.segment_frequencies(wave, windows)
     measured = dict(zip([label for label, _ in segments], frequencies))
-    counts = {pair: abs(measured["other"] / measured["idle"] - 1.0) / ring.COUNT}
-    for low, high in carries:
-        counts[(low, high)] = abs(measured[high] / measured[low] - 1.0) / ring.COUNT
-    return measured, counts, frequencies
+    vring = ring.late_mean(wave, "v(vring)", windows[1][1],
+                           ring.VRING_PERIODS / measured["idle"])
+    return measured, frequencies, vring
+
+
+# ------------------------------------------------------------------------------
+# DAC steps over every code
+# ------------------------------------------------------------------------------
+def dac_steps(env, band, dac, measured, vring):
+    """Step in counts from each code to the next, from the DAC's DC sweep at the
+    lock code's vring, scaled by the ring's slope over the span around the
+    lock code. The lock pair's step in the ring run is printed beside the
+    sweep's."""
+    currents = ring.dac_sweep(env["header"], env["netlist"], env["folder"], vring)
+    low, high = ring.slope_span(dac)
+    slope = ring.count_slope(measured["low"], measured["high"], currents[low], currents[high])
+    lsb = (currents[-1] - currents[0]) / (ring.CODES - 1)
+    print(f"dac current at vring {vring:.4f} V: {currents[0] * 1e6:.3f} uA at code 0, "
+          f"{currents[-1] * 1e6:.3f} uA at code {ring.CODES - 1}, mean LSB {lsb * 1e9:.2f} nA, "
+          f"slope {slope * 1e-6:.4f} counts/uA over codes {low} to {high} of band {band}")
+    steps = ring.step_counts(currents, slope)
+
+    pair_low, _ = ring.lock_pair(dac)
+    f_low, f_high = ((measured["idle"], measured["other"]) if pair_low == dac
+                     else (measured["other"], measured["idle"]))
+    print(f"dac step {pair_low} to {pair_low + 1}: {(f_high / f_low - 1) / ring.COUNT:.3f} "
+          f"counts in the ring run, {steps[pair_low]:.3f} from the sweep")
+    return currents, steps
 
 
 # ------------------------------------------------------------------------------
@@ -174,15 +204,20 @@ def main():
     cover = ring.cover_percent(ranges.values(), ring.WINDOW_LOW, ring.WINDOW_HIGH)
     bench.figure("cover_pct", cover)
 
-    # proportional step, gated path and DAC steps
-    steps, counts, lock_frequencies = lock_run(env, band, dac)
+    # proportional step and gated path
+    steps, lock_frequencies, vring = lock_run(env, band, dac)
     f_idle = steps["idle"]
     bench.figure("prop_up_pct", 100.0 * (steps["up"] / f_idle - 1.0))
     bench.figure("prop_down_pct", 100.0 * (1.0 - steps["dn"] / f_idle))
-    for (low, high), value in counts.items():
-        print(f"dac step {low} to {high}: {value:.3f} counts")
-    bench.figure("dac_step_counts", max(counts.values()))
     bench.figure("prop_off_error_pct", 100.0 * abs(steps["gated"] - f_idle) / f_idle)
+
+    # DAC steps over every code
+    _, swept = dac_steps(env, band, dac, steps, vring)
+    largest, largest_code, smallest, smallest_code = ring.step_extremes(swept)
+    print(f"largest dac step {largest:.4f} counts at {largest_code} to {largest_code + 1}, "
+          f"smallest {smallest:.4f} counts at {smallest_code} to {smallest_code + 1}")
+    bench.figure("dac_step_counts", largest)
+    bench.figure("dac_step_min_counts", smallest)
 
     # clock phases and load factor with the lane load
     skew, duty = clock_phases(env, band, dac)

@@ -5,6 +5,7 @@
 import concurrent.futures
 import json
 import math
+import os
 import pathlib
 import sys
 
@@ -22,13 +23,17 @@ from vaskor.ringtable import RingTable  # noqa: E402
 SIGMA_VT      = 8e-3            # V for one fin, divided by sqrt(nfin) on every FinFET
 UI_PER_CYCLE  = 2
 FIRST_CARRY   = (127, 128)
-CARRIES       = (FIRST_CARRY,) + tuple(carry for carry in ring.CARRIES if carry != FIRST_CARRY)
+CARRY_SETTLE  = 1.3e-9
 CARRY_HOLD    = 1.1e-9
+UNIT_CODES    = 2 ** ring.LOW_BITS
+BOUNDARIES    = tuple((UNIT_CODES * cell - 1, UNIT_CODES * cell)
+                      for cell in range(1, ring.UNITS + 1))
 KICK_PERIODS  = 2
 KICK_AGREE    = 0.005
 IBIAS         = "50u"
 VRING_SHARE   = 0.59
-RUNS_AT_ONCE  = 2
+# Dies run at once, one ngspice each. RING_MC_RUNS sets it to the cores given.
+RUNS_AT_ONCE  = int(os.environ.get("RING_MC_RUNS", "2"))
 # RingError, MismatchError and TableError are ValueErrors, and a KeyError is a
 # vector that a run did not write.
 ERRORS        = (ValueError, KeyError, spice.SpiceError, bench.BenchError)
@@ -45,9 +50,10 @@ SLOTS = {
     "ctle_stage": (11, 12),
     "la_stage":   (13, 14),
 }
-RING_CELLS = ("bias", "ring_dac", "ring_stage", "clk_buf")
-DC_CELLS   = ("bias", "ring_dac", "ctle_stage", "la_stage")
-DC_SOURCES = ("vring", "vctle1", "vctle2", "vla1", "vla2")
+RING_CELLS  = ("bias", "ring_dac", "ring_stage", "clk_buf")
+DC_CELLS    = ("bias", "ring_dac", "ctle_stage", "la_stage")
+SWEEP_CELLS = ("bias", "ring_dac")
+DC_SOURCES  = ("vring", "vctle1", "vctle2", "vla1", "vla2")
 
 
 def label(seed):
@@ -133,15 +139,16 @@ def bias_lines(bias_name):
 # ------------------------------------------------------------------------------
 # One op at code 128 with vring held. An op leaves each current within reltol
 # (1e-3) of itself, which is ample for the mirrors but up to 2 LSB of the ring
-# current, so the DAC's steps come from the ring runs alone.
+# current, so the DAC's steps come from the sweep of each die.
 def dc_deck(header, netlist, texts, names, raw_name, seed, code=128):
     ctle, la = names["ctle_stage"], names["la_stage"]
     lines = [f"* ring reference and bias mirrors at DC, {label(seed)}",
              f".include {header}", f".include {netlist}", ""] + texts
     lines += bias_lines(names["bias"][0])
-    lines += [f"vd{bit}     d{bit}     0      {{vdd*{(code >> bit) & 1}}}" for bit in range(8)]
+    levels = ring.code_levels(0, code)
+    lines += [f"v{net:<8} {net:<8} 0      {{vdd*{levels[net]}}}" for net in ring.DAC_NETS]
     lines += [
-        "xdac    d0 d1 d2 d3 d4 d5 d6 d7 nref vring vdd 0   " + names["ring_dac"][0],
+        f"xdac    {' '.join(ring.DAC_NETS)} nref vring vdd 0   " + names["ring_dac"][0],
         f"vring   vring  0      {{{VRING_SHARE}*vdd}}",
         "",
         "* each stage on its own supply, which carries its tails",
@@ -240,14 +247,6 @@ def tap_edges(wave):
 # ------------------------------------------------------------------------------
 # Figures over the seeds
 # ------------------------------------------------------------------------------
-def dac_step(f_low, f_high):
-    """Signed step in frequency-detector counts from the lower code to the higher."""
-    if not (math.isfinite(f_low) and math.isfinite(f_high) and f_low > 0 and f_high > 0):
-        raise bench.BenchError(f"a DAC step needs two positive frequencies, got {f_low!r} "
-                               f"and {f_high!r}")
-    return (f_high / f_low - 1.0) / ring.COUNT
-
-
 def worst_signed(values):
     """The value of largest magnitude, with its sign; the first of equals."""
     values = [float(value) for value in values]
@@ -306,59 +305,106 @@ def lock_band(table, target_hz=ring.TARGET_HZ):
     return min(error, key=error.get)
 
 
-def carry_run(env, cells, ring_text, seed, band):
-    """Signed DAC steps in counts at each carry, and the kick in UI going up
-    and coming back over the first."""
-    (low, high), *others = CARRIES
-    segments = [(ring.START_SETTLE, (band, low)), (CARRY_HOLD, (band, high)),
-                (CARRY_HOLD, (band, low))]
-    for other_low, other_high in others:
-        segments += [(ring.CARRY_SETTLE[0], (band, other_low)), (ring.CARRY_SETTLE[1], (band, other_high))]
-    wave, windows = ring_run(env, cells, ring_text, seed, f"carry_{tag(seed)}_b{band}", segments)
+def lock_code(table, band, target_hz=ring.TARGET_HZ):
+    """Code of a band nearest the target, linear between the band's measured ends."""
+    low, high = table(band, 0), table(band, ring.CODES - 1)
+    if not high > low:
+        raise ring.RingError(f"band {band} does not rise from code 0 to {ring.CODES - 1}")
+    code = round((target_hz - low) / (high - low) * (ring.CODES - 1))
+    return int(min(max(code, 0), ring.CODES - 1))
+
+
+def die_run(env, cells, ring_text, seed, band, dac):
+    """Frequencies at the ends of the slope span around the lock code, vring
+    between them, and the kick in UI going up and coming back over the first
+    carry, from one run."""
+    low, high = ring.slope_span(dac)
+    carry_low, carry_high = FIRST_CARRY
+    segments = [(ring.SPAN_START, (band, high)), (ring.SPAN_SETTLE, (band, low)),
+                (ring.SPAN_SETTLE, (band, high)), (CARRY_SETTLE, (band, carry_low)),
+                (CARRY_HOLD, (band, carry_high)), (CARRY_HOLD, (band, carry_low))]
+    wave, windows = ring_run(env, cells, ring_text, seed, f"die_{tag(seed)}_b{band}_c{dac}",
+                             segments)
     frequencies = ring.segment_frequencies(wave, windows)
 
-    # the first carry's low side is read after a one-code step
-    steps = {(low, high): dac_step(frequencies[2], frequencies[1])}
-    points = {(band, low): frequencies[2], (band, high): frequencies[1]}
-    for index, (other_low, other_high) in enumerate(others):
-        steps[(other_low, other_high)] = dac_step(frequencies[3 + 2 * index],
-                                                  frequencies[4 + 2 * index])
-        points[(band, other_low)] = frequencies[3 + 2 * index]
-        points[(band, other_high)] = frequencies[4 + 2 * index]
+    # every point but the opening one is read after a step
+    span = {low: frequencies[1], high: frequencies[2]}
+    points = {(band, low): frequencies[1], (band, high): frequencies[2],
+              (band, carry_high): frequencies[4], (band, carry_low): frequencies[5]}
+    vring = 0.5 * sum(ring.late_mean(wave, "v(vring)", windows[index][1],
+                                     ring.VRING_PERIODS / frequencies[index])
+                      for index in (1, 2))
 
     edges = tap_edges(wave)
     kicks = [UI_PER_CYCLE * phase_kick(edges, windows[index][0] + ring.EDGE / 2,
                                        windows[index - 1][0], windows[index][1])
-             for index in (1, 2)]
-    return steps, kicks, late_mean(wave, "v(vring)", windows[1][1]), points
+             for index in (4, 5)]
+    return span, vring, kicks, points
 
 
-def late_mean(wave, node, end, span=0.3e-9):
-    """Mean of a node over the last span before end."""
-    late = (wave["time"] > end - span) & (wave["time"] <= end)
-    values = wave[node][late]
-    if values.size < 2 or not numpy.all(numpy.isfinite(values)):
-        raise ring.RingError(f"{node} holds no finite points in the {span * 1e9:g} ns "
-                             f"before {end * 1e9:.3f} ns")
-    return float(numpy.mean(values))
+def die_sweep(env, cells, seed, vring):
+    """The seeded DAC's current at every code, fed from the die's own bias cell."""
+    texts, names = copies(cells, seed, SWEEP_CELLS)
+    return ring.dac_sweep(env["header"], env["netlist"], env["folder"], vring,
+                          name=f"sweep_{tag(seed)}", supply=bias_lines(names["bias"][0]),
+                          cell=names["ring_dac"][0], extra=texts)
+
+
+def derived_points(band, currents, measured, codes):
+    """Frequencies at codes of one band from the die's DAC current, on the
+    polynomial in current (degree 2 at most) fitted to the band's measured
+    codes."""
+    known = sorted(measured)
+    if not known:
+        raise ring.RingError(f"band {band} has no measured code to derive from")
+    x = numpy.array([currents[code] for code in known])
+    y = numpy.array([measured[code] for code in known])
+    if numpy.unique(x).size != x.size:
+        raise ring.RingError(f"band {band}: two measured codes share one current")
+    degree = min(2, len(known) - 1)
+    if degree == 0:
+        raise ring.RingError(f"band {band} needs two measured codes to derive from")
+    fit = numpy.polynomial.Polynomial.fit(x, y, degree)
+    return {(band, code): float(fit(currents[code])) for code in codes}
 
 
 def ring_die(env, cells, ring_text, seed):
     table = table_run(env, cells, ring_text, seed)
     band = lock_band(table)
-    steps, kicks, vring, points = carry_run(env, cells, ring_text, seed, band)
+    dac = lock_code(table, band)
+    span, vring, kicks, points = die_run(env, cells, ring_text, seed, band, dac)
+    currents = die_sweep(env, cells, seed, vring)
+    low, high = ring.slope_span(dac)
+    slope = ring.count_slope(span[low], span[high], currents[low], currents[high])
+    steps = ring.step_counts(currents, slope)
+
+    measured = {**table.points, **points}
+    in_band = {code: hertz for (number, code), hertz in measured.items()
+               if number == band and code in (0, low, high, ring.CODES - 1)}
+    wanted = sorted({code for boundary in BOUNDARIES for code in boundary}
+                    - {code for number, code in measured if number == band})
     ranges = [table.band_range(number) for number in range(ring.BANDS)]
-    return {"table": table, "band": band, "steps": steps, "kicks": kicks, "vring": vring,
-            "points": {**table.points, **points},
+    return {"table": table, "band": band, "lock": dac, "steps": steps, "kicks": kicks,
+            "vring": vring, "slope": slope, "points": measured,
+            "derived": derived_points(band, currents, in_band, wanted),
             "cover": ring.cover_percent(ranges, ring.WINDOW_LOW, ring.WINDOW_HIGH)}
 
 
 def write_table(folder, corner, seed, die):
-    """One die's measured points, every band's ends and its lock band's carries,
-    as a ring table file that the model and the logic bench can load."""
-    rows = [[band, code, hertz] for (band, code), hertz in sorted(die["points"].items())]
+    """One die's table as a ring table file that the model and the logic bench
+    can load: every band's measured ends, the lock band's measured codes, and
+    the lock band's unary boundaries derived from the die's DAC sweep."""
+    points = {**die["derived"], **die["points"]}
+    rows = [[band, code, hertz] for (band, code), hertz in sorted(points.items())]
+    steps = {(low, low + 1): die["steps"][low] for low, _ in BOUNDARIES}
+    low, high = ring.lock_pair(die["lock"])
+    steps[(low, high)] = die["steps"][low]
     record = {"corner": corner, "seed": seed, "sigma_vt": SIGMA_VT, "band": die["band"],
-              "steps": {f"{low}-{high}": value for (low, high), value in die["steps"].items()},
+              "lock": die["lock"], "vring": die["vring"],
+              "slope_counts_per_ua": die["slope"] * 1e-6,
+              "steps": {f"{low}-{high}": float(value)
+                        for (low, high), value in sorted(steps.items())},
+              "derived": sorted([band, code] for band, code in die["derived"]),
               "ring": rows}
     path = folder / "tables" / f"{tag(seed)}.json"
     path.parent.mkdir(exist_ok=True)
@@ -430,32 +476,40 @@ def ring_part(env, cells):
     seeds = (None,) + mismatch.SEEDS
     dies = run_dies(ring_die, seeds, env, cells, ring_text)
 
+    paths = {}
     for seed, die in dies.items():
-        write_table(env["folder"], env["corner"], seed, die)
+        paths[seed] = write_table(env["folder"], env["corner"], seed, die)
         table = die["table"]
-        steps = ", ".join(f"{low}-{high} {value:+.3f}" for (low, high), value in
-                          die["steps"].items())
+        high, high_code, low, low_code = ring.step_extremes(die["steps"])
         print(f"{label(seed)} ring: f(7,0) {table(ring.BANDS - 1, 0) / 1e9:.4f} GHz, "
               f"f(0,255) {table(0, ring.CODES - 1) / 1e9:.4f} GHz, cover {die['cover']:.1f}%, "
-              f"band {die['band']}, steps {steps} counts, kick up {die['kicks'][0]:+.4f} UI, "
-              f"back {die['kicks'][1]:+.4f} UI, vring {die['vring']:.4f} V", flush=True)
+              f"band {die['band']} code {die['lock']}, "
+              f"slope {die['slope'] * 1e-6:.4f} counts/uA, steps {low:+.3f} at {low_code} to "
+              f"{low_code + 1} and {high:+.3f} at {high_code} to {high_code + 1} counts, "
+              f"kick up {die['kicks'][0]:+.4f} UI, back {die['kicks'][1]:+.4f} UI, "
+              f"vring {die['vring']:.4f} V", flush=True)
 
-    seeded = [dies[seed] for seed in mismatch.SEEDS]
-    covers = [die["cover"] for die in seeded]
-    steps = [value for die in seeded for value in die["steps"].values()]
-    first = [die["steps"][CARRIES[0]] for die in seeded]
+    seeded = {seed: dies[seed] for seed in mismatch.SEEDS}
+    covers = [die["cover"] for die in seeded.values()]
+    smallest = {seed: float(numpy.min(die["steps"])) for seed, die in seeded.items()}
+    worst = min(smallest, key=smallest.get)
+    print(f"lowest smallest step: {label(worst)}, table {paths[worst]}")
     bench.figure("cover_min_pct", min(covers))
     bench.figure("seeds_without_cover", sum(cover < 100.0 for cover in covers))
     bench.figure("freq_sigma_pct", sigma_percent([shift(die["table"], dies[None]["table"])
-                                            for die in seeded], "frequency shift"))
-    bench.figure("f_high_min_ghz", min(die["table"](0, ring.CODES - 1) for die in seeded) / 1e9)
-    bench.figure("f_low_max_ghz", max(die["table"](ring.BANDS - 1, 0) for die in seeded) / 1e9)
-    bench.figure("dac_step_carry_counts", worst_signed(first))
-    bench.figure("dac_step_worst_counts", worst_signed(steps))
-    bench.figure("dac_step_min_counts", min(steps))
-    bench.figure("dac_step_max_counts", max(steps))
-    bench.figure("seeds_not_monotonic", sum(min(die["steps"].values()) <= 0 for die in seeded))
-    bench.figure("glitch_kick_ui", worst_signed([kick for die in seeded for kick in die["kicks"]]))
+                                            for die in seeded.values()], "frequency shift"))
+    bench.figure("f_high_min_ghz",
+                 min(die["table"](0, ring.CODES - 1) for die in seeded.values()) / 1e9)
+    bench.figure("f_low_max_ghz",
+                 max(die["table"](ring.BANDS - 1, 0) for die in seeded.values()) / 1e9)
+    bench.figure("dac_step_carry_min_counts",
+                 min(float(die["steps"][FIRST_CARRY[0]]) for die in seeded.values()))
+    bench.figure("dac_step_min_counts", smallest[worst])
+    bench.figure("dac_step_max_counts", max(float(numpy.max(die["steps"]))
+                                            for die in seeded.values()))
+    bench.figure("seeds_not_monotonic", sum(value <= 0 for value in smallest.values()))
+    bench.figure("glitch_kick_ui", worst_signed([kick for die in seeded.values()
+                                                 for kick in die["kicks"]]))
     print(f"ring CPU {bench.cpu_seconds() - before:.0f} s", flush=True)
 
 

@@ -1,13 +1,18 @@
 * ==============================================================================
 * clock.sp   Ring, DAC, clock buffers and divider
 * ==============================================================================
-.subckt clock nref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 band0 band1 band2
+.subckt clock nref lsb0n lsb1n lsb2n lsb3n
++ unit0n unit1n unit2n unit3n unit4n unit5n unit6n unit7n
++ unit8n unit9n unit10n unit11n unit12n unit13n unit14n band0 band1 band2
 + up0 dn0 up1 dn1 ci cib cq cqb ck2 ck2b ck_hw ck_hwb vdd vss
 
 * ------------------------------------------------------------------------------
 * Ring and its supply
 * ------------------------------------------------------------------------------
-xdac   dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 nref vring vdd vss   ring_dac
+xdac   lsb0n lsb1n lsb2n lsb3n
++      unit0n unit1n unit2n unit3n unit4n unit5n unit6n unit7n
++      unit8n unit9n unit10n unit11n unit12n unit13n unit14n
++      nref vring vdd vss   ring_dac
 xring  vring up0 dn0 up1 dn1 band0 band1 band2 ri rib rq rqb vdd vss
 +      ring
 

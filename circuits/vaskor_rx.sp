@@ -2,7 +2,9 @@
 * vaskor_rx.sp   Vaskor receiver lane top level
 * ==============================================================================
 .subckt vaskor_rx padp padn vtt ibias long prop_en rx_en band0 band1 band2
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
++ lsb0n lsb1n lsb2n lsb3n
++ unit0n unit1n unit2n unit3n unit4n unit5n unit6n unit7n
++ unit8n unit9n unit10n unit11n unit12n unit13n unit14n
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 ck_hw vdd vss
 
@@ -23,7 +25,9 @@ xpd    lap lan ci cib cq cqb prop_en d0 e0 d1 e1 up0 dn0 up1 dn1 vdd vss
 * ------------------------------------------------------------------------------
 * Clock: ring, DAC, bands, buffers and divider
 * ------------------------------------------------------------------------------
-xclock nref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 band0 band1 band2
+xclock nref lsb0n lsb1n lsb2n lsb3n
++      unit0n unit1n unit2n unit3n unit4n unit5n unit6n unit7n
++      unit8n unit9n unit10n unit11n unit12n unit13n unit14n band0 band1 band2
 +      up0 dn0 up1 dn1 ci cib cq cqb ck2 ck2b ck_hw ck_hwb vdd vss clock
 
 * ------------------------------------------------------------------------------

@@ -98,20 +98,6 @@ def test_tap_edges_need_every_tap():
 # ------------------------------------------------------------------------------
 # DAC steps and worst values
 # ------------------------------------------------------------------------------
-def test_dac_step_is_signed_counts():
-    low = 4.25e9
-    assert mc.dac_step(low, low * (1 + 2 * ring.COUNT)) == pytest.approx(2.0)
-    assert mc.dac_step(low * (1 + 2 * ring.COUNT), low) == pytest.approx(-2.0, rel=1e-3)
-    assert mc.dac_step(low, low) == 0.0
-
-
-@pytest.mark.parametrize("low, high", [(0.0, 4e9), (4e9, math.nan), (-4e9, 4e9),
-                                       (4e9, math.inf)])
-def test_dac_step_refuses_bad_frequencies(low, high):
-    with pytest.raises(bench.BenchError):
-        mc.dac_step(low, high)
-
-
 @pytest.mark.parametrize("values, expected", [
     ([1.0, -3.0, 2.0], -3.0),
     ([-3.0, 1.0, 2.0], -3.0),
@@ -248,34 +234,17 @@ def test_dc_currents_refuse_missing_or_reversed_values(changes):
 # ------------------------------------------------------------------------------
 # Ring supply and failed dies
 # ------------------------------------------------------------------------------
-def test_late_mean_reads_the_end_of_the_window():
-    t = numpy.linspace(0, 2e-9, 2001)
-    wave = {"time": t, "v(vring)": numpy.where(t > 1.5e-9, 0.42, 0.30)}
-    assert mc.late_mean(wave, "v(vring)", 2.0e-9) == pytest.approx(0.42)
-    assert mc.late_mean(wave, "v(vring)", 1.2e-9) == pytest.approx(0.30)
-
-
-@pytest.mark.parametrize("change", ["missing", "nan", "after"])
-def test_late_mean_refuses_a_missing_supply(change):
-    t = numpy.linspace(0, 2e-9, 2001)
-    wave = {"time": t, "v(vring)": 0.42 + 0 * t}
-    end = 2.0e-9
-    if change == "missing":
-        del wave["v(vring)"]
-    elif change == "nan":
-        wave["v(vring)"][-5] = math.nan
-    else:
-        end = 3.0e-9
-    with pytest.raises((ring.RingError, KeyError)):
-        mc.late_mean(wave, "v(vring)", end)
-
-
-def fake_die(scale, steps, kicks):
+def fake_die(scale, smallest, largest, kicks, carry=1.5):
+    """A die whose steps are 1.5 counts but for the smallest at code 40, the
+    largest at code 200 and the first carry."""
+    steps = numpy.full(255, 1.5)
+    steps[40], steps[200], steps[127] = smallest, largest, carry
     die_table = table(scale)
     points = dict(die_table.points)
-    points.update({(3, 127): 4.2e9 * scale, (3, 128): 4.2e9 * scale * (1 + steps[0] * mc.ring.COUNT)})
-    return {"table": die_table, "band": 3, "steps": dict(zip(mc.CARRIES, steps)),
-            "kicks": kicks, "vring": 0.41, "cover": 100.0, "points": points}
+    points.update({(3, 127): 4.2e9 * scale, (3, 128): 4.2e9 * scale * (1 + carry * mc.ring.COUNT)})
+    return {"table": die_table, "band": 3, "lock": 90, "steps": steps, "kicks": kicks,
+            "vring": 0.41, "slope": 3.5e6, "cover": 100.0, "points": points,
+            "derived": {(3, 15): 4.1e9 * scale, (3, 16): 4.1e9 * scale * (1 + 1.5 * mc.ring.COUNT)}}
 
 
 def printed(capsys):
@@ -284,25 +253,30 @@ def printed(capsys):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_ring_figures_keep_the_worst_carry_and_kick_in_either_order(monkeypatch, capsys, order,
-                                                                   tmp_path):
-    dies = {None: fake_die(1.0, (1.0, 1.0, 1.0), (0.0, 0.0)),
-            0: fake_die(1.02, (1.5, -0.5, 2.0), (0.004, -0.002)),
-            1: fake_die(0.98, (-3.0, 4.0, 1.0), (0.001, 0.010))}
-    seeds = (0, 1)[::order]
+def test_ring_figures_keep_the_worst_step_and_kick_in_either_order(monkeypatch, capsys, order,
+                                                                  tmp_path):
+    dies = {None: fake_die(1.0, 1.4, 1.6, (0.0, 0.0)),
+            0: fake_die(1.02, -0.5, 2.0, (0.004, -0.002), carry=1.2),
+            1: fake_die(0.98, 0.3, 2.6, (0.001, 0.010), carry=-0.3),
+            2: fake_die(1.00, 1.1, 1.9, (0.0, 0.001), carry=1.0)}
+    seeds = (0, 1, 2)[::order]
     monkeypatch.setattr(mc.mismatch, "SEEDS", seeds)
     monkeypatch.setattr(mc, "ring_die", lambda env, cells, text, seed: dies[seed])
     monkeypatch.setattr(mc.ring, "CIRCUITS", PROJECT / "circuits")
     mc.ring_part({"folder": tmp_path, "corner": "tt"}, "")
-    found = printed(capsys)
-    assert found["dac_step_carry_counts"] == -3.0
-    assert found["dac_step_worst_counts"] == 4.0
-    assert found["dac_step_min_counts"] == -3.0
+    out = capsys.readouterr().out
+    found = {name.strip(): float(value) for name, value in
+             (line.split("=") for line in out.splitlines() if " = " in line)}
+    assert found["dac_step_min_counts"] == -0.5
+    assert found["dac_step_max_counts"] == 2.6
+    assert found["dac_step_carry_min_counts"] == -0.3
     assert found["seeds_not_monotonic"] == 2
     assert found["glitch_kick_ui"] == pytest.approx(0.010)
-    assert found["freq_sigma_pct"] == pytest.approx(100 * numpy.std([1.02, 0.98], ddof=1),
+    assert found["freq_sigma_pct"] == pytest.approx(100 * numpy.std([1.02, 0.98, 1.0], ddof=1),
                                                     rel=1e-4)
     assert found["f_high_min_ghz"] == pytest.approx(0.98 * 4.9)
+    assert f"lowest smallest step: seed  0, table {tmp_path / 'tables' / 's0.json'}" in out
+    assert "steps -0.500 at 40 to 41 and +2.000 at 200 to 201 counts" in out
 
 
 @pytest.mark.parametrize("error", [ring.RingError("ends at 3.1 ns of 5.0 ns"),
@@ -317,7 +291,7 @@ def test_a_failed_die_stops_the_ring_part(monkeypatch, capsys, error):
             raise error
         if seed is not None and seed > 2:
             time.sleep(0.05)
-        return fake_die(1.0, (1.0, 1.0, 1.0), (0.0, 0.0))
+        return fake_die(1.0, 1.4, 1.6, (0.0, 0.0))
 
     monkeypatch.setattr(mc.mismatch, "SEEDS", tuple(range(12)))
     monkeypatch.setattr(mc, "ring_die", die)
@@ -372,14 +346,78 @@ def test_unknown_form_stops_before_any_run(monkeypatch):
         mc.main()
 
 
-def test_each_die_writes_its_measured_points_with_a_backward_step(tmp_path):
-    die = fake_die(1.0, (-2.0, 1.0, 1.0), (0.0, 0.0))
+def test_each_die_writes_its_measured_and_derived_points(tmp_path):
+    die = fake_die(1.0, 1.4, 1.6, (0.0, 0.0), carry=-2.0)
     path = mc.write_table(tmp_path, "ss_cold", 5, die)
     record = json.loads(path.read_text())
     assert path.name == "s5.json"
     assert record["corner"] == "ss_cold" and record["seed"] == 5 and record["band"] == 3
+    assert record["lock"] == 90 and record["slope_counts_per_ua"] == pytest.approx(3.5)
     rows = {(band, code): hertz for band, code, hertz in record["ring"]}
     assert rows[(3, 128)] < rows[(3, 127)]
     assert rows[(3, 128)] / rows[(3, 127)] - 1 == pytest.approx(-2.0 * mc.ring.COUNT)
     assert record["steps"]["127-128"] == -2.0
-    assert len(rows) == len(die["points"])
+    assert record["steps"]["90-91"] == 1.5
+    assert len(record["steps"]) == 16
+    assert record["derived"] == [[3, 15], [3, 16]]
+    assert len(rows) == len(die["points"]) + 2
+
+
+def test_a_written_die_loads_as_a_ring_table(tmp_path):
+    from vaskor import ringtable
+
+    die = fake_die(1.0, 1.4, 1.6, (0.0, 0.0), carry=-2.0)
+    loaded = ringtable.read_die(mc.write_table(tmp_path, "tt", 3, die))
+    assert loaded["steps"][(127, 128)] == -2.0
+    assert loaded["table"](3, 16) == pytest.approx(4.1e9 * (1 + 1.5 * mc.ring.COUNT))
+
+
+# ------------------------------------------------------------------------------
+# Lock code and derived points
+# ------------------------------------------------------------------------------
+def test_lock_code_is_linear_between_the_ends():
+    die_table = RingTable({**{(band, 0): 4.0e9 for band in range(ring.BANDS)},
+                           **{(band, 255): 4.51e9 for band in range(ring.BANDS)}})
+    assert mc.lock_code(die_table, 2, 4.25e9) == 125
+    assert mc.lock_code(die_table, 2, 4.0e9) == 0
+    assert mc.lock_code(die_table, 2, 3.0e9) == 0
+    assert mc.lock_code(die_table, 2, 5.0e9) == 255
+
+
+def test_derived_points_follow_the_current():
+    # frequency 1e13 Hz per A plus a square term; the fit is exact through three codes
+    currents = 8e-4 + 4.4e-7 * numpy.arange(256)
+    currents[64:] += 1e-7
+
+    def hertz(current):
+        return 3.0e9 + 1e12 * current + 2e14 * current ** 2
+
+    measured = {code: hertz(currents[code]) for code in (0, 90, 255)}
+    derived = mc.derived_points(3, currents, measured, [63, 64])
+    assert derived[(3, 63)] == pytest.approx(hertz(currents[63]), rel=1e-9)
+    assert derived[(3, 64)] == pytest.approx(hertz(currents[64]), rel=1e-9)
+    assert derived[(3, 64)] > derived[(3, 63)]
+
+
+@pytest.mark.parametrize("measured", [{}, {0: 4.0e9}, {0: 4.0e9, 1: 4.1e9, 2: 4.2e9}])
+def test_derived_points_refuse_too_few_or_coincident_codes(measured):
+    currents = numpy.full(256, 8e-4)
+    currents[3:] += numpy.arange(253) * 4.4e-7
+    with pytest.raises(ring.RingError):
+        mc.derived_points(3, currents, measured, [15, 16])
+
+
+def test_boundaries_are_the_unary_carries():
+    assert mc.BOUNDARIES[0] == (15, 16) and mc.BOUNDARIES[-1] == (239, 240)
+    assert len(mc.BOUNDARIES) == 15 and mc.FIRST_CARRY in mc.BOUNDARIES
+
+
+def test_dc_deck_drives_the_dac_lines_at_code_128():
+    names = {"bias": ["bias"], "ring_dac": ["ring_dac"], "ctle_stage": ["c1", "c2"],
+             "la_stage": ["l1", "l2"]}
+    text = mc.dc_deck("h", "n", [], names, "dc.raw", None)
+    xdac = [line for line in text.splitlines() if line.startswith("xdac")][0].split()
+    assert xdac[1:20] == ring.DAC_NETS and xdac[-1] == "ring_dac"
+    assert "vunit7n   unit7n   0      {vdd*0}" in text
+    assert "vunit8n   unit8n   0      {vdd*1}" in text
+    assert "vlsb0n    lsb0n    0      {vdd*1}" in text

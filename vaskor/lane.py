@@ -67,7 +67,9 @@ def includes(env, channel=None):
 
 def receiver_lines(band, dac, long_mode):
     bands = ["hi" if band >> bit & 1 else "0" for bit in range(3)]
-    dacs = ["hi" if dac >> bit & 1 else "0" for bit in range(8)]
+    # the DAC's lines are active low
+    dacs = ["0" if dac >> bit & 1 else "hi" for bit in range(4)]
+    dacs += ["0" if dac >> 4 > cell else "hi" for cell in range(15)]
     ports = (["padp", "padn", "vtt", "ibias", "hi" if long_mode else "0", "prop_en", "hi"]
              + bands + dacs + OUTPUTS + ["vdd", "0"])
     lines = [
