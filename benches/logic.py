@@ -11,13 +11,15 @@ import sys
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT))
 
-from vaskor import bench, cosim, environment  # noqa: E402
+from vaskor import bench, cosim, environment, model, ringtable  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Limits and constants
 # ------------------------------------------------------------------------------
 CORNERS        = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 CASES          = PROJECT / "tests" / "cases"
+MISMATCH       = CASES / "mismatch"
+HOLD_WINDOWS   = 16
 LOCK_LIMIT     = 100e-6
 WAKE_DATA      = 2e-6
 WAKE_LOCK      = 15e-6
@@ -87,7 +89,8 @@ def sweep_scales(table):
 
 def search_band(table):
     """The band whose code 128 is nearest 4.25 GHz among bands that reach it."""
-    bands = [band for band in range(8) if table(band, 0) <= TARGET <= table(band, 255)]
+    grid = table.grid()
+    bands = [band for band in range(8) if min(grid[band]) <= TARGET <= max(grid[band])]
     if not bands:
         raise environment.CaseError("no band of the tt table reaches 4.25 GHz")
     return min(bands, key=lambda band: abs(table(band, 128) - TARGET))
@@ -107,6 +110,33 @@ def band_zero_scale(table):
     if table(1, 128) * scale >= TARGET:
         raise environment.CaseError("band 1 at code 128 is within 0.5% of band 0 in the tt table")
     return scale
+
+
+# ------------------------------------------------------------------------------
+# DAC lines
+# ------------------------------------------------------------------------------
+def dac_lines(code):
+    """(dac_lsb_n, dac_unit_n) that the logic drives for a DAC code."""
+    units = sum(1 << k for k in range(15) if code >> 4 > k)
+    return ~code & 0xF, ~units & 0x7FFF
+
+
+def line_checks(results):
+    """Every run must have checked the DAC lines against dac, with no mismatch."""
+    misses = []
+    checks = 0
+    for result in results:
+        if "dac_checks" not in result:
+            misses.append(f"{result['name']}: no line check recorded")
+        elif result["dac_checks"] <= 0:
+            misses.append(f"{result['name']}: no word_clk edge checked")
+        elif result["dac_mismatches"]:
+            misses.append(f"{result['name']}: {result['dac_mismatches']} of "
+                          f"{result['dac_checks']} words with lines that do not decode to dac, "
+                          f"the last dac {result['dac_bad'][0]}, lsb_n {result['dac_bad'][1]}, "
+                          f"unit_n {result['dac_bad'][2]}")
+        checks += result.get("dac_checks", 0)
+    return misses, f"{checks} word_clk edges over {len(results)} runs"
 
 
 # ------------------------------------------------------------------------------
@@ -209,6 +239,72 @@ def fd_lines(result):
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
+def load_mismatch(folder, cases):
+    """Every die table in folder, on its corner's stored case, as a list of
+    {"name", "case", "messages", "worst"}."""
+    paths = sorted(pathlib.Path(folder).glob("*.json"))
+    if not paths:
+        raise environment.CaseError(f"no die table in {folder}")
+    dies = []
+    for path in paths:
+        try:
+            die = ringtable.read_die(path)
+        except ringtable.TableError as error:
+            raise environment.CaseError(str(error)) from None
+        if die["corner"] not in cases:
+            raise environment.CaseError(f"{path} holds corner {die['corner']!r}, which has no "
+                                        "stored case")
+        try:
+            case = model.die_case(cases[die["corner"]], die)
+        except model.ModelError as error:
+            raise environment.CaseError(f"{path}: {error}") from None
+        dies.append({"name": die["name"], "seed": die["seed"], "band": die["band"], "case": case,
+                     "messages": die["table"].messages(), "worst": ringtable.worst_step(die)})
+    return dies
+
+
+def step_scale(die):
+    """Scale that puts 4.25 GHz midway inside the die's worst DAC step (its deepest
+    fall where it has one), on its lock band."""
+    table = table_of(die["case"])
+    _, (low, high) = die["worst"]
+    return TARGET / (0.5 * (table(die["band"], low) + table(die["band"], high)))
+
+
+def hold_lines(result, table, scale=1.0):
+    """Cold lock, TRACK held and lock held on a die table, as three lines."""
+    name = result["name"]
+    misses, summary = lock_checks(result, table, scale)
+    lines = [(f"{name}_cold_lock", misses, summary)]
+    if result["lock_s"] is None:
+        return lines + [(f"{name}_track_held", ["no lock"], ""),
+                        (f"{name}_lock_held", ["no lock"], "")]
+
+    windows = result["hold_windows"]
+    counts = result["hold_counts"]
+    spread = f"counts {min(counts)} to {max(counts)}, " if counts else ""
+    summary = (f"{result['held_windows']} of {windows} windows, {spread}dac "
+               f"{result['hold_dac'][0]} to {result['hold_dac'][1]}")
+    misses = []
+    if result["search_returns"] or result["prop_en_falls"]:
+        misses.append(f"left TRACK ({result['search_returns']} SEARCH windows, prop_en fell "
+                      f"{result['prop_en_falls']} times)")
+    if result["held_windows"] < windows:
+        misses.append(f"{result['held_windows']} TRACK windows of {windows}")
+    if result["end_state"] != "TRACK":
+        misses.append(f"state {result['end_state']} at the end")
+    lines.append((f"{name}_track_held", misses, summary))
+
+    misses = []
+    if result["lock_falls"]:
+        misses.append(f"lock fell {len(result['lock_falls'])} times, first "
+                      f"{microseconds(result['lock_falls'][0])} after lock")
+    if result["end_lock"] != 1:
+        misses.append("lock low at the end")
+    lines.append((f"{name}_lock_held", misses, f"{windows} windows after lock"))
+    return lines
+
+
 def load_cases(folder):
     cases = {}
     for corner in CORNERS:
@@ -222,7 +318,7 @@ def load_cases(folder):
     return cases
 
 
-def plan(cases):
+def plan(cases, dies=()):
     """Runs of the bench, as cosim.run_many takes them, and the tt table figures."""
     tt = cases["tt"]
     table = table_of(tt)
@@ -254,7 +350,14 @@ def plan(cases):
     add("reset_in_search", "reset_in_search", tt)
     add("registers", "registers", tt)
     add("prbs_checker", "prbs_checker", tt)
-    figures = {"table": table, "inside": inside, "beyond": beyond, "midway": (mid_band, mid_code)}
+    # Each die table as measured, and scaled so that the data rate lies inside
+    # its worst DAC step, which the first run need not reach
+    for die in dies:
+        add(die["name"], "hold", die["case"], options={"windows": HOLD_WINDOWS})
+        add(f"{die['name']}_at_worst_step", "hold", die["case"], {"scale": step_scale(die)},
+            {"windows": HOLD_WINDOWS})
+    figures = {"table": table, "inside": inside, "beyond": beyond, "midway": (mid_band, mid_code),
+               "dies": [run for die in dies for run in (die["name"], f"{die['name']}_at_worst_step")]}
     return runs, figures
 
 
@@ -323,6 +426,9 @@ def judge(results, figures):
             lines.append((name, *register_checks(result)))
         elif name == "prbs_checker":
             lines.append((name, *prbs_checks(result)))
+        elif name in figures.get("dies", ()):
+            lines += hold_lines(result, table_of(result["case"]), options.get("scale", 1.0))
+    lines.append(("dac_lines", *line_checks(results)))
     return lines
 
 
@@ -391,8 +497,9 @@ def reset_search_checks(result, table):
     if result["state_before"] != "SEARCH":
         misses.append(f"state {result['state_before']} at the reset, not SEARCH")
     held = result["in_reset"]
+    lsb_n, unit_n = dac_lines(128)
     expected = {"known": True, "state": "RESET", "band": 4, "dac": 128, "prop_en": 0, "rx_en": 0,
-                "lock": 0, "cal_fail": 0}
+                "lock": 0, "cal_fail": 0, "dac_lsb_n": lsb_n, "dac_unit_n": unit_n}
     for key, value in expected.items():
         if held[key] != value:
             misses.append(f"in reset {key} is {held[key]}, not {value}")
@@ -448,33 +555,53 @@ def prbs_checks(result):
 def main():
     parser = argparse.ArgumentParser(description="Self-checking bench of the logic")
     parser.add_argument("--cases", default=str(CASES), help="folder of CORNER.json cases")
+    parser.add_argument("--mismatch", default=str(MISMATCH),
+                        help="folder of measured die tables, one case each")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"),
                         help="run folder")
     arguments = parser.parse_args()
 
     cases = load_cases(arguments.cases)
-    runs, figures = plan(cases)
+    dies = load_mismatch(arguments.mismatch, cases)
+    for corner, case in cases.items():
+        for message in table_of(case).messages():
+            print(f"{corner} case {message}")
+    for die in dies:
+        step, (low, high) = die["worst"]
+        print(f"{die['name']}: {die['case']['corner']} seed {die['seed']}, worst DAC step "
+              f"{step:+.2f} counts at codes {low} to {high}")
+        for message in die["messages"] or ["ring table: every band rises with code"]:
+            print(f"{die['name']} {message}")
+    runs, figures = plan(cases, dies)
     results = cosim.run_many(runs, arguments.folder)
     for run, result in zip(runs, results):
         result["case"] = run["case"]
         result["lane_options"] = run["lane"]
 
-    # The reset test has its own figure, so its misses are not counted twice
-    failures = 0
+    # The reset test has its own figure, so its misses are not counted twice.
+    # The die tables' misses are listed apart and do not count as failures.
+    failures = listed_misses = 0
     cpu = {result["name"]: result["cpu_s"] for result in results}
-    width = max(len(name) for name, _, _ in judge(results, figures)) + 2
-    for name, misses, summary in judge(results, figures):
-        if name != "reset_test":
+    lines = judge(results, figures)
+    width = max(len(name) for name, _, _ in lines) + 2
+    for name, misses, summary in lines:
+        die = max((die for die in figures["dies"] if name.startswith(die + "_")), key=len,
+                  default=None)
+        if die is not None:
+            listed_misses += len(misses)
+        elif name != "reset_test":
             failures += len(misses)
-        seconds = cpu.get(name, cpu.get("frequency_errors"))
-        verdict = "pass" if not misses else "FAIL"
-        print(f"{name:<{width}}{verdict}  {summary} ({seconds:.1f} s CPU)")
+        seconds = cpu.get(die or name, cpu.get("frequency_errors"))
+        verdict = "pass" if not misses else ("miss (listed)" if die else "FAIL")
+        cost = "" if name == "dac_lines" else f" ({seconds:.1f} s CPU)"
+        print(f"{name:<{width}}{verdict}  {summary}{cost}")
         for miss in misses:
             print(f"{'':<{width}}      miss: {miss}")
 
     unknown = len(next(r for r in results if r["name"] == "reset_test")["unknown_outputs"])
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"die_table_misses = {listed_misses}")
 
 
 if __name__ == "__main__":

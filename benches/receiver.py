@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, cosim, driver, frontend, lane, model, ring  # noqa: E402
+from vaskor import bench, cosim, driver, frontend, lane, model, ring, ringtable  # noqa: E402
 from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -19,6 +19,10 @@ TARGET_HZ    = 4.25e9
 TABLE_CODES  = [(band, code) for band in range(8) for code in (0, 128, 255)]
 CORRECTION   = (4, 128)
 CLOCK_STOP   = lane.EARLIEST + 12 * lane.UI
+MISMATCH     = ROOT / "tests" / "cases" / "mismatch"
+
+# Die tables in the order they are preferred, the mended DAC's first
+DIE_PREFIXES = ("new_dac", "old_dac")
 
 
 class Parts:
@@ -83,7 +87,43 @@ def model_bench(env):
     print(f"lock low throughout IDLE and WAKE: {result['lock_low_in_idle']}")
     bench.figure("jtol_uipp", model.jitter_tolerance(case))
     parts.mark("jitter tolerance")
+    if env["corner"] == "tt":
+        worst_seed_jtol(case)
+        parts.mark("jitter tolerance, worst seed")
     parts.report("model")
+
+
+def worst_die(corner, folder=MISMATCH):
+    """The corner's die table with the most negative DAC step, from the first
+    prefix of DIE_PREFIXES that has one, or None."""
+    for prefix in DIE_PREFIXES:
+        paths = sorted(pathlib.Path(folder).glob(f"{prefix}_{corner}_*.json"))
+        if paths:
+            dies = [ringtable.read_die(path) for path in paths]
+            return min(dies, key=lambda die: ringtable.worst_step(die)[0])
+    return None
+
+
+def worst_seed_jtol(case, folder=MISMATCH):
+    """jtol on this corner's case with the ring of the worst seed's measured table."""
+    die = worst_die(case["corner"], folder)
+    if die is None:
+        print(f"jtol_worst_seed_uipp not measured: no {case['corner']} die table in {folder}")
+        return
+    step, (low, high) = ringtable.worst_step(die)
+    print(f"worst seed's table: {die['name']} ({die['corner']}, seed {die['seed']}, worst DAC "
+          f"step {step:+.2f} counts at codes {low} to {high}), ring-only, times this run's load "
+          f"factor {case['ring_load_factor']:.6f}")
+    for message in die["table"].messages() or ["ring table: every band rises with code"]:
+        print(message)
+    # A loop that fails on this table gives no figure and leaves the corner's own
+    # figures standing, so the reason is printed in place of the figure.
+    try:
+        jtol = model.jitter_tolerance(model.die_case(case, die))
+    except model.ModelError as error:
+        print(f"jtol_worst_seed_uipp not measured on {die['name']}: {error}")
+        return
+    bench.figure("jtol_worst_seed_uipp", jtol)
 
 
 # ------------------------------------------------------------------------------

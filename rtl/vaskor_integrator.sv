@@ -9,11 +9,19 @@ module vaskor_integrator (
     input  logic              enable,
     input  logic signed [5:0] vote,
     input  logic [1:0]        shift,
-    output logic [7:0]        code
+    output logic [7:0]        code,
+    output logic [3:0]        lsb_n,
+    output logic [14:0]       unit_n
 );
 
     localparam logic [15:0] RESET_VALUE   = 16'h8080;
     localparam logic [7:0]  LOAD_FRACTION = 8'h80;
+
+    // Unit cell K is on when the upper nibble of the code exceeds K
+    function automatic logic [14:0] units_on(input logic [3:0] upper);
+        for (int k = 0; k < 15; k++)
+            units_on[k] = upper > 4'(k);
+    endfunction
 
     logic [15:0] accumulator;
     logic [8:0]  step;
@@ -30,6 +38,10 @@ module vaskor_integrator (
     logic        high_full;
     logic        high_empty;
     logic [15:0] sum;
+    logic [14:0] high_units;
+    logic [14:0] up_units;
+    logic [14:0] down_units;
+    logic [14:0] sum_units;
 
     assign code = accumulator[15:8];
 
@@ -75,13 +87,47 @@ module vaskor_integrator (
             sum = high_empty ? 16'h0000 : {high_down, low};
     end
 
+    // -------------------------------------------------------------------------
+    // DAC lines
+    // -------------------------------------------------------------------------
+    // The unit thermometer of the next code is taken from the present one,
+    // shifted by one cell where the high byte's nibble carries, and selected
+    // beside the sum. The decode then runs in parallel with the add instead
+    // of after it. At saturation the shift leaves the thermometer full or
+    // empty, so it needs no case of its own.
+    assign high_units = units_on(high[7:4]);
+    assign up_units   = high[3:0] == 4'hF ? {high_units[13:0], 1'b1} : high_units;
+    assign down_units = high[3:0] == 4'h0 ? {1'b0, high_units[14:1]} : high_units;
+
+    always_comb begin
+        if (carry == step_negative)
+            sum_units = high_units;
+        else if (carry)
+            sum_units = up_units;
+        else
+            sum_units = down_units;
+    end
+
+    // -------------------------------------------------------------------------
+    // Accumulator and DAC line registers
+    // -------------------------------------------------------------------------
+    // Every DAC line is a flop loaded on the same edge as the accumulator, so
+    // the binary and unit cells switch together and no decode glitch reaches
+    // the DAC.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             accumulator <= RESET_VALUE;
-        else if (load)
+            lsb_n       <= ~RESET_VALUE[11:8];
+            unit_n      <= ~units_on(RESET_VALUE[15:12]);
+        end else if (load) begin
             accumulator <= {load_code, LOAD_FRACTION};
-        else if (enable)
+            lsb_n       <= ~load_code[3:0];
+            unit_n      <= ~units_on(load_code[7:4]);
+        end else if (enable) begin
             accumulator <= sum;
+            lsb_n       <= ~sum[11:8];
+            unit_n      <= ~sum_units;
+        end
     end
 
 endmodule

@@ -16,6 +16,8 @@ module vaskor_logic (
     output logic [15:0] rx_data,
     output logic [2:0]  band,
     output logic [7:0]  dac,
+    output logic [3:0]  dac_lsb_n,
+    output logic [14:0] dac_unit_n,
     output logic        long,
     output logic        prop_en,
     output logic        rx_en,
@@ -101,7 +103,9 @@ module vaskor_logic (
         .enable    (integrate),
         .vote      (vote),
         .shift     (shift),
-        .code      (dac)
+        .code      (dac),
+        .lsb_n     (dac_lsb_n),
+        .unit_n    (dac_unit_n)
     );
 
     // -------------------------------------------------------------------------

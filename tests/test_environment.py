@@ -101,13 +101,14 @@ def test_a_bad_number_fails(key, value):
         environment.check_case(case)
 
 
-def test_a_ring_not_monotonic_in_code_fails():
+def test_a_measured_ring_that_falls_in_code_is_taken_and_its_fall_listed():
     case = synthetic_case()
     for row in case["ring"]:
-        if row[0] == 2 and row[1] == 128:
-            row[2] = 10e9
-    with pytest.raises(environment.CaseError, match="monotonic"):
-        environment.check_case(case)
+        if row[0] == 2 and row[1] == 255:
+            row[2] = 0.5 * row[2]
+    environment.check_case(case)
+    falls = environment.ring_table(case).falls
+    assert [(fall.band, fall.code) for fall in falls] == [(2, 255)]
 
 
 def test_a_ring_frequency_that_is_not_finite_fails():

@@ -4,6 +4,8 @@
 import copy
 import json
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
 
@@ -261,3 +263,255 @@ def test_lazy_measure_takes_known_codes_and_runs_only_the_others(tmp_path, monke
     assert measure(4, 128) == pytest.approx(2.125e9)
     assert measure(3, 82) == pytest.approx(0.5 * (4.0e9 + 3e6 + 82))
     assert runs == [(3, 82)]
+
+
+# ------------------------------------------------------------------------------
+# DAC lines against the code
+# ------------------------------------------------------------------------------
+LINES_TOP = """
+`timescale 1ps/1fs
+module lines_top;
+    logic              clk = 1'b0, rst_n = 1'b0, load = 1'b0, enable = 1'b0;
+    logic [7:0]        load_code = '0;
+    logic signed [5:0] vote = '0;
+    logic [1:0]        shift = '0;
+    logic [7:0]        code;
+    logic [3:0]        lsb_n;
+    logic [14:0]       unit_n;
+    int                seed = 7;
+    int                seen [256];
+    int                visited = 0;
+
+    vaskor_integrator dut (.*);
+    dac_lines_check lines (.clk(clk), .enable(rst_n), .dac(code), .lsb_n(lsb_n),
+                           .unit_n(unit_n));
+
+    always #500 clk = ~clk;
+
+    task automatic step(input logic do_load, input logic do_enable, input int value);
+        @(negedge clk);
+        load = do_load;
+        enable = do_enable;
+        vote = value;
+        if (!seen[code]) visited++;
+        seen[code] = 1;
+    endtask
+
+    initial begin
+        void'($urandom(seed));
+        #2200 rst_n = 1'b1;
+        repeat (6000) begin
+            load_code = $urandom;
+            shift = $urandom % 3;
+            step(($urandom % 64) == 0, ($urandom % 8) != 0, int'($urandom % 33) - 16);
+        end
+        shift = 2'd2;
+        repeat (1200) step(1'b0, 1'b1, 16);
+        repeat (1200) step(1'b0, 1'b1, -16);
+        $display("checks %0d mismatches %0d visited %0d", lines.checks, lines.mismatches, visited);
+        $finish;
+    end
+endmodule
+"""
+
+# Each planted fault of the integrator, as (found, replaced by)
+PLANTED = {
+    "units_a_word_late": ("unit_n      <= ~sum_units;", "unit_n      <= ~units_on(high[7:4]);"),
+    "lsb_a_word_late": ("lsb_n       <= ~sum[11:8];", "lsb_n       <= ~high[3:0];"),
+    "one_unit_off": ("units_on[k] = upper > 4'(k);", "units_on[k] = k == 7 ? upper > 4'd8 : upper > 4'(k);"),
+    "carry_shift_reversed": ("{high_units[13:0], 1'b1}", "{1'b0, high_units[14:1]}"),
+    "load_not_decoded": ("unit_n      <= ~units_on(load_code[7:4]);", ""),
+}
+
+
+def run_lines(folder, integrator_text):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus (iverilog, vvp) is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lines_top.sv").write_text(LINES_TOP)
+    (folder / "vaskor_integrator.sv").write_text(integrator_text)
+    sources = [folder / "lines_top.sv", folder / "vaskor_integrator.sv",
+               PROJECT / "benches" / "logic" / "dac_lines_check.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "lines.vvp"), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(folder / "lines.vvp")], check=True,
+                            capture_output=True, text=True).stdout
+    match = re.search(r"checks (\d+) mismatches (\d+) visited (\d+)", output)
+    assert match, output
+    return tuple(int(value) for value in match.groups())
+
+
+def test_dac_lines_follow_the_code_on_every_word(tmp_path):
+    text = (PROJECT / "rtl" / "vaskor_integrator.sv").read_text()
+    checks, mismatches, visited = run_lines(tmp_path, text)
+    assert checks >= 8000
+    assert mismatches == 0
+    assert visited == 256
+
+
+@pytest.mark.parametrize("fault", sorted(PLANTED))
+def test_dac_line_check_catches_a_planted_fault(tmp_path, fault):
+    text = (PROJECT / "rtl" / "vaskor_integrator.sv").read_text()
+    found, replaced = PLANTED[fault]
+    assert found in text, f"the integrator no longer holds {found!r}"
+    checks, mismatches, _ = run_lines(tmp_path, text.replace(found, replaced))
+    assert checks >= 8000
+    assert mismatches > 0
+
+
+@pytest.mark.parametrize("code, lsb_n, unit_n", [
+    (0x00, 0b1111, 0x7FFF), (0x80, 0b1111, 0x7F00), (0x7F, 0b0000, 0x7F80),
+    (0x15, 0b1010, 0x7FFE), (0xFF, 0b0000, 0x0000), (0xF0, 0b1111, 0x0000),
+])
+def test_dac_lines_known_answers(code, lsb_n, unit_n):
+    assert logic.dac_lines(code) == (lsb_n, unit_n)
+
+
+def reset_result(**lines):
+    held = {"known": True, "state": "RESET", "band": 4, "dac": 128, "prop_en": 0, "rx_en": 0,
+            "lock": 0, "cal_fail": 0, "dac_lsb_n": 0b1111, "dac_unit_n": 0x7F00}
+    held.update(lines)
+    return dict(locked(), state_before="SEARCH", in_reset=held)
+
+
+@pytest.mark.parametrize("lines, text", [
+    ({"dac_unit_n": 0x7F80}, "dac_unit_n is 32640, not 32512"),
+    ({"dac_unit_n": 0x7E00}, "dac_unit_n is 32256, not 32512"),
+    ({"dac_lsb_n": 0b0111}, "dac_lsb_n is 7, not 15"),
+])
+def test_reset_check_needs_the_lines_of_code_128(lines, text):
+    assert logic.reset_search_checks(reset_result(), TABLE)[0] == []
+    misses, _ = logic.reset_search_checks(reset_result(**lines), TABLE)
+    assert misses == [f"in reset {text}"]
+
+
+def test_line_check_counts_misses_and_needs_checks():
+    clean = [{"name": "a", "dac_checks": 100, "dac_mismatches": 0},
+             {"name": "b", "dac_checks": 50, "dac_mismatches": 0}]
+    assert logic.line_checks(clean)[0] == []
+    bad = clean + [{"name": "c", "dac_checks": 10, "dac_mismatches": 2, "dac_bad": ["10000000", "1111", "111111110000000"]}]
+    misses, _ = logic.line_checks(bad)
+    assert len(misses) == 1 and "c: 2 of 10" in misses[0]
+    idle = clean + [{"name": "d", "dac_checks": 0, "dac_mismatches": 0}]
+    assert logic.line_checks(idle)[0] == ["d: no word_clk edge checked"]
+    assert logic.line_checks(clean + [{"name": "e"}])[0] == ["e: no line check recorded"]
+
+
+# ------------------------------------------------------------------------------
+# Die tables
+# ------------------------------------------------------------------------------
+def write_die(folder, name="old_dac_tt_s7", corner="tt", fall=3.0):
+    """A die table of the synthetic ring, band 3 falling by fall counts at 127 to 128."""
+    rows = [row for row in ring_rows() if row[1] != 128]
+    top = TABLE(3, 127)
+    rows += [[3, 127, top], [3, 128, top * (1 - fall / 5120)]]
+    record = {"corner": corner, "seed": 7, "sigma_vt": 0.008, "band": 3,
+              "steps": {"63-64": 1.5, "127-128": -fall, "191-192": 1.4}, "ring": rows}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps(record))
+
+
+def test_die_tables_load_on_their_corner_case_with_the_load_factor(tmp_path):
+    write_die(tmp_path)
+    case = dict(synthetic_case(), ring_load_factor=0.995)
+    dies = logic.load_mismatch(tmp_path, {"tt": case})
+    assert [die["name"] for die in dies] == ["old_dac_tt_s7"]
+    die = dies[0]
+    assert die["worst"] == (-3.0, (127, 128))
+    assert die["messages"] == ["ring table: band 3 falls at code 128 by 3.0 counts "
+                               "(from code 127)"]
+    table = logic.table_of(die["case"])
+    assert table(3, 127) == pytest.approx(0.995 * TABLE(3, 127), rel=1e-12)
+    assert table(5, 128) == pytest.approx(0.995 * TABLE(5, 128), rel=1e-12)
+    assert die["case"]["waves"] == case["waves"]
+
+
+def test_adding_a_die_file_adds_a_case(tmp_path):
+    write_die(tmp_path)
+    write_die(tmp_path, "new_dac_tt_s3", fall=-0.5)
+    cases = {corner: dict(synthetic_case(), corner=corner) for corner in logic.CORNERS}
+    dies = logic.load_mismatch(tmp_path, cases)
+    runs, figures = logic.plan(cases, dies)
+    holds = [run["name"] for run in runs if run["scenario"] == "hold"]
+    assert holds == ["new_dac_tt_s3", "new_dac_tt_s3_at_worst_step", "old_dac_tt_s7",
+                     "old_dac_tt_s7_at_worst_step"]
+    assert all(run["options"] == {"windows": logic.HOLD_WINDOWS} for run in runs
+               if run["scenario"] == "hold")
+    assert [run["lane"] for run in runs if run["name"] == "old_dac_tt_s7"] == [{}]
+    assert figures["dies"] == holds
+
+
+@pytest.mark.parametrize("fall", [3.0, 9.0])
+def test_step_scale_puts_the_target_midway_inside_the_worst_step(tmp_path, fall):
+    write_die(tmp_path, fall=fall)
+    die = logic.load_mismatch(tmp_path, {"tt": synthetic_case()})[0]
+    scale = logic.step_scale(die)
+    table = logic.table_of(die["case"])
+    below, above = table(3, 127) * scale, table(3, 128) * scale
+    assert above < 4.25e9 < below
+    assert below - 4.25e9 == pytest.approx(4.25e9 - above, rel=1e-9)
+    assert (below / above - 1) * 5120 == pytest.approx(fall / (1 - fall / 5120), rel=1e-6)
+
+
+@pytest.mark.parametrize("setup, message", [
+    (lambda folder: folder.mkdir(), "no die table"),
+    (lambda folder: write_die(folder, corner="ss_hot"), "no stored case"),
+    (lambda folder: (folder.mkdir(), (folder / "x.json").write_text("{garbled")), "cannot read"),
+])
+def test_missing_or_garbled_die_tables_fail(tmp_path, setup, message):
+    folder = tmp_path / "mismatch"
+    setup(folder)
+    with pytest.raises(environment.CaseError, match=message):
+        logic.load_mismatch(folder, {"tt": synthetic_case()})
+
+
+def held(**changes):
+    result = dict(locked(), name="old_dac_tt_s7", hold_windows=16, held_windows=16,
+                  search_returns=0, prop_en_falls=0, lock_falls=[], end_state="TRACK",
+                  end_lock=1, hold_counts=[5118, 5123], hold_dac=[125, 131])
+    result.update(changes)
+    return result
+
+
+def test_hold_lines_pass_a_held_lock():
+    lines = logic.hold_lines(held(), TABLE)
+    assert [name for name, _, _ in lines] == ["old_dac_tt_s7_cold_lock", "old_dac_tt_s7_track_held",
+                                              "old_dac_tt_s7_lock_held"]
+    assert all(misses == [] for _, misses, _ in lines)
+    assert "16 of 16 windows, counts 5118 to 5123, dac 125 to 131" in lines[1][2]
+
+
+@pytest.mark.parametrize("changes, line, text", [
+    ({"search_returns": 1, "prop_en_falls": 1}, 1, "left TRACK"),
+    ({"held_windows": 12}, 1, "12 TRACK windows of 16"),
+    ({"end_state": "FREQ"}, 1, "state FREQ"),
+    ({"lock_falls": [30e-6, 40e-6]}, 2, "lock fell 2 times, first 30.0 us"),
+    ({"end_lock": 0}, 2, "lock low at the end"),
+])
+def test_hold_lines_catch_each_miss(changes, line, text):
+    lines = logic.hold_lines(held(**changes), TABLE)
+    assert any(text in miss for miss in lines[line][1])
+    assert sum(bool(misses) for _, misses, _ in lines) == 1
+
+
+def test_hold_lines_judge_the_reach_at_the_run_scale():
+    result = held(track_band=3, track_dac=127)
+    assert logic.hold_lines(result, TABLE, 1.0)[0][1] == []
+    misses = logic.hold_lines(result, TABLE, 1.02)[0][1]
+    assert any("FREQ left the ring" in miss for miss in misses)
+
+
+def test_hold_lines_without_lock_miss_all_three():
+    lines = logic.hold_lines(held(lock_s=None), TABLE)
+    assert all(misses for _, misses, _ in lines)
+
+
+def test_search_band_takes_a_band_that_reaches_the_target_only_through_a_fall():
+    rows = [list(row) for row in ring_rows()]
+    for row in rows:
+        if row[0] == 5 and row[1] == 128:
+            row[2] = 4.2501e9
+    table = environment.ring_table(dict(synthetic_case(), ring=rows))
+    assert table(5, 255) < 4.25e9 < table(5, 128)
+    assert 5 in [band for band in range(8) if min(table.grid()[band]) <= 4.25e9]
+    assert logic.search_band(table) == 5

@@ -55,8 +55,8 @@ def test_synthetic_case_passes():
     (lambda case: case.update(offset_sigma_v=-4e-3), "offset_sigma_v must be positive"),
     (lambda case: case.update(offset_sigma_v="6.7 mV"), "offset_sigma_v must be a number"),
     (lambda case: case.pop("offset_sigma_v"), "lacks offset_sigma_v"),
-    (lambda case: case["ring"].pop(4), "band 1 lacks code 128"),
-    (lambda case: case["ring"][2].__setitem__(2, 1e9), "ring: band 0 is not monotonic"),
+    (lambda case: case["ring"].pop(5), "ring: band 1 lacks code 0 or 255"),
+    (lambda case: case["ring"].pop(0), "ring: band 0 lacks code 0 or 255"),
     (lambda case: case["ring"][5].__setitem__(2, math.inf), "ring: band 1 code 255"),
     (lambda case: case["waves"].pop("short"), "lacks short"),
     (lambda case: case["waves"]["long"]["wave"].pop(), "shape"),
@@ -68,6 +68,13 @@ def test_garbled_case_fails(fault, message):
     fault(case)
     with pytest.raises(model.ModelError, match=message):
         model.check_case(case)
+
+
+def test_a_falling_ring_or_one_without_code_128_passes():
+    case = synthetic_case()
+    case["ring"][2][2] = 1e9
+    case["ring"] = [row for row in case["ring"] if row[:2] != [4, 128]]
+    assert model.check_case(case) is case
 
 
 def test_case_without_ring_passes_only_where_the_ring_is_lazy():
@@ -281,3 +288,50 @@ def test_bathtub_command_stops_on_a_missing_case(tmp_path):
     from vaskor import bathtub
     with pytest.raises(SystemExit, match="cannot read the case"):
         bathtub.main(["bathtub", str(tmp_path / "absent.json"), str(tmp_path / "out.png")])
+
+
+# ------------------------------------------------------------------------------
+# Measured die tables
+# ------------------------------------------------------------------------------
+def falling_case(fall_counts):
+    """The synthetic case with band 3 falling by fall_counts from code 100 to 101,
+    where the data rate lies."""
+    case = synthetic_case()
+    table = model.RingTable.from_list(case["ring"])
+    high = table(3, 100)
+    case["ring"] += [[3, 100, high], [3, 101, high * (1 - fall_counts / 5120)]]
+    return case
+
+
+@pytest.mark.parametrize("ppm", [-model.DATA_PPM, model.DATA_PPM])
+def test_receiver_locks_on_a_table_that_falls_at_the_data_rate(ppm):
+    case = falling_case(15.0)
+    assert model.RingTable.from_list(case["ring"]).falls
+    receiver = model.Receiver(case, "long", ppm).run(800)
+    assert model.estimated_rate(receiver, 600 * model.WORD_BITS) < 1e-20
+    table = model.RingTable.from_list(case["ring"])
+    error = table(receiver.band, receiver.integrator.dac) / model.TARGET_HZ - 1 - ppm * 1e-6
+    assert abs(error) < 1500e-6
+
+
+def test_die_case_scales_the_die_table_by_the_case_load_factor():
+    case = synthetic_case()
+    rows = [row for row in falling_case(2.0)["ring"] if row[1] != 128 or row[0] == 3]
+    die = {"table": model.RingTable.from_list(rows), "name": "old_dac_tt_s7", "corner": "tt",
+           "seed": 7}
+    built = model.die_case(case, die)
+    table = model.RingTable.from_list(built["ring"])
+    assert table(3, 101) == pytest.approx(0.99 * die["table"](3, 101), rel=1e-12)
+    assert table(5, 128) == pytest.approx(0.99 * die["table"](5, 128), rel=1e-12)
+    assert all((band, 128) in table.points for band in range(8))
+    assert [(fall.band, fall.code) for fall in table.falls] == [(3, 101)]
+    assert "old_dac_tt_s7" in built["note"] and case["ring"] == ring_rows()
+
+
+def test_die_case_refuses_a_garbled_case():
+    case = synthetic_case()
+    case["ring_load_factor"] = math.nan
+    die = {"table": model.RingTable.from_list(ring_rows()), "name": "x", "corner": "tt",
+           "seed": 1}
+    with pytest.raises(model.ModelError):
+        model.die_case(case, die)

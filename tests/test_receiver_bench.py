@@ -131,3 +131,77 @@ def test_lane_refuses_a_corner_without_a_step_before_any_run(monkeypatch, tmp_pa
     env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "nokit_tt", "vdd": 0.7}
     with pytest.raises(ValueError, match="no maximum step"):
         receiver.lane_bench(env)
+
+
+# ------------------------------------------------------------------------------
+# Model bench: jtol on the worst seed's table
+# ------------------------------------------------------------------------------
+def die_file(folder, name, steps, corner="tt"):
+    rows = [[band, code, 4.0e9 * (1 - 0.04 * band) * (1 + 0.08 * code / 255)]
+            for band in range(8) for code in (0, 255)]
+    rows += [[3, 127, 3.76e9 * (1 + 0.08 * 127 / 255)], [3, 128, 3.76e9 * (1 + 0.08 * 126 / 255)]]
+    record = {"corner": corner, "seed": int(name.rsplit("_s", 1)[1]), "sigma_vt": 0.008,
+              "band": 3, "steps": steps, "ring": rows}
+    path = folder / f"{name}.json"
+    path.write_text(receiver.json.dumps(record))
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(-3.0, -1.0), (-1.0, -3.0)])
+def test_worst_die_is_the_most_negative_step_in_either_order(tmp_path, first, second):
+    die_file(tmp_path, "old_dac_tt_s4", {"127-128": first, "63-64": 1.2})
+    die_file(tmp_path, "old_dac_tt_s9", {"127-128": second, "63-64": 1.2})
+    die_file(tmp_path, "old_dac_ss_cold_s2", {"127-128": -9.0})
+    die = receiver.worst_die("tt", tmp_path)
+    assert die["name"] == ("old_dac_tt_s4" if first < second else "old_dac_tt_s9")
+
+
+def test_worst_die_prefers_the_mended_dac_and_none_without_tables(tmp_path):
+    assert receiver.worst_die("tt", tmp_path) is None
+    die_file(tmp_path, "old_dac_tt_s4", {"127-128": -3.0})
+    assert receiver.worst_die("tt", tmp_path)["name"] == "old_dac_tt_s4"
+    die_file(tmp_path, "new_dac_tt_s11", {"127-128": 0.6})
+    assert receiver.worst_die("tt", tmp_path)["name"] == "new_dac_tt_s11"
+
+
+def test_worst_seed_jtol_names_its_table_and_prints_the_figure(tmp_path, monkeypatch, capsys):
+    die_file(tmp_path, "old_dac_tt_s4", {"127-128": -2.2, "63-64": 1.5})
+    seen = {}
+
+    def jitter_tolerance(case):
+        seen["case"] = case
+        return 0.5125
+
+    monkeypatch.setattr(receiver.model, "jitter_tolerance", jitter_tolerance)
+    case = {"corner": "tt", "note": "model bench at tt", "ring_load_factor": 0.98}
+    receiver.worst_seed_jtol(case, tmp_path)
+    out = capsys.readouterr().out
+    assert "old_dac_tt_s4" in out and "-2.20 counts at codes 127 to 128" in out
+    assert "ring table: band 3 falls at code 128" in out
+    assert "jtol_worst_seed_uipp = 0.5125" in out
+    table = receiver.RingTable.from_list(seen["case"]["ring"])
+    assert table(3, 127) == pytest.approx(0.98 * 3.76e9 * (1 + 0.08 * 127 / 255), rel=1e-12)
+
+
+def test_worst_seed_jtol_without_a_table_says_so(tmp_path, capsys):
+    receiver.worst_seed_jtol({"corner": "tt", "ring_load_factor": 1.0}, tmp_path)
+    assert "jtol_worst_seed_uipp not measured" in capsys.readouterr().out
+
+
+def test_worst_seed_jtol_fails_on_a_garbled_table(tmp_path):
+    (tmp_path / "old_dac_tt_s4.json").write_text("{garbled")
+    with pytest.raises(receiver.ringtable.TableError, match="cannot read"):
+        receiver.worst_seed_jtol({"corner": "tt", "ring_load_factor": 1.0}, tmp_path)
+
+
+def test_worst_seed_jtol_names_a_loop_failure_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+    die_file(tmp_path, "old_dac_tt_s4", {"127-128": -2.2})
+
+    def jitter_tolerance(case):
+        raise receiver.model.ModelError("the loop misses an estimated 1e-12 with no SJ at all")
+
+    monkeypatch.setattr(receiver.model, "jitter_tolerance", jitter_tolerance)
+    receiver.worst_seed_jtol({"corner": "tt", "note": "n", "ring_load_factor": 1.0}, tmp_path)
+    out = capsys.readouterr().out
+    assert "jtol_worst_seed_uipp not measured on old_dac_tt_s4: the loop misses" in out
+    assert "jtol_worst_seed_uipp =" not in out

@@ -32,7 +32,7 @@ def sources():
     rtl = sorted(RTL.glob("*.sv"))
     if not rtl:
         raise CosimError(f"no SystemVerilog in {RTL}")
-    return rtl + [BENCH / "logic_bench.sv"]
+    return rtl + [BENCH / "dac_lines_check.sv", BENCH / "logic_bench.sv"]
 
 
 def _runner():

@@ -221,13 +221,9 @@ def check_case(case, need_ring=True):
             raise ModelError(f"{key} must be positive, got {case[key]}")
     if need_ring:
         try:
-            table = RingTable.from_list(case["ring"])
+            RingTable.from_list(case["ring"])
         except TableError as error:
             raise ModelError(f"ring: {error}") from None
-        for band in range(8):
-            for code in (0, 128, 255):
-                if (band, code) not in table.points:
-                    raise ModelError(f"ring: band {band} lacks code {code}")
     if not isinstance(case["waves"], dict):
         raise ModelError("waves must map long and short to their tables")
     for channel in ("long", "short"):
@@ -245,6 +241,23 @@ def check_case(case, need_ring=True):
         if not numpy.all(numpy.isfinite(table)):
             raise ModelError(f"waves {channel}: the wave holds a value that is not finite")
     return case
+
+
+def die_case(case, die):
+    """The case with its ring replaced by one die's measured table (ringtable.read_die).
+
+    The die's table is ring-only, so it takes the case's load factor, as the
+    case's own table did. Code 128 is added to every band that lacks it as
+    the table's own interpolation, which moves no frequency, because the
+    logic bench's loader asks for it.
+    """
+    try:
+        table = die["table"].scaled(case["ring_load_factor"]).with_codes([128])
+    except (TableError, TypeError, ValueError) as error:
+        raise ModelError(f"die table {die['name']} on the case: {error}") from None
+    note = (f"{case['note']}; ring from the die table {die['name']} ({die['corner']}, seed "
+            f"{die['seed']}) times the case's load factor {case['ring_load_factor']:.6f}")
+    return dict(case, ring=table.to_list(), note=note)
 
 
 # ------------------------------------------------------------------------------

@@ -38,6 +38,8 @@ module logic_bench;
     logic [15:0] rx_data;
     logic [2:0]  band;
     logic [7:0]  dac;
+    logic [3:0]  dac_lsb_n;
+    logic [14:0] dac_unit_n;
     logic [7:0]  reg_rdata;
 
     assign ref_clk   = inputs_known ? ref_level        : 1'bx;
@@ -48,38 +50,51 @@ module logic_bench;
     assign reg_write = inputs_known ? write_in         : 1'bx;
 
     vaskor_logic dut (
-        .ck_hw     (ck_hw),
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .data_hw   (data_hw),
-        .edge_hw   (edge_hw),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .word_clk  (word_clk),
-        .lock      (lock),
-        .cal_fail  (cal_fail),
-        .rx_data   (rx_data),
-        .band      (band),
-        .dac       (dac),
-        .long      (long),
-        .prop_en   (prop_en),
-        .rx_en     (rx_en),
-        .reg_rdata (reg_rdata)
+        .ck_hw      (ck_hw),
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .data_hw    (data_hw),
+        .edge_hw    (edge_hw),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_write  (reg_write),
+        .word_clk   (word_clk),
+        .lock       (lock),
+        .cal_fail   (cal_fail),
+        .rx_data    (rx_data),
+        .band       (band),
+        .dac        (dac),
+        .dac_lsb_n  (dac_lsb_n),
+        .dac_unit_n (dac_unit_n),
+        .long       (long),
+        .prop_en    (prop_en),
+        .rx_en      (rx_en),
+        .reg_rdata  (reg_rdata)
     );
 
     // -------------------------------------------------------------------------
     // Views for the testbench
     // -------------------------------------------------------------------------
     wire [13:0] controls      = {long, rx_en, prop_en, band, dac};
-    wire [40:0] outputs       = {word_clk, lock, cal_fail, rx_data, band, dac,
-                                 long, prop_en, rx_en, reg_rdata};
+    wire [59:0] outputs       = {dac_unit_n, dac_lsb_n, word_clk, lock, cal_fail,
+                                 rx_data, band, dac, long, prop_en, rx_en, reg_rdata};
     real        controls_code = -1.0;
 
     always @(controls) controls_code = $isunknown(controls) ? -1.0 : real'(controls);
 
     realtime word_rise = 0.0;
     always @(posedge word_clk) word_rise = $realtime;
+
+    // -------------------------------------------------------------------------
+    // DAC lines against dac, every word while out of reset
+    // -------------------------------------------------------------------------
+    dac_lines_check lines (
+        .clk    (word_clk),
+        .enable (rst_n),
+        .dac    (dac),
+        .lsb_n  (dac_lsb_n),
+        .unit_n (dac_unit_n)
+    );
 
     // -------------------------------------------------------------------------
     // ck_hw

@@ -338,6 +338,38 @@ async def settled_lock(bench, horizon_s):
     return {"lock_s": first["lock_s"]}
 
 
+async def hold(bench, windows, horizon_s=400e-6):
+    """Cold lock, then a number of complete TRACK windows watched for a return
+    to SEARCH and a fall of lock."""
+    await bench.reset()
+    result = await acquire(bench, horizon_s)
+    result["hold_windows"] = windows
+    if result["lock_s"] is None:
+        result["trace"] = sorted(bench.trace)
+        return result
+
+    # Windows from lock on, with time for the last entry's register reads
+    lock_s = result["lock_s"]
+    await bench.reference_edges(windows * WINDOW_REFS + SETTLE_EDGES)
+    await Timer(80, "ns")
+    held = [entry for entry in sorted(bench.trace) if entry[0] > lock_s]
+    after = [controls for t, controls in bench.code_events if t > lock_s]
+    status = await bench.status()
+    result.update({
+        "search_returns": sum(1 for entry in held if entry[1] == "SEARCH"),
+        "prop_en_falls": sum(1 for controls in after if not controls.prop_en),
+        "lock_falls": [t - lock_s for t, level in bench.lock_edges if level == 0 and t > lock_s],
+        "held_windows": sum(1 for entry in held if entry[1] == "TRACK"),
+        "hold_counts": [entry[4] for entry in held],
+        "hold_dac": [min([c.dac for c in after] + [bench.controls().dac]),
+                     max([c.dac for c in after] + [bench.controls().dac])],
+        "end_state": state_name(status["state"]),
+        "end_lock": int(bench.dut.lock.value),
+        "trace": sorted(bench.trace),
+    })
+    return result
+
+
 async def dead_reference(bench, horizon_s=400e-6, dead_s=2e-6):
     result = await settled_lock(bench, horizon_s)
     if result["lock_s"] is None:
@@ -422,7 +454,9 @@ async def reset_in_search(bench, horizon_s=400e-6, reset_at_s=5e-6, hold_s=0.1e-
         "known": outputs.is_resolvable, "state": state_name(status["state"]),
         "band": controls.band, "dac": controls.dac, "prop_en": controls.prop_en,
         "rx_en": controls.rx_en, "lock": int(bench.dut.lock.value),
-        "cal_fail": int(bench.dut.cal_fail.value)}
+        "cal_fail": int(bench.dut.cal_fail.value),
+        "dac_lsb_n": int(bench.dut.dac_lsb_n.value) if outputs.is_resolvable else None,
+        "dac_unit_n": int(bench.dut.dac_unit_n.value) if outputs.is_resolvable else None}
     # Released again, and a cold lock from there
     await Timer(round(hold_s * 1e12), "ps")
     bench.dut.rst_n.value = 1
@@ -573,6 +607,7 @@ async def reset_test(bench, unknown_s=10e-9, reset_s=0.2e-6, after_s=2e-6):
 
 SCENARIOS = {
     "cold_lock": cold_lock,
+    "hold": hold,
     "wake": wake,
     "frequency_errors": frequency_errors,
     "dead_reference": dead_reference,
@@ -597,12 +632,18 @@ async def requests(dut):
         started = time.process_time()
         run = dict(run, case=cases[run["case"]])
         bench = Bench(dut, lane_from(run))
+        checks, mismatches = int(dut.lines.checks.value), int(dut.lines.mismatches.value)
         bench.start()
         try:
             result = await SCENARIOS[run["scenario"]](bench, **run.get("options", {}))
         finally:
             bench.stop()
         result.update(name=run["name"], scenario=run["scenario"],
-                      cpu_s=time.process_time() - started)
+                      cpu_s=time.process_time() - started,
+                      dac_checks=int(dut.lines.checks.value) - checks,
+                      dac_mismatches=int(dut.lines.mismatches.value) - mismatches)
+        if result["dac_mismatches"]:
+            result["dac_bad"] = [str(dut.lines.bad_dac.value), str(dut.lines.bad_lsb_n.value),
+                                 str(dut.lines.bad_unit_n.value)]
         results.append(result)
         output.write_text(json.dumps(results))

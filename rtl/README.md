@@ -26,6 +26,8 @@ below.
 | lock, cal_fail | out | 1 | Status |
 | rx_data | out | 16 | Recovered word, bit 0 earliest |
 | band, dac | out | 3, 8 | Ring codes, band 7 slowest, higher DAC code faster |
+| dac_lsb_n | out | 4 | Binary cells of the DAC, bit J low when dac[J] is 1 (J = 0 to 3) |
+| dac_unit_n | out | 15 | Unit cells of the DAC, bit K low when dac[7:4] is greater than K |
 | long | out | 1 | Front-end mode, follows CTRL[0] |
 | prop_en, rx_en | out | 1 | Proportional-path enable, receiver bias enable |
 | reg_rdata | out | 8 | Read data, a combinational mux of reg_addr |
@@ -151,7 +153,27 @@ rx_data.
 | 5 | Accumulator |
 
 The accumulator therefore takes a word's vote on the fifth word_clk edge
-after the word appears on rx_data. The model counts this pipeline as 7 words
+after the word appears on rx_data.
+
+The DAC's PMOS switches are driven directly by dac_lsb_n and dac_unit_n, so
+each line is a flop loaded on the same word_clk edge as the accumulator, and
+every cell of the DAC switches on one edge. The unit thermometer of the next
+code is formed beside the add from the present one, shifted by one cell where
+the high byte's upper nibble carries, so the decode is not in series with
+the carry. In reset and after a load the lines are decoded from the code
+itself. At the reset code 128, dac_lsb_n is 4'b1111 and units 0 to 7 are on
+(dac_unit_n = 15'h7F00). The lines for some codes are listed below.
+
+| dac | dac_lsb_n | dac_unit_n |
+|---|---|---|
+| 0x00 | 4'b1111 | 15'h7FFF |
+| 0x15 | 4'b1010 | 15'h7FFE |
+| 0x7F | 4'b0000 | 15'h7F80 |
+| 0x80 | 4'b1111 | 15'h7F00 |
+| 0xFF | 4'b0000 | 15'h0000 |
+
+The logic bench checks on every falling edge of word_clk, in every scenario,
+that the lines decode exactly to dac. The model counts this pipeline as 7 words
 (112 UI) from a word to the DAC code that its vote moves, one word more than
 before the step register.
 
