@@ -44,22 +44,12 @@ def die_copies(cells, seed):
     return texts, names
 
 
-def bias_supply(bias_name):
-    """Bench current into the bias cell with en high, as the receiver holds it."""
-    return [
-        "vdd     vdd    0      {vdd}",
-        "vref    ref    0      {vdd}",
-        f"iref    ref    ibias  dc {IBIAS}",
-        f"xbias   ibias  vdd    nbias_ctle nbias_la nref vdd 0   {bias_name}",
-    ] + [f"cw_{net:<10} {net:<10} 0  {{wire_cap}}"
-         for net in ("ibias", "nref", "nbias_ctle", "nbias_la")]
-
-
 def die_steps(env, cells, seed, vring, slope):
     """Steps in counts from every code to the next for one seeded die."""
     texts, names = die_copies(cells, seed)
     currents = ring.dac_sweep(env["header"], env["netlist"], env["folder"], vring,
-                              name=f"sweep_s{seed}", supply=bias_supply(names["bias"]),
+                              name=f"sweep_s{seed}",
+                              supply=mismatch.bias_supply(names["bias"], IBIAS),
                               cell=names["ring_dac"], extra=texts)
     return ring.step_counts(currents, slope)
 

@@ -123,17 +123,6 @@ def placed_core(names, ring_name):
     return lines
 
 
-def bias_lines(bias_name):
-    """Bench current into the bias cell with en high, as the receiver holds it."""
-    return [
-        "vdd     vdd    0      {vdd}",
-        "vref    ref    0      {vdd}",
-        f"iref    ref    ibias  dc {IBIAS}",
-        f"xbias   ibias  vdd    nbias_ctle nbias_la nref vdd 0   {bias_name}",
-    ] + [f"cw_{net:<10} {net:<10} 0  {{wire_cap}}"
-         for net in ("ibias", "nref", "nbias_ctle", "nbias_la")]
-
-
 # ------------------------------------------------------------------------------
 # Mirrors at DC
 # ------------------------------------------------------------------------------
@@ -144,7 +133,7 @@ def dc_deck(header, netlist, texts, names, raw_name, seed, code=128):
     ctle, la = names["ctle_stage"], names["la_stage"]
     lines = [f"* ring reference and bias mirrors at DC, {label(seed)}",
              f".include {header}", f".include {netlist}", ""] + texts
-    lines += bias_lines(names["bias"][0])
+    lines += mismatch.bias_supply(names["bias"][0], IBIAS)
     levels = ring.code_levels(0, code)
     lines += [f"v{net:<8} {net:<8} 0      {{vdd*{levels[net]}}}" for net in ring.DAC_NETS]
     lines += [
@@ -280,7 +269,8 @@ def ring_run(env, cells, ring_text, seed, name, segments):
     texts, names = copies(cells, seed, RING_CELLS)
     ring_name = "ring" if seed is None else f"ring_s{seed}"
     body = texts + [ring_parent(ring_text, names["ring_stage"], ring_name)]
-    body += ring.pwl_lines(plan, ring.CODE_NETS) + bias_lines(names["bias"][0])
+    body += ring.pwl_lines(plan, ring.CODE_NETS)
+    body += mismatch.bias_supply(names["bias"][0], IBIAS)
     body += [f"v{net:<7} {net:<6} 0      0" for net in ring.LEGS]
     body += placed_core(names, ring_name)
     stop = windows[-1][1]
@@ -346,7 +336,8 @@ def die_sweep(env, cells, seed, vring):
     """The seeded DAC's current at every code, fed from the die's own bias cell."""
     texts, names = copies(cells, seed, SWEEP_CELLS)
     return ring.dac_sweep(env["header"], env["netlist"], env["folder"], vring,
-                          name=f"sweep_{tag(seed)}", supply=bias_lines(names["bias"][0]),
+                          name=f"sweep_{tag(seed)}",
+                          supply=mismatch.bias_supply(names["bias"][0], IBIAS),
                           cell=names["ring_dac"][0], extra=texts)
 
 

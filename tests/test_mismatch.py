@@ -81,3 +81,10 @@ def test_spread_known_answer():
 def test_spread_bad_input_fails(values):
     with pytest.raises(mismatch.MismatchError):
         mismatch.spread(values, "x")
+
+
+def test_the_bias_supply_feeds_the_named_bias_copy_its_current():
+    lines = mismatch.bias_supply("bias_s3_1", "50u")
+    assert "iref    ref    ibias  dc 50u" in lines
+    assert lines[3].split()[-1] == "bias_s3_1"
+    assert sum(line.startswith("cw_") for line in lines) == 4

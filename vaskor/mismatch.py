@@ -74,3 +74,14 @@ def spread(values, name):
     if not numpy.all(numpy.isfinite(array)):
         raise MismatchError(f"{name} holds a value that is not finite")
     return float(array.mean()), float(array.std(ddof=1))
+
+
+def bias_supply(bias_name, current="50u"):
+    """Bench current into a seeded bias cell with en high, as the receiver holds it."""
+    return [
+        "vdd     vdd    0      {vdd}",
+        "vref    ref    0      {vdd}",
+        f"iref    ref    ibias  dc {current}",
+        f"xbias   ibias  vdd    nbias_ctle nbias_la nref vdd 0   {bias_name}",
+    ] + [f"cw_{net:<10} {net:<10} 0  {{wire_cap}}"
+         for net in ("ibias", "nref", "nbias_ctle", "nbias_la")]
