@@ -1,6 +1,7 @@
 # ==============================================================================
 # tests/test_logic_bench.py   Case plan, checks and case generator of the logic bench
 # ==============================================================================
+import collections
 import copy
 import json
 import pathlib
@@ -263,6 +264,24 @@ def test_lazy_measure_takes_known_codes_and_runs_only_the_others(tmp_path, monke
     assert measure(4, 128) == pytest.approx(2.125e9)
     assert measure(3, 82) == pytest.approx(0.5 * (4.0e9 + 3e6 + 82))
     assert runs == [(3, 82)]
+
+
+# ------------------------------------------------------------------------------
+# Codes at IDLE entry
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_idle_entry_takes_the_codes_settled_at_its_edge(monkeypatch, order):
+    monkeypatch.syspath_prepend(str(pathlib.Path(__file__).resolve().parent.parent
+                                    / "benches" / "logic"))
+    scenarios = load_script("logic_scenarios", "benches/logic/scenarios.py")
+    controls = collections.namedtuple("controls", "band dac rx_en")
+    at_edge = [controls(3, 92, 0), controls(3, 91, 0)][::order]
+    events = [(1.0e-6, controls(3, 91, 1)), (2.0e-6, controls(3, 92, 1))]
+    events += [(3.0e-6, entry) for entry in at_edge] + [(4.0e-6, controls(3, 93, 0))]
+    entry, entered = scenarios.idle_entry_controls(events, 1.5e-6)
+    assert entry == 3.0e-6
+    assert entered == at_edge[-1]
+    assert scenarios.idle_entry_controls(events, 4.0e-6) == (None, None)
 
 
 # ------------------------------------------------------------------------------

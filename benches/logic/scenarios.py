@@ -200,6 +200,20 @@ async def cold_lock(bench, horizon_s=400e-6, restart_scale=None, mode="long"):
     return result
 
 
+def idle_entry_controls(events, after):
+    """Time of the first code event after a time with rx_en low, and the
+    controls as they stand once that edge has settled.
+
+    The last integral update lands on the same word_clk edge that enters
+    IDLE, and the simulator can report rx_en falling before the new code, so
+    every event at that instant is taken.
+    """
+    entry = next((t for t, controls in events if t > after and not controls.rx_en), None)
+    if entry is None:
+        return None, None
+    return entry, [controls for t, controls in events if t == entry][-1]
+
+
 async def wake(bench, horizon_s=400e-6, idle_s=5e-6, mode="long"):
     await bench.reset()
     await set_mode(bench, mode)
@@ -228,9 +242,7 @@ async def wake(bench, horizon_s=400e-6, idle_s=5e-6, mode="long"):
     # Lock low from IDLE entry to the first complete TRACK window after it
     entries = [entry for entry in track_entries(bench) if entry[0] > wake_s]
     track_again = entries[0][0] if entries else None
-    idle_event = next(((t, c) for t, c in bench.code_events if t > idle_write and not c.rx_en),
-                      (None, None))
-    idle_entry, entered = idle_event
+    idle_entry, entered = idle_entry_controls(bench.code_events, idle_write)
     lock_rises = [t for t in bench.lock_rises(idle_write)]
     lock_low = (idle_entry is not None and track_again is not None
                 and bench.lock_level(idle_entry) == 0
