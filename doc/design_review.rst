@@ -76,7 +76,8 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
      - serious
      - One DAC step is 2 counts or less at every corner, and FREQ also exits on
        a sign change between adjacent codes.
-     - Project row ring_dac_step (``ring.dac_step_counts``). Logic bench case
+     - Project row ring_dac_step (``ring.dac_step_counts``), now the largest
+       of the 255 steps of a DC sweep over every code. Logic bench case
        with the target midway between two codes (logic_bench): locked in
        49.3 µs.
    * - R5
@@ -235,10 +236,12 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
      - Measured under 32 fixed seeds of threshold mismatch, to be mended
        where a seed loses cover or FREQ's sign-change exit.
      - ``make ring_mc`` (benches/ring_mc.py), design runs at tt, ss_hot and
-       ss_cold, schematic: cover 100% at every seed, glitch kick 0.028 UI at
-       most, but DAC steps at the carries of -10.7 to +15.0 counts, with 12 to 15 seeds
-       stepping backwards at 127 to 128 (design failure 6.7). The DAC is not
-       mended, and review_v5_mismatch stands on signoff/pending.
+       ss_cold, schematic. On the binary DAC: cover 100% at every seed, glitch
+       kick 0.028 UI at most, and carry steps of -10.7 to +15.0 counts with 12
+       to 15 seeds stepping backwards at 127 to 128 (design failure 6.7). On
+       the segmented DAC that mends it (W5): cover 100% at every seed, every
+       step of every code positive (+0.31 counts at least), glitch kick 0.019
+       UI at most.
    * - W1
      - The lane compared after 8 settling bits, where the specification
        states 32, and an earlier fix had allowed the cut to save CPU.
@@ -299,8 +302,19 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
      - serious
      - A DAC that is monotonic by construction, every step positive at every
        seed, and the model and logic bench running the worst seeds' tables.
-     - Not built in this release: review_v5_mismatch and
-       ring_dac_step_carries stand on signoff/pending.
+     - The dac_mc bench in CI at tt (row dac_mc_step_min, 0.1 counts or
+       more): 32 seeds on the DAC and its mirrors, the smallest step over
+       every code 0.511 counts in its design run. ``make ring_mc`` on the
+       segmented DAC at tt, ss_hot and ss_cold: no step at or below zero, the
+       smallest +0.31 counts (design runs, schematic). The logic bench runs
+       the worst seeds' measured tables at tt and ss_cold, of the binary DAC
+       (falling by up to 10.7 counts) and of the segmented one, each as
+       measured and with 4.25 GHz inside its worst step: cold lock, TRACK
+       held without a return to SEARCH and lock held over 16 windows.
+       ring_dac_step is now the largest of the 255 steps of a DC sweep over
+       every code. The model bench at tt prints jtol on the worst tt seed's
+       table (stretch row jtol_worst_seed). The ring table takes a measured
+       table that falls and lists each fall.
    * - W6
      - The lane costs 5 to 7 CPU seconds a UI, and a 2 ps step stops in a
        sampler's sub-femtofarad nodes at ff_cold.

@@ -226,12 +226,10 @@ an extracted layout.
    estimated 24% (slope factor 1.3). The carry compares the 128-fin MSB with
    the 127 fins of the lower bits, so its step spreads like 255 single fins,
    an estimated 3.8 LSB one sigma.
-   The mend, not yet made, is a unary upper segment with many more fins a
-   unit, which costs pbias and switch capacitance that the settling and
-   glitch figures must then hold. The ring bench's DAC start (pbias at
-   0.55 V) and its segment times (vring settling in about 130 ps) fit the
-   present DAC only, and must be measured again with the mended one. It
-   stands on signoff/pending with these figures.
+   The DAC is now segmented, with a unary upper segment and 64 fins an LSB,
+   and steps positive at every code of every seed at tt, ss_hot and ss_cold
+   (section 12, and "Vaskor ring DAC", section 3). Its bias settling and glitch were
+   measured again (12.2, 12.4).
 
 7. Model
 --------
@@ -446,6 +444,16 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    the target code and the room to each bracketing code are registered, so a
    FREQ code loads one word_clk edge later than before.
 
+9.8 Codes read at IDLE entry before the edge settled
+   On the cases of the segmented DAC the idle and wake case failed with
+   "codes moved in IDLE" at tt, and the logic of the previous release failed
+   the same way on those cases. The code there dithers between 91 and 92
+   every word, and the last integral update lands on the word_clk edge that
+   enters IDLE. Icarus reported rx_en falling at that instant before the new
+   code (92 then 91 at 68.554 us), and the bench took the first report. The
+   bench now takes the codes as they stand once that instant has settled, and
+   a later move in IDLE still fails the case.
+
 10. Logic layout
 ----------------
 
@@ -523,3 +531,43 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    corners keep 1 ps. The
    edge votes at data transitions and the first word, decided before the
    data arrives, differed at every corner and do not decide the comparison.
+
+12. Ring DAC
+------------
+
+12.1 Unary boundaries short of an LSB
+   With 1-fin switches on the lower bits and 2-fin switches on the unit
+   cells, the unit switch dropped 49 mV, about 40 mV more than the lower
+   bits' switches. The sram cells in weak inversion move about 0.1% a mV of
+   drain voltage, so every unary boundary stepped 0.78 of an LSB at tt (DC
+   sweep of the DAC alone). The switches now carry about 0.85 uA a fin (1, 1,
+   2 and 4 fins on the lower bits, 8 on a unit cell), and every nominal step
+   lies within 0.7% of the mean LSB.
+
+12.2 Cell bias pulled down by a jump of seven cells
+   With a 40 uA mirror into a 5,824-fin diode, seven cells switching on at
+   once (band 7, code 128 to 255, tt) pulled pbias_dac down 28 mV through
+   the cells' gate-drain capacitance. The ring ran 7.7% fast and took 2.7 ns
+   to come within 50 ppm, so the ring table read band 7 code 255 at 3.9385
+   GHz against 3.8848. The mirror now runs at 320 uA into a diode eight times
+   larger (about 0.2 mW), and the same jump reads 158 ppm high after 1.1 ns
+   and 27 ppm after 1.4 ns. The ring bench holds a jump of 8 codes or more
+   for 1.4 ns, not 1.1.
+
+12.3 Step at the limit at ff_cold
+   With the binary DAC's LSB current (5,990 diode fins for each 40 uA), the
+   largest nominal step was 1.97 counts at ff_cold against 2. The diode now
+   has 6,600 fins for each 40 uA, the LSB is 0.425 uA at tt, and the largest
+   step is 1.36 to 1.53 counts over the corners.
+
+12.4 Lock pair read through the carry glitch
+   A unit cell's source node charges to vdd while the cell is off and dumps
+   onto vring when it turns on: at 127 to 128 at tt the ring read about
+   5000 ppm fast 0.1 ns after the switch and 125 ppm slow 0.8 ns after it.
+   With the lock code at 191, ss_cold's gated shift (prop_off_error) read
+   0.0096% against 0.01%, and one-code pairs read 10 to 20 ppm apart from
+   run to run (1.788 and 1.855 counts at tt). The ring bench now holds each
+   code 1.3 ns in the lock run, takes the legs at the lock code before the
+   pair's other code, and reads the count slope over 16 codes around the
+   lock code. The circuit still glitches, and ``make ring_mc`` measures the
+   kick (0.019 UI at most).

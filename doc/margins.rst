@@ -139,8 +139,10 @@ tail currents spread by about 4% one sigma (8.3% at the worst seed), and no
 front-end row was run with seeded tails. The DAC fails. Its carry steps spread far
 beyond the 2-count step of ring_dac_step, and about half the seeds step
 backwards at 127 to 128, which breaks the monotonic steps that FREQ's
-sign-change exit assumes (design failure 6.7). The DAC is not mended in this
-release, and review_v5_mismatch stands on signoff/pending with these figures.
+sign-change exit assumes (design failure 6.7). These runs are of the binary
+DAC. The segmented DAC that replaced it steps forward at every code of every
+seed at all three corners, and its runs are given in "Vaskor ring DAC",
+section 3.
 
 2. Crossed corners
 ------------------

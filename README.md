@@ -5,7 +5,8 @@ and data from an 8.5 Gb/s NRZ stream with a half-rate bang-bang clock and data
 recovery, and deserialises it to a 16-bit word on a 531.25 MHz recovered clock.
 The phase detector's UP and DN pulses starve the ring oscillator's stages
 directly as the proportional path, while a slow digital integral path drives an
-8-bit current DAC and 3-bit switched-capacitor bands. The design is pre-layout
+8-bit segmented current DAC, monotonic under mismatch, and 3-bit
+switched-capacitor bands. The design is pre-layout
 on the ASAP7 predictive FinFET models at 0.7 V, with hand-written SPICE
 subcircuits, Python benches, a statistical and discrete-time model built from
 the transistor benches, and SystemVerilog logic that trains the lane on that
@@ -31,7 +32,7 @@ padp/padn -> rx_term -> ctle (2 x ctle_stage) -> la (2 x la_stage) -+-> alexande
 ibias -> bias -> nref -> ring_dac -> vring -> ring (4 x ring_stage, bands) <- proportional legs
                                               ri rib rq rqb -> 4 x clk_buf -> ci cib cq cqb
                                                                    divider -> ck2, ck_hw
-data0..7, edge0..7, ck_hw, ref_clk -> vaskor_logic (rtl/) -> band, dac, prop_en, rx_en, long
+data0..7, edge0..7, ck_hw, ref_clk -> vaskor_logic (rtl/) -> band, dac_lsb_n, dac_unit_n, prop_en, rx_en, long
 ```
 
 The logic in rtl/ closes the integral half of the loop, searches the band,
@@ -133,16 +134,23 @@ whole run the short channel at ss_hot took DAC code 112 where the lane step
 run had found 113 on the same circuits; the cause is not established.
 
 The figures of the model bench, per corner (model design runs of `make
-cases` on commit 7fad608, the run whose cases the logic bench reads;
-schematic and model):
+cases` on the segmented DAC, commit 1ecf095, the run whose cases the logic
+bench reads; schematic and model):
 
 | Corner | Nearest code | Load factor | UP / DN step | Latency | Cold lock | jtol | Loop bandwidth |
 |---|---|---|---|---|---|---|---|
-| tt | band 4, 214 | 0.999992 | +0.546 / -0.646% | 0.79 UI | 49.26 us | 0.551 UIpp | 173.0 MHz |
-| ss_hot | band 1, 111 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.504 UIpp | 200.0 MHz |
-| ss_cold | band 2, 186 | 1.000016 | +0.487 / -0.607% | 0.79 UI | 49.26 us | 0.604 UIpp | 124.9 MHz |
-| ff_hot | band 7, 246 | 0.999977 | +0.694 / -0.741% | 0.76 UI | 58.92 us | 0.568 UIpp | 268.8 MHz |
-| ff_cold | band 7, 235 | 0.999994 | +0.480 / -0.595% | 0.72 UI | 49.26 us | 0.621 UIpp | 176.9 MHz |
+| tt | band 3, 89 | 0.999988 | +0.533 / -0.637% | 0.79 UI | 58.92 us | 0.592 UIpp | 169.0 MHz |
+| ss_hot | band 1, 118 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.557 UIpp | 197.5 MHz |
+| ss_cold | band 2, 210 | 1.000016 | +0.488 / -0.608% | 0.79 UI | 58.92 us | 0.586 UIpp | 111.3 MHz |
+| ff_hot | band 6, 161 | 0.999973 | +0.686 / -0.737% | 0.76 UI | 58.92 us | 0.563 UIpp | 268.8 MHz |
+| ff_cold | band 5, 74 | 0.999991 | +0.465 / -0.587% | 0.73 UI | 58.92 us | 0.580 UIpp | 165.0 MHz |
+
+Against the cases of the binary DAC (commit 7fad608), the lock point moved at
+every corner (to another band at tt, ff_hot and ff_cold), and with it cold
+lock by up to one window and jtol by -0.041 to +0.053 UIpp through the loop
+bandwidth, which sets the SJ frequency. That reading was not separated
+further. On the worst tt seed's measured table (seed 30, smallest step 0.47
+counts) jtol was 0.615 UIpp.
 
 Against the cases of commit 4c49b7f, jtol moved by -0.076 to +0.029 UIpp
 with the sampler's slower decision (3.67 ps after its clock at tt in the
@@ -201,21 +209,34 @@ clocks. That figure disagrees with the ring's measured response, was not
 rerun, and is withdrawn; the model and the lane use the figure measured on the
 ring.
 
-Plots: the training trace at tt (state, band, DAC and FD count against time,
-model with the logic) in doc/plots/training_tt.png, the bathtub of the long
-channel at tt from the model in doc/plots/bathtub_tt_long.png (both from the
-model design run at tt), the eye at the CTLE and LA outputs at tt in
-doc/plots/eye_tt_long.png and the pull-in of both channels in
-doc/plots/pull_in_tt.png (the lane at tt at 1 ps in the lane step comparison,
-schematic), and the
-loss of both channels in
-doc/plots/channel_loss.png. A transistor simulation is silent and short, so
-127 error-free bits prove no low error rate.
+A transistor simulation is silent and short, so 127 error-free bits prove no
+low error rate.
 
-The items below are open and stand on signoff/pending with their reasons:
-the DAC's steps under mismatch (review_v5_mismatch and ring_dac_step_carries)
-and the CPU budget of the whole run (cpu_budget, with four recorded attempts,
-"CPU budget of the whole run, attempts 1 to 4").
+### Plots
+
+The plots below are committed with their generators. The loss of both
+channels comes from `make channels` (benches/channels).
+
+![Loss of the long and short channels](doc/plots/channel_loss.png)
+
+The eye at the CTLE and LA outputs and the pull-in of both channels come
+from the lane at tt at 1 ps in the lane step comparison (schematic).
+
+![Eye at the CTLE and LA outputs, long channel, tt, lane](doc/plots/eye_tt_long.png)
+
+![Sampling phase of both channels from 0.1 UI off, tt, lane](doc/plots/pull_in_tt.png)
+
+The bathtub of the long channel and the training trace (state, band, DAC
+and FD count against time, the logic on the model) come from the model
+design run at tt of `make cases` (`make plots`).
+
+![Bathtub of the long channel at tt, model](doc/plots/bathtub_tt_long.png)
+
+![Training from reset at tt, logic on the model](doc/plots/training_tt.png)
+
+One item is open and stands on signoff/pending with its reason: the CPU
+budget of the whole run (cpu_budget, with four recorded attempts, "CPU budget
+of the whole run, attempts 1 to 4").
 
 ### CPU
 
@@ -263,10 +284,12 @@ Under 32 seeds of threshold mismatch (8 mV for one fin over the square root of
 the fin count, design runs, schematic), the sampler's input offset is 6.53 mV
 one sigma at tt at the LA's common mode with its local wiring estimate (the
 whole run), which the model takes into its rates, and the ring still covers 4.15
-to 4.35 GHz at every seed at tt, ss_hot and ss_cold (`make ring_mc`). The DAC
-does not hold its steps: at the carry from 127 to 128 the worst seed stepped
-+15.0 counts at ss_cold, and 12 to 15 seeds of 32 stepped backwards there, so
-review_v5_mismatch stands on signoff/pending (design failure 6.7). At six
+to 4.35 GHz at every seed at tt, ss_hot and ss_cold (`make ring_mc`). The
+binary DAC stepped backwards at 127 to 128 in 12 to 15 seeds of 32 (design
+failure 6.7). The segmented DAC that replaced it stepped forward at every
+code of every seed at the three corners, by 0.31 counts at least, and the
+dac_mc bench holds that at tt in CI (row dac_mc_step_min, 0.1 counts or
+more). At six
 crossings of the specification's ranges (slow transistors with the passives at
 0.85, fast transistors hot at 0.665 V, slow transistors cold at 0.735 V, fast
 transistors with the passives at 1.15), the CTLE's long-mode boost was the
@@ -357,7 +380,7 @@ capacitors are MOS devices and follow the process, not cap_scale.
 | inverter | Static inverter sized by a parameter |
 | pd_xor | Static XOR whose output is held low while en = 0, so prop_en gates the proportional path at its source |
 | ring_stage | Pseudo-differential inverter pair (64 fins) with 40-fin cross-coupled keepers, a dummy-inverter load, four 2-fin proportional legs (UP adds pull-down, DN removes a pull-up leg) and 1.9, 3.8 and 7.6 fF band capacitors |
-| ring_dac | 8-bit binary-weighted PMOS current source into vring, mirrored from nref, with a fixed floor so that code 0 oscillates |
+| ring_dac | Segmented PMOS current DAC into vring: a binary lower segment of 1 to 8 LSB and 15 unary cells of 16 LSB, 64 sram fins an LSB from a 320 uA mirror of nref, each branch switched by an active-low line from the logic, beside a fixed lvt floor so that code 0 oscillates |
 | clk_buf | AC-coupled input centred on a replica trip point, then a 2, 4, 8, 16-fin inverter chain |
 
 Each demux_2to8 keeps the tree of two ck2 stages and three ck_hw stages a
@@ -392,6 +415,29 @@ at ff_cold, and 25 ps failed on every one; the static latches also failed at
 25 ps on ck2b but passed on ck_hwb. The worst held level, 76 mV from the rail
 at ff_hot with the slowest ring, leaves about 290 mV to the trip point.
 
+The ring DAC replaced a binary-weighted DAC of single lvt fins, whose steps
+under mismatch spread from -10.7 to +15.0 counts at its carries. An LSB is now
+64 sram fins in weak inversion (about 4% current sigma), every unit cell adds
+current at every code of its segment, and the step at a segment boundary is
+positive by sizing. Its lines come from the logic, decoded and held in their
+own flops, as the table below shows; unit K is on while dac[7:4] is above K.
+The DAC holds 44 FinFET instances, the receiver 876.
+
+| Logic output | Width | Low (switch on) when |
+|---|---|---|
+| dac_lsb_n | 4 | bit J of dac is 1 (J = 0 to 3) |
+| dac_unit_n | 15 | dac[7:4] > K (K = 0 to 14) |
+
+The ring bench sweeps the DAC's current over all 256 codes at DC and turns
+each step into counts by the ring's measured slope around the lock code; the
+largest nominal step was 1.36 to 1.53 counts over the five corners (ring
+design runs on commit 3daae3a, schematic). Under 32 seeds of threshold
+mismatch every step of every code was positive at tt, ss_hot and ss_cold:
+the smallest was +0.31 counts, at ss_cold, the largest 2.40 counts, and the
+switching glitch at 127 to 128 moved the phase by 0.019 UI at most (`make
+ring_mc` design runs, schematic). "Vaskor ring DAC" (doc/ring_dac.rst) gives
+the design and the runs.
+
 The divider takes each toggle loop's inversion from a pd_xor leaf with b and
 en held high, because a divider of non-inverting latches alone can't start from
 every power-up state. The alexander_pd parent forms each XOR from its two
@@ -411,7 +457,10 @@ Two commands cover the normal flow.
 Other targets run one bench at one corner (`make ring CORNER=ss_hot`, `make
 ctle_ac`, `make sampler`, `make sampler_mc`, `make ctle_eye`, `make model`),
 the ring, DAC and bias mirrors over 32 mismatch seeds (`make ring_mc
-CORNER=ss_cold`, about 5000 CPU seconds, recorded, not part of CI), the logic
+CORNER=ss_cold`, about 6000 CPU seconds, `RING_MC_RUNS` dice at once, recorded,
+not part of CI; each die's table goes to tables/ in its run folder), the seeded
+DAC sweep that CI runs at tt (`signoff sim signoff/vaskor.toml dac_mc --corner
+tt`), the logic
 bench (`make logic`), the parse checks of the logic in Icarus and Yosys (`make
 rtl`), the model bench at all five corners and the logic bench's cases from it
 (`make cases`, which rewrites tests/cases/CORNER.json through
@@ -452,7 +501,17 @@ table scaled from 0.85 to 1.175 in 2.5% steps with cal_fail beyond both ends,
 a target midway between codes, stuck votes, frequency errors of 5 to 8 counts,
 band 0, offset votes at cold start, idle and wake, a dead reference, a mode
 change, reset in SEARCH, registers and the PRBS7 checker, and the reset test
-for unknown outputs.
+for unknown outputs. On every word_clk edge of every run a checker counts
+DAC lines that do not decode to dac. It also runs the loop on measured ring
+tables of single dice under threshold mismatch (tests/cases/mismatch): the
+worst seeds of `make ring_mc` at tt and ss_cold for the binary DAC before the
+mend, whose tables fall by up to 10.7 counts at 127 to 128, and for the
+segmented DAC. Each table runs as measured and again scaled so that 4.25 GHz
+lies inside its worst step, and each run must lock from cold, stay in TRACK
+without a return to SEARCH and hold lock over 16 windows. A miss there is
+listed as die_table_misses and does not fail the bench. The model bench at tt
+also measures jtol on the worst tt seed's table (stretch row
+jtol_worst_seed).
 
 ## 6. Registers
 
@@ -470,11 +529,17 @@ reg_addr, reg_wdata and reg_write. Bits not listed read 0.
 | 6 | PRBS_ERR | read, a write clears | PRBS7 error count, saturating at 255 | 0x00 |
 | 7 | SCRATCH | read/write | free | 0x00 |
 
-The modes are set through CTRL: long (CTRL[0] = 1, the reset value) or short
-(0) front-end mode; idle (CTRL[1] = 1, taken in TRACK: rx_en and prop_en low,
-codes held, lock low); wake (CTRL[1] back to 0: rx_en high, then TRACK after
-0.5 us, lock again after one complete window); and restart (CTRL[2], from any
-state, also the way out of FAIL). STATUS[6:4] holds the state: 0 RESET,
+The lane's modes are selected through CTRL, as the table below shows.
+
+| Mode | Selected by | What the lane does |
+|---|---|---|
+| Long | CTRL[0] = 1 (the reset value) | CTLE boosting degeneration on, for the 16 dB channel |
+| Short | CTRL[0] = 0 | CTLE sources shorted (0.7 to 0.8 dB of boost), for the 3 dB channel |
+| Idle | CTRL[1] = 1, taken in TRACK | rx_en and prop_en low, band and DAC held, the ring and the logic's clock running, lock low |
+| Wake | CTRL[1] back to 0 | rx_en high, TRACK after 0.5 us of bias settling, lock again after one complete window |
+| Restart | CTRL[2] = 1 (a pulse), from any state | band search from the start, also the way out of FAIL |
+
+STATUS[6:4] holds the state: 0 RESET,
 1 SEARCH, 2 FREQ, 3 TRACK, 4 IDLE, 5 WAKE, 6 FAIL.
 
 The integral shift stops at 2 for stability. One vote moves the ring by about
