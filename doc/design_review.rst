@@ -335,4 +335,7 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
        attempt 4"). The whole run of commit 256fe53 (CI on a fresh clone)
        took 294 CPU minutes with its four faults, against 329 for commit
        aa81236: the lane 149.5, the ring 43.5, the model 35.0, the flow 25.6
-       and its fault 20.7, the ring_updn fault 6.0, the rest 13.8.
+       and its fault 20.7, the ring_updn fault 6.0, the rest 13.8. The whole
+       run of commit 57a4e1f, with the segmented DAC (876 FinFETs), took
+       291.4: the lane 135.3, the ring 39.7, the model 34.1, the flow 25.4
+       and its fault 21.7, the logic bench and its fault 16.3, the rest 18.9.

@@ -114,3 +114,26 @@ dither may take. In TRACK the code can dither by one step every word (91 and
 92 at tt in the logic bench), so a lock code at a unit boundary takes a kick
 up and a kick back each word. Each stays within 0.019 UI, and the pair
 cancels. No lane or model run places the lock code on a boundary.
+
+5. The loop on measured tables
+------------------------------
+
+A measured table may fall with code, and the ring table takes it and lists
+each fall. tests/cases/mismatch holds the worst seed's table of ``make
+ring_mc`` at tt and ss_cold for each DAC, ring-only, with a note naming its
+run. The binary DAC's tables fall at 63 to 64, 127 to 128 and 191 to 192,
+by up to 9.0 counts at tt (seed 18) and 10.7 counts at ss_cold (seed 18). The
+segmented DAC's (seed 30 at both corners) rise at every code.
+
+The logic bench puts each table on its corner's stored case under that
+case's load factor and runs the logic from reset, once on the table as
+measured and once scaled so that 4.25 GHz lies inside the table's worst
+step. Each run must lock from cold, stay in TRACK without a return to SEARCH
+and hold lock over 16 windows. In the logic bench of the whole run of commit
+57a4e1f all eight runs passed (die_table_misses 0). On the binary DAC's
+tables with 4.25 GHz inside the fall, TRACK started at code 130 at tt and 132
+at ss_cold, just past the fall, and the integral path held the count at 5120
+to 5121 over 16 windows at codes 132 to 134. The
+model bench at tt runs the jitter tolerance search again on the segmented
+DAC's worst tt table: 0.615 UIpp against 0.592 on the nominal table (whole
+run of commit 57a4e1f, model).

@@ -46,9 +46,13 @@ estimated wire loads) or from the model built from it, except the three rows
 of the routed logic, which come from its layout (routed cells with the SPEF
 that the flow extracts). Nothing analog is drawn on ASAP7. Unless a row or
 sentence names another run, a figure comes from the whole `signoff run
-signoff/vaskor.toml` inside `.ci/run` on a fresh clone of commit 256fe53,
-whose verdict was SIGNOFF PASS (spec 38 of 38 items in 2194 s, faults 4 of 4
-in 466 s). A range gives the worst and best over the
+signoff/vaskor.toml` inside `.ci/run` on a fresh clone of commit 57a4e1f,
+whose verdict was SIGNOFF PASS (spec 39 of 39 items in 3877 s, faults 4 of 4
+in 629 s, with the release run of the same commit beside it). That release
+run, `signoff run signoff/vaskor.toml --release` in the project's own tree,
+also ended SIGNOFF PASS (spec 39 of 39 in 3902 s, faults 4 of 4 in 621 s).
+The project's own budget row cpu_budget is not one of signoff's checks, and
+it stays open on signoff/pending. A range gives the worst and best over the
 corners that the row names, and the margin is the worst figure's distance
 from its limit, in the row's unit and as a fraction of the limit, with the
 corner where it falls.
@@ -56,8 +60,8 @@ corner where it falls.
 | Row | Limit | Result | Margin (worst corner) | Corners |
 |---|---|---|---|---|
 | PRBS7 errors, long / short channel, lane from the logic's codes | 0 | 0 of 127 bits / 0 of 127 | 0 bits (limit 0) | all five |
-| Sampling-phase pull-in from 0.1 UI off against the drift, long / short | 0.05 UI or more | 0.100 to 0.119 / 0.102 to 0.118 UI | +0.050 UI (+100%) at ss_hot / +0.052 UI (+104%) at ss_hot | all five |
-| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.600 pJ/bit | +1.900 pJ/bit (+76%) at tt | tt |
+| Sampling-phase pull-in from 0.1 UI off against the drift, long / short | 0.05 UI or more | 0.083 to 0.113 / 0.106 to 0.119 UI | +0.033 UI (+67%) at ss_hot / +0.056 UI (+111%) at ss_hot | all five |
+| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.627 pJ/bit | +1.873 pJ/bit (+75%) at tt | tt |
 | CTLE boost at 4.25 GHz, long mode | 11 dB or more | 12.82 to 16.43 dB | +1.82 dB (+17%) at ff_hot | all five (locked row at ss_hot, ss_cold) |
 | CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.69 to 0.81 dB | +1.19 dB (+59%) at ss_hot | ss_hot, ss_cold |
 | Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 142.38 to 197.08 mV | +82.38 mV (+137%) at ss_hot | ss_hot, ss_cold |
@@ -65,26 +69,28 @@ corner where it falls.
 | Model eye against the transistors' | 20% or less | 1.00 to 2.67% | +17.33% (+87%) at ss_cold | all five |
 | Sampler resolution of 20 mVppd | 60 ps or less | 31.99 to 36.04 ps | +23.96 ps (+40%) at ss_hot | ss_hot, ss_cold |
 | Sampler offset sigma over 32 seeds (stretch) | none | 6.53 mV | no limit | tt |
-| Ring lowest frequency | 4.15 GHz or less | 3.154 to 3.957 GHz | +0.193 GHz (+5%) at ff_hot | all five |
-| Ring highest frequency | 4.35 GHz or more | 4.629 to 5.282 GHz | +0.279 GHz (+6%) at ss_hot | all five |
+| Ring lowest frequency | 4.15 GHz or less | 3.153 to 3.956 GHz | +0.194 GHz (+5%) at ff_hot | all five |
+| Ring highest frequency | 4.35 GHz or more | 4.611 to 5.240 GHz | +0.261 GHz (+6%) at ss_hot | all five |
 | Ring cover of 4.15 to 4.35 GHz | 100% | 100% | at the limit at every corner | all five |
-| Proportional step, UP / DN (ring bench) | 0.2 to 1% | 0.466 to 0.678% / 0.565 to 0.742% | +0.266% (+133%) at ff_cold / +0.258% (+26%) at ss_hot | all five |
-| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | +41.08 us (+41%) at ff_hot | all five |
-| Wake to error-free data, model with logic | 2 us or less | 0.499 to 0.501 us | +1.499 us (+75%) at ff_cold | all five |
-| Wake to lock, model with logic | 15 us or less | 10.15 us | +4.85 us (+32%) at ss_cold | all five |
-| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.504 to 0.621 UIpp | +0.074 UIpp (+17%) at ss_hot | all five |
-| Failed checks of the logic bench | 0 | 0 of 41 cases | at the limit | none (RTL) |
+| Proportional step, UP / DN (ring bench) | 0.2 to 1% | 0.467 to 0.678% / 0.564 to 0.743% | +0.267% (+133%) at ff_cold / +0.257% (+26%) at ss_hot | all five |
+| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | +41.08 us (+41%) at ff_cold | all five |
+| Wake to error-free data, model with logic | 2 us or less | 0.499 to 0.502 us | +1.498 us (+75%) at tt | all five |
+| Wake to lock, model with logic | 15 us or less | 10.15 us | +4.85 us (+32%) at ff_cold | all five |
+| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.557 to 0.592 UIpp | +0.127 UIpp (+29%) at ss_hot | all five |
+| Jitter tolerance on the worst mismatch seed's ring table (stretch, project row) | 0.43 UIpp or more | 0.615 UIpp | +0.185 UIpp (+43%) at tt | tt |
+| Failed checks of the logic bench | 0 | 0 (41 cases, 8 runs on measured mismatch tables, DAC lines on every edge) | at the limit | none (RTL) |
 | Unknown outputs after reset, Icarus | 0 | 0 | at the limit | none (RTL) |
-| Ring ceiling | 7.3 GHz or less | 4.629 to 5.282 GHz | +2.018 GHz (+28%) at ff_cold | all five |
-| Largest DAC step | 2 counts or less | 1.45 to 1.83 counts | +0.17 counts (+9%) at ff_cold | all five |
-| Shift with prop_en low | 0.01% or less | 0.00046% at most | +0.0095% (+95%) at ss_hot | all five |
-| I to Q skew | 5 ps or less | 0.85 ps at most | +4.15 ps (+83%) at ss_hot | all five |
+| Ring ceiling | 7.3 GHz or less | 4.611 to 5.240 GHz | +2.060 GHz (+28%) at ff_cold | all five |
+| Largest DAC step, every code | 2 counts or less | 1.356 to 1.530 counts | +0.470 counts (+24%) at ff_cold | all five |
+| Smallest DAC step over every code of 32 mismatch seeds (project row) | 0.1 counts or more | 0.511 counts | +0.411 counts (+411%) at tt | tt |
+| Shift with prop_en low | 0.01% or less | 0.00081% at most | +0.0092% (+92%) at ss_hot | all five |
+| I to Q skew | 5 ps or less | 0.84 ps at most | +4.16 ps (+83%) at ss_hot | all five |
 | Duty cycle | 47 to 53% | 48.87 to 49.53% | +1.87% (+4%) at ff_cold | all five |
 | Divider errors, latched starts that fail | 0, 0 | 0, 0 | at the limit | all five |
 | CTLE boost, fast transistors hot at 0.665 V (crossed corner) | 11 dB or more | 12.69 dB | +1.69 dB (+15%) at ff_hot | ff_hot at 0.665 V |
 | CTLE eye, slow transistors hot, passives at 0.85 (crossed corner) | 60 mV or more | 103.66 mV | +43.66 mV (+73%) at ss_hot | ss_hot, passives 0.85 |
-| Setup slack of the routed logic, ck_hw at 0.54 ns | 0 ns or more | +0.098 ns | +0.098 ns at the slow corner | slow and fast Liberty, 5% derate |
-| Hold slack of the routed logic | 0 ns or more | +0.019 ns | +0.019 ns at the fast corner | slow and fast Liberty, 5% derate |
+| Setup slack of the routed logic, ck_hw at 0.54 ns | 0 ns or more | +0.074 ns | +0.074 ns at the slow corner | slow and fast Liberty, 5% derate |
+| Hold slack of the routed logic | 0 ns or more | +0.023 ns | +0.023 ns at the fast corner | slow and fast Liberty, 5% derate |
 | Router violations of the routed logic | 0 | 0 | at the limit | one layout |
 
 The lane at each corner (the whole run above, schematic) sends 32 settling
@@ -102,36 +108,40 @@ phase.
 
 | Corner | Band, DAC long / short | Ring error long / short | Drift long / short | Table error | Pull-in long / short | Phase offset long / short | Step | Energy |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3, 83 / 3, 82 | +813.2 / +489.6 ppm | -0.103 / -0.062 UI | +3.79 / +4.11 ppm | 0.106 / 0.117 UI | 0.023 / 0.033 UI | 2 ps | 0.600 pJ/bit |
-| ss_hot | 1, 113 / 1, 112 | +729.3 / +450.7 ppm | -0.093 / -0.057 UI | +0.55 / +0.52 ppm | 0.100 / 0.102 UI | 0.015 / 0.018 UI | 1 ps | 0.553 pJ/bit |
-| ss_cold | 2, 188 both | +688.6 ppm | -0.087 UI | -9.79 ppm | 0.107 / 0.116 UI | 0.026 / 0.032 UI | 2 ps | 0.545 pJ/bit |
-| ff_hot | 6, 153 / 6, 152 | +615.1 / +333.0 ppm | -0.078 / -0.042 UI | +0.48 / +0.89 ppm | 0.101 / 0.114 UI | 0.009 / 0.026 UI | 1 ps | 0.673 pJ/bit |
-| ff_cold | 6, 156 / 6, 155 | +927.0 / +597.5 ppm | -0.118 / -0.076 UI | -0.22 / -0.05 ppm | 0.119 / 0.118 UI | 0.023 / 0.023 UI | 1 ps | 0.656 pJ/bit |
+| tt | 3, 91 both | +828.7 ppm | -0.105 UI | +3.69 ppm | 0.105 / 0.111 UI | 0.021 / 0.027 UI | 2 ps | 0.627 pJ/bit |
+| ss_hot | 1, 121 / 1, 120 | +842.2 / +579.6 ppm | -0.107 / -0.074 UI | -1.42 / -0.16 ppm | 0.083 / 0.106 UI | -0.002 / 0.021 UI | 1 ps | 0.579 pJ/bit |
+| ss_cold | 2, 212 both | +723.5 ppm | -0.092 UI | -10.35 ppm | 0.103 / 0.112 UI | 0.021 / 0.028 UI | 2 ps | 0.570 pJ/bit |
+| ff_hot | 6, 161 both | +278.7 ppm | -0.035 UI | +4.89 ppm | 0.104 / 0.111 UI | 0.014 / 0.024 UI | 1 ps | 0.703 pJ/bit |
+| ff_cold | 6, 173 / 6, 174 | +676.5 / +970.2 ppm | -0.086 / -0.123 UI | +4.12 / +2.95 ppm | 0.113 / 0.119 UI | 0.017 / 0.024 UI | 1 ps | 0.685 pJ/bit |
 
 The proportional path stays off until one UI before the pattern reaches the
-samplers, so sampling started 0.082 to 0.097 UI early of the model's lock on
-both channels at every corner in the whole run. The ring runs 333 to 927 ppm fast at the logic's codes while the
-table holds within 10 ppm. DN steps are 7 to 25% larger than UP steps, so in
-TRACK the mean proportional push slows the ring and the integral parks the
-code fast to make up for it; this is a reading of the loop, not tested on its
-own. Each deck is 182.3 to 183.2 UI (lead-in, 32 settling bits, 127 compared
-bits, 11 UI of the demultiplexers' latency and one word), and each
-demultiplexer output carries 1.85 fF with its wire load, the routed logic's
-largest input. The receiver holds 868 FinFET instances. A deck took 120.4
-time points and 400 to 436 Newton iterations a UI at 1 ps, and 61.2 points
-and 249 to 251 iterations a UI at 2 ps (ngspice's counters), and 459 to 476
-CPU seconds at 2 ps against 666 to 846 at 1 ps in the whole run, under KLU.
+samplers, so sampling started 0.081 to 0.096 UI early of the model's lock on
+both channels at every corner in the whole run. The ring runs 279 to 970 ppm
+fast at the logic's codes while the table holds within 11 ppm. DN steps are 8
+to 26% larger than UP steps (ring bench), so in TRACK the mean proportional
+push slows the ring and the integral parks the code fast to make up for it;
+this is a reading of the loop, not tested on its own. Each deck is 182.3 to
+183.2 UI (lead-in, 32 settling bits, 127 compared bits, 11 UI of the
+demultiplexers' latency and one word), and each demultiplexer output carries
+1.85 fF with its wire load, the routed logic's largest input. The receiver
+holds 876 FinFET instances (868 with the binary DAC). A deck took 120.4 time
+points and 394 to 439 Newton iterations a UI at 1 ps, and 61.2 points and 249
+to 250 iterations a UI at 2 ps (ngspice's counters), and 407 to 425 CPU
+seconds at 2 ps against 628 to 766 at 1 ps in the whole run, under KLU.
 
 The maximum step of each corner comes from `make lane_step` (doc/lane_step.rst),
 which ran both decks of every corner at 1 ps and at 2 ps on the circuits of
-this release. At 2 ps every deck ran to its stop, and the compared bits were
+the previous release, with the binary DAC; it was not run again on the
+segmented DAC. At 2 ps every deck ran to its stop, and the compared bits were
 identical to the 1 ps run's at every corner. The short channel's settled
 phase moved 0.017, 0.012 and 0.011 UI at ss_hot, ff_hot and ff_cold, over
 the 0.01 UI allowed, so those corners keep 1 ps (design failure 11.4). The
 first word, decided before the data arrives, and edge votes at data
-transitions differ at every corner and do not decide the comparison. In the
-whole run the short channel at ss_hot took DAC code 112 where the lane step
-run had found 113 on the same circuits; the cause is not established.
+transitions differ at every corner and do not decide the comparison. The
+long channel's pull-in at ss_hot fell from 0.100 to 0.083 UI with the
+segmented DAC, at a code of 121 against 113, and its settled phase came out
+0.002 UI early of the model's lock against 0.015 UI late before; the run
+that would separate the two causes was not made.
 
 The figures of the model bench, per corner (model design runs of `make
 cases` on the segmented DAC, commit 1ecf095, the run whose cases the logic
@@ -241,30 +251,34 @@ of the whole run, attempts 1 to 4").
 ### CPU
 
 Each command bench prints its CPU seconds. The table below sums them over the
-whole run of commit 256fe53 (8-core 2.0 GHz machine, benches side by side).
-The ctle_ac and sampler decks and the planted ctle_long_polarity fault print
-no CPU and take seconds each.
+whole run of commit 57a4e1f (8-core machine, benches side by side, with the
+release run of the same commit beside it). The ctle_ac and sampler decks and
+the planted ctle_long_polarity fault print no CPU and take seconds each.
 
 | Bench | Runs | CPU s | CPU min |
 |---|---|---|---|
-| lane | 5 corners, 1381 to 2109 s each (tt and ss_cold at 2 ps) | 8967 | 149.5 |
-| ring | 5 corners | 2607 | 43.5 |
-| model | 5 corners | 2099 | 35.0 |
-| flow | flow 1520 and timing 13, 616 s on 8 cores | 1533 | 25.6 |
-| ctle_eye | 6 runs | 414 | 6.9 |
-| sampler_mc | tt | 160 | 2.7 |
-| logic | one run | 140 | 2.3 |
-| fault flow_router_passes | flow 1228 and timing 14 | 1242 | 20.7 |
-| fault ring_updn | model at tt | 360 | 6.0 |
-| fault fd_bound | logic | 120 | 2.0 |
-| Total | | 17642 | 294.0 |
+| lane | 5 corners, 1242 to 1942 s each (tt and ss_cold at 2 ps) | 8119 | 135.3 |
+| ring | 5 corners | 2382 | 39.7 |
+| model | 5 corners | 2045 | 34.1 |
+| flow | flow 1509 and timing 12, 920 s on 8 cores | 1521 | 25.4 |
+| logic | one run, 43 runs of the RTL | 481 | 8.0 |
+| ctle_eye | 6 runs | 410 | 6.8 |
+| sampler_mc | tt | 162 | 2.7 |
+| dac_mc | tt | 152 | 2.5 |
+| fault flow_router_passes | flow | 1302 | 21.7 |
+| fault fd_bound | logic | 495 | 8.2 |
+| fault ring_updn | model at tt | 417 | 7.0 |
+| Total | | 17486 | 291.4 |
 
-The whole run takes 294 CPU minutes against the 200 of the budget, against
-329 in the whole run of commit aa81236, with 32 settling bits in place of 8.
-Besides its two decks, a lane corner spends about 500 CPU s on the clock
-runs that build its model case (load factor 97 to 105 s, proportional steps
-131 to 149 s, loaded clock 81 to 171 s), the front end (33 to 35 s) and the
-logic's code search (66 to 105 s).
+The whole run takes 291 CPU minutes against the 200 of the budget (294 in
+the whole run of commit 256fe53). The lane took 848 CPU s less than there and
+the ring 225 s less, on the same step by corner; the new DAC's smaller switch
+load on vring and the machine's own spread were not told apart. The logic
+bench and its fault now take 976 CPU s against 260, with the runs on measured
+tables, and the dac_mc bench adds 152. Besides its two decks, a lane corner
+spends about 400 to 510 CPU s on the clock runs that build its model case
+(load factor 84 to 94 s, proportional steps 128 to 136 s, loaded clock 58 to
+136 s), the front end (34 to 35 s) and the logic's code search (93 to 129 s).
 
 ### Margins
 
@@ -333,31 +347,30 @@ commit aa81236), and the lane loads each demultiplexer output with 1.7 fF
 beside its 0.15 fF wire load.
 
 The whole run gave the figures below (layout), the same as the flow design
-run of commit 4c49b7f. The flow placed 3339 cells (426 flops, 178 taps) in a
-578.7 um2 core, and took 1520 CPU seconds and 13 for timing, 616 s on 8
-cores beside the other benches, against 1698 CPU seconds before the router
-reused global routing's pin access and idle threads slept. A one-core flow
-design run took 1676 CPU seconds with the old settings and 1466 with the new
-ones, with the same layout.
+run of the logic with the DAC lines. The flow placed 3619 cells (445 flops,
+184 taps) in a 622.4 um2 core, and took 1509 CPU seconds and 12 for timing,
+920 s on 8 cores beside the other benches. The 19 DAC lines, each its own
+flop, added 280 cells and moved the slow corner's worst setup path onto
+their decode, from +97.7 ps to +73.7 ps.
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---|---|---|---|
-| slow | +97.7 ps | integrator accumulator to reg_rdata (output budget) | +26.0 ps | reg_addr to a register |
-| fast | +203.9 ps | edge_hw to the deserialiser | +18.5 ps | reg_addr to a register |
+| slow | +73.7 ps | integrator accumulator to a DAC unit line | +31.0 ps | reg_addr to reg_rdata |
+| fast | +202.7 ps | edge_hw to the deserialiser | +23.2 ps | edge word to the votes |
 
 The router's own check is the only layout check run on the logic. The flow's
 `make lvs` fails as installed and is not called, and ASAP7 has no DRC deck
 here beyond the router's. The picture of the routed logic,
 doc/plots/logic_layout.png, is drawn by `klayout -zz` (flow/layout_png.py,
-`make flow_png`) from the GDS of the flow design run. The planted layout fault,
+`make flow_png`) from the GDS of the whole run of commit 57a4e1f. The planted layout fault,
 flow_router_passes, stops the detailed router after its second pass, which a
 designer might set to shorten a run: in the whole run the router ended with
-80 violations on the patched copy and flow_route failed (1242 CPU seconds).
+85 violations on the patched copy and flow_route failed (1302 CPU seconds).
 Raised utilisation was tried first in flow design runs, and it either still
 routed (70%), cost 8 to 10 CPU minutes a router pass (85%), or stopped in
 placement (95%), which the sign-off counts as no catch.
 
-![Routed logic, flow design run of commit 4c49b7f](doc/plots/logic_layout.png)
+![Routed logic, whole run of commit 57a4e1f](doc/plots/logic_layout.png)
 
 ## 3. Blocks
 
@@ -388,7 +401,7 @@ path, built from dynamic stages: clocked inverters, and pass gates where a
 static gate drives the stage (the ck2 stages that sample in0 and in1, and one
 ck_hw stage of each pair behind an inverter). Every path inverts an even
 number of times, and a one-fin inverter buffers each output for the logic.
-One demultiplexer holds 128 FinFET instances, the receiver 868 (1212 with the
+One demultiplexer holds 128 FinFET instances, the receiver 876 (1212 with the
 static latches before). A dynamic node floats for half a ck_hw period at
 most. The table below gives the stage margins from `make demux_margins`
 (divider, data demultiplexer, edge demultiplexer as clock load, 1.7 fF and
@@ -543,8 +556,10 @@ STATUS[6:4] holds the state: 0 RESET,
 1 SEARCH, 2 FREQ, 3 TRACK, 4 IDLE, 5 WAKE, 6 FAIL.
 
 The integral shift stops at 2 for stability. One vote moves the ring by about
-1.1 to 1.4 ppm at shift 0 (a DAC code is 1.45 to 1.83 counts of 195.3 ppm in
-the whole run's ring bench, and a vote at shift 0 is 1/256 of a code), and the
+1.0 to 1.2 ppm at shift 0 (a DAC code is 1.36 to 1.53 counts of 195.3 ppm in
+the whole run's ring bench, and a vote at shift 0 is 1/256 of a code; it was
+1.1 to 1.4 ppm with the binary DAC, for which the figures below were worked,
+and smaller votes only raise the stability factor), and the
 integral latency is about 116 UI (the model takes 112 UI from the RTL's
 pipeline, whose step register was added so that the logic meets timing with
 ck_hw at 0.54 ns), so the loop's stability factor is estimated at about 58

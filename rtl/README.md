@@ -216,9 +216,11 @@ Bits not listed read 0.
 | 7 | SCRATCH | read/write | free | 0x00 |
 
 The integral shift stops at 2 for the loop's stability. One vote moves the
-ring by about 1.1 to 1.4 ppm at shift 0 (a DAC code is 1.45 to 1.83 counts of
-195.3 ppm in the ring bench of the whole sign-off run, schematic, and a vote at
-shift 0 is 1/256 of a code), and the integral path's latency is about 116 UI
+ring by about 1.0 to 1.2 ppm at shift 0 (a DAC code is 1.36 to 1.53 counts of
+195.3 ppm in the ring bench of the whole sign-off run of commit 57a4e1f,
+schematic, and a vote at shift 0 is 1/256 of a code; the stability figures
+below were worked for the binary DAC's 1.1 to 1.4 ppm, and smaller votes only
+raise them), and the integral path's latency is about 116 UI
 (the model takes 112 from this pipeline, step register included). The
 stability factor falls inversely with the latency, from about 67 over 2 to
 the shift at 100 UI to about 58 over 2 to the shift. Shift 2 leaves about 14,
