@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from vaskor.ringtable import RingTable, TableError, read_die, worst_step
+from vaskor.ringtable import COUNT, RingTable, TableError, read_die, worst_step
 
 
 def full_points(scale=1.0):
@@ -87,8 +87,12 @@ def carry_points(fall_counts):
     """full_points with band 3 measured at 127 and 128, falling by fall_counts there."""
     points = full_points()
     points[(3, 127)] = points[(3, 128)]
-    points[(3, 128)] = points[(3, 127)] * (1 - fall_counts / 5120)
+    points[(3, 128)] = points[(3, 127)] * (1 - fall_counts * COUNT)
     return points
+
+
+def test_a_count_is_one_part_in_5120():
+    assert COUNT == pytest.approx(1 / 5120, rel=1e-3)
 
 
 def test_a_fall_is_accepted_listed_and_sized_in_counts():

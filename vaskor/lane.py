@@ -7,7 +7,7 @@ import pathlib
 
 import numpy
 
-from vaskor import bench, driver, measure, spice
+from vaskor import bench, driver, measure, ring, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -66,12 +66,10 @@ def includes(env, channel=None):
 
 
 def receiver_lines(band, dac, long_mode):
-    bands = ["hi" if band >> bit & 1 else "0" for bit in range(3)]
-    # the DAC's lines are active low
-    dacs = ["0" if dac >> bit & 1 else "hi" for bit in range(4)]
-    dacs += ["0" if dac >> 4 > cell else "hi" for cell in range(15)]
+    levels = ring.code_levels(band, dac)
+    controls = [f"band{bit}" for bit in range(3)] + ring.DAC_NETS
     ports = (["padp", "padn", "vtt", "ibias", "hi" if long_mode else "0", "prop_en", "hi"]
-             + bands + dacs + OUTPUTS + ["vdd", "0"])
+             + ["hi" if levels[net] else "0" for net in controls] + OUTPUTS + ["vdd", "0"])
     lines = [
         "* supplies, bias reference and static control levels",
         "vdd  vdd  0 {vdd}",

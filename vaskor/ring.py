@@ -8,14 +8,13 @@ from pathlib import Path
 import numpy
 
 from vaskor import bench, measure, spice
-from vaskor.ringtable import RingTable
+from vaskor.ringtable import COUNT, RingTable
 
 PROJECT  = Path(__file__).resolve().parent.parent
 CIRCUITS = PROJECT / "circuits"
 
 BANDS       = 8
 CODES       = 256
-COUNT       = 195.3e-6
 TARGET_HZ   = 4.25e9
 BIT_RATE    = 8.5e9
 UI          = 1.0 / BIT_RATE

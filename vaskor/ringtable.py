@@ -10,7 +10,7 @@ import numpy
 
 BANDS = 8
 CODES = 256
-COUNT = 1 / 5120        # one frequency-detector count, as a fraction of frequency
+COUNT = 195.3e-6        # one frequency-detector count, as a fraction of frequency
 
 # A fall between two adjacent measured codes of a band, in counts of the lower code
 Fall = collections.namedtuple("Fall", "band below code counts")
