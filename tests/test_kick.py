@@ -206,6 +206,12 @@ def test_steps_hold_a_jump_of_many_cells_longer():
         [2.2e-9] + [0.7e-9] * 5 + [0.9e-9] + [0.7e-9] * 2)
 
 
+@pytest.mark.parametrize("codes", [[], [7, 256], [7.0, 8], [True, 8]])
+def test_steps_refuse_bad_codes(codes):
+    with pytest.raises(kick.KickError):
+        kick.walk_steps(codes, 2.2e-9, 0.7e-9, 0.9e-9)
+
+
 def test_the_quiet_plan_walks_sixteen_crossings_in_about_35_ns():
     lows = [16 * cell - 1 for cell in range(1, 16)] + [7]
     plan = kick.QUIET

@@ -37,10 +37,10 @@ TAIL_FLOOR = 1e-3
 # FIT_LIMIT is in cycles (RMS of a segment's crossings about its line),
 # AGREE_LIMIT in UI (spread of one kick over the four crossing kinds) and
 # FREQUENCY_LIMIT a share (spread of the steady frequency over the segments
-# that hold one code). The last catches a plan too short for the cell: the
-# quiet plan on the present DAC read the low codes 58 to 833 ppm apart
-# before the up switch and after the back switch, the kicking plan 19 ppm
-# at most.
+# that hold one code). The last catches a plan too short for the cell: on
+# the present DAC the quiet plan read code 239 806 ppm apart before the up
+# switch and after the back switch, the kicking plan every low code within
+# 18 ppm.
 FIT_LIMIT       = 2e-5
 AGREE_LIMIT     = 2e-4
 FREQUENCY_LIMIT = 25e-6
@@ -50,15 +50,15 @@ FREQUENCY_LIMIT = 25e-6
 # ------------------------------------------------------------------------------
 # The current into vring still moved 12 nA 1.0 ns after a switch at code 224
 # and under 1 nA at 1.2 ns, so each segment lasts 1.3 ns and its steady
-# current is read over the last 0.2 ns. The DAC alone is cheap to solve, so
-# the deck runs at reltol 1e-5 with a 10 ps step, which read every charge
-# within 0.004 fC of 3 ns holds at reltol 1e-6 and a 1 ps step.
+# current is read over the last 0.2 ns. At reltol 1e-5 and a 20 ps step the
+# DAC alone read every charge within 0.004 fC of 3 ns holds at reltol 1e-6
+# and a 1 ps step, at half the CPU of a 10 ps step.
 CHARGE_START   = 0.3e-9
 CHARGE_SEGMENT = 1.3e-9
 CHARGE_JUMP    = 1.6e-9
 CHARGE_READ    = 0.2e-9
 CHARGE_EDGE    = 20e-12
-CHARGE_STEP    = "10p"
+CHARGE_STEP    = "20p"
 CHARGE_OPTIONS = ".options reltol=1e-5 abstol=1e-13"
 
 # Largest charge error, in C, that a read window's drift may imply over its segment
@@ -368,6 +368,10 @@ def _many_cells(code_a, code_b):
 
 def walk_steps(codes, first, segment, jump):
     """(duration, code) of each segment of a walk."""
+    codes = list(codes)
+    if not codes or any(isinstance(code, bool) or not isinstance(code, (int, numpy.integer))
+                        or not 0 <= code < ring.CODES for code in codes):
+        raise KickError(f"a walk needs codes 0 to {ring.CODES - 1}, got {codes!r}")
     steps = [(first, codes[0])]
     for previous, code in zip(codes, codes[1:]):
         steps.append((jump if _many_cells(previous, code) else segment, code))
