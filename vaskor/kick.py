@@ -30,7 +30,9 @@ KICKING = Plan(start=2.2e-9, segment=1.2e-9, settle=0.7e-9, jump=1.4e-9)
 QUIET   = Plan(start=2.2e-9, segment=0.7e-9, settle=0.2e-9, jump=0.9e-9)
 
 # vring's time constant is fitted to each walk from this grid, because a 30%
-# error in it moved a 0.018 UI kick read from 0.2 ns by 0.0005 UI.
+# error in it moved a 0.018 UI kick read from 0.2 ns by 0.0005 UI. A tail
+# term that has fallen below TAIL_FLOOR of its size by the read window is
+# left out, because its column is then too small to solve for.
 TAILS      = tuple(numpy.geomspace(60e-12, 300e-12, 34))
 TAIL_FLOOR = 1e-3
 
@@ -38,9 +40,9 @@ TAIL_FLOOR = 1e-3
 # AGREE_LIMIT in UI (spread of one kick over the four crossing kinds) and
 # FREQUENCY_LIMIT a share (spread of the steady frequency over the segments
 # that hold one code). The last catches a plan too short for the cell: on
-# the present DAC the quiet plan read code 239 806 ppm apart before the up
-# switch and after the back switch, the kicking plan every low code within
-# 18 ppm.
+# the present DAC the quiet plan read the frequency of code 239 806 ppm
+# apart before the up switch and after the back switch, and the kicking plan
+# held every low code within 18 ppm.
 FIT_LIMIT       = 2e-5
 AGREE_LIMIT     = 2e-4
 FREQUENCY_LIMIT = 25e-6
