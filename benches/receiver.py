@@ -2,6 +2,8 @@
 # ==============================================================================
 # receiver.py   Model and lane benches of the whole receiver
 # ==============================================================================
+import importlib
+import importlib.util
 import json
 import pathlib
 import sys
@@ -23,6 +25,15 @@ MISMATCH     = ROOT / "tests" / "cases" / "mismatch"
 
 # Die tables in the order they are preferred, the mended DAC's first
 DIE_PREFIXES = ("new_dac", "old_dac")
+
+# Crossings whose kicks are measured at the lock band: the unit boundary
+# 127/128 and one of each carry depth of the lower segment
+KICK_CROSSINGS = (119, 123, 125, 126, 127)
+KICK_MODULE    = "vaskor.kick"
+NO_KICK_NOTE   = ("DAC kicks not measured: the ring kick measurement (kick.ring_kicks) is not "
+                  "built yet, so the loop runs without kicks")
+LANE_KICK_NOTE = ("DAC kicks left out: the lane bench's code search has no kick measurement "
+                  "of its own, so the logic finds its codes on a loop without kicks")
 
 
 class Parts:
@@ -65,8 +76,10 @@ def model_bench(env):
     band, code = model.nearest_code(ring_only, TARGET_HZ)
     factor, up_step, dn_step, latency = clock_pieces(env, band, code, parts)
     table = ring_only.scaled(factor)
+    kicks, note = lock_band_kicks(env, model.lock_band(table), parts)
 
-    case = model.measure_case(env, table, factor, up_step, dn_step, latency)
+    case = model.measure_case(env, table, factor, up_step, dn_step, latency, kicks=kicks,
+                              kicks_note=note)
     parts.mark("front end")
     (env["folder"] / "case.json").write_text(json.dumps(case, indent=1))
 
@@ -90,7 +103,35 @@ def model_bench(env):
     if env["corner"] == "tt":
         worst_seed_jtol(case)
         parts.mark("jitter tolerance, worst seed")
+        boundary_runs(case)
+        parts.mark("boundary runs")
     parts.report("model")
+
+
+# ------------------------------------------------------------------------------
+# Kick measurement
+# ------------------------------------------------------------------------------
+def lock_band_kicks(env, band, parts, module=KICK_MODULE):
+    """The case's kicks entry at the lock band and its note.
+
+    The kicks are measured by kick.ring_kicks on a ring-only run once
+    vaskor/kick.py is in the tree. Until then the case holds kicks null with
+    NO_KICK_NOTE. A kick module that is present but fails to load stops the
+    bench rather than falling back to no kicks.
+    """
+    if importlib.util.find_spec(module) is None:
+        print(f"kicks: null ({NO_KICK_NOTE})")
+        return None, NO_KICK_NOTE
+    kick = importlib.import_module(module)
+    measured = kick.ring_kicks(env["header"], env["netlist"], env["folder"] / "kicks", band,
+                               list(KICK_CROSSINGS))
+    parts.mark("kicks")
+    source = (f"kick.ring_kicks, ring only at band {band}, model bench at {env['corner']} "
+              f"(schematic)")
+    entry = model.kicks_entry(band, source, measured)
+    for low, up, down in entry["crossings"]:
+        print(f"kick at band {band}, {low} to {low + 1}: up {up:+.5f} UI, back {down:+.5f} UI")
+    return entry, None
 
 
 def worst_die(corner, folder=MISMATCH):
@@ -127,6 +168,60 @@ def worst_seed_jtol(case, folder=MISMATCH):
 
 
 # ------------------------------------------------------------------------------
+# Boundary runs: the loop held at a unit boundary and at a lower-segment carry
+# ------------------------------------------------------------------------------
+def boundary_runs(case, words=model.BOUNDARY_WORDS):
+    """Dither, hold and jtol with the data rate placed on each boundary at every shift."""
+    print(f"boundary runs: {model.kick_terms(case)}; dither over {words} words after "
+          f"{model.SETTLE_WORDS} settling words at no data offset; held means no phase "
+          f"excursion of {model.SLIP_UI} UI or more from the mean and every code within "
+          f"{model.HOLD_CODES} codes of the crossing's pair; jtol as jtol_uipp, with the loop "
+          f"bandwidth measured at each placement and shift, the lower of the two data offsets")
+    tolerances, held = [], 0
+    for low in model.BOUNDARIES:
+        start = bench.cpu_seconds()
+        placed, band, push = model.boundary_case(case, low)
+        print(f"b{low}: {TARGET_HZ / 1e9:.2f} GHz midway between codes {low} and {low + 1} of "
+              f"band {band} after the proportional push of {push * 1e6:+.0f} ppm (a run without "
+              f"kicks at shift {model.SHIFT})")
+        for shift in model.SHIFTS:
+            name = f"b{low}_s{shift}"
+            run = model.boundary_run(placed, low, band, shift, words)
+            held += run["held"]
+            print(f"{name}: codes {run['code_low']} to {run['code_high']}, mean "
+                  f"{run['code_mean']:.3f}, {run['crossings']} crossings of {low}/{low + 1}, "
+                  f"phase excursion {run['phase_excursion_ui']:.4f} UI, "
+                  f"{'held' if run['held'] else 'NOT HELD'}")
+            bench.figure(f"{name}_code_low", run["code_low"])
+            bench.figure(f"{name}_code_high", run["code_high"])
+            bench.figure(f"{name}_code_std", run["code_std"], 4)
+            bench.figure(f"{name}_phase_std_ui", run["phase_std_ui"], 4)
+            bench.figure(f"{name}_phase_pp_ui", run["phase_pp_ui"], 4)
+            try:
+                bandwidth = min(model.loop_bandwidth(placed, data_ppm=ppm, shift=shift, band=band)
+                                for ppm in (-model.DATA_PPM, model.DATA_PPM))
+                jtol = model.jitter_tolerance(placed, verbose=False, bandwidth_hz=bandwidth,
+                                              shift=shift, band=band)
+            except model.ModelError as error:
+                print(f"jtol_{name}_uipp not measured: {error}")
+                continue
+            print(f"{name}: loop bandwidth {bandwidth / 1e6:.2f} MHz, SJ at "
+                  f"{10 * bandwidth / 1e6:.1f} MHz")
+            bench.figure(f"jtol_{name}_uipp", jtol)
+            tolerances.append(jtol)
+        print(f"b{low}: {bench.cpu_seconds() - start:.1f} CPU s for three shifts")
+
+    runs = len(model.BOUNDARIES) * len(model.SHIFTS)
+    bench.figure("boundary_held_runs", held)
+    print(f"{held} of {runs} boundary runs held")
+    if len(tolerances) < runs:
+        print(f"jtol_boundary_uipp not measured: {runs - len(tolerances)} of {runs} boundary "
+              f"runs gave no jtol")
+        return
+    bench.figure("jtol_boundary_uipp", min(tolerances))
+
+
+# ------------------------------------------------------------------------------
 # Lane bench: codes and phase from the logic on the model, then the transistors
 # ------------------------------------------------------------------------------
 def lane_bench(env):
@@ -134,7 +229,8 @@ def lane_bench(env):
     step = lane.max_step(env["corner"])
     parts = Parts()
     factor, up_step, dn_step, latency = clock_pieces(env, *CORRECTION, parts)
-    case = model.measure_case(env, None, factor, up_step, dn_step, latency)
+    case = model.measure_case(env, None, factor, up_step, dn_step, latency, kicks=None,
+                              kicks_note=LANE_KICK_NOTE)
     parts.mark("front end")
     lazy = {"header": env["header"], "netlist": env["netlist"], "folder": str(env["folder"]),
             "known": {"{},{}".format(*CORRECTION): ring.measure_code(*args, *CORRECTION)}}

@@ -51,6 +51,8 @@ def synthetic_case():
         "aperture_s": 15e-12,
         "waves": {"long": {"phases": 16, "delay_ui": 6.0, "wave": raised_cosine_wave(0.15)},
                   "short": {"phases": 16, "delay_ui": 3.5, "wave": raised_cosine_wave(0.25)}},
+        "kicks": None,
+        "kicks_note": "synthetic case without DAC kicks",
     }
 
 
@@ -84,7 +86,7 @@ def test_read_case_fails_on_garbled_json(tmp_path):
         environment.read_case(path)
 
 
-@pytest.mark.parametrize("key", ["up_step", "bias_settle_s", "waves", "ring", "note"])
+@pytest.mark.parametrize("key", ["up_step", "bias_settle_s", "waves", "ring", "note", "kicks"])
 def test_a_missing_key_fails(key):
     case = synthetic_case()
     del case[key]
@@ -301,3 +303,81 @@ def test_phase_figures_need_tracked_words():
     mean, spread = lane.phase_figures(0)
     assert mean == pytest.approx(0.35)
     assert spread == pytest.approx(numpy.std([0.25, 0.35, 0.45]))
+
+
+# ------------------------------------------------------------------------------
+# DAC kicks
+# ------------------------------------------------------------------------------
+# One crossing of each carry depth, every value different
+KICKS = {"band": 3, "source": "typed in for the tests",
+         "crossings": [[119, 0.011, 0.012], [123, 0.013, -0.014], [125, 0.015, 0.016],
+                       [126, 0.021, -0.007], [127, 0.017, 0.019]]}
+
+
+def test_a_case_without_the_kicks_key_or_with_garbled_kicks_fails():
+    case = synthetic_case()
+    del case["kicks"]
+    with pytest.raises(environment.CaseError, match="lacks kicks"):
+        environment.check_case(case)
+    case = dict(synthetic_case(), kicks_note="")
+    with pytest.raises(environment.CaseError, match="kicks_note"):
+        environment.check_case(case)
+    case = dict(synthetic_case(), kicks=dict(KICKS, crossings=KICKS["crossings"][1:]))
+    with pytest.raises(environment.CaseError, match="carry depth 3"):
+        environment.check_case(case)
+    assert environment.check_case(dict(synthetic_case(), kicks=KICKS))["kicks"] is KICKS
+
+
+def test_a_one_code_dac_change_kicks_the_lane_phase_and_a_jump_does_not():
+    lane = environment.Lane(dict(synthetic_case(), kicks=KICKS))
+    lane.control(3, 128, 1, 1, 1, 0.0)
+    start = lane.loop.phase
+    # 128/129 takes 126's pair (carry depth 0), 131/132 123's (depth 2), 127/128 its own
+    steps = [(129, -0.021), (128, 0.007), (127, -0.019), (128, -0.017), (132, 0.0),
+             (131, 0.014), (124, 0.0), (123, 0.014)]
+    for time, (dac, change) in enumerate(steps, start=1):
+        before = lane.loop.phase
+        lane.control(3, dac, 1, 1, 1, time * 1e-6)
+        assert lane.loop.phase - before == pytest.approx(change, abs=1e-15)
+        assert lane.dac == dac
+    assert lane.loop.phase - start == pytest.approx(sum(change for _, change in steps))
+
+
+def test_a_lane_with_null_kicks_takes_none():
+    lane = environment.Lane(synthetic_case())
+    lane.control(3, 128, 1, 1, 1, 0.0)
+    start = lane.loop.phase
+    lane.control(3, 127, 1, 1, 1, 1e-6)
+    assert lane.loop.phase == start
+
+
+def test_the_case_generator_writes_the_kicks_and_refuses_a_case_without_them(tmp_path, capsys):
+    from helpers import load_script
+    generate = load_script("generate", "tests/cases/generate.py")
+    run = tmp_path / "run"
+    for corner in generate.CORNERS:
+        place = run / "spec" / "model" / corner
+        place.mkdir(parents=True)
+        case = dict(synthetic_case(), corner=corner)
+        if corner == "tt":
+            case = dict(case, kicks=KICKS)
+            del case["kicks_note"]
+        (place / "case.json").write_text(json.dumps(case))
+    output = tmp_path / "cases"
+    output.mkdir()
+    assert generate.main([str(run), "--output", str(output)]) == 0
+    assert json.loads((output / "tt.json").read_text())["kicks"] == KICKS
+    ss_hot = json.loads((output / "ss_hot.json").read_text())
+    assert ss_hot["kicks"] is None and ss_hot["kicks_note"] == "synthetic case without DAC kicks"
+    out = capsys.readouterr().out
+    assert "tt.json, kicks of 5 crossings at band 3 (typed in for the tests)" in out
+    assert "ss_hot.json, kicks null: synthetic case without DAC kicks" in out
+
+    stale = json.loads((run / "spec" / "model" / "ff_hot" / "case.json").read_text())
+    del stale["kicks"]
+    (run / "spec" / "model" / "ff_hot" / "case.json").write_text(json.dumps(stale))
+    fresh = tmp_path / "fresh"
+    fresh.mkdir()
+    assert generate.main([str(run), "--output", str(fresh)]) == 1
+    assert "lacks kicks" in capsys.readouterr().err
+    assert not list(fresh.glob("*.json"))

@@ -183,3 +183,100 @@ def test_integrator_moves_one_code_per_256_counts_and_saturates():
 def test_bad_integrator_settings_fail(dac, shift):
     with pytest.raises(loop.LoopError):
         loop.Integrator(dac, shift)
+
+
+# ------------------------------------------------------------------------------
+# DAC crossing kicks
+# ------------------------------------------------------------------------------
+# One crossing of each carry depth, every value different
+MEASURED = [[119, 0.011, 0.012], [123, 0.013, -0.014], [125, 0.015, 0.016],
+            [126, 0.021, -0.007], [127, 0.017, 0.019]]
+
+
+def kick_entry(crossings=None):
+    return {"band": 3, "source": "typed in for the tests",
+            "crossings": [list(row) for row in (crossings or MEASURED)]}
+
+
+@pytest.mark.parametrize("low, depth", [(0, 0), (126, 0), (1, 1), (125, 1), (3, 2), (123, 2),
+                                        (7, 3), (119, 3), (15, 4), (127, 4), (255 - 16, 4),
+                                        (31, 4), (47, 4), (63, 4)])
+def test_carry_depth_counts_trailing_ones_up_to_a_unit_boundary(low, depth):
+    assert loop.carry_depth(low) == depth
+
+
+def test_a_measured_crossing_takes_its_own_pair_in_each_direction():
+    kicks = loop.KickTable(kick_entry())
+    assert kicks(127, 128) == 0.017 and kicks(128, 127) == 0.019
+    assert kicks(123, 124) == 0.013 and kicks(124, 123) == -0.014
+    assert kicks(126, 127) == 0.021 and kicks(127, 126) == -0.007
+
+
+def test_another_crossing_takes_the_nearest_measured_one_of_its_carry_depth():
+    kicks = loop.KickTable(kick_entry())
+    assert kicks(15, 16) == 0.017 and kicks(240, 239) == 0.019
+    assert kicks(103, 104) == 0.011 and kicks(104, 103) == 0.012
+    assert kicks(0, 1) == 0.021 and kicks(2, 1) == 0.016
+    assert kicks(251, 252) == 0.013
+
+    # 117 (depth 1) lies 8 from 125 and 4 from 113, the nearer
+    nearer = MEASURED + [[113, -0.003, -0.004]]
+    assert loop.KickTable(kick_entry(nearer))(117, 118) == -0.003
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_tie_goes_to_the_lower_measured_crossing_in_either_order(order):
+    # 117 (depth 1) lies 8 from 109 and 8 from 125
+    crossings = (MEASURED + [[109, 0.002, 0.003]])[::order]
+    kicks = loop.KickTable(kick_entry(crossings))
+    assert kicks(117, 118) == 0.002
+    assert kicks(118, 117) == 0.003
+
+
+@pytest.mark.parametrize("old, new", [(127, 127), (120, 128), (128, 126), (0, 255)])
+def test_a_jump_or_no_move_takes_no_kick(old, new):
+    assert loop.KickTable(kick_entry())(old, new) == 0.0
+
+
+@pytest.mark.parametrize("fault, message", [
+    (lambda entry: entry.pop("source"), "missing \\['source'\\]"),
+    (lambda entry: entry.update(extra=1), "unknown \\['extra'\\]"),
+    (lambda entry: entry.update(band=8), "band"),
+    (lambda entry: entry.update(band="3"), "band"),
+    (lambda entry: entry.update(source=""), "source"),
+    (lambda entry: entry.update(crossings=[]), "crossings"),
+    (lambda entry: entry["crossings"].pop(), "carry depth 4"),
+    (lambda entry: entry["crossings"].pop(0), "carry depth 3"),
+    (lambda entry: entry["crossings"].append([127, 0.0, 0.0]), "127 is given twice"),
+    (lambda entry: entry["crossings"].append([255, 0.0, 0.0]), "0 to 254"),
+    (lambda entry: entry["crossings"].append([3.0, 0.0, 0.0]), "0 to 254"),
+    (lambda entry: entry["crossings"].append([3, 0.0]), "low, up_ui, down_ui"),
+    (lambda entry: entry["crossings"][4].__setitem__(1, math.nan), "crossing 4 up"),
+    (lambda entry: entry["crossings"][4].__setitem__(2, "0.017"), "crossing 4 down"),
+    (lambda entry: entry["crossings"][4].__setitem__(2, 2.8), "not under 0.5 UI"),
+])
+def test_a_garbled_kick_entry_fails(fault, message):
+    entry = kick_entry()
+    fault(entry)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.KickTable(entry)
+
+
+def test_a_case_needs_the_kicks_key_and_null_needs_its_reason():
+    with pytest.raises(loop.LoopError, match="lacks kicks"):
+        loop.KickTable.from_case({})
+    for note in ({}, {"kicks_note": ""}, {"kicks_note": 3}):
+        with pytest.raises(loop.LoopError, match="kicks_note"):
+            loop.KickTable.from_case(dict(note, kicks=None))
+    assert loop.KickTable.from_case({"kicks": None, "kicks_note": "not measured"}) is None
+    assert loop.KickTable.from_case({"kicks": kick_entry()})(127, 128) == 0.017
+
+
+def test_a_positive_kick_moves_the_sampling_as_a_fast_ring_does():
+    # A ring 1000 ppm fast over 17 UI gains 0.017 UI, the same as a kick of +0.017
+    fast = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0, phase_ui=0.5)
+    fast.run(17, F_NOMINAL * 1.001, prop_en=False)
+    kicked = loop.Loop(loop.SamplerWave(clean_wave()), 0.005, -0.005, 3.0, phase_ui=0.5)
+    kicked.kick(0.017)
+    assert fast.phase - 0.5 == pytest.approx(-0.017 / 1.001, rel=1e-9)
+    assert kicked.phase - 0.5 == pytest.approx(-0.017, rel=1e-12)

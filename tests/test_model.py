@@ -36,7 +36,16 @@ def synthetic_case(up_step=0.005, dn_step=-0.006, offset_sigma_v=4e-3):
         "ring_load_factor": 0.99, "up_step": up_step, "dn_step": dn_step, "latency_ui": 3.0,
         "bias_settle_s": 1e-9, "noise_v": 0.01, "offset_sigma_v": offset_sigma_v, "jitter_ui": 0.01,
         "aperture_s": 1.5e-12, "waves": {"long": wave, "short": copy.deepcopy(wave)},
+        "kicks": None, "kicks_note": "synthetic case without DAC kicks",
     }
+
+
+def typed_kicks(pairs=None, band=3):
+    """A kicks entry with one crossing of each carry depth, zero unless pairs gives it."""
+    rows = {119: (0.0, 0.0), 123: (0.0, 0.0), 125: (0.0, 0.0), 126: (0.0, 0.0), 127: (0.0, 0.0)}
+    rows.update(pairs or {})
+    return {"band": band, "source": "typed in for the tests",
+            "crossings": [[low, *pair] for low, pair in sorted(rows.items())]}
 
 
 # ------------------------------------------------------------------------------
@@ -62,6 +71,10 @@ def test_synthetic_case_passes():
     (lambda case: case["waves"]["long"]["wave"].pop(), "shape"),
     (lambda case: case["waves"]["long"]["wave"][3].__setitem__(2, math.nan), "not finite"),
     (lambda case: case["waves"]["long"]["wave"][3].__setitem__(2, "x"), "not a table"),
+    (lambda case: case.pop("kicks"), "lacks kicks"),
+    (lambda case: case.pop("kicks_note"), "kicks_note"),
+    (lambda case: case.update(kicks={"band": 3}), "kicks must hold exactly"),
+    (lambda case: case.update(kicks=typed_kicks({127: (0.017, math.inf)})), "crossing 4 down"),
 ])
 def test_garbled_case_fails(fault, message):
     case = synthetic_case()
@@ -240,16 +253,31 @@ def environment(tmp_path):
             "folder": tmp_path, "corner": "tt", "vdd": 0.7}
 
 
+NO_KICKS = {"kicks": None, "kicks_note": "kick measurement not built yet"}
+
+
 @pytest.mark.parametrize("rows", [[[0, 0]], [[0, 0, math.nan]], ring_rows()[:-1]])
 def test_measure_case_refuses_a_garbled_ring_before_any_run(tmp_path, rows):
     with pytest.raises(model.TableError):
-        model.measure_case(environment(tmp_path), rows, 1.0, 0.005, -0.006, 3.0)
+        model.measure_case(environment(tmp_path), rows, 1.0, 0.005, -0.006, 3.0, **NO_KICKS)
+    assert not (tmp_path / "front_end").exists()
+
+
+@pytest.mark.parametrize("kicks, message", [
+    ({"kicks": None}, "kicks_note"),
+    ({"kicks": None, "kicks_note": "  "}, "kicks_note"),
+    ({"kicks": {"band": 3, "source": "typed in", "crossings": [[127, 0.017, 0.017]]}},
+     "carry depth 0, 1, 2, 3"),
+])
+def test_measure_case_refuses_garbled_kicks_before_any_run(tmp_path, kicks, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.measure_case(environment(tmp_path), ring_rows(), 1.0, 0.005, -0.006, 3.0, **kicks)
     assert not (tmp_path / "front_end").exists()
 
 
 def test_measure_case_stops_on_a_missing_header(tmp_path):
     with pytest.raises(model.frontend.spice.SpiceError):
-        model.measure_case(environment(tmp_path), None, 1.0, 0.005, -0.006, 3.0)
+        model.measure_case(environment(tmp_path), None, 1.0, 0.005, -0.006, 3.0, **NO_KICKS)
 
 
 # ------------------------------------------------------------------------------
@@ -335,3 +363,118 @@ def test_die_case_refuses_a_garbled_case():
            "seed": 1}
     with pytest.raises(model.ModelError):
         model.die_case(case, die)
+
+
+# ------------------------------------------------------------------------------
+# DAC kicks and the integral shift
+# ------------------------------------------------------------------------------
+def test_kicks_entry_lists_the_measured_pairs_in_code_order():
+    measured = {127: (0.017, 0.016), 119: (0.008, -0.001), 123: (0.002, 0.003),
+                125: (0.004, 0.005), 126: (0.006, 0.007)}
+    entry = model.kicks_entry(3, "ring_kicks at band 3", measured)
+    assert entry["crossings"][0] == [119, 0.008, -0.001]
+    assert entry["crossings"][-1] == [127, 0.017, 0.016]
+    assert model.check_case(dict(synthetic_case(), kicks=entry)) is not None
+    del measured[126]
+    with pytest.raises(model.ModelError, match="carry depth 0"):
+        model.kicks_entry(3, "ring_kicks at band 3", measured)
+
+
+def test_a_one_code_move_kicks_the_receiver_at_the_word_that_it_reaches_the_ring():
+    # 100/101 takes 126's pair (depth 0) and 101/102 takes 125's (depth 1)
+    kicks = typed_kicks({126: (0.021, -0.007), 125: (0.015, 0.016), 127: (0.3, 0.3)})
+    expected = {(100, 101): 0.021, (101, 100): -0.007, (101, 102): 0.015, (102, 101): 0.016}
+    receiver = model.Receiver(dict(synthetic_case(), kicks=kicks), shift=2)
+    dacs, moves = [], set()
+    end = receiver.loop.phase
+    for word in range(600):
+        receiver.run(1)
+        old, new = receiver.codes[max(word - 1, 0)], receiver.codes[word]
+        first = receiver.loop.phases[word * model.WORD_BITS]
+        assert first - end == pytest.approx(-expected.get((old, new), 0.0), abs=1e-12)
+        if word >= model.INTEGRAL_LATENCY_WORDS:
+            assert new == dacs[word - model.INTEGRAL_LATENCY_WORDS]
+        if new != old:
+            moves.add((old, new))
+        dacs.append(receiver.integrator.dac)
+        end = receiver.loop.phase
+    assert moves == set(expected)
+
+
+def test_a_case_with_null_kicks_runs_as_one_with_zero_kicks():
+    quiet = model.Receiver(synthetic_case(), "long", model.DATA_PPM, shift=2).run(400)
+    zero = model.Receiver(dict(synthetic_case(), kicks=typed_kicks()), "long", model.DATA_PPM,
+                          shift=2).run(400)
+    assert quiet.loop.phases == zero.loop.phases and quiet.codes == zero.codes
+
+
+def test_the_integral_shift_is_a_receiver_setting():
+    assert model.Receiver(synthetic_case()).integrator.shift == model.SHIFT == 1
+    moved = {}
+    for shift in (0, 2):
+        receiver = model.Receiver(synthetic_case(), shift=shift)
+        receiver.loop.data_rate *= 1 + 900e-6
+        receiver.run(150)
+        moved[shift] = receiver.integrator.accumulator - (100 << 8 | 0x80)
+    assert moved[2] > 2.5 * moved[0] > 0
+    with pytest.raises(model.ModelError, match="shift"):
+        model.Receiver(synthetic_case(), shift=3)
+    assert "shift 2," in model.assumptions(synthetic_case(), 2)
+
+
+def test_a_receiver_held_to_a_band_starts_at_its_nearest_code():
+    receiver = model.Receiver(synthetic_case(), band=4)
+    # band 4 runs 4% slow of band 3, which meets the data rate at 100
+    assert receiver.band == 4
+    assert receiver.integrator.dac == 239
+    assert model.Receiver(synthetic_case()).band == 3
+
+
+# ------------------------------------------------------------------------------
+# Boundary runs
+# ------------------------------------------------------------------------------
+def test_lock_band_is_the_band_nearest_the_data_rate_at_code_128():
+    case = synthetic_case()
+    assert model.lock_band(model.RingTable.from_list(case["ring"])) == 3
+    rows = [[band, code, hertz * (1.035 if band == 4 else 1.0)]
+            for band, code, hertz in case["ring"]]
+    assert model.lock_band(model.RingTable.from_list(rows)) == 4
+
+
+@pytest.mark.parametrize("low", [127, 119])
+def test_a_boundary_case_centres_the_loop_on_its_crossing(low):
+    case, band, push = model.boundary_case(synthetic_case(), low)
+    assert band == 3
+    # DN steps larger than UP steps slow the ring on the mean
+    assert -800e-6 < push < -200e-6
+    run = model.boundary_run(case, low, band, 1, words=2000)
+    assert run["held"]
+    assert run["code_low"] == low and run["code_high"] == low + 1
+    assert run["code_mean"] == pytest.approx(low + 0.5, abs=0.25)
+    assert f"midway between codes {low} and {low + 1} of band 3" in case["note"]
+
+
+def test_kicks_at_the_boundary_move_the_code_by_their_mean_push():
+    # Kicks of one sign both ways speed the ring up (or slow it) by about
+    # crossings x kick over the UIs run, which the integral makes up by a
+    # mean code that falls (or rises) by that over one code's step.
+    case, band, _ = model.boundary_case(synthetic_case(), 127)
+    table = model.RingTable.from_list(case["ring"])
+    step = table(band, 128) / table(band, 127) - 1
+    words = 1000
+    quiet = model.boundary_run(case, 127, band, 1, words)
+    for kick in (0.017, -0.017):
+        kicked = model.boundary_run(dict(case, kicks=typed_kicks({127: (kick, kick)})), 127,
+                                    band, 1, words)
+        assert kicked["held"]
+        expected = kicked["crossings"] * kick / (words * model.WORD_BITS * step)
+        assert quiet["code_mean"] - kicked["code_mean"] == pytest.approx(expected, rel=0.25)
+    assert kicked["crossings"] < 0.5 * quiet["crossings"]
+
+
+def test_a_kick_that_slips_the_loop_fails_the_hold():
+    case, band, _ = model.boundary_case(synthetic_case(), 127)
+    run = model.boundary_run(dict(case, kicks=typed_kicks({127: (0.2, 0.2)})), 127, band, 1,
+                             words=1000)
+    assert not run["held"] and run["phase_excursion_ui"] > model.SLIP_UI
+    assert run["code_low"] >= 127 - model.HOLD_CODES

@@ -57,7 +57,8 @@ def fake_lane(monkeypatch, tmp_path, codes, rings):
     def clock_pieces(env, band, code, parts):
         return 1.0, 0.005, -0.006, 0.8
 
-    def measure_case(env, table, factor, up_step, dn_step, latency):
+    def measure_case(env, table, factor, up_step, dn_step, latency, kicks, kicks_note):
+        calls["kicks"] = (kicks, kicks_note)
         return {"aperture_s": 1.4e-12,
                 "waves": {"long": {"delay_ui": 2.2}, "short": {"delay_ui": 1.3}}}
 
@@ -118,6 +119,7 @@ def test_lane_measures_the_loaded_clock_once_when_both_modes_share_codes(monkeyp
                       {(6, 156): FAST})
     assert calls["loaded"] == [(6, 156)]
     assert calls["known"] == {"4,128": 4.2e9}
+    assert calls["kicks"] == (None, receiver.LANE_KICK_NOTE)
     assert [call["offset"] for call in calls["lane"]] == [-0.1, -0.1]
     out = capsys.readouterr().out
     assert "drift_long_ui = -0.0762" in out and "drift_short_ui = -0.0762" in out
@@ -205,3 +207,127 @@ def test_worst_seed_jtol_names_a_loop_failure_and_prints_no_figure(tmp_path, mon
     out = capsys.readouterr().out
     assert "jtol_worst_seed_uipp not measured on old_dac_tt_s4: the loop misses" in out
     assert "jtol_worst_seed_uipp =" not in out
+
+
+# ------------------------------------------------------------------------------
+# Model bench: kicks at the lock band
+# ------------------------------------------------------------------------------
+KICK_STUB = """
+CALLS = []
+DROP = {drop!r}
+
+def ring_kicks(header, netlist, folder, band, crossings):
+    CALLS.append((header, netlist, str(folder), band, list(crossings)))
+    pairs = {{low: (0.001 * low / 100, -0.002) for low in crossings}}
+    pairs.pop(DROP, None)
+    return pairs
+"""
+
+
+def kick_module(tmp_path, monkeypatch, name, drop=None):
+    (tmp_path / f"{name}.py").write_text(KICK_STUB.format(drop=drop))
+    monkeypatch.syspath_prepend(str(tmp_path))
+    return name
+
+
+def test_without_the_kick_module_the_case_holds_kicks_null_with_its_reason(tmp_path, capsys):
+    env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
+    kicks, note = receiver.lock_band_kicks(env, 3, receiver.Parts(), module="nokit_kick")
+    assert kicks is None and note == receiver.NO_KICK_NOTE
+    assert "not built yet" in note
+    assert f"kicks: null ({receiver.NO_KICK_NOTE})" in capsys.readouterr().out
+    assert receiver.importlib.util.find_spec(receiver.KICK_MODULE) is None
+
+
+def test_the_kick_module_measures_the_five_crossings_at_the_lock_band(tmp_path, monkeypatch,
+                                                                     capsys):
+    name = kick_module(tmp_path, monkeypatch, "stub_kick_five")
+    env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
+    parts = receiver.Parts()
+    kicks, note = receiver.lock_band_kicks(env, 5, parts, module=name)
+    calls = receiver.importlib.import_module(name).CALLS
+    assert calls == [("h", "n", str(tmp_path / "kicks"), 5, [119, 123, 125, 126, 127])]
+    assert note is None and kicks["band"] == 5 and "model bench at tt" in kicks["source"]
+    assert kicks["crossings"][-1] == [127, pytest.approx(0.00127), -0.002]
+    assert "kicks" in parts.seconds
+    assert "kick at band 5, 127 to 128: up +0.00127 UI, back -0.00200 UI" in capsys.readouterr().out
+
+
+def test_a_kick_measurement_that_misses_a_crossing_fails(tmp_path, monkeypatch):
+    name = kick_module(tmp_path, monkeypatch, "stub_kick_short", drop=123)
+    env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
+    with pytest.raises(receiver.model.ModelError, match="carry depth 2"):
+        receiver.lock_band_kicks(env, 3, receiver.Parts(), module=name)
+
+
+def test_the_model_bench_writes_the_kicks_into_its_case(tmp_path, monkeypatch):
+    seen = {}
+
+    def measure_table(header, netlist, folder, codes):
+        return {(band, code): 4.25e9 * (1.2 - 0.05 * band) * (1 + code / 3000)
+                for band, code in codes}
+
+    def measure_case(env, table, factor, up_step, dn_step, latency, kicks, kicks_note):
+        seen["band"] = receiver.model.lock_band(table)
+        return {"corner": env["corner"], "kicks": kicks, "kicks_note": kicks_note}
+
+    monkeypatch.setattr(receiver.ring, "measure_table", measure_table)
+    monkeypatch.setattr(receiver, "clock_pieces", lambda env, band, code, parts:
+                        (1.0, 0.005, -0.006, 0.8))
+    monkeypatch.setattr(receiver.model, "measure_case", measure_case)
+    monkeypatch.setattr(receiver.cosim, "run", lambda case, scenario, folder: {"lock_s": None})
+    env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "ss_hot", "vdd": 0.7}
+    receiver.model_bench(env)
+    case = receiver.json.loads((tmp_path / "case.json").read_text())
+    assert case["kicks"] is None and case["kicks_note"] == receiver.NO_KICK_NOTE
+    assert seen["band"] == 5
+
+
+# ------------------------------------------------------------------------------
+# Model bench: boundary runs
+# ------------------------------------------------------------------------------
+def test_boundary_runs_print_every_figure_and_the_lowest_jtol(monkeypatch, capsys):
+    from test_model import synthetic_case
+    tolerances = iter([0.61, 0.55, 0.58, 0.60, 0.52, 0.57])
+    calls = []
+
+    def loop_bandwidth(case, data_ppm, shift, band):
+        calls.append(("bandwidth", data_ppm, shift, band))
+        return 150e6 if data_ppm > 0 else 160e6
+
+    def jitter_tolerance(case, verbose, bandwidth_hz, shift, band):
+        calls.append(("jtol", bandwidth_hz, shift, band))
+        return next(tolerances)
+
+    monkeypatch.setattr(receiver.model, "loop_bandwidth", loop_bandwidth)
+    monkeypatch.setattr(receiver.model, "jitter_tolerance", jitter_tolerance)
+    receiver.boundary_runs(synthetic_case(), words=300)
+    out = capsys.readouterr().out
+    for low in (127, 119):
+        assert f"midway between codes {low} and {low + 1} of band 3" in out
+        for shift in (0, 1, 2):
+            for name in ("code_low", "code_high", "code_std", "phase_std_ui", "phase_pp_ui"):
+                assert f"b{low}_s{shift}_{name} = " in out
+            assert f"jtol_b{low}_s{shift}_uipp = " in out
+    assert "b127_s1_code_low = 127" in out and "b119_s2_code_high = 120" in out
+    assert "jtol_b119_s1_uipp = 0.52" in out
+    assert "boundary_held_runs = 6" in out
+    assert "jtol_boundary_uipp = 0.52\n" in out
+    assert calls[2] == ("jtol", 150e6, 0, 3) and calls[-1] == ("jtol", 150e6, 2, 3)
+
+
+def test_boundary_runs_give_no_lowest_jtol_when_one_fails(monkeypatch, capsys):
+    from test_model import synthetic_case
+
+    def jitter_tolerance(case, verbose, bandwidth_hz, shift, band):
+        if shift == 2:
+            raise receiver.model.ModelError("the loop misses an estimated 1e-12 with no SJ at all")
+        return 0.6
+
+    monkeypatch.setattr(receiver.model, "loop_bandwidth", lambda case, **options: 150e6)
+    monkeypatch.setattr(receiver.model, "jitter_tolerance", jitter_tolerance)
+    receiver.boundary_runs(synthetic_case(), words=300)
+    out = capsys.readouterr().out
+    assert "jtol_b127_s2_uipp not measured: the loop misses" in out
+    assert "jtol_boundary_uipp not measured: 2 of 6 boundary runs gave no jtol" in out
+    assert "jtol_boundary_uipp =" not in out

@@ -14,14 +14,15 @@ LOCK_WORDS = 1500
 BINS       = 41
 
 
-def loop_density(case, channel="long", data_ppm=model.DATA_PPM, words=LOCK_WORDS, bins=BINS):
+def loop_density(case, channel="long", data_ppm=model.DATA_PPM, words=LOCK_WORDS, bins=BINS,
+                 shift=model.SHIFT):
     """Mean locked phase and the spread of the loop's sampling phase about it.
 
     Returns (mean phase in UI, (offsets in UI, weights)) from a run of words
     after the settling words, with white jitter left out because the bathtub
     adds it itself.
     """
-    receiver = model.Receiver(case, channel, data_ppm, jitter_ui=0.0)
+    receiver = model.Receiver(case, channel, data_ppm, jitter_ui=0.0, shift=shift)
     receiver.run(model.SETTLE_WORDS + words)
     positions, _, _ = receiver.positions(model.SETTLE_WORDS * model.WORD_BITS)
     mean = float(positions.mean())
@@ -29,7 +30,7 @@ def loop_density(case, channel="long", data_ppm=model.DATA_PPM, words=LOCK_WORDS
     return mean, (0.5 * (edges[:-1] + edges[1:]), weights.astype(float))
 
 
-def curves(case, channel="long"):
+def curves(case, channel="long", shift=model.SHIFT):
     """Rate against sampling phase, averaged over dice.
 
     The still curve takes the noise and the sampler offset across dice
@@ -42,7 +43,7 @@ def curves(case, channel="long"):
     phases, still = eye.bathtub(table, bits, sigma)
     worst = None
     for data_ppm in (-model.DATA_PPM, model.DATA_PPM):
-        mean, density = loop_density(case, channel, data_ppm)
+        mean, density = loop_density(case, channel, data_ppm, shift=shift)
         _, moving = eye.bathtub(table, bits, sigma, case["jitter_ui"], density)
         at_lock = float(numpy.interp(mean % 1.0, phases, moving, period=1.0))
         if worst is None or at_lock > worst["rate_at_lock"]:

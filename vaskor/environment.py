@@ -8,7 +8,7 @@ import pathlib
 import numpy
 
 from vaskor import driver, ringtable
-from vaskor.loop import HORIZON, Loop, LoopError, SamplerWave
+from vaskor.loop import HORIZON, KickTable, Loop, LoopError, SamplerWave
 
 HALF_WORD   = 8
 DATA_PPM    = 100.0     # the data run fast unless a run gives its own offset
@@ -73,8 +73,16 @@ def ring_table(case, measure=None):
     return table
 
 
+def kick_table(case):
+    """The case's DAC kicks, or None where it holds kicks null with its kicks_note."""
+    try:
+        return KickTable.from_case(case)
+    except LoopError as error:
+        raise CaseError(str(error)) from None
+
+
 def check_case(case, ring=True):
-    """Raise CaseError unless case holds every key, finite, with both waves.
+    """Raise CaseError unless case holds every key, finite, with both waves and the kicks.
 
     With ring false the ring table is left out, for a ring measured lazily.
     """
@@ -91,6 +99,7 @@ def check_case(case, ring=True):
         raise CaseError("ring_load_factor must be positive")
     for mode in MODES:
         _wave(case, mode)
+    kick_table(case)
     if ring:
         try:
             ring_table(case)
@@ -171,7 +180,8 @@ class Lane:
 
     The logic's codes come in through control(); half_word() steps the loop
     while prop_en is high, coast() advances it without legs while the bench
-    holds a static word.
+    holds a static word. A one-code DAC change steps the phase by that
+    crossing's kick from the case.
     """
 
     def __init__(self, case, data_ppm=DATA_PPM, offsets=None, seed=1, scale=1.0,
@@ -184,6 +194,7 @@ class Lane:
         if not math.isfinite(self.scale) or self.scale <= 0:
             raise CaseError(f"ring scale {scale!r} is not finite and positive")
         self.settle = float(case["bias_settle_s"])
+        self.kicks = kick_table(case)
         self.stuck = None if stuck is None else stuck_word(stuck)
 
         self.waves, self.delays, self.alignment = {}, {}, {}
@@ -232,7 +243,12 @@ class Lane:
         return self.frequencies[key]
 
     def control(self, band, dac, prop_en, rx_en, long, time):
-        self.band, self.dac = int(band), int(dac)
+        # A jump of several codes comes from SEARCH or FREQ and takes no kick,
+        # because prop_en is low there and the phase is not tracked.
+        dac = int(dac)
+        if self.kicks is not None and abs(dac - self.dac) == 1:
+            self.loop.kick(self.kicks(self.dac, dac))
+        self.band, self.dac = int(band), dac
         self.prop_en = bool(prop_en)
         if rx_en and not self.rx_en:
             self.rx_rise = time

@@ -14,6 +14,16 @@ LEG_UI    = 2.0
 HORIZON   = 16
 BLOCK     = 4096
 
+# DAC crossings
+CODES       = 256
+BANDS       = 8
+UNIT_DEPTH  = 4
+KICK_KEYS   = ("band", "source", "crossings")
+
+# A kick of half a UI or more would slip the loop on its own, so an entry that
+# large is taken as garbled (charge in fC, say) and refused.
+KICK_MAX_UI = 0.5
+
 
 class LoopError(ValueError):
     pass
@@ -255,6 +265,14 @@ class Loop:
         self.bit += count
         return data, edge, time - start_time
 
+    def kick(self, kick_ui):
+        """Step the ring's phase by a DAC crossing's kick.
+
+        A positive kick is phase that the ring gained, as a fast ring gains
+        it, so every later sampling instant comes earlier.
+        """
+        self.phase -= kick_ui
+
 
 # ------------------------------------------------------------------------------
 # Integral path as the logic implements it
@@ -287,3 +305,110 @@ class Integrator:
     def add(self, vote):
         self.accumulator = min(0xFFFF, max(0, self.accumulator + (vote << self.shift)))
         return self.dac
+
+
+# ------------------------------------------------------------------------------
+# DAC crossing kicks
+# ------------------------------------------------------------------------------
+def carry_depth(low):
+    """Trailing ones of a crossing's lower code, capped at 4 (a unit boundary)."""
+    depth = 0
+    while depth < UNIT_DEPTH and (low >> depth) & 1:
+        depth += 1
+    return depth
+
+
+def _kick_code(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < CODES - 1:
+        raise LoopError(f"{where}: the lower code must be an integer 0 to {CODES - 2}, "
+                        f"got {value!r}")
+    return value
+
+
+def _kick_ui(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise LoopError(f"{where} must be a finite number of UI, got {value!r}")
+    if abs(value) >= KICK_MAX_UI:
+        raise LoopError(f"{where} is {value} UI, not under {KICK_MAX_UI} UI")
+    return float(value)
+
+
+class KickTable:
+    """Signed phase kick, in UI, of every one-code DAC crossing.
+
+    A crossing is named by its lower code low. A measured low takes its own
+    (up, back) pair. Any other low takes the pair of the measured crossing
+    with the same carry depth that is nearest in code, the lower one on a
+    tie. The measured crossings must cover every carry depth from 0 to 4.
+    The pairs were measured at one band and are used at every band.
+    """
+
+    def __init__(self, entry):
+        if not isinstance(entry, dict):
+            raise LoopError(f"kicks must be an object with {', '.join(KICK_KEYS)}, "
+                            f"got {entry!r}")
+        missing = [key for key in KICK_KEYS if key not in entry]
+        unknown = sorted(set(entry) - set(KICK_KEYS))
+        if missing or unknown:
+            raise LoopError(f"kicks must hold exactly {', '.join(KICK_KEYS)} (missing "
+                            f"{missing}, unknown {unknown})")
+        band = entry["band"]
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+            raise LoopError(f"kicks band must be 0 to {BANDS - 1}, got {band!r}")
+        if not isinstance(entry["source"], str) or not entry["source"].strip():
+            raise LoopError("kicks source must name the run that measured them")
+        crossings = entry["crossings"]
+        if not isinstance(crossings, list) or not crossings:
+            raise LoopError("kicks crossings must be a list of [low, up_ui, down_ui]")
+
+        self.band = band
+        self.source = entry["source"]
+        self.measured = {}
+        for index, row in enumerate(crossings):
+            where = f"kicks crossing {index}"
+            if not isinstance(row, (list, tuple)) or len(row) != 3:
+                raise LoopError(f"{where} must be [low, up_ui, down_ui], got {row!r}")
+            low = _kick_code(row[0], where)
+            if low in self.measured:
+                raise LoopError(f"{where}: code {low} is given twice")
+            self.measured[low] = (_kick_ui(row[1], f"{where} up"),
+                                  _kick_ui(row[2], f"{where} down"))
+        by_depth = {}
+        for low in sorted(self.measured):
+            by_depth.setdefault(carry_depth(low), []).append(low)
+        absent = [depth for depth in range(UNIT_DEPTH + 1) if depth not in by_depth]
+        if absent:
+            raise LoopError(f"kicks measure no crossing of carry depth "
+                            f"{', '.join(map(str, absent))} (trailing ones of the lower code)")
+
+        self.pairs = []
+        for low in range(CODES - 1):
+            if low not in self.measured:
+                nearest = min(by_depth[carry_depth(low)], key=lambda code: abs(code - low))
+            else:
+                nearest = low
+            self.pairs.append(self.measured[nearest])
+
+    @classmethod
+    def from_case(cls, case):
+        """The case's kick table, or None where the case holds kicks null with its reason."""
+        if "kicks" not in case:
+            raise LoopError("the case lacks kicks (a case without them holds kicks null and "
+                            "a kicks_note that gives the reason)")
+        note = case.get("kicks_note")
+        if note is not None and not isinstance(note, str):
+            raise LoopError(f"kicks_note must be text, got {note!r}")
+        if case["kicks"] is None:
+            if note is None or not note.strip():
+                raise LoopError("kicks null needs a kicks_note that gives the reason")
+            return None
+        return cls(case["kicks"])
+
+    def __call__(self, old, new):
+        """Kick of a move from code old to code new, zero unless it is one code."""
+        if new == old + 1:
+            return self.pairs[old][0]
+        if new == old - 1:
+            return self.pairs[new][1]
+        return 0.0

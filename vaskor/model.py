@@ -54,7 +54,8 @@ BANDWIDTH_SJ_UI = 0.05
 TARGET_RATE     = 1e-12
 SETTLE_WORDS    = 200
 KEYS = ("corner", "note", "ring", "ring_load_factor", "up_step", "dn_step", "latency_ui",
-        "bias_settle_s", "noise_v", "offset_sigma_v", "jitter_ui", "aperture_s", "waves")
+        "bias_settle_s", "noise_v", "offset_sigma_v", "jitter_ui", "aperture_s", "waves",
+        "kicks")
 
 
 class ModelError(ValueError):
@@ -76,13 +77,22 @@ def sigma_terms(noise_v, offset_sigma_v):
             f"own offsets are not included")
 
 
-def assumptions(case):
+def kick_terms(case):
+    """Where the loop's DAC kicks come from, for printing beside a figure."""
+    kicks = case.get("kicks")
+    if kicks is None:
+        return f"no DAC kicks ({case.get('kicks_note', 'no reason given')})"
+    return (f"DAC kicks of {len(kicks['crossings'])} crossings measured at band "
+            f"{kicks['band']} ({kicks['source']})")
+
+
+def assumptions(case, shift=SHIFT):
     """What a rate from the model assumes, for printing beside it."""
     terms = sigma_terms(case["noise_v"], case["offset_sigma_v"])
     return (f"estimate averaged over dice with {terms}; white jitter {case['jitter_ui']:.3f} "
             f"UI rms (assumed), the loop itself run with no sampler offsets, PRBS7, data offset "
             f"±{DATA_PPM:.0f} ppm, integral latency {INTEGRAL_LATENCY_WORDS * WORD_BITS} UI, "
-            f"shift {SHIFT}")
+            f"shift {shift}, {kick_terms(case)}")
 
 
 def node_eye(front, node, noise_v):
@@ -168,13 +178,19 @@ def front_end(env, channels=tuple(frontend.CHANNELS)):
     return result
 
 
-def measure_case(env, ring_table, ring_load_factor, up_step, dn_step, latency_ui):
+def measure_case(env, ring_table, ring_load_factor, up_step, dn_step, latency_ui, *, kicks,
+                 kicks_note=None):
     """The case dict of one corner.
 
     ring_table is the ring's table with the lane's clock load (a RingTable or
     its rows), or None where the ring is measured lazily. The front end is
-    measured here, and the clock parts come in from the ring's measurements.
+    measured here, and the clock parts and kicks (a kicks entry, or None with
+    kicks_note giving the reason) come in from the ring's measurements.
     """
+    kick_keys = {"kicks": kicks}
+    if kicks_note is not None:
+        kick_keys["kicks_note"] = kicks_note
+    check_kicks(kick_keys)
     if ring_table is None:
         rows = []
     elif isinstance(ring_table, RingTable):
@@ -202,8 +218,26 @@ def measure_case(env, ring_table, ring_load_factor, up_step, dn_step, latency_ui
         "jitter_ui": JITTER_UI,
         "aperture_s": front["aperture_s"],
         "waves": waves,
+        **kick_keys,
     }
     return check_case(case, need_ring=ring_table is not None)
+
+
+def kicks_entry(band, source, kicks):
+    """The case's kicks entry from {low: (up_ui, down_ui)} measured at one band."""
+    entry = {"band": band, "source": source,
+             "crossings": [[int(low), float(up), float(down)]
+                           for low, (up, down) in sorted(kicks.items())]}
+    check_kicks({"kicks": entry})
+    return entry
+
+
+def check_kicks(case):
+    """The case's kick table, or None for kicks null with its note; ModelError if garbled."""
+    try:
+        return loop.KickTable.from_case(case)
+    except loop.LoopError as error:
+        raise ModelError(str(error)) from None
 
 
 def check_case(case, need_ring=True):
@@ -240,6 +274,7 @@ def check_case(case, need_ring=True):
                              f"{len(PRBS7)} rows by {wave['phases']} phases")
         if not numpy.all(numpy.isfinite(table)):
             raise ModelError(f"waves {channel}: the wave holds a value that is not finite")
+    check_kicks(case)
     return case
 
 
@@ -263,30 +298,39 @@ def die_case(case, die):
 # ------------------------------------------------------------------------------
 # Closed loop in Python
 # ------------------------------------------------------------------------------
-def nearest_code(table, target_hz):
+def nearest_code(table, target_hz, bands=range(8)):
     """Band and code whose table frequency is nearest target_hz, the first on a tie."""
     grid = table.grid()
-    return min(((band, code) for band in range(8) for code in range(256)),
+    return min(((band, code) for band in bands for code in range(256)),
                key=lambda key: abs(grid[key[0]][key[1]] - target_hz))
 
 
 class Receiver:
     """The bang-bang loop with the logic's integral path, one word at a time.
 
-    The ring starts at the code nearest the data rate, as FREQ leaves it, and
-    the integral moves the DAC INTEGRAL_LATENCY_WORDS after the votes that
-    moved it.
+    The ring starts at the code nearest the data rate, as FREQ leaves it,
+    within band where one is given, and the integral moves the DAC
+    INTEGRAL_LATENCY_WORDS after the votes that moved it. The word in which
+    a new code reaches the ring starts with that crossing's kick. codes
+    keeps the code at the ring in each word.
     """
 
     def __init__(self, case, channel="long", data_ppm=0.0, seed=1, sj_amplitude_ui=0.0,
-                 sj_frequency_hz=0.0, jitter_ui=None, phase_ui=0.5):
+                 sj_frequency_hz=0.0, jitter_ui=None, phase_ui=0.5, shift=SHIFT, band=None):
         check_case(case)
         self.case = case
+        self.kicks = check_kicks(case)
         self.table = RingTable.from_list(case["ring"])
-        self.band, dac = nearest_code(self.table, TARGET_HZ * (1 + data_ppm * 1e-6))
+        bands = range(8) if band is None else [band]
+        self.band, dac = nearest_code(self.table, TARGET_HZ * (1 + data_ppm * 1e-6), bands)
         self.band_hz = self.table.grid()[self.band]
-        self.integrator = loop.Integrator(dac, SHIFT)
+        try:
+            self.integrator = loop.Integrator(dac, shift)
+        except loop.LoopError as error:
+            raise ModelError(str(error)) from None
         self.pending = collections.deque([dac] * INTEGRAL_LATENCY_WORDS)
+        self.code = dac
+        self.codes = []
         self.wave = loop.SamplerWave(case["waves"][channel]["wave"])
         self.loop = loop.Loop(self.wave, case["up_step"], case["dn_step"], case["latency_ui"],
                               noise_v=case["noise_v"], offsets_v=OFFSETS_V,
@@ -298,7 +342,12 @@ class Receiver:
 
     def run(self, words):
         for _ in range(words):
-            data, edge, _ = self.loop.run(WORD_BITS, self.band_hz[self.pending[0]])
+            code = self.pending[0]
+            if code != self.code and self.kicks is not None:
+                self.loop.kick(self.kicks(self.code, code))
+            self.code = code
+            self.codes.append(code)
+            data, edge, _ = self.loop.run(WORD_BITS, self.band_hz[code])
             if self.previous is not None:
                 self.integrator.add(loop.votes(*self.previous, data[0]))
             self.pending.append(self.integrator.dac)
@@ -315,12 +364,13 @@ class Receiver:
 
 
 def phase_transfer(case, frequency_hz, amplitude_ui=BANDWIDTH_SJ_UI, data_ppm=DATA_PPM,
-                   channel="long", seed=1):
+                   channel="long", seed=1, shift=SHIFT, band=None):
     """|ring phase / data jitter| at one SJ frequency, fitted over whole periods."""
     period_ui = 1 / (frequency_hz * UI)
     settle = max(SETTLE_WORDS, int(2 * period_ui / WORD_BITS) + 1)
     measured = max(250, int(math.ceil(4 * period_ui / WORD_BITS)))
-    receiver = Receiver(case, channel, data_ppm, seed, amplitude_ui, frequency_hz)
+    receiver = Receiver(case, channel, data_ppm, seed, amplitude_ui, frequency_hz, shift=shift,
+                        band=band)
     receiver.run(settle + measured)
     _, phases, times = receiver.positions(settle * WORD_BITS)
     omega = 2 * math.pi * frequency_hz
@@ -331,21 +381,22 @@ def phase_transfer(case, frequency_hz, amplitude_ui=BANDWIDTH_SJ_UI, data_ppm=DA
 
 
 def loop_bandwidth(case, channel="long", data_ppm=DATA_PPM, low_hz=0.5e6, high_hz=2e9,
-                   steps=14):
+                   steps=14, shift=SHIFT, band=None):
     """SJ frequency at which the phase transfer falls to 1/sqrt(2), by bisection in log f.
 
     The SJ amplitude is BANDWIDTH_SJ_UI, because a bang-bang loop's gain
     falls as its input jitter grows.
     """
     level = 1 / math.sqrt(2)
-    if phase_transfer(case, low_hz, data_ppm=data_ppm, channel=channel) < level:
+    runs = {"data_ppm": data_ppm, "channel": channel, "shift": shift, "band": band}
+    if phase_transfer(case, low_hz, **runs) < level:
         raise ModelError(f"the loop does not track {low_hz / 1e6:.1f} MHz jitter")
-    if phase_transfer(case, high_hz, data_ppm=data_ppm, channel=channel) > level:
+    if phase_transfer(case, high_hz, **runs) > level:
         raise ModelError(f"the loop still tracks {high_hz / 1e9:.1f} GHz jitter")
     low, high = math.log(low_hz), math.log(high_hz)
     for _ in range(steps):
         middle = 0.5 * (low + high)
-        if phase_transfer(case, math.exp(middle), data_ppm=data_ppm, channel=channel) >= level:
+        if phase_transfer(case, math.exp(middle), **runs) >= level:
             low = middle
         else:
             high = middle
@@ -383,7 +434,7 @@ def estimated_rate(receiver, start, sigma_v=None, points=9):
 
 
 def jitter_tolerance(case, channel="long", steps=8, high_uipp=1.5, words=1000, verbose=True,
-                     bandwidth_hz=None):
+                     bandwidth_hz=None, shift=SHIFT, band=None):
     """Largest SJ in UIpp at ten times the loop bandwidth with an estimated rate of 1e-12.
 
     Both data offsets of ±DATA_PPM must hold. The rate is an estimate
@@ -394,13 +445,14 @@ def jitter_tolerance(case, channel="long", steps=8, high_uipp=1.5, words=1000, v
     check_case(case)
     bandwidth = bandwidth_hz
     if bandwidth is None:
-        bandwidth = min(loop_bandwidth(case, channel, data_ppm)
+        bandwidth = min(loop_bandwidth(case, channel, data_ppm, shift=shift, band=band)
                         for data_ppm in (-DATA_PPM, DATA_PPM))
     frequency = 10 * bandwidth
 
     def passes(uipp):
         for data_ppm in (-DATA_PPM, DATA_PPM):
-            receiver = Receiver(case, channel, data_ppm, 1, uipp / 2, frequency)
+            receiver = Receiver(case, channel, data_ppm, 1, uipp / 2, frequency, shift=shift,
+                                band=band)
             receiver.run(SETTLE_WORDS + words)
             if estimated_rate(receiver, SETTLE_WORDS * WORD_BITS) > TARGET_RATE:
                 return False
@@ -419,5 +471,86 @@ def jitter_tolerance(case, channel="long", steps=8, high_uipp=1.5, words=1000, v
         print(f"jitter tolerance (model): loop bandwidth {bandwidth / 1e6:.2f} MHz, where the "
               f"phase transfer falls 3 dB under {2 * BANDWIDTH_SJ_UI:.2f} UIpp SJ, the lower of "
               f"the two data offsets; {low:.3f} UIpp of SJ at {frequency / 1e6:.1f} MHz keeps an "
-              f"estimated rate of {TARGET_RATE:g} or less; {assumptions(case)}")
+              f"estimated rate of {TARGET_RATE:g} or less; {assumptions(case, shift)}")
     return low
+
+
+# ------------------------------------------------------------------------------
+# Boundary runs
+# ------------------------------------------------------------------------------
+# Crossings that the data rate is placed on: a unit boundary and a carry of
+# the lower segment (0111 to 1000)
+BOUNDARIES      = (127, 119)
+SHIFTS          = (0, 1, 2)
+BOUNDARY_WORDS  = 4000
+PUSH_WORDS      = 2000
+HOLD_CODES      = 2
+SLIP_UI         = 0.5
+
+
+def lock_band(table):
+    """Band whose code 128 lies nearest TARGET_HZ, the first on a tie."""
+    return min(range(8), key=lambda band: abs(table(band, 128) - TARGET_HZ))
+
+
+def proportional_push(case, band, shift=SHIFT, words=PUSH_WORDS):
+    """Mean fractional frequency that the proportional legs add when locked, kicks left out.
+
+    The ring's mean frequency equals the data rate when locked, so the push
+    is the data rate over the mean table frequency of the codes that the
+    loop visits, less one.
+    """
+    quiet = dict(case, kicks=None, kicks_note="kicks left out to find the proportional push")
+    receiver = Receiver(quiet, shift=shift, band=band).run(SETTLE_WORDS + words)
+    hertz = numpy.array(receiver.band_hz)[receiver.codes[SETTLE_WORDS:]]
+    return float(TARGET_HZ / hertz.mean() - 1)
+
+
+def boundary_case(case, low):
+    """The case scaled so that the locked loop dithers about crossing low of the lock band.
+
+    DN steps larger than UP steps leave a mean push of the proportional legs
+    (-492 ppm on the tt case, about two codes) that the integral makes up by
+    parking fast of the data rate, so with 4.25 GHz midway between low and
+    low + 1 the loop dithers above the crossing and never takes it. The table
+    is therefore scaled twice: with 4.25 GHz midway, where the push is
+    measured on a run without kicks at the reset shift, and then with the
+    data rate less that push midway. Returns the scaled case, the band and
+    the push.
+    """
+    check_case(case)
+    if not 0 <= low < 255:
+        raise ModelError(f"the crossing's lower code must be 0 to 254, got {low!r}")
+    table = RingTable.from_list(case["ring"])
+    band = lock_band(table)
+    middle = 0.5 * (table(band, low) + table(band, low + 1))
+    first = dict(case, ring=table.scaled(TARGET_HZ / middle).to_list())
+    push = proportional_push(first, band)
+    factor = TARGET_HZ / (middle * (1 + push))
+    note = (f"{case['note']}; ring scaled by {factor:.6f} so that {TARGET_HZ / 1e9:.2f} GHz "
+            f"lies midway between codes {low} and {low + 1} of band {band} after the "
+            f"proportional push of {push * 1e6:+.0f} ppm")
+    return dict(case, ring=table.scaled(factor).to_list(), note=note), band, push
+
+
+def boundary_run(case, low, band, shift, words=BOUNDARY_WORDS, seed=1):
+    """Code and phase dither of the loop held at a crossing, with no data offset.
+
+    case is a boundary_case. The loop holds when its phase stays within
+    SLIP_UI of its mean and every code lies within HOLD_CODES of the pair
+    low, low + 1, over words after SETTLE_WORDS.
+    """
+    receiver = Receiver(case, seed=seed, shift=shift, band=band).run(SETTLE_WORDS + words)
+    codes = numpy.array(receiver.codes[SETTLE_WORDS:])
+    phases, _, _ = receiver.positions(SETTLE_WORDS * WORD_BITS)
+    pairs = numpy.stack([codes[:-1], codes[1:]], axis=1)
+    crossings = int(numpy.count_nonzero(numpy.all(numpy.sort(pairs, axis=1) == [low, low + 1],
+                                                  axis=1)))
+    slip = float(numpy.abs(phases - phases.mean()).max())
+    held = slip < SLIP_UI and codes.min() >= low - HOLD_CODES \
+        and codes.max() <= low + 1 + HOLD_CODES
+    return {"code_low": int(codes.min()), "code_high": int(codes.max()),
+            "code_mean": float(codes.mean()), "code_std": float(codes.std()),
+            "crossings": crossings, "phase_std_ui": float(phases.std()),
+            "phase_pp_ui": float(numpy.ptp(phases)), "phase_excursion_ui": slip,
+            "held": bool(held), "words": words}

@@ -29,7 +29,11 @@ def find_case(run, corner):
 
 
 def generate(run, output=OUTPUT, corners=CORNERS):
-    """Check every corner's case first, then write output/CORNER.json for each."""
+    """Check every corner's case first, then write output/CORNER.json for each.
+
+    A case must hold its DAC kicks, or kicks null with a kicks_note, and both
+    keys are written as the model bench gave them.
+    """
     run = pathlib.Path(run).resolve()
     if not run.is_dir():
         raise environment.CaseError(f"run folder {run} does not exist")
@@ -68,7 +72,13 @@ def main(argv=None):
         print(f"generate: {error}", file=sys.stderr)
         return 1
     for path in written:
-        print(f"wrote {path}")
+        case = json.loads(path.read_text())
+        kicks = case["kicks"]
+        if kicks is None:
+            print(f"wrote {path}, kicks null: {case['kicks_note']}")
+        else:
+            print(f"wrote {path}, kicks of {len(kicks['crossings'])} crossings at band "
+                  f"{kicks['band']} ({kicks['source']})")
     return 0
 
 
