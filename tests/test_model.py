@@ -469,7 +469,7 @@ def test_kicks_at_the_boundary_move_the_code_by_their_mean_push():
         assert kicked["held"]
         expected = kicked["crossings"] * kick / (words * model.WORD_BITS * step)
         assert quiet["code_mean"] - kicked["code_mean"] == pytest.approx(expected, rel=0.25)
-    assert kicked["crossings"] < 0.5 * quiet["crossings"]
+        assert kicked["crossings"] < 0.5 * quiet["crossings"]
 
 
 def test_a_kick_that_slips_the_loop_fails_the_hold():

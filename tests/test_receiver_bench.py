@@ -236,7 +236,6 @@ def test_without_the_kick_module_the_case_holds_kicks_null_with_its_reason(tmp_p
     assert kicks is None and note == receiver.NO_KICK_NOTE
     assert "not built yet" in note
     assert f"kicks: null ({receiver.NO_KICK_NOTE})" in capsys.readouterr().out
-    assert receiver.importlib.util.find_spec(receiver.KICK_MODULE) is None
 
 
 def test_the_kick_module_measures_the_five_crossings_at_the_lock_band(tmp_path, monkeypatch,
@@ -261,14 +260,18 @@ def test_a_kick_measurement_that_misses_a_crossing_fails(tmp_path, monkeypatch):
 
 
 def test_the_model_bench_writes_the_kicks_into_its_case(tmp_path, monkeypatch):
-    seen = {}
+    bands = []
+    without = receiver.lock_band_kicks
+
+    def lock_band_kicks(env, band, parts):
+        bands.append(band)
+        return without(env, band, parts, module="nokit_kick")
 
     def measure_table(header, netlist, folder, codes):
         return {(band, code): 4.25e9 * (1.2 - 0.05 * band) * (1 + code / 3000)
                 for band, code in codes}
 
     def measure_case(env, table, factor, up_step, dn_step, latency, kicks, kicks_note):
-        seen["band"] = receiver.model.lock_band(table)
         return {"corner": env["corner"], "kicks": kicks, "kicks_note": kicks_note}
 
     monkeypatch.setattr(receiver.ring, "measure_table", measure_table)
@@ -276,19 +279,26 @@ def test_the_model_bench_writes_the_kicks_into_its_case(tmp_path, monkeypatch):
                         (1.0, 0.005, -0.006, 0.8))
     monkeypatch.setattr(receiver.model, "measure_case", measure_case)
     monkeypatch.setattr(receiver.cosim, "run", lambda case, scenario, folder: {"lock_s": None})
+    monkeypatch.setattr(receiver, "lock_band_kicks", lock_band_kicks)
     env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "ss_hot", "vdd": 0.7}
     receiver.model_bench(env)
     case = receiver.json.loads((tmp_path / "case.json").read_text())
     assert case["kicks"] is None and case["kicks_note"] == receiver.NO_KICK_NOTE
-    assert seen["band"] == 5
+    # band 5's code 128 lies 0.9% slow of 4.25 GHz, band 4's 4.3% fast
+    assert bands == [5]
 
 
 # ------------------------------------------------------------------------------
 # Model bench: boundary runs
 # ------------------------------------------------------------------------------
-def test_boundary_runs_print_every_figure_and_the_lowest_jtol(monkeypatch, capsys):
+NAMES = ["b127_s0", "b127_s1", "b127_s2", "b119_s0", "b119_s1", "b119_s2"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_boundary_runs_print_every_figure_and_the_lowest_jtol(monkeypatch, capsys, order):
     from test_model import synthetic_case
-    tolerances = iter([0.61, 0.55, 0.58, 0.60, 0.52, 0.57])
+    values = [0.61, 0.55, 0.58, 0.60, 0.52, 0.57][::order]
+    tolerances = iter(values)
     calls = []
 
     def loop_bandwidth(case, data_ppm, shift, band):
@@ -310,7 +320,7 @@ def test_boundary_runs_print_every_figure_and_the_lowest_jtol(monkeypatch, capsy
                 assert f"b{low}_s{shift}_{name} = " in out
             assert f"jtol_b{low}_s{shift}_uipp = " in out
     assert "b127_s1_code_low = 127" in out and "b119_s2_code_high = 120" in out
-    assert "jtol_b119_s1_uipp = 0.52" in out
+    assert f"jtol_{NAMES[values.index(0.52)]}_uipp = 0.52\n" in out
     assert "boundary_held_runs = 6" in out
     assert "jtol_boundary_uipp = 0.52\n" in out
     assert calls[2] == ("jtol", 150e6, 0, 3) and calls[-1] == ("jtol", 150e6, 2, 3)
