@@ -11,7 +11,7 @@ import numpy
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, mismatch, ring, spice  # noqa: E402
+from vaskor import bench, dac, mismatch, ring, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -47,11 +47,11 @@ def die_copies(cells, seed):
 def die_steps(env, cells, seed, vring, slope):
     """Steps in counts from every code to the next for one seeded die."""
     texts, names = die_copies(cells, seed)
-    currents = ring.dac_sweep(env["header"], env["netlist"], env["folder"], vring,
-                              name=f"sweep_s{seed}",
-                              supply=mismatch.bias_supply(names["bias"], IBIAS),
-                              cell=names["ring_dac"], extra=texts)
-    return ring.step_counts(currents, slope)
+    currents = dac.dac_sweep(env["header"], env["netlist"], env["folder"], vring,
+                             name=f"sweep_s{seed}",
+                             supply=mismatch.bias_supply(names["bias"], IBIAS),
+                             cell=names["ring_dac"], extra=texts)
+    return dac.step_counts(currents, slope)
 
 
 # ------------------------------------------------------------------------------
@@ -66,10 +66,10 @@ def summary(steps):
     not_positive = 0
     for seed, values in steps.items():
         values = numpy.asarray(values, dtype=float)
-        if values.shape != (ring.CODES - 1,) or not numpy.all(numpy.isfinite(values)):
+        if values.shape != (dac.CODES - 1,) or not numpy.all(numpy.isfinite(values)):
             raise DacError(f"seed {seed} holds {values.size} steps or a value that is not "
-                           f"finite, not {ring.CODES - 1} finite steps")
-        high, high_code, low, low_code = ring.step_extremes(values)
+                           f"finite, not {dac.CODES - 1} finite steps")
+        high, high_code, low, low_code = dac.step_extremes(values)
         if smallest is None or low < smallest[0]:
             smallest = (low, seed, low_code)
         if largest is None or high > largest[0]:
@@ -91,12 +91,12 @@ def main():
 
     # slope of the nominal ring around its lock code
     before = bench.cpu_seconds()
-    band, dac, _ = ring.find_codes(*args, ring.TARGET_HZ)
-    span, vring = ring.span_run(*args, band, dac)
-    low, high = ring.slope_span(dac)
-    nominal = ring.dac_sweep(*args, vring, name="sweep_nominal")
-    slope = ring.count_slope(span[low], span[high], nominal[low], nominal[high])
-    print(f"lock codes: band {band}, code {dac}; codes {low} to {high} "
+    band, code, _ = ring.find_codes(*args, ring.TARGET_HZ)
+    span, vring = ring.span_run(*args, band, code)
+    low, high = ring.slope_span(code)
+    nominal = dac.dac_sweep(*args, vring, name="sweep_nominal")
+    slope = dac.count_slope(span[low], span[high], nominal[low], nominal[high])
+    print(f"lock codes: band {band}, code {code}; codes {low} to {high} "
           f"{math.log(span[high] / span[low]) / ring.COUNT:.3f} counts, vring {vring:.4f} V, "
           f"slope {slope * 1e-6:.4f} counts/uA; nominal ring CPU "
           f"{bench.cpu_seconds() - before:.1f} s", flush=True)
@@ -109,9 +109,10 @@ def main():
     for seed in mismatch.SEEDS:
         try:
             steps[seed] = die_steps(env, cells, seed, vring, slope)
-        except (ring.RingError, mismatch.MismatchError, spice.SpiceError, KeyError) as error:
+        except (ring.RingError, dac.DacError, mismatch.MismatchError, spice.SpiceError,
+                KeyError) as error:
             raise bench.BenchError(f"seed {seed}: {error}") from None
-        high, high_code, low, low_code = ring.step_extremes(steps[seed])
+        high, high_code, low, low_code = dac.step_extremes(steps[seed])
         print(f"seed {seed:2d}: smallest step {low:.4f} counts at {low_code} to "
               f"{low_code + 1}, largest {high:.4f} at {high_code} to {high_code + 1}",
               flush=True)

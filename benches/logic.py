@@ -11,7 +11,7 @@ import sys
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT))
 
-from vaskor import bench, cosim, environment, model, ring, ringtable  # noqa: E402
+from vaskor import bench, cosim, dac, environment, model, ring, ringtable  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Limits and constants
@@ -118,9 +118,9 @@ def band_zero_scale(table):
 def dac_lines(code):
     """(dac_lsb_n, dac_unit_n) that the logic must drive for a DAC code, from
     the levels that the DAC's benches put on its lines."""
-    levels = ring.code_levels(0, code)
-    lsb_n = sum(levels[f"lsb{bit}n"] << bit for bit in range(ring.LOW_BITS))
-    unit_n = sum(levels[f"unit{cell}n"] << cell for cell in range(ring.UNITS))
+    levels = dac.line_levels(code)
+    lsb_n = sum(levels[f"lsb{bit}n"] << bit for bit in range(dac.LOW_BITS))
+    unit_n = sum(levels[f"unit{cell}n"] << cell for cell in range(dac.UNITS))
     return lsb_n, unit_n
 
 

@@ -9,6 +9,8 @@ ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from vaskor import bench, measure, ring  # noqa: E402
+from vaskor.dac import (CODES, count_slope, dac_sweep, step_counts,  # noqa: E402
+                        step_extremes, supply_lines)
 from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -70,7 +72,7 @@ def lock_run(env, band, dac):
         ("high", at(high, CODE_HOLD)),
     ]
 
-    body = ring.supply_lines() + leg_lines() + [ring.ring_core()]
+    body = supply_lines() + leg_lines() + [ring.ring_core()]
     nets = ring.CODE_NETS + ["en"] + [f"a{leg}" for leg in LEGS]
     plan, windows = ring.schedule([step for _, step in segments])
     name, stop = f"lock_b{band}_c{dac}", windows[-1][1]
@@ -93,14 +95,14 @@ def dac_steps(env, band, dac, measured, vring):
     lock code's vring, scaled by the ring's slope over the span around the
     lock code. The lock pair's step in the ring run is printed beside the
     sweep's."""
-    currents = ring.dac_sweep(env["header"], env["netlist"], env["folder"], vring)
+    currents = dac_sweep(env["header"], env["netlist"], env["folder"], vring)
     low, high = ring.slope_span(dac)
-    slope = ring.count_slope(measured["low"], measured["high"], currents[low], currents[high])
-    lsb = (currents[-1] - currents[0]) / (ring.CODES - 1)
+    slope = count_slope(measured["low"], measured["high"], currents[low], currents[high])
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
     print(f"dac current at vring {vring:.4f} V: {currents[0] * 1e6:.3f} uA at code 0, "
-          f"{currents[-1] * 1e6:.3f} uA at code {ring.CODES - 1}, mean LSB {lsb * 1e9:.2f} nA, "
+          f"{currents[-1] * 1e6:.3f} uA at code {CODES - 1}, mean LSB {lsb * 1e9:.2f} nA, "
           f"slope {slope * 1e-6:.4f} counts/uA over codes {low} to {high} of band {band}")
-    steps = ring.step_counts(currents, slope)
+    steps = step_counts(currents, slope)
 
     pair_low, _ = ring.lock_pair(dac)
     f_low, f_high = ((measured["idle"], measured["other"]) if pair_low == dac
@@ -213,7 +215,7 @@ def main():
 
     # DAC steps over every code
     _, swept = dac_steps(env, band, dac, steps, vring)
-    largest, largest_code, smallest, smallest_code = ring.step_extremes(swept)
+    largest, largest_code, smallest, smallest_code = step_extremes(swept)
     print(f"largest dac step {largest:.4f} counts at {largest_code} to {largest_code + 1}, "
           f"smallest {smallest:.4f} counts at {smallest_code} to {smallest_code + 1}")
     bench.figure("dac_step_counts", largest)

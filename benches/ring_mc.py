@@ -15,6 +15,8 @@ ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from vaskor import bench, mismatch, ring, spice  # noqa: E402
+from vaskor.dac import (DAC_NETS, LOW_BITS, UNITS, count_slope, dac_sweep,  # noqa: E402
+                        line_levels, step_counts, step_extremes)
 from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -25,9 +27,9 @@ UI_PER_CYCLE  = 2
 FIRST_CARRY   = (127, 128)
 CARRY_SETTLE  = 1.3e-9
 CARRY_HOLD    = 1.1e-9
-UNIT_CODES    = 2 ** ring.LOW_BITS
+UNIT_CODES    = 2 ** LOW_BITS
 BOUNDARIES    = tuple((UNIT_CODES * cell - 1, UNIT_CODES * cell)
-                      for cell in range(1, ring.UNITS + 1))
+                      for cell in range(1, UNITS + 1))
 KICK_PERIODS  = 2
 KICK_AGREE    = 0.005
 IBIAS         = "50u"
@@ -134,10 +136,10 @@ def dc_deck(header, netlist, texts, names, raw_name, seed, code=128):
     lines = [f"* ring reference and bias mirrors at DC, {label(seed)}",
              f".include {header}", f".include {netlist}", ""] + texts
     lines += mismatch.bias_supply(names["bias"][0], IBIAS)
-    levels = ring.code_levels(0, code)
-    lines += [f"v{net:<8} {net:<8} 0      {{vdd*{levels[net]}}}" for net in ring.DAC_NETS]
+    levels = line_levels(code)
+    lines += [f"v{net:<8} {net:<8} 0      {{vdd*{levels[net]}}}" for net in DAC_NETS]
     lines += [
-        f"xdac    {' '.join(ring.DAC_NETS)} nref vring vdd 0   " + names["ring_dac"][0],
+        f"xdac    {' '.join(DAC_NETS)} nref vring vdd 0   " + names["ring_dac"][0],
         f"vring   vring  0      {{{VRING_SHARE}*vdd}}",
         "",
         "* each stage on its own supply, which carries its tails",
@@ -335,10 +337,10 @@ def die_run(env, cells, ring_text, seed, band, dac):
 def die_sweep(env, cells, seed, vring):
     """The seeded DAC's current at every code, fed from the die's own bias cell."""
     texts, names = copies(cells, seed, SWEEP_CELLS)
-    return ring.dac_sweep(env["header"], env["netlist"], env["folder"], vring,
-                          name=f"sweep_{tag(seed)}",
-                          supply=mismatch.bias_supply(names["bias"][0], IBIAS),
-                          cell=names["ring_dac"][0], extra=texts)
+    return dac_sweep(env["header"], env["netlist"], env["folder"], vring,
+                     name=f"sweep_{tag(seed)}",
+                     supply=mismatch.bias_supply(names["bias"][0], IBIAS),
+                     cell=names["ring_dac"][0], extra=texts)
 
 
 def derived_points(band, currents, measured, codes):
@@ -366,8 +368,8 @@ def ring_die(env, cells, ring_text, seed):
     span, vring, kicks, points = die_run(env, cells, ring_text, seed, band, dac)
     currents = die_sweep(env, cells, seed, vring)
     low, high = ring.slope_span(dac)
-    slope = ring.count_slope(span[low], span[high], currents[low], currents[high])
-    steps = ring.step_counts(currents, slope)
+    slope = count_slope(span[low], span[high], currents[low], currents[high])
+    steps = step_counts(currents, slope)
 
     measured = {**table.points, **points}
     in_band = {code: hertz for (number, code), hertz in measured.items()
@@ -471,7 +473,7 @@ def ring_part(env, cells):
     for seed, die in dies.items():
         paths[seed] = write_table(env["folder"], env["corner"], seed, die)
         table = die["table"]
-        high, high_code, low, low_code = ring.step_extremes(die["steps"])
+        high, high_code, low, low_code = step_extremes(die["steps"])
         print(f"{label(seed)} ring: f(7,0) {table(ring.BANDS - 1, 0) / 1e9:.4f} GHz, "
               f"f(0,255) {table(0, ring.CODES - 1) / 1e9:.4f} GHz, cover {die['cover']:.1f}%, "
               f"band {die['band']} code {die['lock']}, "

@@ -10,7 +10,7 @@ import pytest
 
 from helpers import load_script
 
-from vaskor import bench, ring
+from vaskor import bench, dac, ring
 
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = (PROJECT / "circuits" / "ring_dac.sp").read_text() \
@@ -69,11 +69,11 @@ def test_each_cell_of_a_die_draws_on_its_own_stream():
     texts, names = dac_mc.die_copies(CELLS, 6)
     assert names == {"bias": "bias_s6_1", "ring_dac": "ring_dac_s6_2"}
     bias, dac = (draws(text) for text in texts)
-    assert len(dac) == 44 and bias[0] != dac[0]
+    assert len(dac) == 68 and bias[0] != dac[0]
     again, _ = dac_mc.die_copies(CELLS, 6)
     other, _ = dac_mc.die_copies(CELLS, 7)
     assert again == texts and other != texts
-    assert texts[1].count(f"*{dac_mc.SIGMA_VT:g}/sqrt(") == 44
+    assert texts[1].count(f"*{dac_mc.SIGMA_VT:g}/sqrt(") == 68
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +116,7 @@ def run_bench(monkeypatch, tmp_path, seeds):
         assert options["cell"].startswith("ring_dac_s")
         return seeded_currents(int(name.split("_s")[1]))
 
-    monkeypatch.setattr(dac_mc.ring, "dac_sweep", sweep)
+    monkeypatch.setattr(dac_mc.dac, "dac_sweep", sweep)
     dac_mc.main()
 
 
@@ -135,7 +135,7 @@ def test_figures_are_counts_from_the_lock_pair(monkeypatch, capsys, tmp_path, se
 
 def test_a_failed_seed_stops_the_bench(monkeypatch, tmp_path, capsys):
     def broken(*args, **options):
-        raise ring.RingError("the sweep holds 12 points, not 256")
+        raise dac.DacError("the sweep holds 12 points, not 256")
 
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS)

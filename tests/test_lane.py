@@ -304,13 +304,15 @@ def test_receiver_lines_take_prop_en_from_its_own_net():
     (0, ["hi", "hi", "hi", "hi"], 0),
     (255, ["0", "0", "0", "0"], 15),
 ])
-def test_receiver_lines_drive_the_dac_lines_active_low(code, lsb, units):
+def test_receiver_lines_drive_both_dac_line_groups(code, lsb, units):
     [line] = [line for line in lane.receiver_lines(3, code, True) if line.startswith("xrx ")]
     ports = line.split()[1:]
     assert ports[7:10] == ["hi", "hi", "0"]
     assert ports[10:14] == lsb
     assert ports[14:29] == ["0"] * units + ["hi"] * (15 - units)
-    assert ports[29] == "data0" and ports[-3:] == ["vdd", "0", "vaskor_rx"]
+    assert ports[29:33] == ["0" if level == "hi" else "hi" for level in lsb]
+    assert ports[33:48] == ["hi"] * units + ["0"] * (15 - units)
+    assert ports[48] == "data0" and ports[-3:] == ["vdd", "0", "vaskor_rx"]
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import math
 import numpy
 import pytest
 
-from vaskor import ring
+from vaskor import dac, ring
 from vaskor.ringtable import RingTable
 
 GHZ        = 1e9
@@ -251,38 +251,29 @@ def test_measure_table_rejects_garbled_codes(codes, tmp_path):
         ring.measure_table("header", "netlist", tmp_path, codes)
 
 
-# Levels of lsb0n..lsb3n, then unit0n..unit14n; both groups are active low.
-CODE_LINES = {
-    0:   ([1, 1, 1, 1], [1] * 15),
-    15:  ([0, 0, 0, 0], [1] * 15),
-    16:  ([1, 1, 1, 1], [0] + [1] * 14),
-    127: ([0, 0, 0, 0], [0] * 7 + [1] * 8),
-    128: ([1, 1, 1, 1], [0] * 8 + [1] * 7),
-    255: ([0, 0, 0, 0], [0] * 15),
-}
-
-
-@pytest.mark.parametrize("code", sorted(CODE_LINES))
-def test_code_levels(code):
-    levels = ring.code_levels(5, code)
-    lsb, units = CODE_LINES[code]
-    assert [levels[f"lsb{bit}n"] for bit in range(4)] == lsb
-    assert [levels[f"unit{cell}n"] for cell in range(15)] == units
+def test_code_levels_add_the_band_bits_to_the_dac_lines():
+    levels = ring.code_levels(5, 37)
     assert [levels[f"band{bit}"] for bit in range(3)] == [1, 0, 1]
+    assert {net: levels[net] for net in dac.DAC_NETS} == dac.line_levels(37)
     assert set(levels) == set(ring.CODE_NETS)
 
 
-def test_code_levels_of_a_low_bit_code():
-    levels = ring.code_levels(0, 37)
-    assert [levels[f"lsb{bit}n"] for bit in range(4)] == [0, 1, 0, 1]
-    assert [levels[f"unit{cell}n"] for cell in range(3)] == [0, 0, 1]
+@pytest.mark.parametrize("band, code", [(8, 0), (0, 256), (-1, 3), (2, 1.0)])
+def test_code_levels_refuse_a_code_out_of_range(band, code):
+    with pytest.raises(ring.RingError):
+        ring.code_levels(band, code)
 
 
-def test_dac_nets_follow_the_port_order():
-    assert ring.DAC_NETS[:5] == ["lsb0n", "lsb1n", "lsb2n", "lsb3n", "unit0n"]
-    assert ring.DAC_NETS[-1] == "unit14n" and len(ring.DAC_NETS) == 19
+def test_ring_core_places_both_line_groups_in_port_order():
     fields = ring.ring_core().splitlines()[0].split()
-    assert fields[1:20] == ring.DAC_NETS and fields[20:22] == ["nref", "vring"]
+    assert fields[1:39] == dac.DAC_NETS and fields[39:41] == ["nref", "vring"]
+    assert fields[-1] == "ring_dac"
+
+
+def test_clock_lines_place_both_line_groups_before_the_bands():
+    fields = " ".join(line.lstrip("+") for line in ring.clock_lines()[:4]).split()
+    assert fields[:2] == ["xclock", "nref"] and fields[2:40] == dac.DAC_NETS
+    assert fields[40:43] == ["band0", "band1", "band2"]
 
 
 # ------------------------------------------------------------------------------
@@ -682,98 +673,8 @@ def test_search_needs_a_measure_callback():
 
 
 # ------------------------------------------------------------------------------
-# DAC current sweep
+# Slope span
 # ------------------------------------------------------------------------------
-def test_gate_sources_match_the_code_levels(tmp_path):
-    """The sweep's B-sources, run in ngspice, set the lines that code_levels gives."""
-    from helpers import run_ngspice
-
-    codes = sorted(CODE_LINES) + [37, 200]
-    lines = ["* gate sources", "vdd vdd 0 0.7", "vcode code 0 0"] + ring.gate_sources()
-    lines += [".control", "set wr_vecnames", "dc vcode 0 255 1",
-              "wrdata out.txt " + " ".join(f"v({net})" for net in ring.DAC_NETS),
-              ".endc", ".end", ""]
-    data = run_ngspice("\n".join(lines), tmp_path, min_rows=256)
-    levels = data[:, 1::2]
-    for code in codes:
-        expected = ring.code_levels(0, code)
-        row = numpy.round(levels[code] / 0.7, 6)
-        assert list(row) == [expected[net] for net in ring.DAC_NETS], code
-
-
-def sweep_plot(currents):
-    return {"v(v-sweep)": numpy.arange(len(currents), dtype=float),
-            "i(vhold)": numpy.asarray(currents, dtype=float)}
-
-
-def test_sweep_currents_read_every_code():
-    currents = 8e-4 + 4.4e-7 * numpy.arange(256)
-    assert numpy.array_equal(ring.sweep_currents(sweep_plot(currents)), currents)
-
-
-@pytest.mark.parametrize("plot", [
-    {"v(v-sweep)": numpy.arange(256.0)},
-    sweep_plot(8e-4 + 4.4e-7 * numpy.arange(255)),
-    sweep_plot(numpy.concatenate([[numpy.nan], 8e-4 + 4.4e-7 * numpy.arange(255)])),
-    sweep_plot(-8e-4 - 4.4e-7 * numpy.arange(256)),
-])
-def test_sweep_currents_refuse_a_short_garbled_or_reversed_sweep(plot):
-    with pytest.raises(ring.RingError):
-        ring.sweep_currents(plot)
-
-
-def test_count_slope_is_counts_per_amp():
-    # 32 counts over 8 uA is 4 counts a uA
-    f_low = 4.25e9
-    f_high = f_low * math.exp(32 * ring.COUNT)
-    assert ring.count_slope(f_low, f_high, 8.0e-4, 8.08e-4) == pytest.approx(4e6, rel=1e-9)
-    assert ring.count_slope(f_low, f_low * (1 + 2 * ring.COUNT), 8.0e-4, 8.005e-4) \
-        == pytest.approx(4e6, rel=1e-3)
-    with pytest.raises(ring.RingError):
-        ring.count_slope(f_high, f_low, 8.0e-4, 8.08e-4)
-
-
-@pytest.mark.parametrize("values", [
-    (4.25e9, 4.26e9, 8e-4, 8e-4),
-    (0.0, 4.26e9, 8e-4, 8.1e-4),
-    (4.25e9, numpy.nan, 8e-4, 8.1e-4),
-    (4.25e9, 4.26e9, 8e-4, None),
-])
-def test_count_slope_refuses_garbled_input(values):
-    with pytest.raises(ring.RingError):
-        ring.count_slope(*values)
-
-
-def test_step_counts_scale_each_step():
-    currents = 8e-4 + 5e-7 * numpy.arange(256)
-    currents[128:] -= 2e-7
-    steps = ring.step_counts(currents, 4e6)
-    assert steps.shape == (255,)
-    assert steps[0] == pytest.approx(2.0, rel=1e-6)
-    assert steps[127] == pytest.approx(1.2, rel=1e-6)
-    with pytest.raises(ring.RingError):
-        ring.step_counts(currents[:200], 4e6)
-    with pytest.raises(ring.RingError):
-        ring.step_counts(currents, -4e6)
-
-
-@pytest.mark.parametrize("flip", [False, True])
-def test_step_extremes_name_their_codes_in_either_order(flip):
-    steps = numpy.full(255, 1.5)
-    steps[10], steps[200] = 1.9, 0.2
-    if flip:
-        steps = steps[::-1].copy()
-    high, high_code, low, low_code = ring.step_extremes(steps)
-    assert (high, low) == (1.9, 0.2)
-    assert (high_code, low_code) == ((244, 54) if flip else (10, 200))
-
-
-@pytest.mark.parametrize("steps", [[], [1.0, numpy.nan], [[1.0, 2.0]]])
-def test_step_extremes_refuse_garbled_steps(steps):
-    with pytest.raises(ring.RingError):
-        ring.step_extremes(steps)
-
-
 @pytest.mark.parametrize("dac, span", [(80, (72, 88)), (3, (0, 16)), (250, (239, 255)),
                                        (0, (0, 16)), (255, (239, 255))])
 def test_slope_span_is_sixteen_codes_inside_the_range(dac, span):
@@ -785,21 +686,6 @@ def test_lock_pair_stays_inside_the_codes():
     assert ring.lock_pair(255) == (254, 255)
     with pytest.raises(ring.RingError):
         ring.lock_pair(256)
-
-
-@pytest.mark.parametrize("vring", [0.0, -0.4, numpy.nan, "0.4", True])
-def test_sweep_deck_refuses_a_garbled_vring(vring):
-    with pytest.raises(ring.RingError):
-        ring.sweep_deck("header", "netlist", vring, "sweep.raw")
-
-
-def test_sweep_deck_holds_vring_and_tight_tolerances():
-    text = ring.sweep_deck("header", "netlist", 0.4121, "sweep.raw", cell="ring_dac_s3_2",
-                           extra=[".subckt ring_dac_s3_2 a\n.ends"])
-    assert "vhold   vring  0      0.412100" in text
-    assert "reltol=1e-7" in text and "dc vcode 0 255 1" in text
-    assert text.index(".subckt ring_dac_s3_2") < text.index("xdac ")
-    assert "ring_dac_s3_2" in [line for line in text.splitlines() if line.startswith("xdac")][0]
 
 
 def test_late_mean_reads_the_end_of_the_window():

@@ -12,7 +12,7 @@ import pytest
 
 from helpers import load_script
 
-from vaskor import bench, mismatch, ring
+from vaskor import bench, dac, mismatch, ring
 from vaskor.ringtable import RingTable
 
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
@@ -417,7 +417,9 @@ def test_dc_deck_drives_the_dac_lines_at_code_128():
              "la_stage": ["l1", "l2"]}
     text = mc.dc_deck("h", "n", [], names, "dc.raw", None)
     xdac = [line for line in text.splitlines() if line.startswith("xdac")][0].split()
-    assert xdac[1:20] == ring.DAC_NETS and xdac[-1] == "ring_dac"
+    assert xdac[1:39] == dac.DAC_NETS and xdac[-1] == "ring_dac"
     assert "vunit7n   unit7n   0      {vdd*0}" in text
     assert "vunit8n   unit8n   0      {vdd*1}" in text
     assert "vlsb0n    lsb0n    0      {vdd*1}" in text
+    assert "vunit7    unit7    0      {vdd*1}" in text
+    assert "vunit8    unit8    0      {vdd*0}" in text

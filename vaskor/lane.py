@@ -8,6 +8,7 @@ import pathlib
 import numpy
 
 from vaskor import bench, driver, measure, ring, spice
+from vaskor.dac import DAC_NETS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -67,7 +68,7 @@ def includes(env, channel=None):
 
 def receiver_lines(band, dac, long_mode):
     levels = ring.code_levels(band, dac)
-    controls = [f"band{bit}" for bit in range(3)] + ring.DAC_NETS
+    controls = [f"band{bit}" for bit in range(3)] + DAC_NETS
     ports = (["padp", "padn", "vtt", "ibias", "hi" if long_mode else "0", "prop_en", "hi"]
              + ["hi" if levels[net] else "0" for net in controls] + OUTPUTS + ["vdd", "0"])
     lines = [

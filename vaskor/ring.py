@@ -8,22 +8,18 @@ from pathlib import Path
 import numpy
 
 from vaskor import bench, measure, spice
-from vaskor.ringtable import COUNT, RingTable
+from vaskor.dac import CODES, DAC_NETS, line_levels, supply_lines
+from vaskor.ringtable import COUNT, RingTable  # noqa: F401
 
 PROJECT  = Path(__file__).resolve().parent.parent
 CIRCUITS = PROJECT / "circuits"
 
 BANDS       = 8
-CODES       = 256
 TARGET_HZ   = 4.25e9
 BIT_RATE    = 8.5e9
 UI          = 1.0 / BIT_RATE
 WINDOW_LOW  = 4.15e9
 WINDOW_HIGH = 4.35e9
-LOW_BITS    = 4
-UNITS       = 15
-DAC_NETS    = ([f"lsb{bit}n" for bit in range(LOW_BITS)]
-               + [f"unit{cell}n" for cell in range(UNITS)])
 MAX_STEP    = "1p"
 EDGE        = 10e-12
 SETTLE_TIME = 1.0e-9
@@ -42,9 +38,11 @@ SETTLE_TIME = 1.0e-9
 # band change leaves a longer tail, longest where the band number rises. Each
 # segment lasts long enough for its last period to read within about 50 ppm
 # of segments held 1.6 ns at tt. A segment must also hold two periods.
-# A jump of many DAC cells also kicks the cells' shared gate, pbias_dac, and
-# the jump from code 128 to 255 read 158 ppm high after 1.1 ns and 27 ppm
-# after 1.4 ns (band 7 at tt), so such jumps hold 1.4 ns.
+# A jump of many codes moves vring by several mV, and every DAC cell node
+# follows it, so the cells' shared gate, pbias_dac, is pulled through their
+# drain capacitance. The jump from code 128 to 255 read 123 ppm low after
+# 1.1 ns and 22 ppm low after 1.4 ns (band 7 at tt), so such jumps hold
+# 1.4 ns.
 START_SETTLE     = 1.6e-9
 CODE_SETTLE      = 1.4e-9
 BAND_UP_SETTLE   = 1.1e-9
@@ -122,25 +120,11 @@ def _check_codes(band, dac):
 
 
 def code_levels(band, dac):
-    """Levels of the DAC's active-low lines and band0..2 for one band and code.
-
-    lsbJn is low when bit J of the code is 1, and unitKn is low when the
-    code's top four bits exceed K.
-    """
+    """Levels of both lines of every DAC cell and of band0..2 for one band and code."""
     band, dac = _check_codes(band, dac)
-    levels = {f"lsb{bit}n": 1 - ((dac >> bit) & 1) for bit in range(LOW_BITS)}
-    levels.update({f"unit{cell}n": int(dac >> LOW_BITS <= cell) for cell in range(UNITS)})
+    levels = line_levels(dac)
     levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
     return levels
-
-
-def supply_lines():
-    return [
-        "vdd     vdd    0      {vdd}",
-        "iref    vdd    nref   dc 40u",
-        "Nref    nref   nref   0  0  nmos_lvt  nfin=4  l=20n",
-        "cw_nref nref   0      {wire_cap}",
-    ]
 
 
 def sources(band, dac, proportional=True):
@@ -200,9 +184,10 @@ cw_cqb    cqb    0  {wire_cap}"""
 
 def clock_lines(proportional=True):
     """The clock parent, with its up and dn nets grounded unless the caller drives them."""
+    half = len(DAC_NETS) // 2
     lines = [
-        "xclock  nref " + " ".join(DAC_NETS[:LOW_BITS]),
-        "+       " + " ".join(DAC_NETS[LOW_BITS:]),
+        "xclock  nref " + " ".join(DAC_NETS[:half]),
+        "+       " + " ".join(DAC_NETS[half:]),
         "+       band0 band1 band2",
         "+       up0 dn0 up1 dn1 ci cib cq cqb ck2 ck2b ck_hw ck_hwb vdd 0   clock",
     ]
@@ -804,94 +789,17 @@ def proportional(header, netlist, folder, band, code):
 
 
 # ------------------------------------------------------------------------------
-# DAC current sweep
+# Slope span around the lock code
 # ------------------------------------------------------------------------------
-# One LSB is about 0.06% of the current into vring, and ngspice's default
-# reltol of 1e-3 would leave two LSB of error in each point. The sweep deck
-# holds the DAC alone, so it is cheap to solve to 1e-7 (under 0.0002 LSB).
-SWEEP_OPTIONS = ".options reltol=1e-7 abstol=1e-15 vntol=1e-10 rshunt=1e12"
-SWEEP_OFFSET  = 0.25
-
 # The slope from DAC current to counts is read over 16 codes around the lock
-# code. Single-code pairs read 10 to 20 ppm apart from run to run with this
-# DAC, as much as 0.1 count, because a step at a unary boundary switches a
-# precharged cell node onto vring. Its glitch read -125 ppm after 0.8 ns and
-# within 15 ppm after 1.3 ns (band 3, 127 to 128 at tt), so each code of a
-# span or pair is held 1.4 ns.
+# code. The steered cells leave no glitch at a unary boundary, so a step of
+# 16 codes read within 21 ppm after 1.0 ns and a step of one code within
+# 5 ppm after 0.8 ns (band 3 at tt), and each code of a span or pair is held
+# 1.0 ns.
 SPAN_CODES    = 16
 SPAN_START    = 1.7e-9
-SPAN_SETTLE   = 1.4e-9
+SPAN_SETTLE   = 1.0e-9
 VRING_PERIODS = 2
-
-
-def gate_sources():
-    """B-sources that set every DAC line from the code held on net code.
-
-    The code is offset by a quarter so that floor() never meets a swept
-    value a rounding error below an integer.
-    """
-    code = f"(v(code)+{SWEEP_OFFSET})"
-    lines = []
-    for bit in range(LOW_BITS):
-        level = f"floor({code}/{2 ** bit})-2*floor({code}/{2 ** (bit + 1)})"
-        lines.append(f"b{DAC_NETS[bit]:<8} {DAC_NETS[bit]:<8} 0  v = v(vdd)*(1-({level}))")
-    for cell in range(UNITS):
-        net = DAC_NETS[LOW_BITS + cell]
-        lines.append(f"b{net:<8} {net:<8} 0  v = floor({code}/{2 ** LOW_BITS}) > {cell} "
-                     f"? 0 : v(vdd)")
-    return lines
-
-
-def sweep_deck(header, netlist, vring, raw_name, supply=None, cell="ring_dac", extra=()):
-    """DC sweep of the DAC's output current over every code with vring held.
-
-    supply holds the lines that set vdd and nref; by default the 40 uA
-    reference into its diode. extra holds further subcircuits, such as a
-    seeded copy of the DAC.
-    """
-    if isinstance(vring, bool) or not isinstance(vring, (int, float, numpy.floating)) \
-            or not math.isfinite(vring) or not 0 < vring < 1.5:
-        raise RingError(f"vring must be a level in V, got {vring!r}")
-    lines = [f"* DAC current over every code, vring held at {vring:.4f} V",
-             f".include {header}", f".include {netlist}", ""] + list(extra)
-    lines += list(supply) if supply is not None else supply_lines()
-    lines += ["vcode   code   0      0"] + gate_sources()
-    lines += [f"xdac    {' '.join(DAC_NETS)} nref vring vdd 0   {cell}",
-              f"vhold   vring  0      {float(vring):.6f}",
-              SWEEP_OPTIONS,
-              ".control",
-              f"dc vcode 0 {CODES - 1} 1",
-              f"write {raw_name} i(vhold)",
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
-
-
-def sweep_currents(plot):
-    """DAC current into vring at each code from a sweep's plot."""
-    current = plot.get("i(vhold)")
-    if current is None:
-        raise RingError("the sweep holds no current of vhold")
-    current = numpy.real(numpy.asarray(current))
-    if current.shape != (CODES,):
-        raise RingError(f"the sweep holds {current.size} points, not {CODES}")
-    if not numpy.all(numpy.isfinite(current)) or not numpy.all(current > 0):
-        raise RingError("the sweep holds a current that is not finite and positive")
-    return current
-
-
-def dac_sweep(header, netlist, folder, vring, name="dac_sweep", **deck_options):
-    """DAC current in A at every code, from one DC sweep."""
-    folder = Path(folder)
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    before = bench.cpu_seconds()
-    spice.run(sweep_deck(header, netlist, vring, raw.name, **deck_options), folder, name)
-    currents = sweep_currents(spice.read_raw(raw))
-    print(f"dac sweep {name}: {CODES} codes at vring {vring:.4f} V, "
-          f"{bench.cpu_seconds() - before:.1f} CPU s", flush=True)
-    return currents
 
 
 def lock_pair(dac):
@@ -940,48 +848,6 @@ def span_run(header, netlist, folder, band, dac):
     vring = 0.5 * sum(late_mean(wave, "v(vring)", windows[index][1],
                                 VRING_PERIODS / frequencies[index]) for index in (1, 2))
     return {low: frequencies[1], high: frequencies[2]}, vring
-
-
-def count_slope(f_low, f_high, i_low, i_high):
-    """Frequency-detector counts per A of DAC current, from two measured codes.
-
-    The frequency ratio is taken as a logarithm, so a span of many codes
-    gives the local slope rather than its chord.
-    """
-    values = (f_low, f_high, i_low, i_high)
-    if any(isinstance(value, bool) or not isinstance(value, (int, float, numpy.floating))
-           or not math.isfinite(value) for value in values):
-        raise RingError(f"the slope needs four finite numbers, got {values!r}")
-    if not (f_low > 0 and f_high > 0):
-        raise RingError(f"the slope needs positive frequencies, got {f_low!r} and {f_high!r}")
-    if i_high == i_low:
-        raise RingError("the pair's currents are equal, so the slope is undefined")
-    slope = math.log(f_high / f_low) / COUNT / (i_high - i_low)
-    if not slope > 0:
-        raise RingError(f"the ring slows as its current rises ({slope:g} counts/A)")
-    return slope
-
-
-def step_counts(currents, slope):
-    """Step from each code to the next in counts, index c holding c to c + 1."""
-    currents = numpy.asarray(currents, dtype=float)
-    if currents.shape != (CODES,) or not numpy.all(numpy.isfinite(currents)):
-        raise RingError(f"a sweep needs {CODES} finite currents")
-    if isinstance(slope, bool) or not math.isfinite(slope) or not slope > 0:
-        raise RingError(f"the slope must be positive, got {slope!r}")
-    return numpy.diff(currents) * slope
-
-
-def step_extremes(steps):
-    """(largest, its code, smallest, its code) of a step array; the first of equals.
-
-    A step's code is its lower code.
-    """
-    steps = numpy.asarray(steps, dtype=float)
-    if steps.ndim != 1 or steps.size == 0 or not numpy.all(numpy.isfinite(steps)):
-        raise RingError("no finite steps to take the extremes of")
-    high, low = int(numpy.argmax(steps)), int(numpy.argmin(steps))
-    return float(steps[high]), high, float(steps[low]), low
 
 
 # ------------------------------------------------------------------------------
