@@ -115,19 +115,19 @@ Ndu14  dummy     unit14     su14   vdd    pmos_lvt   nfin=8     l=20n
 * Dummy node holder
 * ------------------------------------------------------------------------------
 * An OTA compares the dummy node with vring and drives a PMOS follower that
-* sinks the steered-off current, 7 uA at code 255 to about 115 uA at code 0.
-* The follower's gate moves about 0.1 V over that range, and the OTA's gain
-* of 12 to 20 turns it into a dummy-node offset of a few mV. rkeep feeds the
-* follower at code 255, where no cell steers into the dummy node and an
-* unfed follower would let the node drift. The loop settles in about 0.1 ns
-* with no overshoot to speak of.
-Nht    tail      pbias      vdd    vdd    pmos_lvt   nfin=23    l=20n   $ 10 uA from the floor bias
-Nhv    mirror    vring      tail   vdd    pmos_slvt  nfin=100   l=20n   $ weak inversion, tail keeps 0.1 V at ss_cold
+* sinks the steered-off current, from 6 uA at code 255 to 115 uA at code 0
+* at tt. The follower's gate moves about 0.1 V over that range, and the OTA's
+* gain of 12 to 20 leaves the dummy node 8 mV or less from vring at every
+* code and corner. The follower cannot hold a node that nothing feeds, so
+* rkeep feeds it at code 255, where every cell steers into vring. A step of
+* one cell settles in about 0.3 ns with a few percent of overshoot.
+Nht    tail      pbias      vdd    vdd    pmos_lvt   nfin=21    l=20n   $ 9 uA from the floor bias
+Nhv    mirror    vring      tail   vdd    pmos_slvt  nfin=100   l=20n   $ weak inversion, leaves the tail 90 mV at ss_cold
 Nhd    hold      dummy      tail   vdd    pmos_slvt  nfin=100   l=20n   $ matches Nhv
 Nhm    mirror    mirror     vss    vss    nmos_rvt   nfin=32    l=20n   $ sits near the middle of hold's range
 Nho    hold      mirror     vss    vss    nmos_rvt   nfin=32    l=20n   $ matches Nhm, 1.4 mV threshold sigma
-Nhf    vss       hold       dummy  vdd    pmos_slvt  nfin=60    l=20n   $ weak inversion at 115 uA
-rkeep  vdd       dummy      {40k*res_scale}                             $ 7 uA at tt
+Nhf    vss       hold       dummy  vdd    pmos_slvt  nfin=60    l=20n   $ weak inversion up to 140 uA
+rkeep  vdd       dummy      {50k*res_scale}                             $ 6 uA at tt, 8 uA at ff_hot
 chold  hold      vss        {5f*cap_scale}                              $ phase margin at ff_hot
 
 * ------------------------------------------------------------------------------
