@@ -35,9 +35,10 @@ Npf    vring     pbias      vdd    vdd    pmos_lvt   nfin=1700  l=20n
 * Every cell node follows vring, the off cells' through the dummy node, so a
 * band change or a jump of many codes still pulls pbias_dac through the
 * cells' drain capacitance. The mirror runs at 160 uA, half the old DAC's.
-* At 40 uA the ring read 150 to 200 ppm off 1.4 ns after such steps, so
-* every table segment would have had to grow by 0.2 to 0.6 ns. The diode
-* keeps 6600 fins for each 40 uA, which holds the LSB at 0.42 uA at tt.
+* At 40 uA the ring still read about 150 ppm off at the end of such
+* segments, so every band and jump segment of a table run would have had to
+* grow by 0.2 to 0.6 ns. The diode keeps 6600 fins for each 40 uA, which
+* holds the LSB at 0.42 uA at tt.
 Nmird  pbias_dac nref       vss    vss    nmos_lvt   nfin=16    l=20n   $ 160 uA, 4 x the reference
 Npdd   pbias_dac pbias_dac  vdd    vdd    pmos_sram  nfin=26400 l=20n   $ 4 x 6600 fins, 0.42 uA an LSB of 64 fins
 

@@ -571,3 +571,47 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    pair's other code, and reads the count slope over 16 codes around the
    lock code. The circuit still glitches, and ``make ring_mc`` measures the
    kick (0.019 UI at most).
+
+12.5 Every crossing speeding the ring up (review X1)
+   An off cell's source node charged to vdd, because its current had nowhere
+   to go, and emptied into vring when the cell turned on. A crossing turns a
+   cell on in both directions, so going up and coming back both pushed the
+   ring early. A deck of the DAC alone at tt (vring held at 0.412 V, 20 ps
+   line edges) measured 2.81 fC beyond the new code's steady current at 127
+   to 128 and 2.72 fC back, against 0.80 fC for one LSB held one word. Every
+   cell now steers its current through two alike lvt switches into vring or
+   into a dummy node, and a holder (an OTA and a PMOS follower) keeps the
+   dummy node within 8 mV of vring, so a cell node moves by a few mV at
+   most. The same deck measures 0.04 fC or less at every crossing ("Vaskor
+   ring DAC", section 4). The glitch of 12.4 went with it, and the span and
+   pair segments of the ring runs went from 1.4 to 1.0 ns.
+
+12.6 Cell mirror at 40 uA too slow after band changes and jumps
+   With the cell nodes still, the cell mirror was first cut from 320 to 40
+   uA. Every cell node follows vring, the off cells' through the dummy node,
+   so a band change or a jump of many codes pulls pbias_dac through the drain
+   capacitance of all 16,320 cell fins, and at 40 uA pbias_dac recovers with
+   a time constant near 0.4 ns. In ring runs at tt the jump from code 128 to
+   255 at band 7 read 154 ppm low after 1.4 ns, a band change at code 128
+   read 148 ppm low after 1.1 ns, and the start from the held operating
+   point read 267 ppm high at 1.6 ns, where the old DAC read 58, 29 and 42
+   ppm. Every band and jump segment of a table run would have had to grow by
+   0.2 to 0.6 ns. The mirror runs at 160 uA, where the same steps read 22,
+   47 and 35 ppm.
+
+12.7 Holder too slow for a jump of many cells
+   With 100 fF on the follower's gate the holder settled with a time
+   constant near 0.7 ns, and a jump between codes 0 and 255 left the dummy
+   node 7 to 12 mV off after one word. With 50 fF the jump from code 255 to
+   128 still took 2.4 ns to come within 0.17 LSB (DAC alone at tt, 40 uA
+   mirror), because the off cells carried the dummy node's excursion into
+   pbias_dac. With 5 fF the loop settles a one-cell step in about 0.3 ns with
+   a few percent of overshoot at ff_hot, and the same jump settled in 1.4 ns.
+
+12.8 Holder current over 20 uA at ff_hot
+   With a 23-fin tail and a 40 kOhm resistor feeding the follower, the
+   holder drew 17.0 uA at tt and 22.6 uA at ff_hot, where the resistor's
+   current rises with vdd and falls with res_scale. A 21-fin tail and 50
+   kOhm bring it to 14.8 and 19.6 uA, and the dummy node's largest offset
+   over codes and corners went from 6.7 to 7.6 mV (DC sweeps of the DAC
+   alone).

@@ -1,5 +1,5 @@
 .. ============================================================================
-.. ring_dac.rst   Ring DAC steps, nominal and under mismatch
+.. ring_dac.rst   Ring DAC cells, steps and switching charge
 .. ============================================================================
 
 Vaskor ring DAC
@@ -10,29 +10,95 @@ Vaskor ring DAC
 
 The integral path's DAC feeds vring beside a fixed floor. It is segmented:
 a binary lower segment of 1, 2, 4 and 8 LSB, and a unary upper segment of 15
-equal cells of 16 LSB. The logic decodes the 8-bit code and drives every
-switch gate directly with an active-low line (dac_lsb_n[3:0] for the lower
-bits, dac_unit_n[14:0] for the cells), each from its own flop, so every line
-changes on one word_clk edge and the DAC holds no inverters. Unit K is on
-while dac[7:4] is greater than K.
+equal cells of 16 LSB. Unit K is on while dac[7:4] is greater than K. Every
+cell steers its current through a pair of alike PMOS switches, either into
+vring or into a dummy node that a holder keeps at vring's level, so a cell's
+source node stays put when the cell switches. The logic drives both lines of
+every cell from its own flops on one word_clk edge, so the DAC holds no
+inverters.
+
+The ports are listed below in subcircuit order.
+
+=========================== ========= =================================================
+Port                        Direction Function
+=========================== ========= =================================================
+lsb0n..lsb3n                in        Low steers binary cell J into vring (dac_lsb_n)
+unit0n..unit14n             in        Low steers unit cell K into vring (dac_unit_n)
+lsb0..lsb3                  in        Complement of lsbJn, low steers into the dummy node
+unit0..unit14               in        Complement of unitKn, low steers into the dummy node
+nref                        in        40 uA NMOS reference from the bias block
+vring                       out       Ring supply, floor plus the cells steered in
+vdd, vss                    supply
+=========================== ========= =================================================
 
 Every LSB is 64 pmos_sram fins at about 7 nA a fin, mirrored from nref by a
-320 uA leg into a 52,800-fin diode. One fin in weak inversion carries about
-30% current sigma at tt and 35% at ss_cold under 8 mV of threshold mismatch
-(from the slope of a one-fin Id-Vsg run), so an LSB carries about 4%. A
-binary-weighted DAC of single fins, as before, compared its 128-fin MSB with
-127 fins at the major carry. Here the worst comparisons are a 16-LSB cell
+160 uA leg into a 26,400-fin diode, which puts the LSB at 0.425 uA at tt.
+One fin in weak inversion carries about 30% current sigma at tt and 35% at
+ss_cold under 8 mV of threshold mismatch (from the slope of a one-fin Id-Vsg
+run), so an LSB carries about 4%. The worst comparisons are a 16-LSB cell
 against the 15 LSB of the lower segment, at each of 15 unary boundaries, and
 the 8-LSB bit against 7 LSB inside the lower segment. Inside the unary
-segment every step adds a cell, so it is monotonic by construction. At the
-boundaries and in the lower segment the step is positive by sizing, an
-estimated 4 sigma clear at ss_cold, and the seeded runs below measure it.
+segment every step adds a cell, so it is monotonic by construction. The
+switches carry about 0.85 uA a fin (1, 1, 2 and 4 fins on the lower bits, 8
+on a unit cell), so every branch drops the same voltage (design failure
+12.1). The floor, 1700 lvt fins at 0.44 uA a fin, drains straight into
+vring. Its always-on series switch only matched a cell switch's drop and was
+removed, which raised the ring's range by about 0.3% at tt (band 7 at code
+0 from 3.5786 to 3.5905 GHz, ring bench at commits 7bc7dd7 and 2068c58).
 
-The floor keeps its lvt mirror, so vring carries no more capacitance than
-before: the switch drains on vring total 128 fins against 255 in the binary
-DAC. The switches carry about 0.85 uA a fin so that every branch drops the
-same voltage (design failure 12.1). The DAC holds 44 FinFET instances and
-the receiver 876, against the budget of 900.
+The holder is a five-transistor OTA with an slvt input pair (one gate on
+vring, one on the dummy node) and an rvt mirror, driving an slvt PMOS
+follower whose source is the dummy node. The follower sinks the steered-off
+current and can only sink, so a 50 kOhm resistor from vdd feeds it at code
+255, where every cell steers into vring. 5 fF on the follower's gate sets
+the loop's phase margin. The currents below come from operating points of
+the DAC alone with vring held at each corner's level (design runs, scratch
+decks, schematic, commit 2068c58).
+
+======== ============ ============ =================== =========== ============
+Corner   OTA tail     Resistor     Follower, code 0    Cell mirror Floor mirror
+         (uA)         (uA)         to 255 (uA)         (uA)        (uA)
+======== ============ ============ =================== =========== ============
+tt       9.0          5.7          113.8 to 5.8        164.4       40.8
+ss_hot   9.4          4.3          114.1 to 4.4        164.2       40.5
+ss_cold  7.7          4.0          98.9 to 4.0         159.2       39.7
+ff_hot   11.2         8.4          138.8 to 8.5        171.8       42.4
+ff_cold  9.1          7.9          120.6 to 7.9        166.0       41.4
+======== ============ ============ =================== =========== ============
+
+The holder draws 14.8 uA at tt and 19.6 uA at ff_hot. The steered-off
+current is drawn from vdd at every code below 255, about 75 uA at the lock
+code at tt. The DAC holds 68 FinFET
+instances against 44 before: the 19 dummy switches and the holder's six
+devices add 25, and the floor switch pays one back. The receiver holds 900,
+the budget. The OTA's tail keeps 90 mV at ss_cold because the input pair
+runs in weak inversion, 100 slvt fins a side.
+
+Every cell node follows vring, the off cells' through the dummy node, so a
+band change or a jump of many codes pulls pbias_dac through the drain
+capacitance of all 16,320 cell fins. The mirror's current sets how fast
+pbias_dac recovers. The table below gives ring runs at tt through the
+table's steps with each code held 2.6 ns, read as the last period before
+the segment length given, against the same segment held 1.6 ns (design runs,
+scratch decks, schematic). Variants of commit f669a28 carry the mirror
+current named, with the diode scaled to keep the LSB.
+
+==================================== ======= ======= ======= =================
+Step (tt), segment length            40 uA   80 uA   160 uA  320 uA, old DAC
+==================================== ======= ======= ======= =================
+Band 7, code 128 to 255, 1.4 ns      -154    -56     -22     +58
+Band 3 to 4 at code 128, 1.1 ns      -148    -95     -47     -29
+Band 3 to 2 at code 255, 1.0 ns      +76     +51     +31     +19
+Start, 1.6 ns, against 5 ns          +267    not run +35     +42
+==================================== ======= ======= ======= =================
+
+Figures are in ppm. At 40 uA pbias_dac recovers with a time constant near
+0.4 ns, and the 128 to 255 jump still read 213 ppm below its value at 2.6
+ns after 1.6 ns, so every band and jump segment of a table run would have
+had to grow by 0.2 to 0.6 ns. At 160 uA every segment keeps its length. The
+mirror saves 160 uA (0.11 mW at tt) against the old DAC and costs 120 uA
+(0.08 mW, about 0.01 pJ/bit) against the 40 uA that the energy plan counts
+on (design failure 12.6).
 
 2. Steps at every code
 ----------------------
@@ -40,20 +106,33 @@ the receiver 876, against the budget of 900.
 The ring bench sweeps the DAC's output current over all 256 codes at DC,
 with vring held at the lock code's level and the DAC deck solved to a
 reltol of 1e-7, and converts each step to frequency-detector counts by the
-ring's measured slope over the 16 codes around the lock code. The table
-below gives the largest and smallest step of the nominal die from the ring
-bench's design runs on the final circuit (schematic). The row ring_dac_step
-takes the largest.
+ring's measured slope over the 16 codes around the lock code. Each code of
+that span is held 1.0 ns, since the steered cells leave no glitch to wait
+out. A step of 16 codes read within 22 ppm of a 1.6 ns segment after 1.0 ns
+at tt and within 26 ppm at ss_cold, and a step of one code within 5 ppm
+(design runs, scratch decks, schematic).
 
-======== ============================= =============================
-Corner   Largest step (counts), codes  Smallest step (counts), codes
-======== ============================= =============================
-tt       1.529, 124 to 125             1.512, 201 to 202
-ss_hot   1.356, 244 to 245             1.347, 133 to 134
-ss_cold  1.456, 222 to 223             1.441, 157 to 158
-ff_hot   1.394, 0 to 1                 1.389, 77 to 78
-ff_cold  1.530, 74 to 75               1.513, 59 to 60
-======== ============================= =============================
+The table below gives the largest and smallest step of the nominal die, the
+range and the smallest overlap of two adjacent bands as a share of a band's
+DAC span, from ``signoff sim signoff/vaskor.toml ring`` at each corner on
+commit 2068c58 (schematic). Every row of the ring bench was met at every
+corner. The row ring_dac_step takes the largest step.
+
+======== ========== ======================= ======================= ========= ========= ===========
+Corner   Lock band, Largest step (counts),  Smallest step (counts), Band 7,   Band 0,   Overlap,
+         code       codes                   codes                   code 0    code 255  worst pair
+======== ========== ======================= ======================= ========= ========= ===========
+tt       3, 78      1.515, 44 to 45         1.499, 149 to 150       3.5905    5.0222    42%, 1/2
+ss_hot   1, 107     1.342, 74 to 75         1.326, 75 to 76         3.1635    4.6233    26%, 1/2
+ss_cold  2, 199     1.436, 14 to 15         1.421, 73 to 74         3.2199    4.7646    32%, 1/2
+ff_hot   6, 149     1.372, 240 to 241       1.357, 233 to 234       3.9678    5.2463    50%, 3/4
+ff_cold  6, 159     1.509, 230 to 231       1.492, 229 to 230       3.9404    5.2573    54%, 3/4
+======== ========== ======================= ======================= ========= ========= ===========
+
+Frequencies are in GHz. The overlap at ss_hot falls short of the 30% that
+the plan asks. It is not new: the old DAC's table at ss_hot (design run,
+scratch deck, commit 7bc7dd7) gave 26.5% for the same bands. The LSB is
+kept as it was, so the fix belongs to the band unit or the LSB.
 
 3. Steps under mismatch
 -----------------------
@@ -101,19 +180,86 @@ judges the nominal die, so it is met, but a die may step a little more than
 step under 4 counts still leaves a code inside it (arithmetic, not a run).
 The logic bench runs the worst seeds' tables (section 5).
 
-4. Switching glitch
+4. Switching charge
 -------------------
 
-A unit cell's source node sits at vdd while the cell is off, and its charge
-goes onto vring when the cell turns on. At 127 to 128 at tt the ring runs
-about 5000 ppm fast 0.1 ns after the switch and 125 ppm slow 0.8 ns after it
-(design run, schematic). The phase kick, the ring's phase against an ideal
-step of frequency, was 0.019 UI at most over 32 seeds going up and coming
-back (``make ring_mc``), against the 0.08 UIpp that the proportional path's
-dither may take. In TRACK the code can dither by one step every word (91 and
-92 at tt in the logic bench), so a lock code at a unit boundary takes a kick
-up and a kick back each word. Each stays within 0.019 UI, and the pair
-cancels. No lane or model run places the lock code on a boundary.
+In the old DAC an off cell's source node charged to vdd, because its
+current had nowhere to go, and emptied into vring when the cell turned on,
+whichever way the code moved (design failure 12.5). A steered cell's node
+moves only by the difference between the dummy node and vring, so a cell
+turning on leaves about its node capacitance (10 fF for a unit cell) times
+that difference, with the same sign in both directions. Keeping the kick
+under 0.18 fC needs the difference within about 18 mV.
+
+The table below gives the charge into vring beyond the new code's steady
+current, integrated over 3 ns from the line edge, from a deck of the DAC
+alone at tt with vring held at 0.412 V, 20 ps line edges and nref from a 40
+uA diode (design runs, scratch decks, schematic, old DAC at commit 7bc7dd7
+and new at 2068c58). One LSB held one word is 0.80 fC.
+
+=========== ============= =============
+Crossing    Old DAC (fC)  New DAC (fC)
+=========== ============= =============
+7 to 8      +1.415        +0.019
+8 to 7      +1.327        +0.020
+15 to 16    +2.790        +0.037
+16 to 15    +2.739        +0.039
+91 to 92    +0.747        +0.007
+92 to 91    +0.581        +0.007
+127 to 128  +2.814        +0.023
+128 to 127  +2.715        +0.024
+239 to 240  +2.838        -0.005
+240 to 239  +2.690        -0.003
+=========== ============= =============
+
+The difference between the dummy node and vring is set by the OTA's gain
+against the follower's gate, which moves about 0.1 V from code 0 to code
+255, and by the OTA's mismatch. The table below gives it from DC sweeps of
+the DAC alone with vring held at each corner's level (0.412, 0.420, 0.434,
+0.379 and 0.396 V), nominal at every code and over 32 seeds of 8 mV over the
+square root of the fin count on every FinFET of the DAC at every 15th code
+(design runs, scratch decks, schematic, commit 2068c58). The seed sigma is
+that of each die's offset at mid-range.
+
+======== ================== ================== ==============
+Corner   Nominal (mV)       32 seeds (mV)      Seed sigma (mV)
+======== ================== ================== ==============
+tt       -1.5 to +4.2       -6.2 to +8.1       2.0
+ss_hot   -7.6 to +1.6       -12.2 to +5.5      2.0
+ss_cold  +0.4 to +4.9       -4.3 to +8.9       2.0
+ff_hot   -7.3 to +1.9       -11.9 to +5.8      2.0
+ff_cold  +1.6 to +6.4       -3.0 to +10.4      2.0
+======== ================== ================== ==============
+
+In the same deck the holder settles a one-cell step in about 0.3 ns with a
+few percent of overshoot. The step from code 240 to 255, the largest
+relative change of the follower's current, moves the dummy node 12 to 17 mV
+for under 0.2 ns at ss_cold, ff_hot and ff_cold. In TRACK the code moves by
+one step a word, which changes the dummy node's current by one LSB.
+
+On the ring, vring carries the ring's own ripple, which the holder does not
+follow. The table below gives the difference at the switching instants of a
+ring run through the crossings 7/8, 15/16, 91/92, 127/128 and 239/240 in
+both directions, each code held 1 ns (1.4 ns after a jump), at the lock band
+and at bands 0 and 7 (design runs, scratch decks, schematic, commit
+2068c58). The mean over the 0.3 ns before an instant sets the charge, and
+the extremes over that window include the ripple.
+
+======== ============ ===================== ======================= ==============
+Corner   Bands        Mean before a switch  Extremes with ripple    vring ripple
+                      (mV)                  (mV)                    (mVpp)
+======== ============ ===================== ======================= ==============
+tt       3, 0, 7      -0.9 to +4.4          -4.9 to +7.6            6.6 to 7.9
+ss_hot   1, 0, 7      -5.7 to +1.8          -9.3 to +4.8            6.4 to 7.1
+ss_cold  2, 0, 7      +0.7 to +5.1          -3.1 to +8.3            6.6 to 7.7
+ff_hot   6, 0, 7      -6.0 to +2.1          -9.7 to +5.5            6.8 to 7.8
+ff_cold  6, 0, 7      +1.8 to +6.4          -2.3 to +9.9            7.0 to 8.3
+======== ============ ===================== ======================= ==============
+
+The largest mean difference, 6.4 mV, leaves a unit cell about 0.06 fC,
+under the 0.18 fC that the loop's stability factor takes. The ripple moves
+the cell node back and forth after the switch, and that part returns its
+charge within a ring period.
 
 5. The loop on measured tables
 ------------------------------

@@ -41,7 +41,7 @@ SETTLE_TIME = 1.0e-9
 # A jump of many codes moves vring by several mV, and every DAC cell node
 # follows it, so the cells' shared gate, pbias_dac, is pulled through their
 # drain capacitance. The jump from code 128 to 255 read 123 ppm low after
-# 1.1 ns and 22 ppm low after 1.4 ns (band 7 at tt), so such jumps hold
+# 1.1 ns and 21 ppm low after 1.4 ns (band 7 at tt), so such jumps hold
 # 1.4 ns.
 START_SETTLE     = 1.6e-9
 CODE_SETTLE      = 1.4e-9
@@ -793,7 +793,7 @@ def proportional(header, netlist, folder, band, code):
 # ------------------------------------------------------------------------------
 # The slope from DAC current to counts is read over 16 codes around the lock
 # code. The steered cells leave no glitch at a unary boundary, so a step of
-# 16 codes read within 21 ppm after 1.0 ns and a step of one code within
+# 16 codes read within 22 ppm after 1.0 ns and a step of one code within
 # 5 ppm after 0.8 ns (band 3 at tt), and each code of a span or pair is held
 # 1.0 ns.
 SPAN_CODES    = 16
