@@ -2,8 +2,6 @@
 # ==============================================================================
 # receiver.py   Model and lane benches of the whole receiver
 # ==============================================================================
-import importlib
-import importlib.util
 import json
 import pathlib
 import sys
@@ -11,7 +9,7 @@ import sys
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, cosim, driver, frontend, lane, model, ring, ringtable  # noqa: E402
+from vaskor import bench, cosim, dac, driver, frontend, lane, model, ring, ringtable  # noqa: E402
 from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -29,9 +27,6 @@ DIE_PREFIXES = ("new_dac", "old_dac")
 # Crossings whose kicks are measured at the lock band: the unit boundary
 # 127/128 and one of each carry depth of the lower segment
 KICK_CROSSINGS = (119, 123, 125, 126, 127)
-KICK_MODULE    = "vaskor.kick"
-NO_KICK_NOTE   = ("DAC kicks not measured: the ring kick measurement (kick.ring_kicks) is not "
-                  "built yet, so the loop runs without kicks")
 LANE_KICK_NOTE = ("DAC kicks left out: the lane bench's code search has no kick measurement "
                   "of its own, so the logic finds its codes on a loop without kicks")
 
@@ -111,22 +106,12 @@ def model_bench(env):
 # ------------------------------------------------------------------------------
 # Kick measurement
 # ------------------------------------------------------------------------------
-def lock_band_kicks(env, band, parts, module=KICK_MODULE):
-    """The case's kicks entry at the lock band and its note.
-
-    The kicks are measured by kick.ring_kicks on a ring-only run once
-    vaskor/kick.py is in the tree. Until then the case holds kicks null with
-    NO_KICK_NOTE. A kick module that is present but fails to load stops the
-    bench rather than falling back to no kicks.
-    """
-    if importlib.util.find_spec(module) is None:
-        print(f"kicks: null ({NO_KICK_NOTE})")
-        return None, NO_KICK_NOTE
-    kick = importlib.import_module(module)
-    measured = kick.ring_kicks(env["header"], env["netlist"], env["folder"] / "kicks", band,
-                               list(KICK_CROSSINGS))
+def lock_band_kicks(env, band, parts):
+    """The case's kicks entry at the lock band, from one ring-only walk."""
+    measured = dac.ring_kicks(env["header"], env["netlist"], env["folder"] / "kicks", band,
+                              list(KICK_CROSSINGS), plan=dac.QUIET)
     parts.mark("kicks")
-    source = (f"kick.ring_kicks, ring only at band {band}, model bench at {env['corner']} "
+    source = (f"dac.ring_kicks, ring only at band {band}, model bench at {env['corner']} "
               f"(schematic)")
     entry = model.kicks_entry(band, source, measured)
     for low, up, down in entry["crossings"]:

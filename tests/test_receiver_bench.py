@@ -212,40 +212,28 @@ def test_worst_seed_jtol_names_a_loop_failure_and_prints_no_figure(tmp_path, mon
 # ------------------------------------------------------------------------------
 # Model bench: kicks at the lock band
 # ------------------------------------------------------------------------------
-KICK_STUB = """
-CALLS = []
-DROP = {drop!r}
+def stub_kicks(monkeypatch, drop=None):
+    """dac.ring_kicks replaced by distinct typed-in pairs; returns the calls it saw."""
+    calls = []
 
-def ring_kicks(header, netlist, folder, band, crossings):
-    CALLS.append((header, netlist, str(folder), band, list(crossings)))
-    pairs = {{low: (0.001 * low / 100, -0.002) for low in crossings}}
-    pairs.pop(DROP, None)
-    return pairs
-"""
+    def ring_kicks(header, netlist, folder, band, crossings, plan=None):
+        calls.append((header, netlist, str(folder), band, list(crossings), plan))
+        pairs = {low: (0.001 * low / 100, -0.002) for low in crossings}
+        pairs.pop(drop, None)
+        return pairs
 
-
-def kick_module(tmp_path, monkeypatch, name, drop=None):
-    (tmp_path / f"{name}.py").write_text(KICK_STUB.format(drop=drop))
-    monkeypatch.syspath_prepend(str(tmp_path))
-    return name
+    monkeypatch.setattr(receiver.dac, "ring_kicks", ring_kicks)
+    return calls
 
 
-def test_without_the_kick_module_the_case_holds_kicks_null_with_its_reason(tmp_path, capsys):
-    env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
-    kicks, note = receiver.lock_band_kicks(env, 3, receiver.Parts(), module="nokit_kick")
-    assert kicks is None and note == receiver.NO_KICK_NOTE
-    assert "not built yet" in note
-    assert f"kicks: null ({receiver.NO_KICK_NOTE})" in capsys.readouterr().out
-
-
-def test_the_kick_module_measures_the_five_crossings_at_the_lock_band(tmp_path, monkeypatch,
-                                                                     capsys):
-    name = kick_module(tmp_path, monkeypatch, "stub_kick_five")
+def test_the_kicks_are_measured_at_the_five_crossings_of_the_lock_band(tmp_path, monkeypatch,
+                                                                       capsys):
+    calls = stub_kicks(monkeypatch)
     env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
     parts = receiver.Parts()
-    kicks, note = receiver.lock_band_kicks(env, 5, parts, module=name)
-    calls = receiver.importlib.import_module(name).CALLS
-    assert calls == [("h", "n", str(tmp_path / "kicks"), 5, [119, 123, 125, 126, 127])]
+    kicks, note = receiver.lock_band_kicks(env, 5, parts)
+    assert calls == [("h", "n", str(tmp_path / "kicks"), 5, [119, 123, 125, 126, 127],
+                      receiver.dac.QUIET)]
     assert note is None and kicks["band"] == 5 and "model bench at tt" in kicks["source"]
     assert kicks["crossings"][-1] == [127, pytest.approx(0.00127), -0.002]
     assert "kicks" in parts.seconds
@@ -253,19 +241,14 @@ def test_the_kick_module_measures_the_five_crossings_at_the_lock_band(tmp_path, 
 
 
 def test_a_kick_measurement_that_misses_a_crossing_fails(tmp_path, monkeypatch):
-    name = kick_module(tmp_path, monkeypatch, "stub_kick_short", drop=123)
+    stub_kicks(monkeypatch, drop=123)
     env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
     with pytest.raises(receiver.model.ModelError, match="carry depth 2"):
-        receiver.lock_band_kicks(env, 3, receiver.Parts(), module=name)
+        receiver.lock_band_kicks(env, 3, receiver.Parts())
 
 
 def test_the_model_bench_writes_the_kicks_into_its_case(tmp_path, monkeypatch):
-    bands = []
-    without = receiver.lock_band_kicks
-
-    def lock_band_kicks(env, band, parts):
-        bands.append(band)
-        return without(env, band, parts, module="nokit_kick")
+    calls = stub_kicks(monkeypatch)
 
     def measure_table(header, netlist, folder, codes):
         return {(band, code): 4.25e9 * (1.2 - 0.05 * band) * (1 + code / 3000)
@@ -279,11 +262,12 @@ def test_the_model_bench_writes_the_kicks_into_its_case(tmp_path, monkeypatch):
                         (1.0, 0.005, -0.006, 0.8))
     monkeypatch.setattr(receiver.model, "measure_case", measure_case)
     monkeypatch.setattr(receiver.cosim, "run", lambda case, scenario, folder: {"lock_s": None})
-    monkeypatch.setattr(receiver, "lock_band_kicks", lock_band_kicks)
     env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "ss_hot", "vdd": 0.7}
     receiver.model_bench(env)
     case = receiver.json.loads((tmp_path / "case.json").read_text())
-    assert case["kicks"] is None and case["kicks_note"] == receiver.NO_KICK_NOTE
+    assert case["kicks_note"] is None and case["kicks"]["band"] == 5
+    assert [low for low, _, _ in case["kicks"]["crossings"]] == [119, 123, 125, 126, 127]
+    bands = [call[3] for call in calls]
     # band 5's code 128 lies 0.9% slow of 4.25 GHz, band 4's 4.3% fast
     assert bands == [5]
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/test_kick.py   Phase and charge kicks on synthetic crossings and currents
+# tests/test_dac_kick.py   Phase and charge kicks on synthetic crossings and currents
 # ==============================================================================
 import math
 import re
@@ -7,7 +7,7 @@ import re
 import numpy
 import pytest
 
-from vaskor import kick, ring
+from vaskor import dac, ring
 
 PERIOD  = 235e-12
 STEP    = 0.05e-12
@@ -69,14 +69,14 @@ def walk(periods, jumps, segment=SEGMENT, tail=None, drift=None):
                                    PERIOD * 0.97, PERIOD * 1.03])
 def test_a_step_of_frequency_alone_reads_zero(after):
     edges, bounds = walk([PERIOD, after], [0.0])
-    kicks = kick.phase_kicks(edges, bounds, SETTLE)
+    kicks = dac.phase_kicks(edges, bounds, SETTLE)
     assert kicks == pytest.approx([0.0], abs=1e-6)
 
 
 @pytest.mark.parametrize("jump", [0.008, -0.004, 0.0005])
 def test_a_phase_jump_reads_itself_in_ui_with_its_sign(jump):
     edges, bounds = walk([PERIOD, PERIOD * (1 - 300e-6)], [jump])
-    kicks = kick.phase_kicks(edges, bounds, SETTLE)
+    kicks = dac.phase_kicks(edges, bounds, SETTLE)
     assert kicks == pytest.approx([2 * jump], abs=1e-6)
 
 
@@ -84,12 +84,12 @@ def test_each_switch_of_a_walk_reads_its_own_kick():
     jumps = [0.008, -0.003, 0.0, 0.005]
     periods = [PERIOD, PERIOD * 0.9997, PERIOD, PERIOD * 0.99, PERIOD * 0.9997]
     edges, bounds = walk(periods, jumps)
-    kicks = kick.phase_kicks(edges, bounds, SETTLE)
+    kicks = dac.phase_kicks(edges, bounds, SETTLE)
     assert kicks == pytest.approx([2 * jump for jump in jumps], abs=1e-6)
 
     # the same kicks in the other order
     edges, bounds = walk(periods[::-1], jumps[::-1])
-    kicks = kick.phase_kicks(edges, bounds, SETTLE)
+    kicks = dac.phase_kicks(edges, bounds, SETTLE)
     assert kicks == pytest.approx([2 * jump for jump in jumps[::-1]], abs=1e-6)
 
 
@@ -97,7 +97,7 @@ def test_a_settling_kick_is_read_at_its_end_through_the_tail_term():
     jumps = [0.009, -0.0002]
     periods = [PERIOD, PERIOD * (1 - 300e-6), PERIOD]
     edges, bounds = walk(periods, jumps, segment=0.7e-9, tail=130e-12)
-    walked = kick.read_walk(edges, bounds, 0.2e-9)
+    walked = dac.read_walk(edges, bounds, 0.2e-9)
     assert walked.kicks == pytest.approx([2 * jump for jump in jumps], abs=5e-6)
     assert walked.tail == pytest.approx(130e-12, rel=0.05)
 
@@ -107,22 +107,22 @@ def test_a_settling_kick_is_read_at_its_end_through_the_tail_term():
 def test_a_drifting_frequency_before_the_switch_fails(share):
     # the ring still runs fast and slows down when the switch comes
     edges, bounds = walk([PERIOD, PERIOD], [0.004], drift=(0, share))
-    with pytest.raises(kick.KickError, match="not steady"):
-        kick.phase_kicks(edges, bounds, SETTLE)
+    with pytest.raises(dac.DacError, match="not steady"):
+        dac.phase_kicks(edges, bounds, SETTLE)
 
 
 def test_segments_at_one_code_must_share_a_frequency():
     periods = [PERIOD, PERIOD * 0.9997, PERIOD, PERIOD * 0.99, PERIOD * (1 + 40e-6)]
     edges, bounds = walk(periods, [0.0] * 4)
     labels = [7, 8, 7, 15, 7]
-    with pytest.raises(kick.KickError, match="at 7 read frequencies 40 ppm apart"):
-        kick.phase_kicks(edges, bounds, SETTLE, labels=labels)
+    with pytest.raises(dac.DacError, match="at 7 read frequencies 40 ppm apart"):
+        dac.phase_kicks(edges, bounds, SETTLE, labels=labels)
 
     # the opening segment is left out, and other labels pass
     periods[-1] = PERIOD
     periods[0] = PERIOD * (1 + 40e-6)
     edges, bounds = walk(periods, [0.0] * 4)
-    walked = kick.read_walk(edges, bounds, SETTLE, labels=labels)
+    walked = dac.read_walk(edges, bounds, SETTLE, labels=labels)
     assert walked.disagreement == pytest.approx(0.0, abs=1e-6)
 
 
@@ -130,8 +130,8 @@ def test_kinds_that_disagree_fail():
     edges, bounds = walk([PERIOD, PERIOD], [0.004])
     shifted, _ = walk([PERIOD, PERIOD], [0.0045])
     edges["q_fall"] = shifted["q_fall"]
-    with pytest.raises(kick.KickError, match="disagree"):
-        kick.phase_kicks(edges, bounds, SETTLE)
+    with pytest.raises(dac.DacError, match="disagree"):
+        dac.phase_kicks(edges, bounds, SETTLE)
 
 
 def test_a_missed_crossing_of_one_kind_fails():
@@ -139,15 +139,15 @@ def test_a_missed_crossing_of_one_kind_fails():
     times = edges["i_rise"]
     missing = numpy.nonzero((times > bounds[1]) & (times < bounds[1] + SETTLE))[0][0]
     edges["i_rise"] = numpy.delete(times, missing)
-    with pytest.raises(kick.KickError, match="disagree"):
-        kick.phase_kicks(edges, bounds, SETTLE)
+    with pytest.raises(dac.DacError, match="disagree"):
+        dac.phase_kicks(edges, bounds, SETTLE)
 
 
 @pytest.mark.parametrize("change", ["kind", "nan", "backwards", "bounds", "settle", "empty",
                                     "labels", "tail", "type"])
 def test_garbled_walks_fail(change):
     edges, bounds = walk([PERIOD, PERIOD], [0.0])
-    settle, labels, tails = SETTLE, None, kick.TAILS
+    settle, labels, tails = SETTLE, None, dac.TAILS
     if change == "kind":
         del edges["q_rise"]
     elif change == "nan":
@@ -166,8 +166,8 @@ def test_garbled_walks_fail(change):
         tails = (-130e-12,)
     else:
         edges = list(edges.values())
-    with pytest.raises(kick.KickError):
-        kick.phase_kicks(edges, bounds, settle, tails=tails, labels=labels)
+    with pytest.raises(dac.DacError):
+        dac.phase_kicks(edges, bounds, settle, tails=tails, labels=labels)
 
 
 def test_crossings_on_a_line_edge_are_not_read():
@@ -176,7 +176,7 @@ def test_crossings_on_a_line_edge_are_not_read():
     times = edges["i_rise"]
     last = numpy.nonzero(times < bounds[1])[0][-1]
     times[last] = bounds[1] - 1e-12
-    assert kick.phase_kicks(edges, bounds, SETTLE, lead=5e-12) == pytest.approx([0.008],
+    assert dac.phase_kicks(edges, bounds, SETTLE, lead=5e-12) == pytest.approx([0.008],
                                                                                 abs=1e-6)
 
 
@@ -184,38 +184,38 @@ def test_crossings_on_a_line_edge_are_not_read():
 # Walk order and tables
 # ------------------------------------------------------------------------------
 def test_walk_codes_go_up_and_back_in_rising_order():
-    assert kick.walk_codes([127, 7, 91]) == [7, 8, 7, 91, 92, 91, 127, 128, 127]
+    assert dac.walk_codes([127, 7, 91]) == [7, 8, 7, 91, 92, 91, 127, 128, 127]
 
 
 @pytest.mark.parametrize("crossings", [[], [255], [-1], [True], [3.0], ["7"], None])
 def test_bad_crossings_fail(crossings):
-    with pytest.raises(kick.KickError):
-        kick.walk_codes(crossings)
+    with pytest.raises(dac.DacError):
+        dac.walk_codes(crossings)
 
 
 def test_crossing_table_takes_up_and_back_from_their_places():
     kicks = [0.1, -0.2, 9.0, 0.3, -0.4]
-    assert kick.crossing_table([15, 7], kicks) == {7: (0.1, -0.2), 15: (0.3, -0.4)}
-    with pytest.raises(kick.KickError):
-        kick.crossing_table([15, 7], kicks[:4])
+    assert dac.crossing_table([15, 7], kicks) == {7: (0.1, -0.2), 15: (0.3, -0.4)}
+    with pytest.raises(dac.DacError):
+        dac.crossing_table([15, 7], kicks[:4])
 
 
 def test_steps_hold_a_jump_of_many_cells_longer():
-    steps = kick.walk_steps([7, 8, 7, 15, 16, 15, 127, 128, 127], 2.2e-9, 0.7e-9, 0.9e-9)
+    steps = dac.walk_steps([7, 8, 7, 15, 16, 15, 127, 128, 127], 2.2e-9, 0.7e-9, 0.9e-9)
     assert [duration for duration, _ in steps] == pytest.approx(
         [2.2e-9] + [0.7e-9] * 5 + [0.9e-9] + [0.7e-9] * 2)
 
 
 @pytest.mark.parametrize("codes", [[], [7, 256], [7.0, 8], [True, 8]])
 def test_steps_refuse_bad_codes(codes):
-    with pytest.raises(kick.KickError):
-        kick.walk_steps(codes, 2.2e-9, 0.7e-9, 0.9e-9)
+    with pytest.raises(dac.DacError):
+        dac.walk_steps(codes, 2.2e-9, 0.7e-9, 0.9e-9)
 
 
 def test_the_quiet_plan_walks_sixteen_crossings_in_about_35_ns():
     lows = [16 * cell - 1 for cell in range(1, 16)] + [7]
-    plan = kick.QUIET
-    steps = kick.walk_steps(kick.walk_codes(lows), plan.start, plan.segment, plan.jump)
+    plan = dac.QUIET
+    steps = dac.walk_steps(dac.walk_codes(lows), plan.start, plan.segment, plan.jump)
     assert sum(duration for duration, _ in steps) <= 35.2e-9
 
 
@@ -229,7 +229,7 @@ def fake_ring(monkeypatch, jumps_by_switch, hertz_per_code=300e-6):
     def run_deck(text, folder, name, stop):
         seen["text"] = text
         plan, codes = seen["plan"], seen["codes"]
-        steps = kick.walk_steps(codes, plan.start, plan.segment, plan.jump)
+        steps = dac.walk_steps(codes, plan.start, plan.segment, plan.jump)
         starts = numpy.cumsum([0.0] + [duration for duration, _ in steps])
         bounds = numpy.concatenate([[0.0], starts[1:-1] + ring.EDGE / 2, [starts[-1]]])
         periods = [PERIOD / (1 + hertz_per_code * code) for code in codes]
@@ -249,12 +249,12 @@ def fake_ring(monkeypatch, jumps_by_switch, hertz_per_code=300e-6):
 
 def test_ring_kicks_map_each_kick_to_its_crossing(monkeypatch, tmp_path):
     lows = [127, 7]
-    codes = kick.walk_codes(lows)
+    codes = dac.walk_codes(lows)
     ups, backs = {7: 0.004, 127: 0.008}, {7: -0.001, 127: 0.006}
     jumps = [ups[7], backs[7], 0.02, ups[127], backs[127]]
     seen = fake_ring(monkeypatch, jumps)
-    seen.update(plan=kick.QUIET, codes=codes)
-    table = kick.ring_kicks("header.sp", "cells.sp", tmp_path, 3, lows, plan=kick.QUIET)
+    seen.update(plan=dac.QUIET, codes=codes)
+    table = dac.ring_kicks("header.sp", "cells.sp", tmp_path, 3, lows, plan=dac.QUIET)
     assert set(table) == {7, 127}
     for low in lows:
         assert table[low][0] == pytest.approx(2 * ups[low], abs=2e-6)
@@ -264,7 +264,7 @@ def test_ring_kicks_map_each_kick_to_its_crossing(monkeypatch, tmp_path):
     text = seen["text"]
     for net in ring.CODE_NETS:
         assert re.search(rf"^v{net}\s+{net}\s+0\s+pwl\(", text, re.MULTILINE), net
-    stop = kick.QUIET.start + 4 * kick.QUIET.segment + kick.QUIET.jump
+    stop = dac.QUIET.start + 4 * dac.QUIET.segment + dac.QUIET.jump
     assert f"{stop * 1e12:.1f}p" in text
 
 
@@ -276,8 +276,8 @@ def test_ring_walk_takes_its_lines_from_ring_at_call_time(monkeypatch, tmp_path)
                         lambda band, code: dict(levels(band, code),
                                                 unit0p=1 - levels(band, code)["unit0n"]))
     seen = fake_ring(monkeypatch, [0.0, 0.0])
-    seen.update(plan=kick.QUIET, codes=[15, 16, 15])
-    kick.ring_kicks("header.sp", "cells.sp", tmp_path, 3, [15], plan=kick.QUIET)
+    seen.update(plan=dac.QUIET, codes=[15, 16, 15])
+    dac.ring_kicks("header.sp", "cells.sp", tmp_path, 3, [15], plan=dac.QUIET)
     assert re.search(r"^vunit0p\s+unit0p\s+0\s+pwl\(0 \{vdd\*0\} \S+ \{vdd\*0\} \S+ \{vdd\*1\}",
                      seen["text"], re.MULTILINE)
 
@@ -304,20 +304,20 @@ def test_the_charge_beyond_each_step_reads_itself():
     levels = [830e-6, 830.42e-6, 830e-6, 845e-6]
     glitches = [2.8e-15, -0.6e-15, 1.2e-15]
     t, current = current_of(levels, glitches, bounds)
-    charges = kick.switch_charges(t, current, bounds, 0.2e-9, 20e-12)
+    charges = dac.switch_charges(t, current, bounds, 0.2e-9, 20e-12)
     assert charges == pytest.approx(glitches, abs=0.002e-15)
 
     # with no glitch, a step alone carries no charge
     t, current = current_of(levels, [0.0] * 3, bounds)
-    assert kick.switch_charges(t, current, bounds, 0.2e-9, 20e-12) == pytest.approx(
+    assert dac.switch_charges(t, current, bounds, 0.2e-9, 20e-12) == pytest.approx(
         [0.0] * 3, abs=0.002e-15)
 
 
 def test_a_current_still_moving_in_its_read_window_fails():
     bounds = numpy.array([0.0, 0.3e-9, 1.3e-9])
     t, current = current_of([830e-6, 830.42e-6], [2.8e-15], bounds, tail=400e-12)
-    with pytest.raises(kick.KickError, match="still moves"):
-        kick.switch_charges(t, current, bounds, 0.2e-9, 20e-12)
+    with pytest.raises(dac.DacError, match="still moves"):
+        dac.switch_charges(t, current, bounds, 0.2e-9, 20e-12)
 
 
 @pytest.mark.parametrize("change", ["nan", "shape", "backwards", "outside", "short"])
@@ -335,34 +335,34 @@ def test_garbled_currents_fail(change):
         bounds = numpy.array([0.0, 0.3e-9, 2.3e-9])
     else:
         read = 0.4e-9
-    with pytest.raises(kick.KickError):
-        kick.switch_charges(t, current, bounds, read, 20e-12)
+    with pytest.raises(dac.DacError):
+        dac.switch_charges(t, current, bounds, read, 20e-12)
 
 
 def test_an_injection_carries_its_charge():
-    line = kick.injection(1.5e-9, 3e-15)
+    line = dac.injection(1.5e-9, 3e-15)
     points = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
     times, values = numpy.array(points[0::2]), numpy.array(points[1::2])
     assert numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(times)) == pytest.approx(3e-15)
     assert line.split()[1:3] == ["0", "vring"]
-    with pytest.raises(kick.KickError):
-        kick.injection(0.0, 3e-15)
+    with pytest.raises(dac.DacError):
+        dac.injection(0.0, 3e-15)
 
 
-def test_the_charge_deck_switches_every_dac_line_of_ring(monkeypatch):
-    levels = ring.code_levels
-    nets = ring.DAC_NETS + ["lsb0p"]
-    monkeypatch.setattr(ring, "DAC_NETS", nets)
-    monkeypatch.setattr(ring, "code_levels",
-                        lambda band, code: dict(levels(band, code),
-                                                lsb0p=1 - levels(band, code)["lsb0n"]))
-    steps = kick.walk_steps([7, 8, 7], 0.3e-9, 1.0e-9, 1.6e-9)
-    text, windows = kick.charge_deck("header.sp", "cells.sp", 0.41, steps, "charge.raw")
-    assert re.search(r"^xdac\s+" + r"\s+".join(nets) + r"\s+nref vring vdd 0\s+ring_dac$",
+def test_the_charge_deck_switches_every_dac_line_of_both_polarities():
+    steps = dac.walk_steps([7, 8, 7], 0.3e-9, 1.0e-9, 1.6e-9)
+    text, windows = dac.charge_deck("header.sp", "cells.sp", 0.41, steps, "charge.raw")
+    assert re.search(r"^xdac\s+" + r"\s+".join(dac.DAC_NETS) + r"\s+nref vring vdd 0\s+ring_dac$",
                      text, re.MULTILINE)
-    assert re.search(r"^vlsb0p\s+lsb0p\s+0\s+pwl\(0 \{vdd\*1\} 3e-10 \{vdd\*1\} 3.2e-10 \{vdd\*0\}",
+    for net in dac.DAC_NETS:
+        assert re.search(rf"^v{net}\s+{net}\s+0\s+pwl\(", text, re.MULTILINE)
+
+    # 7 to 8: bit 3 turns on, so lsb3 rises and lsb3n falls at the first switch
+    assert re.search(r"^vlsb3\s+lsb3\s+0\s+pwl\(0 \{vdd\*0\} 3e-10 \{vdd\*0\} 3.2e-10 \{vdd\*1\}",
+                     text, re.MULTILINE)
+    assert re.search(r"^vlsb3n\s+lsb3n\s+0\s+pwl\(0 \{vdd\*1\} 3e-10 \{vdd\*1\} 3.2e-10 \{vdd\*0\}",
                      text, re.MULTILINE)
     assert "vhold   vring  0      0.410000" in text
     assert windows[-1][1] == pytest.approx(2.3e-9)
-    with pytest.raises(kick.KickError):
-        kick.charge_deck("header.sp", "cells.sp", 0.0, steps, "charge.raw")
+    with pytest.raises(dac.DacError):
+        dac.charge_deck("header.sp", "cells.sp", 0.0, steps, "charge.raw")
