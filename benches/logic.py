@@ -30,7 +30,11 @@ STARTUP_S      = 107 / REF_HZ
 COUNT_PPM      = 1e6 / 5120
 WORD_S         = 8 / environment.TARGET_HZ
 FAIL_WINDOWS   = 4 + 6          # SEARCH at most, then FREQ
+BOUNDARIES     = (127, 119)     # unit boundary, lower-segment carry
+SHIFTS         = (0, 1, 2)
+BAND_STEPS     = ("top", "bottom")
 TARGET         = environment.TARGET_HZ
+LINE_NAMES     = ("dac", "dac_lsb_n", "dac_unit_n", "dac_lsb", "dac_unit")
 
 # Window restarts at code changes cost up to two reference periods each
 FAIL_DEADLINE  = STARTUP_S + FAIL_WINDOWS * (WINDOW_S + 2 / REF_HZ)
@@ -104,6 +108,33 @@ def midway_scale(table):
     return TARGET / middle, band, code
 
 
+def boundary_scale(table, code):
+    """Scale that puts 4.25 GHz midway between code and code + 1 of the search band."""
+    band = search_band(table)
+    return TARGET / (0.5 * (table(band, code) + table(band, code + 1)))
+
+
+def band_step_scale(table, end):
+    """Lock scale of a band step case, with the lock band and the band that the
+    step must reach.
+
+    The scale puts 4.25 GHz a quarter of the way from the search band's code
+    128 to the adjacent band's beyond its top or bottom end, which SEARCH still
+    keeps on the search band. The case moves the ring from there in TRACK.
+    """
+    band = search_band(table)
+    if end == "top":
+        neighbour = band - 1
+    elif end == "bottom":
+        neighbour = band + 1
+    else:
+        raise ValueError(f"end must be top or bottom, got {end!r}")
+    if not 0 <= neighbour <= 7:
+        raise environment.CaseError(f"search band {band} has no band beyond its {end}")
+    lock_hz = 0.75 * table(band, 128) + 0.25 * table(neighbour, 128)
+    return TARGET / lock_hz, band, neighbour
+
+
 def band_zero_scale(table):
     """Scale that puts band 0 at code 128 0.5% above 4.25 GHz, so bands 4, 2 and 1 read slow."""
     scale = 1.005 * TARGET / table(0, 128)
@@ -116,12 +147,18 @@ def band_zero_scale(table):
 # DAC lines
 # ------------------------------------------------------------------------------
 def dac_lines(code):
-    """(dac_lsb_n, dac_unit_n) that the logic must drive for a DAC code, from
-    the levels that the DAC's benches put on its lines."""
+    """(dac_lsb_n, dac_unit_n, dac_lsb, dac_unit) that the logic must drive for a
+    DAC code, from the levels that the DAC's benches put on its lines. A
+    complement that the levels do not list is the inverse of its partner."""
     levels = ring.code_levels(0, code)
-    lsb_n = sum(levels[f"lsb{bit}n"] << bit for bit in range(ring.LOW_BITS))
-    unit_n = sum(levels[f"unit{cell}n"] << cell for cell in range(ring.UNITS))
-    return lsb_n, unit_n
+    for name in [name for name in levels if name.endswith("n")]:
+        levels.setdefault(name[:-1], 1 - levels[name])
+
+    def word(prefix, count, suffix):
+        return sum(levels[f"{prefix}{index}{suffix}"] << index for index in range(count))
+
+    return (word("lsb", ring.LOW_BITS, "n"), word("unit", ring.UNITS, "n"),
+            word("lsb", ring.LOW_BITS, ""), word("unit", ring.UNITS, ""))
 
 
 def line_checks(results):
@@ -135,9 +172,10 @@ def line_checks(results):
             misses.append(f"{result['name']}: no word_clk edge checked")
         elif result["dac_mismatches"]:
             misses.append(f"{result['name']}: {result['dac_mismatches']} of "
-                          f"{result['dac_checks']} words with lines that do not decode to dac, "
-                          f"the last dac {result['dac_bad'][0]}, lsb_n {result['dac_bad'][1]}, "
-                          f"unit_n {result['dac_bad'][2]}")
+                          f"{result['dac_checks']} words with lines that do not decode to dac "
+                          f"or do not complement their partners, the last "
+                          + ", ".join(f"{name} {value}" for name, value in
+                                      zip(LINE_NAMES, result["dac_bad"])))
         checks += result.get("dac_checks", 0)
     return misses, f"{checks} word_clk edges over {len(results)} runs"
 
@@ -147,6 +185,25 @@ def line_checks(results):
 # ------------------------------------------------------------------------------
 def microseconds(seconds):
     return "none" if seconds is None else f"{seconds * 1e6:.1f} us"
+
+
+def freq_windows(trace):
+    """FREQ windows from the end of SEARCH to the first entry to TRACK, from a
+    run's trace ([time, state entered, band, dac, count] at each change), or
+    None when the trace reaches no TRACK after FREQ."""
+    start = next((index for index, entry in enumerate(trace) if entry[1] == "FREQ"), None)
+    if start is None:
+        return None
+    end = next((index for index, entry in enumerate(trace)
+                if index > start and entry[1] == "TRACK"), None)
+    if end is None:
+        return None
+    # Entries less than half a window apart belong to one window end
+    ends = [trace[start][0]]
+    for entry in trace[start + 1:end + 1]:
+        if entry[0] - ends[-1] > WINDOW_S / 2:
+            ends.append(entry[0])
+    return len(ends) - 1
 
 
 def lock_checks(result, table, scale):
@@ -168,6 +225,9 @@ def lock_checks(result, table, scale):
                           f"(reach {allowed:.0f} ppm)")
     summary = (f"lock {microseconds(result['lock_s'])}, TRACK from band "
                f"{result.get('track_band')} dac {result.get('track_dac')}")
+    windows = freq_windows(result.get("trace", []))
+    if windows is not None:
+        summary += f" after {windows} FREQ windows"
     return misses, summary
 
 
@@ -190,16 +250,41 @@ def fail_checks(result):
     return misses, f"cal_fail at {microseconds(result['cal_fail_s'])}"
 
 
+def acquisition_counts(trace):
+    """Counts of the windows up to the first entry to TRACK."""
+    counts = []
+    for entry in trace:
+        counts.append(entry[4])
+        if entry[1] == "TRACK":
+            break
+    return counts
+
+
 def same_codes(result, reference):
+    """Codes before TRACK against the clean run's.
+
+    A window reads to within one count by its phase against word_clk, which
+    differs from run to run, and one count can move a FREQ step by one code.
+    Where the windows before TRACK read the clean run's counts, the codes must
+    be the same. Otherwise the band and the number of DAC moves must be, and
+    each code within one of the clean run's.
+    """
     misses = []
-    if (result.get("track_band"), result.get("track_dac")) != \
-            (reference.get("track_band"), reference.get("track_dac")):
-        misses.append(f"TRACK from band {result.get('track_band')} dac {result.get('track_dac')}, "
-                      f"clean run band {reference.get('track_band')} dac "
-                      f"{reference.get('track_dac')}")
-    if result["dac_before_track"] != reference["dac_before_track"]:
-        misses.append(f"DAC before TRACK {result['dac_before_track']}, clean run "
-                      f"{reference['dac_before_track']}")
+    codes, clean = result["dac_before_track"], reference["dac_before_track"]
+    exact = (acquisition_counts(result.get("trace", []))
+             == acquisition_counts(reference.get("trace", [])))
+    track, clean_track = result.get("track_dac"), reference.get("track_dac")
+    if exact:
+        close = track == clean_track and codes == clean
+    else:
+        close = (track is not None and clean_track is not None and abs(track - clean_track) <= 1
+                 and len(codes) == len(clean)
+                 and all(abs(code - other) <= 1 for code, other in zip(codes, clean)))
+    if result.get("track_band") != reference.get("track_band") or not close:
+        misses.append(f"TRACK from band {result.get('track_band')} dac {track}, DAC before "
+                      f"TRACK {codes}, clean run band {reference.get('track_band')} dac "
+                      f"{clean_track}, {clean}"
+                      + ("" if exact else ", windows read other counts"))
     return misses
 
 
@@ -288,24 +373,93 @@ def hold_lines(result, table, scale=1.0):
     spread = f"counts {min(counts)} to {max(counts)}, " if counts else ""
     summary = (f"{result['held_windows']} of {windows} windows, {spread}dac "
                f"{result['hold_dac'][0]} to {result['hold_dac'][1]}")
-    misses = []
-    if result["search_returns"] or result["prop_en_falls"]:
-        misses.append(f"left TRACK ({result['search_returns']} SEARCH windows, prop_en fell "
-                      f"{result['prop_en_falls']} times)")
-    if result["held_windows"] < windows:
-        misses.append(f"{result['held_windows']} TRACK windows of {windows}")
-    if result["end_state"] != "TRACK":
-        misses.append(f"state {result['end_state']} at the end")
-    lines.append((f"{name}_track_held", misses, summary))
-
-    misses = []
-    if result["lock_falls"]:
-        misses.append(f"lock fell {len(result['lock_falls'])} times, first "
-                      f"{microseconds(result['lock_falls'][0])} after lock")
-    if result["end_lock"] != 1:
-        misses.append("lock low at the end")
-    lines.append((f"{name}_lock_held", misses, f"{windows} windows after lock"))
+    track_misses, lock_misses = held_misses(result)
+    lines.append((f"{name}_track_held", track_misses, summary))
+    lines.append((f"{name}_lock_held", lock_misses, f"{windows} windows after lock"))
     return lines
+
+
+def held_misses(result):
+    """Misses of the held windows after a lock: (TRACK held, lock held)."""
+    windows = result["hold_windows"]
+    track = []
+    if result["search_returns"] or result["prop_en_falls"]:
+        track.append(f"left TRACK ({result['search_returns']} SEARCH windows, prop_en fell "
+                     f"{result['prop_en_falls']} times)")
+    if result["held_windows"] < windows:
+        track.append(f"{result['held_windows']} TRACK windows of {windows}")
+    if result["end_state"] != "TRACK":
+        track.append(f"state {result['end_state']} at the end")
+    lock = []
+    if result["lock_falls"]:
+        lock.append(f"lock fell {len(result['lock_falls'])} times, first "
+                    f"{microseconds(result['lock_falls'][0])} after lock")
+    if result["end_lock"] != 1:
+        lock.append("lock low at the end")
+    return track, lock
+
+
+def dither_summary(result):
+    return (f"dac {result['hold_dac'][0]} to {result['hold_dac'][1]} "
+            f"(sd {result['dac_spread']:.2f}), phase sd {result['phase_spread_ui']:.4f} UI, "
+            f"{result['phase_peak_ui']:.3f} UIpp")
+
+
+def boundary_line(result, table, scale, crossing, shift):
+    """Cold lock and held windows at a DAC crossing and one integral shift."""
+    misses, summary = lock_checks(result, table, scale)
+    summary = f"shift {shift}, {summary}"
+    expected = 0x01 | (shift << 4)
+    if result.get("ctrl") != expected:
+        misses.append(f"CTRL read {result.get('ctrl')} after the shift write, not {expected:#04x}")
+    if result["lock_s"] is None:
+        return misses, summary
+    track, lock = held_misses(result)
+    low, high = result["hold_dac"]
+    if not low <= crossing < high:
+        track.append(f"dac {low} to {high} while held, not across {crossing} to {crossing + 1}")
+    summary += (f", centred from dac {result['equilibrium_code']:.1f}, {result['held_windows']} "
+                f"of {result['hold_windows']} windows, " + dither_summary(result))
+    return misses + track + lock, summary
+
+
+def band_step_line(result, table, scale, band, neighbour):
+    """Cold lock, the band step from a parked integral, the lock after it and
+    the held windows."""
+    misses, summary = lock_checks(result, table, scale)
+    if result["lock_s"] is None:
+        return misses, summary
+    end = result["end_code"]
+    if result["ramp_lock_falls"]:
+        misses.append(f"lock fell {result['ramp_lock_falls']} times while the ring moved")
+    if result.get("step_s") is None:
+        misses.append(f"no band step within the windows after the ring moved past code {end}")
+        return misses, summary
+    if (result["step_state"], result["step_band"], result["step_dac"]) != ("FREQ", neighbour, 128):
+        misses.append(f"after the step: state {result['step_state']}, band "
+                      f"{result['step_band']}, dac {result['step_dac']}, not FREQ, band "
+                      f"{neighbour}, dac 128")
+    if result["park_s"] is None:
+        misses.append(f"the code was not at {end} when the band stepped")
+        parked = "none"
+    else:
+        parked = f"{(result['step_s'] - result['park_s']) / WINDOW_S:.1f}"
+    relock = None if result["relock_s"] is None else result["relock_s"] - result["step_s"]
+    summary = (f"band {band}, parked at {end} for {parked} windows, lock {microseconds(relock)} "
+               f"after the step, TRACK from band {result.get('retrack_band')} dac "
+               f"{result.get('retrack_dac')}")
+    if relock is None or relock > LOCK_LIMIT:
+        misses.append(f"lock {microseconds(relock)} after the band step")
+        return misses, summary
+    if result.get("retrack_band") != neighbour or result.get("retrack_dac") in (0, 255):
+        misses.append(f"TRACK from band {result.get('retrack_band')} dac "
+                      f"{result.get('retrack_dac')}, not inside band {neighbour}")
+    track, lock = held_misses(result)
+    low, high = result["hold_dac"]
+    if low == 0 or high == 255:
+        track.append(f"dac {low} to {high} while held, at an end of the range")
+    summary += f", {result['held_windows']} of {result['hold_windows']} windows, dac {low} to {high}"
+    return misses + track + lock, summary
 
 
 def load_cases(folder):
@@ -353,6 +507,20 @@ def plan(cases, dies=()):
     add("reset_in_search", "reset_in_search", tt)
     add("registers", "registers", tt)
     add("prbs_checker", "prbs_checker", tt)
+    boundaries = {}
+    for code in BOUNDARIES:
+        scale = boundary_scale(table, code)
+        for shift in SHIFTS:
+            name = f"boundary_{code}_{code + 1}_shift{shift}"
+            boundaries[name] = (code, shift)
+            add(name, "hold", tt, {"scale": scale},
+                {"windows": HOLD_WINDOWS, "shift": shift, "crossing": code})
+    band_steps = {}
+    for end in BAND_STEPS:
+        scale, band, neighbour = band_step_scale(table, end)
+        band_steps[f"band_step_{end}"] = (band, neighbour)
+        add(f"band_step_{end}", "band_step", tt, {"scale": scale},
+            {"end": end, "windows": HOLD_WINDOWS})
     # Each die table as measured, and scaled so that the data rate lies inside
     # its worst DAC step, which the first run need not reach
     for die in dies:
@@ -360,6 +528,7 @@ def plan(cases, dies=()):
         add(f"{die['name']}_at_worst_step", "hold", die["case"], {"scale": step_scale(die)},
             {"windows": HOLD_WINDOWS})
     figures = {"table": table, "inside": inside, "beyond": beyond, "midway": (mid_band, mid_code),
+               "boundaries": boundaries, "band_steps": band_steps,
                "dies": [run for die in dies for run in (die["name"], f"{die['name']}_at_worst_step")]}
     return runs, figures
 
@@ -429,6 +598,12 @@ def judge(results, figures):
             lines.append((name, *register_checks(result)))
         elif name == "prbs_checker":
             lines.append((name, *prbs_checks(result)))
+        elif name in figures["boundaries"]:
+            lines.append((name, *boundary_line(result, table, options["scale"],
+                                               *figures["boundaries"][name])))
+        elif name in figures["band_steps"]:
+            lines.append((name, *band_step_line(result, table, options["scale"],
+                                                *figures["band_steps"][name])))
         elif name in figures.get("dies", ()):
             lines += hold_lines(result, table_of(result["case"]), options.get("scale", 1.0))
     lines.append(("dac_lines", *line_checks(results)))
@@ -500,9 +675,8 @@ def reset_search_checks(result, table):
     if result["state_before"] != "SEARCH":
         misses.append(f"state {result['state_before']} at the reset, not SEARCH")
     held = result["in_reset"]
-    lsb_n, unit_n = dac_lines(128)
     expected = {"known": True, "state": "RESET", "band": 4, "dac": 128, "prop_en": 0, "rx_en": 0,
-                "lock": 0, "cal_fail": 0, "dac_lsb_n": lsb_n, "dac_unit_n": unit_n}
+                "lock": 0, "cal_fail": 0, **dict(zip(LINE_NAMES[1:], dac_lines(128)))}
     for key, value in expected.items():
         if held[key] != value:
             misses.append(f"in reset {key} is {held[key]}, not {value}")
@@ -582,20 +756,24 @@ def main():
         result["lane_options"] = run["lane"]
 
     # The reset test has its own figure, so its misses are not counted twice.
-    # The die tables' misses are listed apart and do not count as failures.
-    failures = listed_misses = 0
+    # The die tables' and the DAC boundaries' misses are listed apart and do
+    # not count as failures.
+    failures = listed_misses = boundary_misses = 0
     cpu = {result["name"]: result["cpu_s"] for result in results}
     lines = judge(results, figures)
     width = max(len(name) for name, _, _ in lines) + 2
     for name, misses, summary in lines:
         die = max((die for die in figures["dies"] if name.startswith(die + "_")), key=len,
                   default=None)
+        boundary = name in figures["boundaries"]
         if die is not None:
             listed_misses += len(misses)
+        elif boundary:
+            boundary_misses += len(misses)
         elif name != "reset_test":
             failures += len(misses)
         seconds = cpu.get(die or name, cpu.get("frequency_errors"))
-        verdict = "pass" if not misses else ("miss (listed)" if die else "FAIL")
+        verdict = "pass" if not misses else ("miss (listed)" if die or boundary else "FAIL")
         cost = "" if name == "dac_lines" else f" ({seconds:.1f} s CPU)"
         print(f"{name:<{width}}{verdict}  {summary}{cost}")
         for miss in misses:
@@ -605,6 +783,7 @@ def main():
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"die_table_misses = {listed_misses}")
+    print(f"boundary_misses = {boundary_misses}")
 
 
 if __name__ == "__main__":

@@ -65,7 +65,8 @@ set_input_transition 20 [get_ports rst_n]
 # ------------------------------------------------------------------------------
 # Budget: outputs are valid 30% of the word_clk period before its next rising
 # edge and hold to the edge itself.
-set word_outputs [get_ports {lock cal_fail rx_data[*] band[*] dac[*] dac_lsb_n[*] dac_unit_n[*] long prop_en rx_en reg_rdata[*]}]
+set word_outputs [get_ports {lock cal_fail rx_data[*] band[*] dac[*] dac_lsb_n[*] dac_unit_n[*]
+                          dac_lsb[*] dac_unit[*] long prop_en rx_en reg_rdata[*]}]
 set_output_delay -clock word_clk -max 324 $word_outputs
 set_output_delay -clock word_clk -min 0 $word_outputs
 set_load 2 [all_outputs]

@@ -11,7 +11,11 @@ module vaskor_integrator (
     input  logic [1:0]        shift,
     output logic [7:0]        code,
     output logic [3:0]        lsb_n,
-    output logic [14:0]       unit_n
+    output logic [14:0]       unit_n,
+    output logic [3:0]        lsb,
+    output logic [14:0]       unit,
+    output logic              full,
+    output logic              empty
 );
 
     localparam logic [15:0] RESET_VALUE   = 16'h8080;
@@ -43,7 +47,9 @@ module vaskor_integrator (
     logic [14:0] down_units;
     logic [14:0] sum_units;
 
-    assign code = accumulator[15:8];
+    assign code  = accumulator[15:8];
+    assign full  = accumulator == 16'hFFFF;
+    assign empty = accumulator == 16'h0000;
 
     // -------------------------------------------------------------------------
     // Step register
@@ -111,22 +117,28 @@ module vaskor_integrator (
     // -------------------------------------------------------------------------
     // Accumulator and DAC line registers
     // -------------------------------------------------------------------------
-    // Every DAC line is a flop loaded on the same edge as the accumulator, so
-    // the binary and unit cells switch together and no decode glitch reaches
-    // the DAC.
+    // Every DAC line and its complement is a flop loaded on the same edge as
+    // the accumulator, so each cell's steering pair switches together and no
+    // decode glitch or inverter skew reaches the DAC.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             accumulator <= RESET_VALUE;
             lsb_n       <= ~RESET_VALUE[11:8];
             unit_n      <= ~units_on(RESET_VALUE[15:12]);
+            lsb         <= RESET_VALUE[11:8];
+            unit        <= units_on(RESET_VALUE[15:12]);
         end else if (load) begin
             accumulator <= {load_code, LOAD_FRACTION};
             lsb_n       <= ~load_code[3:0];
             unit_n      <= ~units_on(load_code[7:4]);
+            lsb         <= load_code[3:0];
+            unit        <= units_on(load_code[7:4]);
         end else if (enable) begin
             accumulator <= sum;
             lsb_n       <= ~sum[11:8];
             unit_n      <= ~sum_units;
+            lsb         <= sum[11:8];
+            unit        <= sum_units;
         end
     end
 

@@ -18,6 +18,8 @@ module vaskor_logic (
     output logic [7:0]  dac,
     output logic [3:0]  dac_lsb_n,
     output logic [14:0] dac_unit_n,
+    output logic [3:0]  dac_lsb,
+    output logic [14:0] dac_unit,
     output logic        long,
     output logic        prop_en,
     output logic        rx_en,
@@ -39,6 +41,8 @@ module vaskor_logic (
     logic              integrate;
     logic              code_load;
     logic [7:0]        load_code;
+    logic              dac_full;
+    logic              dac_empty;
     logic              idle_request;
     logic              restart;
     logic [1:0]        shift;
@@ -105,7 +109,11 @@ module vaskor_logic (
         .shift     (shift),
         .code      (dac),
         .lsb_n     (dac_lsb_n),
-        .unit_n    (dac_unit_n)
+        .unit_n    (dac_unit_n),
+        .lsb       (dac_lsb),
+        .unit      (dac_unit),
+        .full      (dac_full),
+        .empty     (dac_empty)
     );
 
     // -------------------------------------------------------------------------
@@ -132,6 +140,8 @@ module vaskor_logic (
         .restart_request (restart),
         .idle_request    (idle_request),
         .dac             (dac),
+        .dac_full        (dac_full),
+        .dac_empty       (dac_empty),
         .state           (state),
         .band            (band),
         .lock            (lock),

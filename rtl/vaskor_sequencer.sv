@@ -11,6 +11,8 @@ module vaskor_sequencer (
     input  logic        restart_request,
     input  logic        idle_request,
     input  logic [7:0]  dac,
+    input  logic        dac_full,
+    input  logic        dac_empty,
     output logic [2:0]  state,
     output logic [2:0]  band,
     output logic        lock,
@@ -39,13 +41,17 @@ module vaskor_sequencer (
     localparam logic [6:0]  STARTUP_REF_CYCLES  = 7'd107;
     localparam logic [6:0]  WAKE_REF_CYCLES     = 7'd53;
 
-    // DAC codes a count, in units of 1/256 (155/256 is 1/1.652)
-    localparam logic [7:0]  FREQ_GAIN           = 8'd155;
+    // DAC codes a count, in units of 1/256 (167/256 is 1/1.533)
+    localparam logic [7:0]  FREQ_GAIN           = 8'd167;
     localparam logic [8:0]  STEP_ERROR_LIMIT    = 9'd511;
 
     // Parked codes
     localparam logic [2:0]  START_BAND          = 3'd4;
     localparam logic [7:0]  START_CODE          = 8'd128;
+
+    // Band step in TRACK, re-armed by a window ending inside these codes
+    localparam logic [7:0]  REARM_LOW_CODE      = 8'd64;
+    localparam logic [7:0]  REARM_HIGH_CODE     = 8'd191;
 
     // State codes
     localparam logic [2:0]  RESET               = 3'd0;
@@ -65,6 +71,16 @@ module vaskor_sequencer (
     logic [2:0]  search_mask;
     logic [2:0]  freq_windows;
     logic        drift_strike;
+    logic        band_stepped;
+
+    // Code held at an end of the DAC through the open window, and the result
+    // of the last complete window
+    logic        top_run;
+    logic        top_limit;
+    logic        bottom_run;
+    logic        bottom_limit;
+    logic        pinned_top;
+    logic        pinned_bottom;
 
     // Tightest fast and slow points measured, bands in SEARCH and codes in FREQ
     logic        fast_seen;
@@ -101,6 +117,7 @@ module vaskor_sequencer (
     logic [2:0]  search_mask_next;
     logic [2:0]  freq_windows_next;
     logic        drift_strike_next;
+    logic        band_stepped_next;
     logic        fast_seen_next;
     logic [7:0]  fast_point_next;
     logic [13:0] fast_magnitude_next;
@@ -224,6 +241,33 @@ module vaskor_sequencer (
     assign chosen_band = chosen_point[2:0];
 
     // -------------------------------------------------------------------------
+    // Parked integral
+    // -------------------------------------------------------------------------
+    // A window is pinned at the top when the code stayed at 255 for all of it
+    // and the accumulator reached its limit at least once. The limit is not
+    // required on every word, because a single vote against the push takes
+    // the accumulator off it without moving the code.
+    logic at_top;
+    logic at_bottom;
+    logic top_run_now;
+    logic top_limit_now;
+    logic bottom_run_now;
+    logic bottom_limit_now;
+    logic step_faster;
+    logic step_slower;
+    logic rearm;
+
+    assign at_top           = dac == 8'hFF;
+    assign at_bottom        = dac == 8'h00;
+    assign top_run_now      = top_run && at_top;
+    assign top_limit_now    = top_limit || dac_full;
+    assign bottom_run_now   = bottom_run && at_bottom;
+    assign bottom_limit_now = bottom_limit || dac_empty;
+    assign step_faster      = pinned_top && band != 3'd0 && !band_stepped;
+    assign step_slower      = pinned_bottom && band != 3'd7 && !band_stepped;
+    assign rearm            = dac >= REARM_LOW_CODE && dac <= REARM_HIGH_CODE;
+
+    // -------------------------------------------------------------------------
     // Next state
     // -------------------------------------------------------------------------
     always_comb begin
@@ -235,6 +279,7 @@ module vaskor_sequencer (
         search_mask_next    = search_mask;
         freq_windows_next   = freq_windows;
         drift_strike_next   = drift_strike;
+        band_stepped_next   = band_stepped;
         fast_seen_next      = fast_seen;
         fast_point_next     = fast_point;
         fast_magnitude_next = fast_magnitude;
@@ -346,12 +391,31 @@ module vaskor_sequencer (
                     if (error_magnitude >= SEARCH_ONCE_COUNTS
                         || (error_magnitude >= SEARCH_TWICE_COUNTS && drift_strike)) begin
                         enter_search = 1'b1;
+                    end else if (step_faster || step_slower) begin
+                        // Re-centred on the adjacent band, with FREQ measuring
+                        // its own first window because no search window exists
+                        // for that band at the start code
+                        state_next        = FREQ;
+                        band_next         = step_faster ? band - 3'd1 : band + 3'd1;
+                        code_load_next    = 1'b1;
+                        load_code_next    = START_CODE;
+                        restart_next      = 1'b1;
+                        freq_windows_next = 3'd0;
+                        fast_seen_next    = 1'b0;
+                        slow_seen_next    = 1'b0;
+                        band_stepped_next = 1'b1;
                     end else begin
                         drift_strike_next = error_magnitude >= SEARCH_TWICE_COUNTS;
                         if (error_magnitude <= LOCK_COUNTS)
                             lock_next = 1'b1;
                         else if (error_magnitude >= UNLOCK_COUNTS)
                             lock_next = 1'b0;
+                        // After a band step no second step is taken until the
+                        // code has come well inside the range, so a target in
+                        // a thin overlap or a gap between bands cannot bounce
+                        // the loop from one band to the other.
+                        if (rearm)
+                            band_stepped_next = 1'b0;
                     end
                 end
             end
@@ -388,18 +452,19 @@ module vaskor_sequencer (
             enter_search = 1'b1;
 
         if (enter_search) begin
-            state_next       = SEARCH;
-            band_next        = START_BAND;
-            code_load_next   = 1'b1;
-            load_code_next   = START_CODE;
-            timer_next       = 7'd0;
-            startup_next     = 1'b1;
-            search_mask_next = 3'b100;
-            fast_seen_next   = 1'b0;
-            slow_seen_next   = 1'b0;
-            freq_seed_next   = 1'b0;
-            freq_start_next  = 1'b0;
-            restart_next     = 1'b1;
+            state_next        = SEARCH;
+            band_next         = START_BAND;
+            code_load_next    = 1'b1;
+            load_code_next    = START_CODE;
+            timer_next        = 7'd0;
+            startup_next      = 1'b1;
+            search_mask_next  = 3'b100;
+            fast_seen_next    = 1'b0;
+            slow_seen_next    = 1'b0;
+            freq_seed_next    = 1'b0;
+            freq_start_next   = 1'b0;
+            restart_next      = 1'b1;
+            band_stepped_next = 1'b0;
         end
 
         if (state_next != TRACK)
@@ -435,6 +500,7 @@ module vaskor_sequencer (
             search_mask    <= '0;
             freq_windows   <= '0;
             drift_strike   <= 1'b0;
+            band_stepped   <= 1'b0;
             fast_seen      <= 1'b0;
             fast_point     <= '0;
             fast_magnitude <= '0;
@@ -465,6 +531,7 @@ module vaskor_sequencer (
             search_mask    <= search_mask_next;
             freq_windows   <= freq_windows_next;
             drift_strike   <= drift_strike_next;
+            band_stepped   <= band_stepped_next;
             fast_seen      <= fast_seen_next;
             fast_point     <= fast_point_next;
             fast_magnitude <= fast_magnitude_next;
@@ -478,6 +545,35 @@ module vaskor_sequencer (
             freq_scaled    <= freq_start_next;
             freq_stepped   <= freq_scaled;
             freq_apply     <= freq_stepped;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Pinned windows
+    // -------------------------------------------------------------------------
+    // window_done is the first word of the next window, so the result is taken
+    // and the run starts again on that edge, and the sequencer reads it with
+    // the window's count one edge later.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            top_run       <= 1'b0;
+            top_limit     <= 1'b0;
+            bottom_run    <= 1'b0;
+            bottom_limit  <= 1'b0;
+            pinned_top    <= 1'b0;
+            pinned_bottom <= 1'b0;
+        end else if (window_done || window_restart) begin
+            pinned_top    <= top_run_now && top_limit_now;
+            pinned_bottom <= bottom_run_now && bottom_limit_now;
+            top_run       <= 1'b1;
+            top_limit     <= 1'b0;
+            bottom_run    <= 1'b1;
+            bottom_limit  <= 1'b0;
+        end else begin
+            top_run       <= top_run_now;
+            top_limit     <= top_limit_now;
+            bottom_run    <= bottom_run_now;
+            bottom_limit  <= bottom_limit_now;
         end
     end
 

@@ -4,6 +4,7 @@
 import collections
 import copy
 import json
+import math
 import pathlib
 import re
 import shutil
@@ -297,13 +298,16 @@ module lines_top;
     logic [7:0]        code;
     logic [3:0]        lsb_n;
     logic [14:0]       unit_n;
+    logic [3:0]        lsb;
+    logic [14:0]       unit;
+    logic              full, empty;
     int                seed = 7;
     int                seen [256];
     int                visited = 0;
 
     vaskor_integrator dut (.*);
     dac_lines_check lines (.clk(clk), .enable(rst_n), .dac(code), .lsb_n(lsb_n),
-                           .unit_n(unit_n));
+                           .unit_n(unit_n), .lsb(lsb), .unit(unit));
 
     always #500 clk = ~clk;
 
@@ -340,6 +344,11 @@ PLANTED = {
     "one_unit_off": ("units_on[k] = upper > 4'(k);", "units_on[k] = k == 7 ? upper > 4'd8 : upper > 4'(k);"),
     "carry_shift_reversed": ("{high_units[13:0], 1'b1}", "{1'b0, high_units[14:1]}"),
     "load_not_decoded": ("unit_n      <= ~units_on(load_code[7:4]);", ""),
+    "complement_units_a_word_late": ("unit        <= sum_units;",
+                                     "unit        <= units_on(high[7:4]);"),
+    "complement_lsb_not_inverted": ("lsb         <= sum[11:8];", "lsb         <= ~sum[11:8];"),
+    "complement_load_not_decoded": ("lsb         <= load_code[3:0];", ""),
+    "complement_reset_undefined": ("unit        <= units_on(RESET_VALUE[15:12]);", ""),
 }
 
 
@@ -378,17 +387,19 @@ def test_dac_line_check_catches_a_planted_fault(tmp_path, fault):
     assert mismatches > 0
 
 
-@pytest.mark.parametrize("code, lsb_n, unit_n", [
-    (0x00, 0b1111, 0x7FFF), (0x80, 0b1111, 0x7F00), (0x7F, 0b0000, 0x7F80),
-    (0x15, 0b1010, 0x7FFE), (0xFF, 0b0000, 0x0000), (0xF0, 0b1111, 0x0000),
+@pytest.mark.parametrize("code, lsb_n, unit_n, lsb, unit", [
+    (0x00, 0b1111, 0x7FFF, 0b0000, 0x0000), (0x80, 0b1111, 0x7F00, 0b0000, 0x00FF),
+    (0x7F, 0b0000, 0x7F80, 0b1111, 0x007F), (0x15, 0b1010, 0x7FFE, 0b0101, 0x0001),
+    (0xFF, 0b0000, 0x0000, 0b1111, 0x7FFF), (0xF0, 0b1111, 0x0000, 0b0000, 0x7FFF),
 ])
-def test_dac_lines_known_answers(code, lsb_n, unit_n):
-    assert logic.dac_lines(code) == (lsb_n, unit_n)
+def test_dac_lines_known_answers(code, lsb_n, unit_n, lsb, unit):
+    assert logic.dac_lines(code) == (lsb_n, unit_n, lsb, unit)
 
 
 def reset_result(**lines):
     held = {"known": True, "state": "RESET", "band": 4, "dac": 128, "prop_en": 0, "rx_en": 0,
-            "lock": 0, "cal_fail": 0, "dac_lsb_n": 0b1111, "dac_unit_n": 0x7F00}
+            "lock": 0, "cal_fail": 0, "dac_lsb_n": 0b1111, "dac_unit_n": 0x7F00,
+            "dac_lsb": 0b0000, "dac_unit": 0x00FF}
     held.update(lines)
     return dict(locked(), state_before="SEARCH", in_reset=held)
 
@@ -397,6 +408,8 @@ def reset_result(**lines):
     ({"dac_unit_n": 0x7F80}, "dac_unit_n is 32640, not 32512"),
     ({"dac_unit_n": 0x7E00}, "dac_unit_n is 32256, not 32512"),
     ({"dac_lsb_n": 0b0111}, "dac_lsb_n is 7, not 15"),
+    ({"dac_unit": 0x7F00}, "dac_unit is 32512, not 255"),
+    ({"dac_lsb": 0b1111}, "dac_lsb is 15, not 0"),
 ])
 def test_reset_check_needs_the_lines_of_code_128(lines, text):
     assert logic.reset_search_checks(reset_result(), TABLE)[0] == []
@@ -408,9 +421,11 @@ def test_line_check_counts_misses_and_needs_checks():
     clean = [{"name": "a", "dac_checks": 100, "dac_mismatches": 0},
              {"name": "b", "dac_checks": 50, "dac_mismatches": 0}]
     assert logic.line_checks(clean)[0] == []
-    bad = clean + [{"name": "c", "dac_checks": 10, "dac_mismatches": 2, "dac_bad": ["10000000", "1111", "111111110000000"]}]
+    bad = clean + [{"name": "c", "dac_checks": 10, "dac_mismatches": 2,
+                    "dac_bad": ["10000000", "1111", "111111100000000", "0000", "000000011111111"]}]
     misses, _ = logic.line_checks(bad)
     assert len(misses) == 1 and "c: 2 of 10" in misses[0]
+    assert "dac_unit_n 111111100000000, dac_lsb 0000, dac_unit 000000011111111" in misses[0]
     idle = clean + [{"name": "d", "dac_checks": 0, "dac_mismatches": 0}]
     assert logic.line_checks(idle)[0] == ["d: no word_clk edge checked"]
     assert logic.line_checks(clean + [{"name": "e"}])[0] == ["e: no line check recorded"]
@@ -451,11 +466,12 @@ def test_adding_a_die_file_adds_a_case(tmp_path):
     cases = {corner: dict(synthetic_case(), corner=corner) for corner in logic.CORNERS}
     dies = logic.load_mismatch(tmp_path, cases)
     runs, figures = logic.plan(cases, dies)
-    holds = [run["name"] for run in runs if run["scenario"] == "hold"]
+    holds = [run["name"] for run in runs
+             if run["scenario"] == "hold" and run["name"] not in figures["boundaries"]]
     assert holds == ["new_dac_tt_s3", "new_dac_tt_s3_at_worst_step", "old_dac_tt_s7",
                      "old_dac_tt_s7_at_worst_step"]
     assert all(run["options"] == {"windows": logic.HOLD_WINDOWS} for run in runs
-               if run["scenario"] == "hold")
+               if run["name"] in holds)
     assert [run["lane"] for run in runs if run["name"] == "old_dac_tt_s7"] == [{}]
     assert figures["dies"] == holds
 
@@ -534,3 +550,359 @@ def test_search_band_takes_a_band_that_reaches_the_target_only_through_a_fall():
     assert table(5, 255) < 4.25e9 < table(5, 128)
     assert 5 in [band for band in range(8) if min(table.grid()[band]) <= 4.25e9]
     assert logic.search_band(table) == 5
+
+
+# ------------------------------------------------------------------------------
+# Boundary and band step cases
+# ------------------------------------------------------------------------------
+def test_boundary_scale_puts_4_25_ghz_midway_across_the_crossing():
+    for code in (127, 119):
+        scale = logic.boundary_scale(TABLE, code)
+        below, above = TABLE(3, code) * scale, TABLE(3, code + 1) * scale
+        assert below < 4.25e9 < above
+        assert 4.25e9 - below == pytest.approx(above - 4.25e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("end, neighbour", [("top", 2), ("bottom", 4)])
+def test_band_step_scale_keeps_the_search_band_a_quarter_of_the_way_out(end, neighbour):
+    scale, band, adjacent = logic.band_step_scale(TABLE, end)
+    assert (band, adjacent) == (3, neighbour)
+    own, other = TABLE(3, 128) * scale, TABLE(neighbour, 128) * scale
+    assert (own - 4.25e9) / (other - 4.25e9) == pytest.approx(-1 / 3, rel=1e-9)
+    assert min(TABLE.grid()[3]) * scale < 4.25e9 < max(TABLE.grid()[3]) * scale
+
+
+def test_band_step_scale_needs_a_band_beyond_the_end():
+    table = environment.ring_table(dict(synthetic_case(), ring=ring_rows(top=4.25e9 / 1.04)))
+    assert logic.search_band(table) == 0
+    with pytest.raises(environment.CaseError, match="no band beyond its top"):
+        logic.band_step_scale(table, "top")
+    assert logic.band_step_scale(table, "bottom")[1:] == (0, 1)
+    with pytest.raises(ValueError, match="top or bottom"):
+        logic.band_step_scale(TABLE, "side")
+
+
+def test_plan_holds_six_boundary_runs_and_two_band_steps():
+    cases = {corner: dict(synthetic_case(), corner=corner) for corner in logic.CORNERS}
+    runs, figures = logic.plan(cases)
+    by_name = {run["name"]: run for run in runs}
+    assert sorted(figures["boundaries"]) == sorted(
+        f"boundary_{code}_{code + 1}_shift{shift}" for code in (127, 119) for shift in (0, 1, 2))
+    run = by_name["boundary_119_120_shift2"]
+    assert run["options"] == {"windows": 16, "shift": 2, "crossing": 119}
+    assert run["lane"] == {"scale": logic.boundary_scale(TABLE, 119)}
+    assert by_name["band_step_bottom"]["options"] == {"end": "bottom", "windows": 16}
+    assert figures["band_steps"] == {"band_step_top": (3, 2), "band_step_bottom": (3, 4)}
+
+
+TRACE = [[10.7e-6, "SEARCH", 4, 128, 4550], [20.3e-6, "SEARCH", 2, 128, 5000],
+         [29.96e-6, "FREQ", 1, 128, 5259], [29.97e-6, "FREQ", 2, 128, 5259],
+         [39.62e-6, "FREQ", 2, 201, 5108], [49.28e-6, "FREQ", 2, 208, 5117],
+         [58.93e-6, "TRACK", 2, 210, 5120], [68.6e-6, "TRACK", 2, 210, 5121]]
+
+
+def test_freq_windows_counts_window_ends_from_search_to_track():
+    assert logic.freq_windows(TRACE) == 3
+    assert logic.freq_windows(TRACE[:3] + TRACE[6:]) == 1
+    assert logic.freq_windows(TRACE[:3] + [[29.98e-6, "TRACK", 1, 128, 5120]]) == 0
+    assert logic.freq_windows(TRACE[:6]) is None
+    assert logic.freq_windows(TRACE[:2]) is None
+
+
+def boundary_result(**changes):
+    result = held(name="boundary_127_128_shift0", ctrl=0x01, hold_dac=[127, 128],
+                  dac_spread=0.48, phase_spread_ui=0.019, phase_peak_ui=0.13,
+                  equilibrium_code=129.4)
+    result.update(changes)
+    return result
+
+
+def test_boundary_line_passes_a_held_dither_across_the_crossing():
+    misses, summary = logic.boundary_line(boundary_result(), TABLE, 1.0, 127, 0)
+    assert misses == []
+    assert ("shift 0" in summary and "centred from dac 129.4" in summary
+            and "dac 127 to 128 (sd 0.48), phase sd 0.0190 UI, 0.130 UIpp" in summary)
+
+
+@pytest.mark.parametrize("changes, shift, text", [
+    ({}, 2, "CTRL read 1 after the shift write, not 0x21"),
+    ({"hold_dac": [128, 130]}, 0, "not across 127 to 128"),
+    ({"hold_dac": [125, 127]}, 0, "not across 127 to 128"),
+    ({"search_returns": 1, "prop_en_falls": 1}, 0, "left TRACK"),
+    ({"lock_falls": [20e-6]}, 0, "lock fell 1 times"),
+    ({"lock_s": None}, 0, "no lock"),
+])
+def test_boundary_line_catches_each_miss(changes, shift, text):
+    misses, _ = logic.boundary_line(boundary_result(**changes), TABLE, 1.0, 127, shift)
+    assert any(text in miss for miss in misses), misses
+
+
+def step_result(**changes):
+    result = held(name="band_step_top", track_band=3, track_dac=166, end_code=255,
+                  ramp_lock_falls=0, ramp_end_s=97.4e-6, park_s=97.3e-6, step_s=107.1e-6,
+                  step_state="FREQ", step_band=2, step_dac=128, relock_s=136.0e-6,
+                  retrack_band=2, retrack_dac=124, hold_dac=[124, 126])
+    result.update(changes)
+    return result
+
+
+def test_band_step_line_passes_a_step_to_the_adjacent_band():
+    scale, _, _ = logic.band_step_scale(TABLE, "top")
+    misses, summary = logic.band_step_line(step_result(), TABLE, scale, 3, 2)
+    assert misses == []
+    assert ("parked at 255 for 1.0 windows, lock 28.9 us after the step, TRACK from band 2 "
+            "dac 124" in summary)
+
+
+@pytest.mark.parametrize("changes, text", [
+    ({"step_s": None}, "no band step"),
+    ({"step_band": 4}, "band 4, dac 128, not FREQ, band 2"),
+    ({"step_state": "SEARCH"}, "state SEARCH"),
+    ({"park_s": None}, "not at 255 when the band stepped"),
+    ({"relock_s": None}, "lock none after the band step"),
+    ({"relock_s": 230e-6}, "lock 122.9 us after the band step"),
+    ({"retrack_dac": 255}, "not inside band 2"),
+    ({"retrack_band": 3}, "not inside band 2"),
+    ({"hold_dac": [0, 3]}, "at an end of the range"),
+    ({"ramp_lock_falls": 2}, "lock fell 2 times while the ring moved"),
+    ({"search_returns": 1}, "left TRACK"),
+    ({"end_lock": 0}, "lock low at the end"),
+])
+def test_band_step_line_catches_each_miss(changes, text):
+    scale, _, _ = logic.band_step_scale(TABLE, "top")
+    misses, _ = logic.band_step_line(step_result(**changes), TABLE, scale, 3, 2)
+    assert any(text in miss for miss in misses), misses
+
+
+# ------------------------------------------------------------------------------
+# Dither figures of the scenarios
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def scenarios(monkeypatch):
+    monkeypatch.syspath_prepend(str(PROJECT / "benches" / "logic"))
+    return load_script("logic_scenarios", "benches/logic/scenarios.py")
+
+
+CODE = collections.namedtuple("controls", "band dac prop_en")
+
+
+def test_code_dither_weights_each_code_by_its_time(scenarios):
+    events = [(-1.0, CODE(3, 100, 1)), (2.0, CODE(3, 101, 1)), (6.0, CODE(3, 99, 1)),
+              (12.0, CODE(3, 140, 1))]
+    low, high, mean, spread = scenarios.code_dither(events, 0.0, 10.0)
+    assert (low, high) == (99, 101)
+    assert mean == pytest.approx(100.0)
+    assert spread == pytest.approx(math.sqrt(0.8))
+    # The later code held longer moves the mean towards it
+    _, _, mean, _ = scenarios.code_dither(events, 0.0, 4.0)
+    assert mean == pytest.approx(100.5)
+
+
+def test_code_dither_needs_a_code_and_a_span(scenarios):
+    events = [(2.0, CODE(3, 101, 1))]
+    with pytest.raises(ValueError, match="no DAC code"):
+        scenarios.code_dither(events, 0.0, 10.0)
+    with pytest.raises(ValueError, match="empty"):
+        scenarios.code_dither(events, 5.0, 5.0)
+
+
+def test_phase_dither_known_answer(scenarios):
+    spread, peak = scenarios.phase_dither([0.1, 0.3, 0.2, 0.4])
+    assert spread == pytest.approx(math.sqrt(0.0125))
+    assert peak == pytest.approx(0.3)
+    with pytest.raises(ValueError, match="fewer than two"):
+        scenarios.phase_dither([0.1])
+
+
+def test_ring_between_interpolates_between_neighbouring_codes(scenarios):
+    class Lane:
+        def ring_hz(self, band, code):
+            return 4.0e9 + band * 1e8 + code * 1e6 + (code > 127) * 5e5
+
+    lane = Lane()
+    assert scenarios.ring_between(lane, 3, 127.25) == pytest.approx(4.3e9 + 127.375e6)
+    assert scenarios.ring_between(lane, 3, 40.0) == pytest.approx(4.34e9)
+    assert scenarios.ring_between(lane, 2, 255.0) == pytest.approx(4.4555e9)
+
+
+@pytest.mark.parametrize("end, other", [(255, 254), (0, 1)])
+def test_end_arrival_takes_the_last_arrival_at_the_end(scenarios, end, other):
+    events = [(1.0, CODE(3, other, 1)), (2.0, CODE(3, end, 1)), (3.0, CODE(3, other, 1)),
+              (4.0, CODE(3, end, 1)), (5.0, CODE(3, end, 0))]
+    assert scenarios.end_arrival(events, end, 6.0) == 4.0
+    assert scenarios.end_arrival(events, end, 2.5) == 2.0
+    assert scenarios.end_arrival(events, end, 3.5) is None
+    assert scenarios.end_arrival(events, 128, 6.0) is None
+
+
+# ------------------------------------------------------------------------------
+# Band step of the sequencer
+# ------------------------------------------------------------------------------
+# A ring of 1.5 counts a code whose bands lie a set number of counts apart, and
+# an integral that moves an eighth of a code a word towards the target. The
+# target is ramped one count every 8 words from its start to where it moves.
+STEP_TOP = """
+`timescale 1ns/1ps
+module step_top;
+    localparam int WINDOW = 256;
+
+    logic        clk = 1'b0, rst_n = 1'b0, ref_tick = 1'b0, window_done = 1'b0;
+    logic [13:0] window_count = '0;
+    logic [15:0] accumulator = 16'h8080;
+    logic [7:0]  dac, load_code;
+    logic [2:0]  state, band, last_state = '0;
+    logic        dac_full, dac_empty, lock, cal_fail, rx_en, prop_en, integrate, code_load;
+    logic        window_restart;
+    int          target, moved, spacing, cycles = 0, position = 0, steps = 0, searches = 0;
+
+    vaskor_sequencer dut (.clk, .rst_n, .ref_tick, .ref_lost(1'b0), .window_done, .window_count,
+                          .restart_request(1'b0), .idle_request(1'b0), .dac, .dac_full,
+                          .dac_empty, .state, .band, .lock, .cal_fail, .rx_en, .prop_en,
+                          .integrate, .code_load, .load_code, .window_restart);
+
+    function automatic int twice_ring(input logic [2:0] b, input logic [7:0] c);
+        return 2 * 5120 + 2 * (4 - int'(b)) * spacing + 3 * (int'(c) - 128);
+    endfunction
+
+    assign dac       = accumulator[15:8];
+    assign dac_full  = accumulator == 16'hFFFF;
+    assign dac_empty = accumulator == 16'h0000;
+
+    always #1 clk = ~clk;
+
+    always @(posedge clk) begin
+        if (code_load)
+            accumulator <= {load_code, 8'h80};
+        else if (integrate && twice_ring(band, dac) < 2 * target)
+            accumulator <= accumulator > 16'hFFDF ? 16'hFFFF : accumulator + 16'd32;
+        else if (integrate)
+            accumulator <= accumulator < 16'd32 ? 16'h0000 : accumulator - 16'd32;
+    end
+
+    always @(posedge clk) begin
+        cycles      <= cycles + 1;
+        ref_tick    <= cycles % 4 == 0;
+        window_done <= 1'b0;
+        if (window_restart) begin
+            position <= 0;
+        end else if (position == WINDOW - 1) begin
+            position     <= 0;
+            window_done  <= 1'b1;
+            window_count <= 14'((twice_ring(band, dac) - 2 * target) / 2 + 5120);
+        end else begin
+            position <= position + 1;
+        end
+        last_state <= state;
+        if (last_state == 3'd3 && state == 3'd2)
+            steps <= steps + 1;
+        if (last_state == 3'd3 && state == 3'd1)
+            searches <= searches + 1;
+    end
+
+    initial begin
+        if (!$value$plusargs("spacing=%d", spacing) || !$value$plusargs("start=%d", target)
+            || !$value$plusargs("moved=%d", moved))
+            $fatal(1, "spacing, start and moved are needed");
+        #10 rst_n = 1'b1;
+        repeat (WINDOW * 12) @(posedge clk);
+        $display("locked state %0d band %0d dac %0d lock %0d", state, band, dac, lock);
+        while (target != moved) begin
+            target += moved > target ? 1 : -1;
+            repeat (8) @(posedge clk);
+        end
+        repeat (WINDOW * 30) @(posedge clk);
+        $display("moved steps %0d searches %0d state %0d band %0d dac %0d lock %0d",
+                 steps, searches, state, band, dac, lock);
+        $finish;
+    end
+endmodule
+"""
+
+# Band spacing, start and moved target (counts), then the figures expected
+# after the move: band steps, returns to SEARCH, state, band, dac (None when
+# free) and lock
+STEP_CASES = {
+    "inside":        (100, 5270, 5272, (0, 0, 3, 3, None, 1)),
+    "near_top":      (100, 5270, 5410, (0, 0, 3, 3, None, 1)),
+    "past_top":      (100, 5270, 5412, (1, 0, 3, 2, None, 1)),
+    "past_bottom":   (100, 5190, 5026, (1, 0, 3, 4, None, 1)),
+    "gap":           (385, 5555, 5697, (1, 0, 3, 2, 0, 1)),
+    "band_0_top":    (100, 5600, 5712, (0, 0, 3, 0, 255, 1)),
+}
+
+
+def run_steps(folder, sequencer_text, spacing, start, moved):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus (iverilog, vvp) is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "step_top.sv").write_text(STEP_TOP)
+    (folder / "vaskor_sequencer.sv").write_text(sequencer_text)
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "step.vvp"),
+                    str(folder / "step_top.sv"), str(folder / "vaskor_sequencer.sv")],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(folder / "step.vvp"), f"+spacing={spacing}",
+                             f"+start={start}", f"+moved={moved}"],
+                            check=True, capture_output=True, text=True).stdout
+    locked = re.search(r"locked state 3 band (\d+) dac (\d+) lock 1", output)
+    match = re.search(r"moved steps (\d+) searches (\d+) state (\d+) band (\d+) dac (\d+) "
+                      r"lock (\d+)", output)
+    assert locked and match, output
+    return tuple(int(value) for value in match.groups())
+
+
+@pytest.mark.parametrize("case", sorted(STEP_CASES))
+def test_band_step_of_a_parked_integral(tmp_path, case):
+    spacing, start, moved, expected = STEP_CASES[case]
+    text = (PROJECT / "rtl" / "vaskor_sequencer.sv").read_text()
+    figures = run_steps(tmp_path, text, spacing, start, moved)
+    steps, searches, state, band, dac, lock = figures
+    assert (steps, searches, state, band, lock) == expected[:4] + expected[5:], figures
+    if expected[4] is not None:
+        assert dac == expected[4], figures
+    else:
+        assert 0 < dac < 255, figures
+
+
+# Each planted fault of the band step, as (found, replaced by, case that catches it)
+STEP_PLANTED = {
+    "no_rearm_guard": (" && !band_stepped;", ";", "gap"),
+    "no_end_band_check": ("band != 3'd0 && ", "", "band_0_top"),
+    "wrong_direction": ("band - 3'd1 : band + 3'd1", "band + 3'd1 : band - 3'd1", "past_top"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(STEP_PLANTED))
+def test_band_step_cases_catch_a_planted_fault(tmp_path, fault):
+    found, replaced, case = STEP_PLANTED[fault]
+    text = (PROJECT / "rtl" / "vaskor_sequencer.sv").read_text()
+    assert found in text, f"the sequencer no longer holds {found!r}"
+    spacing, start, moved, expected = STEP_CASES[case]
+    figures = run_steps(tmp_path, text.replace(found, replaced), spacing, start, moved)
+    assert figures[:4] != expected[:4] or (expected[4] is not None and figures[4] != expected[4])
+
+
+# ------------------------------------------------------------------------------
+# Codes of the vote cases against the clean run
+# ------------------------------------------------------------------------------
+def acquired(track_dac, codes, last_count):
+    trace = [[10.7e-6, "SEARCH", 4, 128, 4970], [20.3e-6, "SEARCH", 2, 128, 5375],
+             [29.97e-6, "FREQ", 3, 128, last_count], [39.6e-6, "TRACK", 3, track_dac, 5120],
+             [49.3e-6, "TRACK", 3, track_dac, 5121]]
+    return {"track_band": 3, "track_dac": track_dac, "dac_before_track": codes, "trace": trace}
+
+
+CLEAN = acquired(89, [128, 89], 5180)
+
+
+@pytest.mark.parametrize("result, missed", [
+    (acquired(89, [128, 89], 5180), False),
+    (acquired(90, [128, 90], 5180), True),
+    (acquired(90, [128, 90], 5179), False),
+    (acquired(91, [128, 91], 5179), True),
+    (acquired(90, [128, 92, 90], 5179), True),
+    (dict(acquired(89, [128, 89], 5179), track_band=2), True),
+])
+def test_same_codes_allows_one_code_only_where_a_window_read_otherwise(result, missed):
+    misses = logic.same_codes(result, CLEAN)
+    assert bool(misses) == missed, misses
+    assert bool(logic.same_codes(CLEAN, result)) == missed

@@ -29,8 +29,8 @@ RESTART_BIT   = 0x04
 STATES        = ("RESET", "SEARCH", "FREQ", "TRACK", "IDLE", "WAKE", "FAIL")
 
 # Slices of the wrapper's outputs view, (name, high bit, low bit)
-OUTPUTS = (("dac_unit_n", 59, 45), ("dac_lsb_n", 44, 41),
-           ("word_clk", 40, 40), ("lock", 39, 39), ("cal_fail", 38, 38),
+OUTPUTS = (("dac_unit", 78, 64), ("dac_lsb", 63, 60), ("dac_unit_n", 59, 45),
+           ("dac_lsb_n", 44, 41), ("word_clk", 40, 40), ("lock", 39, 39), ("cal_fail", 38, 38),
            ("rx_data", 37, 22), ("band", 21, 19), ("dac", 18, 11), ("long", 10, 10),
            ("prop_en", 9, 9), ("rx_en", 8, 8), ("reg_rdata", 7, 0))
 

@@ -40,6 +40,8 @@ module logic_bench;
     logic [7:0]  dac;
     logic [3:0]  dac_lsb_n;
     logic [14:0] dac_unit_n;
+    logic [3:0]  dac_lsb;
+    logic [14:0] dac_unit;
     logic [7:0]  reg_rdata;
 
     assign ref_clk   = inputs_known ? ref_level        : 1'bx;
@@ -66,6 +68,8 @@ module logic_bench;
         .dac        (dac),
         .dac_lsb_n  (dac_lsb_n),
         .dac_unit_n (dac_unit_n),
+        .dac_lsb    (dac_lsb),
+        .dac_unit   (dac_unit),
         .long       (long),
         .prop_en    (prop_en),
         .rx_en      (rx_en),
@@ -76,8 +80,9 @@ module logic_bench;
     // Views for the testbench
     // -------------------------------------------------------------------------
     wire [13:0] controls      = {long, rx_en, prop_en, band, dac};
-    wire [59:0] outputs       = {dac_unit_n, dac_lsb_n, word_clk, lock, cal_fail,
-                                 rx_data, band, dac, long, prop_en, rx_en, reg_rdata};
+    wire [78:0] outputs       = {dac_unit, dac_lsb, dac_unit_n, dac_lsb_n, word_clk, lock,
+                                 cal_fail, rx_data, band, dac, long, prop_en, rx_en,
+                                 reg_rdata};
     real        controls_code = -1.0;
 
     always @(controls) controls_code = $isunknown(controls) ? -1.0 : real'(controls);
@@ -86,14 +91,16 @@ module logic_bench;
     always @(posedge word_clk) word_rise = $realtime;
 
     // -------------------------------------------------------------------------
-    // DAC lines against dac, every word while out of reset
+    // DAC lines and complements against dac, every word while out of reset
     // -------------------------------------------------------------------------
     dac_lines_check lines (
         .clk    (word_clk),
         .enable (rst_n),
         .dac    (dac),
         .lsb_n  (dac_lsb_n),
-        .unit_n (dac_unit_n)
+        .unit_n (dac_unit_n),
+        .lsb    (dac_lsb),
+        .unit   (dac_unit)
     );
 
     // -------------------------------------------------------------------------

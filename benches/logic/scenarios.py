@@ -9,6 +9,7 @@ import pathlib
 import time
 
 import cocotb
+import numpy
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from cocotb.types import Logic
 
@@ -18,8 +19,10 @@ from harness import (BAND, CTRL, CTRL_RESET, DAC, FD_HI, FD_LO, IDLE_BIT, LONG_B
 from vaskor import environment
 
 WORD_BITS       = 16
+DAC_LINES       = ("dac_lsb_n", "dac_unit_n", "dac_lsb", "dac_unit")
 ERROR_SCENARIOS = ("wake", "mode_change")
 SETTLE_EDGES    = 5
+CENTRE_EDGES    = 128
 
 
 # ------------------------------------------------------------------------------
@@ -88,6 +91,71 @@ def dac_moves_before_track(bench):
         if controls.rx_en and (not seen or controls.dac != seen[-1]):
             seen.append(controls.dac)
     return seen
+
+
+def code_dither(events, start, end):
+    """Lowest and highest DAC code and the time-weighted mean and standard
+    deviation of the code from start to end, from (time, controls) events in
+    time order."""
+    if end <= start:
+        raise ValueError(f"the span {start} to {end} is empty")
+    before = [controls.dac for t, controls in events if t <= start]
+    if not before:
+        raise ValueError("no DAC code is known at the start of the span")
+    times, codes = [start], [before[-1]]
+    for t, controls in events:
+        if start < t < end:
+            times.append(t)
+            codes.append(controls.dac)
+    durations = numpy.diff(times + [end])
+    codes = numpy.asarray(codes, dtype=float)
+    mean = numpy.average(codes, weights=durations)
+    spread = math.sqrt(numpy.average((codes - mean) ** 2, weights=durations))
+    return int(codes.min()), int(codes.max()), float(mean), spread
+
+
+def ring_between(lane, band, code):
+    """The lane's ring at a fractional code, straight between its neighbours."""
+    low = min(int(math.floor(code)), 254)
+    fraction = code - low
+    return (1 - fraction) * lane.ring_hz(band, low) + fraction * lane.ring_hz(band, low + 1)
+
+
+async def equilibrium(bench, edges=WINDOW_REFS // 2):
+    """Mean DAC code in TRACK over some reference edges and the ring frequency
+    there, which is where the integral holds the ring against the data."""
+    start = bench.now()
+    await bench.reference_edges(edges)
+    controls = bench.controls()
+    mean = code_dither(bench.code_events, start, bench.now())[2]
+    return mean, ring_between(bench.lane, controls.band, mean)
+
+
+def set_scale(lane, scale):
+    lane.scale = scale
+    lane.frequencies.clear()
+
+
+def phase_dither(phases):
+    """Standard deviation and peak-to-peak of a run of sampling phases, UI."""
+    values = numpy.asarray(phases, dtype=float)
+    if values.size < 2:
+        raise ValueError("fewer than two tracked half words")
+    return float(values.std()), float(values.max() - values.min())
+
+
+def end_arrival(events, end_code, before):
+    """Time at which the code last arrived at end_code before a time, or None
+    when it was not there then."""
+    arrival = None
+    for t, controls in events:
+        if t >= before:
+            break
+        if controls.dac != end_code:
+            arrival = None
+        elif arrival is None:
+            arrival = t
+    return arrival
 
 
 async def acquire(bench, horizon_s):
@@ -166,6 +234,14 @@ async def set_mode(bench, mode):
     if mode == "short":
         await ClockCycles(bench.dut.word_clk, 8)
         await bench.write(CTRL, CTRL_RESET & ~LONG_BIT)
+
+
+async def set_shift(bench, shift):
+    """Integral shift written to CTRL as soon as the register port is out of
+    reset, long mode kept; returns CTRL as read back."""
+    await ClockCycles(bench.dut.word_clk, 8)
+    await bench.write(CTRL, LONG_BIT | (shift << 4))
+    return await bench.read(CTRL)
 
 
 async def cold_lock(bench, horizon_s=400e-6, restart_scale=None, mode="long"):
@@ -350,9 +426,75 @@ async def settled_lock(bench, horizon_s):
     return {"lock_s": first["lock_s"]}
 
 
-async def hold(bench, windows, horizon_s=400e-6):
+async def watch_hold(bench, lock_s, windows):
+    """A number of complete TRACK windows from now on, watched from lock_s for
+    a return to SEARCH and a fall of prop_en or lock, and the dither of the
+    DAC code and the sampling phase over the windows."""
+    start_s = bench.now()
+    start_index = len(bench.lane.phase_log)
+    await bench.reference_edges(windows * WINDOW_REFS + SETTLE_EDGES)
+    # Time for the last trace entry's register reads
+    await Timer(80, "ns")
+    end_s = bench.now()
+    held = [entry for entry in sorted(bench.trace) if entry[0] > lock_s]
+    after = [controls for t, controls in bench.code_events if t > lock_s]
+    status = await bench.status()
+    low, high, _, spread = code_dither(bench.code_events, start_s, end_s)
+    phase_spread, phase_peak = phase_dither(bench.lane.phase_log[start_index:])
+    return {
+        "hold_windows": windows,
+        "search_returns": sum(1 for entry in held if entry[1] == "SEARCH"),
+        "prop_en_falls": sum(1 for controls in after if not controls.prop_en),
+        "lock_falls": [t - lock_s for t, level in bench.lock_edges if level == 0 and t > lock_s],
+        "held_windows": sum(1 for entry in held if entry[1] == "TRACK"),
+        "hold_counts": [entry[4] for entry in held],
+        "hold_dac": [low, high],
+        "dac_spread": spread,
+        "phase_spread_ui": phase_spread,
+        "phase_peak_ui": phase_peak,
+        "end_state": state_name(status["state"]),
+        "end_lock": int(bench.dut.lock.value),
+    }
+
+
+async def hold(bench, windows, horizon_s=400e-6, shift=None, crossing=None):
     """Cold lock, then a number of complete TRACK windows watched for a return
-    to SEARCH and a fall of lock."""
+    to SEARCH and a fall of lock, with the integral shift written first when
+    given.
+
+    With crossing, the ring is rescaled after lock so that the integral's
+    measured equilibrium lies midway between codes crossing and crossing + 1,
+    because the data's offset and the unequal proportional steps hold it
+    some codes away from where the ring equals 4.25 GHz. The held windows
+    start once the integral has settled there.
+    """
+    await bench.reset()
+    ctrl = None if shift is None else await set_shift(bench, shift)
+    result = await acquire(bench, horizon_s)
+    result.update(hold_windows=windows, ctrl=ctrl)
+    if result["lock_s"] is None:
+        result["trace"] = sorted(bench.trace)
+        return result
+
+    if crossing is not None:
+        mean, hertz = await equilibrium(bench)
+        table, band = bench.lane.table, bench.controls().band
+        set_scale(bench.lane, hertz / (0.5 * (table(band, crossing) + table(band, crossing + 1))))
+        result.update(equilibrium_code=mean, centred_scale=bench.lane.scale)
+        await bench.reference_edges(CENTRE_EDGES)
+    result.update(await watch_hold(bench, result["lock_s"], windows))
+    result["trace"] = sorted(bench.trace)
+    return result
+
+
+async def band_step(bench, end, windows, past_counts=1.0, ramp_windows=4, ramp_steps=32,
+                    park_windows=4, horizon_s=400e-6):
+    """Cold lock, then the ring moved in TRACK until the integral's measured
+    equilibrium lies past_counts beyond code 255 (end "top") or code 0 (end
+    "bottom") of the lock band, so that the integral parks there; the band
+    step, the lock after it and a number of held windows are watched."""
+    if end not in ("top", "bottom"):
+        raise ValueError(f"end must be top or bottom, got {end!r}")
     await bench.reset()
     result = await acquire(bench, horizon_s)
     result["hold_windows"] = windows
@@ -360,25 +502,52 @@ async def hold(bench, windows, horizon_s=400e-6):
         result["trace"] = sorted(bench.trace)
         return result
 
-    # Windows from lock on, with time for the last entry's register reads
-    lock_s = result["lock_s"]
-    await bench.reference_edges(windows * WINDOW_REFS + SETTLE_EDGES)
-    await Timer(80, "ns")
-    held = [entry for entry in sorted(bench.trace) if entry[0] > lock_s]
-    after = [controls for t, controls in bench.code_events if t > lock_s]
+    # Ring's end scale from the equilibrium, then a ramp to it in steps
+    lane, dut = bench.lane, bench.dut
+    mean, hertz = await equilibrium(bench)
+    band = bench.controls().band
+    end_code, sign = (255, -1) if end == "top" else (0, 1)
+    start_scale = lane.scale
+    end_scale = (hertz + sign * past_counts * environment.TARGET_HZ / TARGET_COUNT) \
+        / lane.table(band, end_code)
+    for step in range(1, ramp_steps + 1):
+        await bench.reference_edges(ramp_windows * WINDOW_REFS // ramp_steps)
+        set_scale(lane, start_scale + (end_scale - start_scale) * step / ramp_steps)
+    ramp_end_s = bench.now()
+    result.update(equilibrium_code=mean, end_scale=end_scale, ramp_end_s=ramp_end_s,
+                  end_code=end_code,
+                  ramp_lock_falls=sum(1 for t, level in bench.lock_edges
+                                      if level == 0 and result["lock_s"] < t <= ramp_end_s))
+
+    # The band step leaves TRACK for FREQ
+    step_s = None
+    if dut.prop_en.value.is_resolvable and int(dut.prop_en.value):
+        timeout = Timer(round(park_windows * WINDOW_S * 1e12), "ps")
+        if await First(dut.prop_en.falling_edge, timeout) is not timeout:
+            step_s = bench.now()
+    else:
+        step_s = next((t for t, controls in bench.code_events
+                       if t > result["lock_s"] and not controls.prop_en), None)
+    result["step_s"] = step_s
+    if step_s is None:
+        result["trace"] = sorted(bench.trace)
+        return result
+    await Timer(40, "ns")
     status = await bench.status()
-    result.update({
-        "search_returns": sum(1 for entry in held if entry[1] == "SEARCH"),
-        "prop_en_falls": sum(1 for controls in after if not controls.prop_en),
-        "lock_falls": [t - lock_s for t, level in bench.lock_edges if level == 0 and t > lock_s],
-        "held_windows": sum(1 for entry in held if entry[1] == "TRACK"),
-        "hold_counts": [entry[4] for entry in held],
-        "hold_dac": [min([c.dac for c in after] + [bench.controls().dac]),
-                     max([c.dac for c in after] + [bench.controls().dac])],
-        "end_state": state_name(status["state"]),
-        "end_lock": int(bench.dut.lock.value),
-        "trace": sorted(bench.trace),
-    })
+    controls = bench.controls()
+    park_s = end_arrival(bench.code_events, end_code, step_s)
+    result.update(park_s=park_s, step_state=state_name(status["state"]),
+                  step_band=controls.band, step_dac=controls.dac)
+
+    # Lock again, then the held windows
+    relock_s = await wait_lock(bench, step_s + horizon_s)
+    result["relock_s"] = relock_s
+    entries = [entry for entry in track_entries(bench) if entry[0] > step_s]
+    if entries:
+        result["retrack_band"], result["retrack_dac"] = entries[0][1], entries[0][2]
+    if relock_s is not None:
+        result.update(await watch_hold(bench, relock_s, windows))
+    result["trace"] = sorted(bench.trace)
     return result
 
 
@@ -467,8 +636,8 @@ async def reset_in_search(bench, horizon_s=400e-6, reset_at_s=5e-6, hold_s=0.1e-
         "band": controls.band, "dac": controls.dac, "prop_en": controls.prop_en,
         "rx_en": controls.rx_en, "lock": int(bench.dut.lock.value),
         "cal_fail": int(bench.dut.cal_fail.value),
-        "dac_lsb_n": int(bench.dut.dac_lsb_n.value) if outputs.is_resolvable else None,
-        "dac_unit_n": int(bench.dut.dac_unit_n.value) if outputs.is_resolvable else None}
+        **{line: int(getattr(bench.dut, line).value) if outputs.is_resolvable else None
+           for line in DAC_LINES}}
     # Released again, and a cold lock from there
     await Timer(round(hold_s * 1e12), "ps")
     bench.dut.rst_n.value = 1
@@ -620,6 +789,7 @@ async def reset_test(bench, unknown_s=10e-9, reset_s=0.2e-6, after_s=2e-6):
 SCENARIOS = {
     "cold_lock": cold_lock,
     "hold": hold,
+    "band_step": band_step,
     "wake": wake,
     "frequency_errors": frequency_errors,
     "dead_reference": dead_reference,
@@ -655,7 +825,9 @@ async def requests(dut):
                       dac_checks=int(dut.lines.checks.value) - checks,
                       dac_mismatches=int(dut.lines.mismatches.value) - mismatches)
         if result["dac_mismatches"]:
-            result["dac_bad"] = [str(dut.lines.bad_dac.value), str(dut.lines.bad_lsb_n.value),
-                                 str(dut.lines.bad_unit_n.value)]
+            lines = dut.lines
+            result["dac_bad"] = [str(line.value) for line in (lines.bad_dac, lines.bad_lsb_n,
+                                                              lines.bad_unit_n, lines.bad_lsb,
+                                                              lines.bad_unit)]
         results.append(result)
         output.write_text(json.dumps(results))

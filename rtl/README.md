@@ -26,8 +26,10 @@ below.
 | lock, cal_fail | out | 1 | Status |
 | rx_data | out | 16 | Recovered word, bit 0 earliest |
 | band, dac | out | 3, 8 | Ring codes, band 7 slowest, higher DAC code faster |
-| dac_lsb_n | out | 4 | Binary cells of the DAC, bit J low when dac[J] is 1 (J = 0 to 3) |
-| dac_unit_n | out | 15 | Unit cells of the DAC, bit K low when dac[7:4] is greater than K |
+| dac_lsb_n | out | 4 | Binary cells' current into vring, bit J low when dac[J] is 1 (J = 0 to 3) |
+| dac_unit_n | out | 15 | Unit cells' current into vring, bit K low when dac[7:4] is greater than K |
+| dac_lsb | out | 4 | Binary cells' current into the dummy node, the complement of dac_lsb_n |
+| dac_unit | out | 15 | Unit cells' current into the dummy node, the complement of dac_unit_n |
 | long | out | 1 | Front-end mode, follows CTRL[0] |
 | prop_en, rx_en | out | 1 | Proportional-path enable, receiver bias enable |
 | reg_rdata | out | 8 | Read data, a combinational mux of reg_addr |
@@ -68,7 +70,7 @@ holds the state code.
 | 0 | RESET | 0 | 0 | frozen | 0 | SEARCH, on the first word_clk edge after release |
 | 1 | SEARCH | 1 | 0 | frozen | 0 | FREQ after 3 or 4 windows |
 | 2 | FREQ | 1 | 0 | frozen | 0 | TRACK, or FAIL after 6 windows |
-| 3 | TRACK | 1 | 1 | on | by window | SEARCH on a frequency error, IDLE on request |
+| 3 | TRACK | 1 | 1 | on | by window | SEARCH on a frequency error, FREQ on a parked integral (3.3), IDLE on request |
 | 4 | IDLE | 0 | 0 | frozen | 0 | WAKE when the idle request clears |
 | 5 | WAKE | 1 | 0 | frozen | 0 | TRACK after 53 reference cycles |
 | 6 | FAIL | 0 | 0 | frozen | 0 | SEARCH on the restart bit |
@@ -88,8 +90,13 @@ bands 4, 6 and 7 all read fast, band 7 is kept.
 
 FREQ starts from the search window of the kept band, which was measured at
 DAC 128, so it needs no window of its own to take the first step. After each
-result the DAC moves by the count error times 155/256 (about 1/1.65 codes a
+result the DAC moves by the count error times 167/256 (1/1.533 codes a
 count), rounded, by at least one code and at most 255, towards the target.
+The gain takes a code as the largest nominal DAC step, 1.36 to 1.53 counts
+over the five corners in the ring bench of the whole run of commit 57a4e1f
+(schematic), so a step never overshoots on the nominal ring, and at the
+smallest of those steps it falls 11% short. A larger step, under mismatch (up to 2.40 counts) or on a
+scaled ring, overshoots by its excess, which the bracketing below absorbs.
 The new code is also held strictly between the nearest codes already
 measured on either side of the target, so a DAC step wider than the exit
 band closes onto two adjacent codes. FREQ goes to TRACK when a count is
@@ -129,6 +136,39 @@ ref_lost. TRACK then measures a fresh window, and SEARCH or FREQ starts
 SEARCH again from its beginning. Timers in SEARCH and WAKE stop while the
 reference is dead.
 
+### 3.3 Band step from a parked integral
+
+In TRACK the integral can park the DAC at code 0 or 255 with its votes still
+pushing outward, after the ring drifts or after a band choice where adjacent
+bands overlap thinly. The proportional path then holds the phase alone, and
+no integral range is left for more drift. A complete TRACK window is taken
+as pinned at the top when the code stayed at 255 on every word of the window
+and the accumulator reached 0xFFFF at least once in it, and at the bottom
+likewise with code 0 and 0x0000. The limit is not required on every word,
+because one vote against the push takes the accumulator off it without
+moving the code. In normal tracking the code dithers a few codes about its
+lock point, so it never sits at an end for a whole window.
+
+After a pinned window that does not send the sequencer to SEARCH, the band
+moves one step towards the push (band - 1, which is faster, from 255, and
+band + 1 from 0), the DAC is loaded with 128, and the sequencer goes through
+FREQ to TRACK as after SEARCH. FREQ measures its own first window, because
+no search window exists for the new band at code 128, so the step costs about
+three windows with lock low: one at code 128, one or two FREQ steps, and the
+window that sets lock again. Band 0 pinned at 255 and band 7 pinned at 0
+have no band to step to, and the loop stays in TRACK as before.
+
+After a band step no second step is taken until a TRACK window ends with the
+code between 64 and 191, or the sequencer enters SEARCH. Where the target
+lies in a thin overlap or a gap between two bands, FREQ can leave the new
+band at its far end, and without this a second step would return to the
+band just left and repeat every few windows.
+
+The step was chosen over a return to SEARCH, which costs the 1 us start-up,
+3 or 4 search windows and FREQ, and over leaving the integral parked until
+the count error reaches 8 counts, which leaves the proportional path alone
+against the frequency offset until then and searches anyway.
+
 ## 4. Integral path
 
 Each word gives one vote, the UP count less the DN count over its 16 bits,
@@ -155,25 +195,31 @@ rx_data.
 The accumulator therefore takes a word's vote on the fifth word_clk edge
 after the word appears on rx_data.
 
-The DAC's PMOS switches are driven directly by dac_lsb_n and dac_unit_n, so
-each line is a flop loaded on the same word_clk edge as the accumulator, and
-every cell of the DAC switches on one edge. The unit thermometer of the next
-code is formed beside the add from the present one, shifted by one cell where
-the high byte's upper nibble carries, so the decode is not in series with
-the carry. In reset and after a load the lines are decoded from the code
-itself. At the reset code 128, dac_lsb_n is 4'b1111 and units 0 to 7 are on
-(dac_unit_n = 15'h7F00). The lines for some codes are listed below.
+Each DAC cell steers its current between vring and a dummy node through a
+PMOS pair, whose gates are driven directly by a line and its complement: a
+low dac_lsb_n or dac_unit_n bit sends the cell's current into vring, and a
+low dac_lsb or dac_unit bit sends it into the dummy node. Every line and
+every complement is its own flop, loaded on the same word_clk edge as the
+accumulator, so both switches of every cell change on one edge and no
+inverter skew opens a gap in which a cell's current has nowhere to go. The
+unit thermometer of the next code is formed beside the add from the present
+one, shifted by one cell where the high byte's upper nibble carries, so the
+decode is not in series with the carry. In reset and after a load the lines
+are decoded from the code itself. At the reset code 128, dac_lsb_n is
+4'b1111, dac_lsb is 4'b0000 and units 0 to 7 are on (dac_unit_n = 15'h7F00,
+dac_unit = 15'h00FF). The lines for some codes are listed below.
 
-| dac | dac_lsb_n | dac_unit_n |
-|---|---|---|
-| 0x00 | 4'b1111 | 15'h7FFF |
-| 0x15 | 4'b1010 | 15'h7FFE |
-| 0x7F | 4'b0000 | 15'h7F80 |
-| 0x80 | 4'b1111 | 15'h7F00 |
-| 0xFF | 4'b0000 | 15'h0000 |
+| dac | dac_lsb_n | dac_unit_n | dac_lsb | dac_unit |
+|---|---|---|---|---|
+| 0x00 | 4'b1111 | 15'h7FFF | 4'b0000 | 15'h0000 |
+| 0x15 | 4'b1010 | 15'h7FFE | 4'b0101 | 15'h0001 |
+| 0x7F | 4'b0000 | 15'h7F80 | 4'b1111 | 15'h007F |
+| 0x80 | 4'b1111 | 15'h7F00 | 4'b0000 | 15'h00FF |
+| 0xFF | 4'b0000 | 15'h0000 | 4'b1111 | 15'h7FFF |
 
 The logic bench checks on every falling edge of word_clk, in every scenario,
-that the lines decode exactly to dac. The model counts this pipeline as 7 words
+that the lines and their complements decode exactly to dac and that each
+complement is the inverse of its partner. The model counts this pipeline as 7 words
 (112 UI) from a word to the DAC code that its vote moves, one word more than
 before the step register.
 
@@ -247,9 +293,10 @@ are listed below.
 | FREQ_WINDOWS | 6 | vaskor_sequencer.sv |
 | STARTUP_REF_CYCLES | 107 | vaskor_sequencer.sv |
 | WAKE_REF_CYCLES | 53 | vaskor_sequencer.sv |
-| FREQ_GAIN | 155 (in 1/256) | vaskor_sequencer.sv |
+| FREQ_GAIN | 167 (in 1/256) | vaskor_sequencer.sv |
 | STEP_ERROR_LIMIT | 511 | vaskor_sequencer.sv |
 | START_BAND, START_CODE | 4, 128 | vaskor_sequencer.sv |
+| REARM_LOW_CODE, REARM_HIGH_CODE | 64, 191 | vaskor_sequencer.sv |
 | LOSS_ERRORS | 8 | vaskor_prbs_checker.sv |
 | SHIFT_MAX | 2 | vaskor_registers.sv |
 
