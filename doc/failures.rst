@@ -454,6 +454,63 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    bench now takes the codes as they stand once that instant has settled, and
    a later move in IDLE still fails the case.
 
+9.9 Every word a line mismatch under Icarus 13
+   The first run of the complement check counted every word of every run as
+   a mismatch, although the lines printed with the miss matched dac (logic
+   bench subset on the worktree, tt case). Icarus 13 returns 1 from
+   $isunknown of a concatenation whatever its bits, which a scratch module
+   showed for {8'h5B, 4'b0100}. The checker now compares the reduction XOR of
+   the concatenation with 1'bx.
+
+9.10 Boundary cases two codes off their crossing
+   With 4.25 GHz placed midway between codes 127 and 128 of band 3, the loop
+   held the code at 129 to 130 at shifts 0 and 2, and at 121 to 122 for the
+   119 to 120 case (logic bench subsets on the worktree, model with logic).
+   The data run 100 ppm fast, and the tt case's proportional steps are
+   unequal (+0.533% and -0.637%), so the integral's equilibrium lies about
+   1.8 codes above the code where the ring equals 4.25 GHz. The cases now
+   measure that equilibrium after lock and rescale the ring so that it lies
+   midway across the crossing. A held code range that does not span the
+   crossing is a listed miss.
+
+9.11 Band step case that never parked
+   The first bottom-end case placed 4.25 GHz one count past code 0. The
+   offset of 9.10 held the code at 1 to 2, never at 0 for a whole window, so
+   the logic rightly took no step (logic bench subset on the worktree). The
+   cases now place the measured equilibrium one count past the end. A lock
+   from cold a few codes inside the top of band 3 is not possible, because
+   band 2's code 128 is then nearer 4.25 GHz and SEARCH keeps band 2, so the
+   cases lock a quarter of the way towards the adjacent band's code 128 and
+   move the ring in TRACK over four windows.
+
+9.12 Vote cases one code off the clean run after the gain change
+   A FREQ gain of 163/256 left the midway case at code 90, one code beyond
+   the pair that it accepts, because FREQ exits when a count is within 2 of
+   5120 (logic bench on the worktree). At 167/256 midway reached 88, but
+   stuck_down and offset_votes reached 90 against the clean run's 89. Their
+   last search window read 5179 counts against 5180, because its phase
+   against word_clk differs from run to run, and FREQ now stops after one
+   step, where the old gain took a second step that hid the difference. The
+   vote cases now require the clean run's codes exactly where every window
+   read the same count, and otherwise the same band, the same number of DAC
+   moves and each code within one.
+
+9.13 DAC line flops merged in synthesis, then hold at the register port
+   In the stock flow of the logic with the complement lines (run_flow.py on
+   two cores), the routed netlist drove each dac_lsb port from the
+   accumulator flop that also drives dac, because the dac_lsb flops had the
+   accumulator's inputs and enable and synthesis merged them. The lines now
+   load only on a code load or when the accumulator's high byte can move,
+   which gives their flops an enable of their own, and synthesis keeps all
+   38. With the four added flops word_clk reached 416 flops, which clock
+   tree synthesis grouped into 22 clusters, and hold repair left -74.8 ps at
+   the slow corner from reg_addr to the PRBS_ERR clear flop, because the
+   register port is timed from the word_clk port ahead of the tree. Line
+   flops kept apart in a module that synthesis may not flatten failed the
+   same way (-82.8 ps). Clusters of up to 30 flops (CTS_CLUSTER_SIZE in
+   flow/config.mk) give 14 clusters, and the routed logic then holds
+   +34.9 ps at the slow corner and +20.9 ps at the fast one.
+
 10. Logic layout
 ----------------
 

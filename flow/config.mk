@@ -39,6 +39,13 @@ export DONT_BUFFER_PORTS   = 1
 export PRE_CTS_TCL         = $(FLOW_DIR)/pre_cts.tcl
 export HOLD_SLACK_MARGIN   = 20
 
+# Clock sinks are clustered in groups of up to 30 flops. With the default of
+# 20, the 416 word_clk flops of the logic with the DAC complement lines made
+# 22 clusters, and hold repair left -74.8 ps at the slow corner between the
+# word_clk port, which times the register port, and the register flops. With
+# 30 they make 14 clusters, and every hold check is met.
+export CTS_CLUSTER_SIZE    = 30
+
 # ------------------------------------------------------------------------------
 # Threads
 # ------------------------------------------------------------------------------

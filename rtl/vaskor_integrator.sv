@@ -46,6 +46,9 @@ module vaskor_integrator (
     logic [14:0] up_units;
     logic [14:0] down_units;
     logic [14:0] sum_units;
+    logic        lines_update;
+    logic [3:0]  lsb_next;
+    logic [14:0] unit_next;
 
     assign code  = accumulator[15:8];
     assign full  = accumulator == 16'hFFFF;
@@ -115,31 +118,40 @@ module vaskor_integrator (
     end
 
     // -------------------------------------------------------------------------
-    // Accumulator and DAC line registers
+    // Accumulator
+    // -------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            accumulator <= RESET_VALUE;
+        else if (load)
+            accumulator <= {load_code, LOAD_FRACTION};
+        else if (enable)
+            accumulator <= sum;
+    end
+
+    // -------------------------------------------------------------------------
+    // DAC line registers
     // -------------------------------------------------------------------------
     // Every DAC line and its complement is a flop loaded on the same edge as
     // the accumulator, so each cell's steering pair switches together and no
-    // decode glitch or inverter skew reaches the DAC.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            accumulator <= RESET_VALUE;
-            lsb_n       <= ~RESET_VALUE[11:8];
-            unit_n      <= ~units_on(RESET_VALUE[15:12]);
-            lsb         <= RESET_VALUE[11:8];
-            unit        <= units_on(RESET_VALUE[15:12]);
-        end else if (load) begin
-            accumulator <= {load_code, LOAD_FRACTION};
-            lsb_n       <= ~load_code[3:0];
-            unit_n      <= ~units_on(load_code[7:4]);
-            lsb         <= load_code[3:0];
-            unit        <= units_on(load_code[7:4]);
-        end else if (enable) begin
-            accumulator <= sum;
-            lsb_n       <= ~sum[11:8];
-            unit_n      <= ~sum_units;
-            lsb         <= sum[11:8];
-            unit        <= sum_units;
-        end
-    end
+    // decode glitch or inverter skew reaches the DAC. The lines load only when
+    // the high byte can move. Their flops then have an enable of their own,
+    // and synthesis cannot merge the dac_lsb flops with the accumulator bits
+    // that hold the same values.
+    assign lines_update = load || (enable && carry != step_negative);
+    assign lsb_next     = load ? load_code[3:0] : sum[11:8];
+    assign unit_next    = load ? units_on(load_code[7:4]) : sum_units;
+
+    vaskor_dac_lines lines (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .update    (lines_update),
+        .lsb_next  (lsb_next),
+        .unit_next (unit_next),
+        .lsb_n     (lsb_n),
+        .unit_n    (unit_n),
+        .lsb       (lsb),
+        .unit      (unit)
+    );
 
 endmodule

@@ -6,7 +6,7 @@ import random
 import subprocess
 
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
-RTL         = ROOT / "rtl" / "vaskor_integrator.sv"
+RTL         = [ROOT / "rtl" / "vaskor_integrator.sv", ROOT / "rtl" / "vaskor_dac_lines.sv"]
 RESET_VALUE = 0x8080
 
 # Each stimulus line is {load, enable, load_code[7:0], vote[5:0], shift[1:0]},
@@ -52,7 +52,7 @@ def simulate(folder, stimulus):
         lines.append(f"{(load << 17) | (enable << 16) | (load_code << 8) | ((vote & 0x3F) << 2) | shift:05x}")
     (folder / "stimulus.hex").write_text("\n".join(lines) + "\n")
     (folder / "bench.sv").write_text(BENCH.replace("COUNT", str(len(stimulus))))
-    subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp", "bench.sv", str(RTL)],
+    subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp", "bench.sv", *map(str, RTL)],
                    cwd=folder, check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, check=True,
                             capture_output=True, text=True)

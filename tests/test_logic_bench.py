@@ -337,28 +337,40 @@ module lines_top;
 endmodule
 """
 
-# Each planted fault of the integrator, as (found, replaced by)
+# Each planted fault of the DAC lines, as (file, found, replaced by)
 PLANTED = {
-    "units_a_word_late": ("unit_n      <= ~sum_units;", "unit_n      <= ~units_on(high[7:4]);"),
-    "lsb_a_word_late": ("lsb_n       <= ~sum[11:8];", "lsb_n       <= ~high[3:0];"),
-    "one_unit_off": ("units_on[k] = upper > 4'(k);", "units_on[k] = k == 7 ? upper > 4'd8 : upper > 4'(k);"),
-    "carry_shift_reversed": ("{high_units[13:0], 1'b1}", "{1'b0, high_units[14:1]}"),
-    "load_not_decoded": ("unit_n      <= ~units_on(load_code[7:4]);", ""),
-    "complement_units_a_word_late": ("unit        <= sum_units;",
-                                     "unit        <= units_on(high[7:4]);"),
-    "complement_lsb_not_inverted": ("lsb         <= sum[11:8];", "lsb         <= ~sum[11:8];"),
-    "complement_load_not_decoded": ("lsb         <= load_code[3:0];", ""),
-    "complement_reset_undefined": ("unit        <= units_on(RESET_VALUE[15:12]);", ""),
+    "units_a_word_late": ("vaskor_integrator.sv", "units_on(load_code[7:4]) : sum_units;",
+                          "units_on(load_code[7:4]) : units_on(high[7:4]);"),
+    "lsb_a_word_late": ("vaskor_integrator.sv", "load_code[3:0] : sum[11:8];",
+                        "load_code[3:0] : high[3:0];"),
+    "one_unit_off": ("vaskor_integrator.sv", "units_on[k] = upper > 4'(k);",
+                     "units_on[k] = k == 7 ? upper > 4'd8 : upper > 4'(k);"),
+    "carry_shift_reversed": ("vaskor_integrator.sv", "{high_units[13:0], 1'b1}",
+                             "{1'b0, high_units[14:1]}"),
+    "load_not_decoded": ("vaskor_integrator.sv", "load ? units_on(load_code[7:4]) : sum_units",
+                         "sum_units"),
+    "lines_not_loaded": ("vaskor_integrator.sv", "lines_update = load || (",
+                         "lines_update = ("),
+    "lines_held_on_a_carry": ("vaskor_integrator.sv", "(enable && carry != step_negative)",
+                              "(enable && carry && !step_negative)"),
+    "complement_not_inverted": ("vaskor_dac_lines.sv", "lsb    <= lsb_next;",
+                                "lsb    <= ~lsb_next;"),
+    "complement_held": ("vaskor_dac_lines.sv", "unit   <= unit_next;", ""),
+    "complement_reset_undefined": ("vaskor_dac_lines.sv", "unit   <= RESET_UNIT;", ""),
 }
+LINE_FILES = ("vaskor_integrator.sv", "vaskor_dac_lines.sv")
 
 
-def run_lines(folder, integrator_text):
+def run_lines(folder, texts):
+    """Checks, mismatches and codes visited of the random integrator run, on
+    the given text of each file of LINE_FILES."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus (iverilog, vvp) is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lines_top.sv").write_text(LINES_TOP)
-    (folder / "vaskor_integrator.sv").write_text(integrator_text)
-    sources = [folder / "lines_top.sv", folder / "vaskor_integrator.sv",
+    for name in LINE_FILES:
+        (folder / name).write_text(texts[name])
+    sources = [folder / "lines_top.sv", *(folder / name for name in LINE_FILES),
                PROJECT / "benches" / "logic" / "dac_lines_check.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "lines.vvp"), *map(str, sources)],
                    check=True, capture_output=True, text=True)
@@ -369,9 +381,12 @@ def run_lines(folder, integrator_text):
     return tuple(int(value) for value in match.groups())
 
 
+def line_texts():
+    return {name: (PROJECT / "rtl" / name).read_text() for name in LINE_FILES}
+
+
 def test_dac_lines_follow_the_code_on_every_word(tmp_path):
-    text = (PROJECT / "rtl" / "vaskor_integrator.sv").read_text()
-    checks, mismatches, visited = run_lines(tmp_path, text)
+    checks, mismatches, visited = run_lines(tmp_path, line_texts())
     assert checks >= 8000
     assert mismatches == 0
     assert visited == 256
@@ -379,10 +394,11 @@ def test_dac_lines_follow_the_code_on_every_word(tmp_path):
 
 @pytest.mark.parametrize("fault", sorted(PLANTED))
 def test_dac_line_check_catches_a_planted_fault(tmp_path, fault):
-    text = (PROJECT / "rtl" / "vaskor_integrator.sv").read_text()
-    found, replaced = PLANTED[fault]
-    assert found in text, f"the integrator no longer holds {found!r}"
-    checks, mismatches, _ = run_lines(tmp_path, text.replace(found, replaced))
+    texts = line_texts()
+    name, found, replaced = PLANTED[fault]
+    assert found in texts[name], f"{name} no longer holds {found!r}"
+    texts[name] = texts[name].replace(found, replaced)
+    checks, mismatches, _ = run_lines(tmp_path, texts)
     assert checks >= 8000
     assert mismatches > 0
 

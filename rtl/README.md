@@ -147,7 +147,7 @@ and the accumulator reached 0xFFFF at least once in it, and at the bottom
 likewise with code 0 and 0x0000. The limit is not required on every word,
 because one vote against the push takes the accumulator off it without
 moving the code. In normal tracking the code dithers a few codes about its
-lock point, so it never sits at an end for a whole window.
+lock point and does not sit at an end for a whole window.
 
 After a pinned window that does not send the sequencer to SEARCH, the band
 moves one step towards the push (band - 1, which is faster, from 255, and
@@ -168,6 +168,18 @@ The step was chosen over a return to SEARCH, which costs the 1 us start-up,
 3 or 4 search windows and FREQ, and over leaving the integral parked until
 the count error reaches 8 counts, which leaves the proportional path alone
 against the frequency offset until then and searches anyway.
+
+The logic bench runs the step at both ends of band 3 on the tt case (model
+with logic, the logic bench of commit b0754d7). Each case locks from cold
+with 4.25 GHz a quarter of the way from band 3's code 128 towards the
+adjacent band's, then slows or speeds the ring over four windows until the
+integral's equilibrium lies one count past code 255 or code 0. The results
+are listed below.
+
+| Case | Windows from park to step | Lock after the step | TRACK from | Code over 16 held windows |
+|---|---|---|---|---|
+| band_step_top | 1.4 | 29.0 us | band 2, dac 121 | 123 to 124 |
+| band_step_bottom | 1.4 | 29.0 us | band 4, dac 135 | 137 to 138 |
 
 ## 4. Integral path
 
@@ -202,6 +214,10 @@ low dac_lsb or dac_unit bit sends it into the dummy node. Every line and
 every complement is its own flop, loaded on the same word_clk edge as the
 accumulator, so both switches of every cell change on one edge and no
 inverter skew opens a gap in which a cell's current has nowhere to go. The
+lines load only on a code load or when the high byte of the accumulator can
+move (its carry differs from the step's sign). This gives their flops an
+enable of their own, because with the accumulator's enable synthesis merged
+the dac_lsb flops with the accumulator bits of the same value. The
 unit thermometer of the next code is formed beside the add from the present
 one, shifted by one cell where the high byte's upper nibble carries, so the
 decode is not in series with the carry. In reset and after a load the lines
@@ -271,8 +287,30 @@ raise them), and the integral path's latency is about 116 UI
 stability factor falls inversely with the latency, from about 67 over 2 to
 the shift at 100 UI to about 58 over 2 to the shift. Shift 2 leaves about 14,
 above the floor of 10 that the loop keeps; shift 3 would leave about 7. These
-figures are arithmetic, not a run. The reset value, shift 1 (about 29), is the
-one that the model bench and the logic bench run; shift 2 has not been run.
+figures are arithmetic. The reset value, shift 1 (about 29), is the one that
+the model bench runs.
+
+The logic bench runs every shift at two DAC crossings of band 3 on the tt
+case: 127 to 128, where unit 7 turns on and the four binary cells turn off,
+and 119 to 120, a carry of the binary segment. The shift is written to CTRL
+8 word clocks after reset. The integral holds the ring about two codes above
+the code where it equals 4.25 GHz (the data run 100 ppm fast and the
+proportional steps are unequal), so after lock the case measures that
+equilibrium over half a window and rescales the ring to put it midway across
+the crossing. Every run locked from cold and held TRACK and lock over 16
+windows, as the table below shows (the logic bench of commit b0754d7, model
+with logic). The lane does not yet add a phase kick at a code change, so
+these runs show the loop at the crossings without the switching charge of
+review X1.
+
+| Crossing | Shift | DAC code held | Code standard deviation | Phase standard deviation | Phase peak to peak |
+|---|---|---|---|---|---|
+| 127 to 128 | 0 | 127 to 128 | 0.50 | 0.0186 UI | 0.133 UI |
+| 127 to 128 | 1 | 127 to 128 | 0.50 | 0.0186 UI | 0.131 UI |
+| 127 to 128 | 2 | 127 to 128 | 0.50 | 0.0186 UI | 0.133 UI |
+| 119 to 120 | 0 | 119 to 120 | 0.50 | 0.0186 UI | 0.135 UI |
+| 119 to 120 | 1 | 119 to 120 | 0.50 | 0.0188 UI | 0.129 UI |
+| 119 to 120 | 2 | 119 to 120 | 0.50 | 0.0186 UI | 0.132 UI |
 
 ## 8. Parameters
 
@@ -312,6 +350,7 @@ The modules below make up the logic.
 | vaskor_votes.sv | UP and DN counts and the vote of each word |
 | vaskor_ones_count.sv | 16-bit ones count |
 | vaskor_integrator.sv | Integral accumulator |
+| vaskor_dac_lines.sv | DAC lines and their complements, a flop each |
 | vaskor_freq_detector.sv | Reference synchroniser, dead-reference detector and window counter |
 | vaskor_sequencer.sv | State machine, band search and DAC trim |
 | vaskor_prbs_checker.sv | PRBS7 checker |
