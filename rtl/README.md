@@ -170,7 +170,7 @@ the count error reaches 8 counts, which leaves the proportional path alone
 against the frequency offset until then and searches anyway.
 
 The logic bench runs the step at both ends of band 3 on the tt case (model
-with logic, the logic bench of commit b0754d7). Each case locks from cold
+with logic, the logic bench of commit 6a531ff). Each case locks from cold
 with 4.25 GHz a quarter of the way from band 3's code 128 towards the
 adjacent band's, then slows or speeds the ring over four windows until the
 integral's equilibrium lies one count past code 255 or code 0. The results
@@ -298,7 +298,7 @@ the code where it equals 4.25 GHz (the data run 100 ppm fast and the
 proportional steps are unequal), so after lock the case measures that
 equilibrium over half a window and rescales the ring to put it midway across
 the crossing. Every run locked from cold and held TRACK and lock over 16
-windows, as the table below shows (the logic bench of commit b0754d7, model
+windows, as the table below shows (the logic bench of commit 6a531ff, model
 with logic). The lane does not yet add a phase kick at a code change, so
 these runs show the loop at the crossings without the switching charge of
 review X1.
