@@ -103,15 +103,16 @@ margins:
 # a scratch configuration written here, which gives the bench the corner's
 # header and the cells' netlist.
 RING_MC_RUNS ?= 2
+RING_MC_OUT  ?= build/ring_mc
 
 ring_mc:
-	mkdir -p build/ring_mc
-	printf '%s\n' 'include = "$(CONFIG)"' '[[bench]]' 'name = "ring_mc"' \
+	mkdir -p $(RING_MC_OUT)
+	printf '%s\n' 'include = "$(abspath $(CONFIG))"' '[[bench]]' 'name = "ring_mc"' \
 	    'command = "$(PYTHON) benches/ring_mc.py"' \
 	    'cell = ["ring_stage", "ring_dac", "clk_buf", "bias", "ctle_stage", "la_stage"]' \
-	    'minutes = 480' > build/ring_mc/ring_mc.toml
-	RING_MC_RUNS=$(RING_MC_RUNS) signoff sim build/ring_mc/ring_mc.toml ring_mc \
-	    --corner $(CORNER) --out build/ring_mc/$(CORNER)
+	    'minutes = 480' > $(RING_MC_OUT)/ring_mc_$(CORNER).toml
+	RING_MC_RUNS=$(RING_MC_RUNS) signoff sim $(RING_MC_OUT)/ring_mc_$(CORNER).toml ring_mc \
+	    --corner $(CORNER) --out $(RING_MC_OUT)/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic through the stock flow

@@ -16,9 +16,10 @@ from vaskor import bench, dac, mismatch, ring, spice  # noqa: E402
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-SIGMA_VT = 8e-3            # V for one fin, divided by sqrt(nfin) on every FinFET
-IBIAS    = "50u"
-CELLS    = ("bias", "ring_dac")
+SIGMA_VT  = 8e-3           # V for one fin, divided by sqrt(nfin) on every FinFET
+IBIAS     = "50u"
+CELLS     = ("bias", "ring_dac")
+CROSSINGS = dac.BOUNDARIES + (7,)
 
 # The same streams as the ring_mc bench, so that a seed is the same die in both.
 STREAM = 1000
@@ -45,13 +46,16 @@ def die_copies(cells, seed):
 
 
 def die_steps(env, cells, seed, vring, slope):
-    """Steps in counts from every code to the next for one seeded die."""
+    """Steps in counts from every code to the next for one seeded die, and its
+    charge kicks in fC as {low: (up, back)}."""
     texts, names = die_copies(cells, seed)
+    die = {"supply": mismatch.bias_supply(names["bias"], IBIAS), "cell": names["ring_dac"],
+           "extra": texts}
     currents = dac.dac_sweep(env["header"], env["netlist"], env["folder"], vring,
-                             name=f"sweep_s{seed}",
-                             supply=mismatch.bias_supply(names["bias"], IBIAS),
-                             cell=names["ring_dac"], extra=texts)
-    return dac.step_counts(currents, slope)
+                             name=f"sweep_s{seed}", **die)
+    charges = dac.charge_kicks(env["header"], env["netlist"], env["folder"], vring,
+                               CROSSINGS, name=f"charge_s{seed}", **die)
+    return dac.step_counts(currents, slope), charges
 
 
 # ------------------------------------------------------------------------------
@@ -105,10 +109,10 @@ def main():
     print(f"{len(mismatch.SEEDS)} seeds with delvtrand of {SIGMA_VT * 1e3:g} mV/sqrt(nfin) "
           f"sigma on every FinFET of {', '.join(CELLS)}, each instance drawn on its own",
           flush=True)
-    steps = {}
+    steps, charges = {}, {}
     for seed in mismatch.SEEDS:
         try:
-            steps[seed] = die_steps(env, cells, seed, vring, slope)
+            steps[seed], charges[seed] = die_steps(env, cells, seed, vring, slope)
         except (ring.RingError, dac.DacError, mismatch.MismatchError, spice.SpiceError,
                 KeyError) as error:
             raise bench.BenchError(f"seed {seed}: {error}") from None
@@ -116,6 +120,9 @@ def main():
         print(f"seed {seed:2d}: smallest step {low:.4f} counts at {low_code} to "
               f"{low_code + 1}, largest {high:.4f} at {high_code} to {high_code + 1}",
               flush=True)
+        print(f"seed {seed:2d} charge (fC): " + ", ".join(
+            f"{low}/{low + 1} {up:+.3f} {back:+.3f}"
+            for low, (up, back) in sorted(charges[seed].items())), flush=True)
 
     (smallest, small_seed, small_code), (largest, large_seed, large_code), not_positive = \
         summary(steps)
@@ -125,6 +132,15 @@ def main():
     bench.figure("step_min_counts", smallest)
     bench.figure("step_max_counts", largest)
     bench.figure("steps_not_positive", not_positive)
+
+    # charge kicks over every die
+    for directions in (("up",), ("back",), ("up", "back")):
+        worst = dac.worst_crossing(charges, directions)
+        print(f"worst charge kick {'/'.join(directions)}: {worst.value:+.4f} fC "
+              f"(seed {worst.key}, {dac.crossing_name(worst.low, worst.direction)})")
+    bench.figure("kick_charge_fc", worst.value)
+    charge_cpu = sum(cpu for name, _, cpu in ring.run_log() if name.startswith("charge_"))
+    print(f"charge runs CPU {charge_cpu:.1f} s")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, measure, ring  # noqa: E402
+from vaskor import bench, dac, measure, ring  # noqa: E402
 from vaskor.dac import (CODES, count_slope, dac_sweep, step_counts,  # noqa: E402
                         step_extremes, supply_lines)
 from vaskor.ringtable import RingTable  # noqa: E402
@@ -16,7 +16,12 @@ from vaskor.ringtable import RingTable  # noqa: E402
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-TABLE_CODES      = [(band, code) for band in range(ring.BANDS) for code in (0, 128, 255)]
+END_BANDS        = (0, ring.BANDS - 1)
+TABLE_CODES      = [(band, code) for band in range(1, ring.BANDS - 1) for code in (0, 128, 255)]
+END_CROSSINGS    = (15, 127, 239)
+LOCK_CROSSINGS   = dac.BOUNDARIES + (7,)
+LOCK_PLAN        = dac.QUIET
+END_PLAN         = dac.WIDE
 LOCK_SETTLE      = 1.7e-9
 CODE_HOLD        = ring.SPAN_SETTLE
 GATED_SETTLE     = 0.7e-9
@@ -28,6 +33,48 @@ LATCHED_CODES    = ((7, 0), (0, 255))
 LATCHED_AFTER    = 2.0e-9
 LATCHED_CYCLES   = 5
 LEGS             = ("up0", "up1", "dn0", "dn1")
+
+
+# ------------------------------------------------------------------------------
+# DAC kicks
+# ------------------------------------------------------------------------------
+# The end bands' walks open on code 0 and close on code 255, and their table
+# points are read from the walks, so the table run leaves those bands out. At
+# tt and ss_cold the walks read codes 0, 128 and 255 of bands 0 and 7 within
+# 12 ppm of segments held 2.0 ns, where the table run read within 57 ppm.
+def end_band_walks(env):
+    """{band: {low: (up, back)}} and the table points of both end bands."""
+    kicks, points = {}, {}
+    for band in END_BANDS:
+        kicks[band], hertz = dac.kick_walk(env["header"], env["netlist"], env["folder"], band,
+                                           END_CROSSINGS, name=f"kicks_b{band}_ends",
+                                           plan=END_PLAN, opening=0, closing=CODES - 1)
+        points.update({(band, code): hertz[code] for code in (0, 128, CODES - 1)})
+    return kicks, points
+
+
+def lock_band_walk(env, band, kicks):
+    """Kicks of the lock band's crossings that no end band walk has read."""
+    known = kicks.get(band, {})
+    crossings = [low for low in LOCK_CROSSINGS if low not in known]
+    if crossings:
+        measured, _ = dac.kick_walk(env["header"], env["netlist"], env["folder"], band,
+                                    crossings, plan=LOCK_PLAN)
+        known = {**known, **measured}
+    return {**kicks, band: known}
+
+
+def kick_figures(kicks):
+    """Every crossing's kick, the worst up and back, and dac_kick_ui."""
+    for band, table in sorted(kicks.items()):
+        for low, (up, back) in sorted(table.items()):
+            print(f"kick at band {band}, {low} to {low + 1}: up {up:+.6f} UI, "
+                  f"back {back:+.6f} UI")
+    for directions in (("up",), ("back",)):
+        worst = dac.worst_crossing(kicks, directions)
+        print(f"worst kick {worst.direction}: {worst.value:+.6f} UI at band {worst.key}, "
+              f"{dac.crossing_name(worst.low, worst.direction)}")
+    bench.figure("dac_kick_ui", dac.worst_crossing(kicks).value)
 
 
 # ------------------------------------------------------------------------------
@@ -190,12 +237,17 @@ def latched_start_failures(env, table):
 def main():
     env = bench.environment("ring")
     args = (env["header"], env["netlist"], env["folder"])
-    table = RingTable(ring.measure_table(*args, TABLE_CODES),
+    points = ring.measure_table(*args, TABLE_CODES)
+    kicks, walked = end_band_walks(env)
+    table = RingTable({**points, **walked},
                       lambda band, code: ring.measure_code(*args, band, code))
 
     # lock codes
-    band, dac, f_lock = ring.find_codes(*args, ring.TARGET_HZ, table=table)
-    print(f"lock codes: band {band}, code {dac}, {f_lock / 1e9:.5f} GHz")
+    band, code, f_lock = ring.find_codes(*args, ring.TARGET_HZ, table=table)
+    print(f"lock codes: band {band}, code {code}, {f_lock / 1e9:.5f} GHz")
+
+    # kicks of the DAC crossings
+    kick_figures(lock_band_walk(env, band, kicks))
 
     # range and cover
     ranges = {number: table.band_range(number) for number in range(ring.BANDS)}
@@ -207,14 +259,14 @@ def main():
     bench.figure("cover_pct", cover)
 
     # proportional step and gated path
-    steps, lock_frequencies, vring = lock_run(env, band, dac)
+    steps, lock_frequencies, vring = lock_run(env, band, code)
     f_idle = steps["idle"]
     bench.figure("prop_up_pct", 100.0 * (steps["up"] / f_idle - 1.0))
     bench.figure("prop_down_pct", 100.0 * (1.0 - steps["dn"] / f_idle))
     bench.figure("prop_off_error_pct", 100.0 * abs(steps["gated"] - f_idle) / f_idle)
 
     # DAC steps over every code
-    _, swept = dac_steps(env, band, dac, steps, vring)
+    _, swept = dac_steps(env, band, code, steps, vring)
     largest, largest_code, smallest, smallest_code = step_extremes(swept)
     print(f"largest dac step {largest:.4f} counts at {largest_code} to {largest_code + 1}, "
           f"smallest {smallest:.4f} counts at {smallest_code} to {smallest_code + 1}")
@@ -222,11 +274,11 @@ def main():
     bench.figure("dac_step_min_counts", smallest)
 
     # clock phases and load factor with the lane load
-    skew, duty = clock_phases(env, band, dac)
+    skew, duty = clock_phases(env, band, code)
     bench.figure("iq_skew_ps", skew * 1e12)
     bench.figure("duty_pct", duty)
-    factor = ring.load_factor(*args, band, dac)
-    print(f"load factor at band {band} code {dac}: {factor:.6f} "
+    factor = ring.load_factor(*args, band, code)
+    print(f"load factor at band {band} code {code}: {factor:.6f} "
           f"({(factor - 1) * 1e6:+.0f} ppm)")
 
     # divider at the highest frequency

@@ -14,31 +14,26 @@ import numpy
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, mismatch, ring, spice  # noqa: E402
-from vaskor.dac import (DAC_NETS, LOW_BITS, UNITS, count_slope, dac_sweep,  # noqa: E402
-                        line_levels, step_counts, step_extremes)
+from vaskor import bench, dac, mismatch, ring, spice  # noqa: E402
+from vaskor.dac import (DAC_NETS, count_slope, dac_sweep, line_levels,  # noqa: E402
+                        step_counts, step_extremes)
 from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-SIGMA_VT      = 8e-3            # V for one fin, divided by sqrt(nfin) on every FinFET
-UI_PER_CYCLE  = 2
-FIRST_CARRY   = (127, 128)
-CARRY_SETTLE  = 1.3e-9
-CARRY_HOLD    = 1.1e-9
-UNIT_CODES    = 2 ** LOW_BITS
-BOUNDARIES    = tuple((UNIT_CODES * cell - 1, UNIT_CODES * cell)
-                      for cell in range(1, UNITS + 1))
-KICK_PERIODS  = 2
-KICK_AGREE    = 0.005
-IBIAS         = "50u"
-VRING_SHARE   = 0.59
+SIGMA_VT       = 8e-3           # V for one fin, divided by sqrt(nfin) on every FinFET
+FIRST_CARRY    = (127, 128)
+BOUNDARIES     = tuple((low, low + 1) for low in dac.BOUNDARIES)
+KICK_CROSSINGS = dac.BOUNDARIES + (7,)
+KICK_PLAN      = dac.QUIET
+IBIAS          = "50u"
+VRING_SHARE    = 0.59
 # Dies run at once, one ngspice each. RING_MC_RUNS sets it to the cores given.
-RUNS_AT_ONCE  = int(os.environ.get("RING_MC_RUNS", "2"))
+RUNS_AT_ONCE   = int(os.environ.get("RING_MC_RUNS", "2"))
 # RingError, MismatchError and TableError are ValueErrors, and a KeyError is a
 # vector that a run did not write.
-ERRORS        = (ValueError, KeyError, spice.SpiceError, bench.BenchError)
+ERRORS         = (ValueError, KeyError, spice.SpiceError, bench.BenchError)
 
 # Every instance draws from its own stream, 1000 * slot + seed, so that no two
 # cells of one die share draws. The first devices of bias and ring_dac are the
@@ -188,54 +183,6 @@ def dc_die(header, netlist, folder, cells, seed):
 
 
 # ------------------------------------------------------------------------------
-# Phase kick
-# ------------------------------------------------------------------------------
-def phase_kick(edges, switch, start, end, periods=KICK_PERIODS):
-    """Ring cycles gained at a code change over an ideal step of frequency.
-
-    edges holds crossing times of each kind. The ideal phase runs at the
-    period of the last periods before switch up to it and at the period of
-    the last periods before end after it. A positive kick is an advance.
-    Every kind must agree within KICK_AGREE cycles.
-    """
-    if not start < switch < end:
-        raise ring.RingError(f"switch at {switch:g} s lies outside {start:g} to {end:g} s")
-    kicks = []
-    for kind, times in sorted(edges.items()):
-        times = numpy.asarray(times, dtype=float)
-        if times.ndim != 1 or not numpy.all(numpy.isfinite(times)) \
-                or numpy.any(numpy.diff(times) <= 0):
-            raise ring.RingError(f"{kind} crossings are not finite and rising")
-        before = times[(times > start) & (times <= switch)]
-        after = times[(times > switch) & (times <= end)]
-        if before.size < periods + 1 or after.size < periods + 2:
-            raise ring.RingError(f"no oscillation: {kind} crosses {before.size} times before "
-                                 f"and {after.size} after the switch at {switch * 1e9:.3f} ns")
-        period_before = (before[-1] - before[-1 - periods]) / periods
-        period_after = (after[-1] - after[-1 - periods]) / periods
-        expected = ((switch - before[-1]) / period_before
-                    + (after[-1] - switch) / period_after)
-        kicks.append(after.size - expected)
-    if not kicks:
-        raise ring.RingError("no crossings to read the phase kick from")
-    if max(kicks) - min(kicks) > KICK_AGREE:
-        raise ring.RingError(f"the crossings disagree on the kick at {switch * 1e9:.3f} ns by "
-                             f"{max(kicks) - min(kicks):.4f} cycles")
-    return float(numpy.mean(kicks))
-
-
-def tap_edges(wave):
-    """Rising and falling crossings of the I and Q differences."""
-    try:
-        t = wave["time"]
-        signals = {"i": wave["v(ri)"] - wave["v(rib)"], "q": wave["v(rq)"] - wave["v(rqb)"]}
-    except KeyError as error:
-        raise ring.RingError(f"the run did not save {error}") from None
-    return {f"{name}_{direction}": ring.crossings(t, signal, 0.0, direction)
-            for name, signal in signals.items() for direction in ("rise", "fall")}
-
-
-# ------------------------------------------------------------------------------
 # Figures over the seeds
 # ------------------------------------------------------------------------------
 def worst_signed(values):
@@ -306,32 +253,36 @@ def lock_code(table, band, target_hz=ring.TARGET_HZ):
     return int(min(max(code, 0), ring.CODES - 1))
 
 
-def die_run(env, cells, ring_text, seed, band, dac):
-    """Frequencies at the ends of the slope span around the lock code, vring
-    between them, and the kick in UI going up and coming back over the first
-    carry, from one run."""
-    low, high = ring.slope_span(dac)
-    carry_low, carry_high = FIRST_CARRY
+def die_run(env, cells, ring_text, seed, band, code):
+    """Frequencies at the ends of the slope span around the lock code and vring
+    between them, from one run."""
+    low, high = ring.slope_span(code)
     segments = [(ring.SPAN_START, (band, high)), (ring.SPAN_SETTLE, (band, low)),
-                (ring.SPAN_SETTLE, (band, high)), (CARRY_SETTLE, (band, carry_low)),
-                (CARRY_HOLD, (band, carry_high)), (CARRY_HOLD, (band, carry_low))]
-    wave, windows = ring_run(env, cells, ring_text, seed, f"die_{tag(seed)}_b{band}_c{dac}",
+                (ring.SPAN_SETTLE, (band, high))]
+    wave, windows = ring_run(env, cells, ring_text, seed, f"die_{tag(seed)}_b{band}_c{code}",
                              segments)
     frequencies = ring.segment_frequencies(wave, windows)
 
-    # every point but the opening one is read after a step
+    # both points are read after a step
     span = {low: frequencies[1], high: frequencies[2]}
-    points = {(band, low): frequencies[1], (band, high): frequencies[2],
-              (band, carry_high): frequencies[4], (band, carry_low): frequencies[5]}
     vring = 0.5 * sum(ring.late_mean(wave, "v(vring)", windows[index][1],
                                      ring.VRING_PERIODS / frequencies[index])
                       for index in (1, 2))
+    return span, vring, {(band, low): frequencies[1], (band, high): frequencies[2]}
 
-    edges = tap_edges(wave)
-    kicks = [UI_PER_CYCLE * phase_kick(edges, windows[index][0] + ring.EDGE / 2,
-                                       windows[index - 1][0], windows[index][1])
-             for index in (4, 5)]
-    return span, vring, kicks, points
+
+def die_walk(env, cells, ring_text, seed, band):
+    """Kicks in UI at the lock band as {low: (up, back)}, and the frequencies of
+    the first carry's codes, from one walk over KICK_CROSSINGS."""
+    codes = dac.walk_codes(KICK_CROSSINGS)
+    steps = dac.plan_steps(codes, KICK_PLAN)
+    name = f"walk_{tag(seed)}_b{band}"
+    wave, windows = ring_run(env, cells, ring_text, seed, name,
+                             [(duration, (band, code)) for duration, code in steps])
+    walk = dac.wave_walk(wave, steps, windows, KICK_PLAN, codes, name)
+    hertz = dac.walk_frequencies(codes, walk.frequencies)
+    return (dac.crossing_table(KICK_CROSSINGS, walk.kicks),
+            {(band, code): hertz[code] for code in FIRST_CARRY})
 
 
 def die_sweep(env, cells, seed, vring):
@@ -364,10 +315,12 @@ def derived_points(band, currents, measured, codes):
 def ring_die(env, cells, ring_text, seed):
     table = table_run(env, cells, ring_text, seed)
     band = lock_band(table)
-    dac = lock_code(table, band)
-    span, vring, kicks, points = die_run(env, cells, ring_text, seed, band, dac)
+    code = lock_code(table, band)
+    span, vring, points = die_run(env, cells, ring_text, seed, band, code)
+    kicks, carry = die_walk(env, cells, ring_text, seed, band)
+    points.update(carry)
     currents = die_sweep(env, cells, seed, vring)
-    low, high = ring.slope_span(dac)
+    low, high = ring.slope_span(code)
     slope = count_slope(span[low], span[high], currents[low], currents[high])
     steps = step_counts(currents, slope)
 
@@ -377,7 +330,7 @@ def ring_die(env, cells, ring_text, seed):
     wanted = sorted({code for boundary in BOUNDARIES for code in boundary}
                     - {code for number, code in measured if number == band})
     ranges = [table.band_range(number) for number in range(ring.BANDS)]
-    return {"table": table, "band": band, "lock": dac, "steps": steps, "kicks": kicks,
+    return {"table": table, "band": band, "lock": code, "steps": steps, "kicks": kicks,
             "vring": vring, "slope": slope, "points": measured,
             "derived": derived_points(band, currents, in_band, wanted),
             "cover": ring.cover_percent(ranges, ring.WINDOW_LOW, ring.WINDOW_HIGH)}
@@ -474,13 +427,15 @@ def ring_part(env, cells):
         paths[seed] = write_table(env["folder"], env["corner"], seed, die)
         table = die["table"]
         high, high_code, low, low_code = step_extremes(die["steps"])
+        up, back = (dac.worst_crossing({seed: die["kicks"]}, (direction,))
+                    for direction in ("up", "back"))
         print(f"{label(seed)} ring: f(7,0) {table(ring.BANDS - 1, 0) / 1e9:.4f} GHz, "
               f"f(0,255) {table(0, ring.CODES - 1) / 1e9:.4f} GHz, cover {die['cover']:.1f}%, "
               f"band {die['band']} code {die['lock']}, "
               f"slope {die['slope'] * 1e-6:.4f} counts/uA, steps {low:+.3f} at {low_code} to "
               f"{low_code + 1} and {high:+.3f} at {high_code} to {high_code + 1} counts, "
-              f"kick up {die['kicks'][0]:+.4f} UI, back {die['kicks'][1]:+.4f} UI, "
-              f"vring {die['vring']:.4f} V", flush=True)
+              f"kick up {up.value:+.5f} UI at {up.low} to {up.low + 1}, back {back.value:+.5f} "
+              f"UI at {back.low + 1} to {back.low}, vring {die['vring']:.4f} V", flush=True)
 
     seeded = {seed: dies[seed] for seed in mismatch.SEEDS}
     covers = [die["cover"] for die in seeded.values()]
@@ -502,8 +457,18 @@ def ring_part(env, cells):
                                             for die in seeded.values()))
     bench.figure("seeds_not_monotonic", sum(value <= 0 for value in smallest.values()))
     bench.figure("glitch_kick_ui", worst_signed([kick for die in seeded.values()
-                                                 for kick in die["kicks"]]))
-    print(f"ring CPU {bench.cpu_seconds() - before:.0f} s", flush=True)
+                                                 for kick in die["kicks"][FIRST_CARRY[0]]]))
+
+    # kicks of every crossing over the seeds
+    kicks = {seed: die["kicks"] for seed, die in seeded.items()}
+    for direction in ("up", "back"):
+        worst = dac.worst_crossing(kicks, (direction,))
+        print(f"worst kick {direction}: {worst.value:+.6f} UI ({label(worst.key)}, "
+              f"{dac.crossing_name(worst.low, worst.direction)})")
+        bench.figure(f"kick_{direction}_ui", worst.value)
+    walks = sum(cpu for name, _, cpu in ring.run_log() if name.startswith("walk_"))
+    print(f"ring CPU {bench.cpu_seconds() - before:.0f} s, of which kick walks {walks:.0f} s",
+          flush=True)
 
 
 def main():

@@ -126,6 +126,30 @@ def test_segments_at_one_code_must_share_a_frequency():
     assert walked.disagreement == pytest.approx(0.0, abs=1e-6)
 
 
+def test_each_segment_reads_its_own_frequency():
+    periods = [PERIOD, PERIOD * 0.9997, PERIOD, PERIOD * 0.99]
+    edges, bounds = walk(periods, [0.004, -0.002, 0.001])
+    walked = dac.read_walk(edges, bounds, SETTLE)
+    assert walked.frequencies == pytest.approx([1 / period for period in periods], rel=1e-7)
+
+    # the same frequencies in the other order
+    edges, bounds = walk(periods[::-1], [0.001, -0.002, 0.004])
+    walked = dac.read_walk(edges, bounds, SETTLE)
+    assert walked.frequencies == pytest.approx([1 / period for period in periods[::-1]],
+                                               rel=1e-7)
+
+
+def test_walk_frequencies_average_each_code_after_the_opening_segment():
+    codes = [7, 8, 7, 15, 16, 15]
+    hertz = [4.0e9, 4.1e9, 4.2e9, 4.3e9, 4.4e9, 4.5e9]
+    assert dac.walk_frequencies(codes, hertz) == pytest.approx(
+        {8: 4.1e9, 7: 4.2e9, 15: 4.4e9, 16: 4.4e9})
+    for codes, hertz in (([7, 8], [4.0e9]), ([7, 8], [4.0e9, math.nan]),
+                         ([7, 8], [4.0e9, -1.0]), ([7], [4.0e9])):
+        with pytest.raises(dac.DacError):
+            dac.walk_frequencies(codes, hertz)
+
+
 def test_kinds_that_disagree_fail():
     edges, bounds = walk([PERIOD, PERIOD], [0.004])
     shifted, _ = walk([PERIOD, PERIOD], [0.0045])
@@ -206,17 +230,25 @@ def test_steps_hold_a_jump_of_many_cells_longer():
         [2.2e-9] + [0.7e-9] * 5 + [0.9e-9] + [0.7e-9] * 2)
 
 
+def test_steps_hold_a_move_of_many_codes_for_the_approach():
+    codes = [7, 8, 7, 15, 16, 15, 31, 32, 31, 127, 128, 127, 125]
+    steps = dac.walk_steps(codes, 2.2e-9, 0.7e-9, 1.8e-9, approach=1.3e-9)
+    assert [duration for duration, _ in steps] == pytest.approx(
+        [2.2e-9, 0.7e-9, 0.7e-9, 1.3e-9, 0.7e-9, 0.7e-9, 1.3e-9, 0.7e-9, 0.7e-9,
+         1.8e-9, 0.7e-9, 0.7e-9, 1.3e-9])
+    assert dac.plan_steps(codes, dac.QUIET) == steps
+
+
 @pytest.mark.parametrize("codes", [[], [7, 256], [7.0, 8], [True, 8]])
 def test_steps_refuse_bad_codes(codes):
     with pytest.raises(dac.DacError):
         dac.walk_steps(codes, 2.2e-9, 0.7e-9, 0.9e-9)
 
 
-def test_the_quiet_plan_walks_sixteen_crossings_in_about_35_ns():
+def test_the_quiet_plan_walks_sixteen_crossings_in_44_ns():
     lows = [16 * cell - 1 for cell in range(1, 16)] + [7]
-    plan = dac.QUIET
-    steps = dac.walk_steps(dac.walk_codes(lows), plan.start, plan.segment, plan.jump)
-    assert sum(duration for duration, _ in steps) <= 35.2e-9
+    steps = dac.plan_steps(dac.walk_codes(lows), dac.QUIET)
+    assert sum(duration for duration, _ in steps) == pytest.approx(44.1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -229,7 +261,7 @@ def fake_ring(monkeypatch, jumps_by_switch, hertz_per_code=300e-6):
     def run_deck(text, folder, name, stop):
         seen["text"] = text
         plan, codes = seen["plan"], seen["codes"]
-        steps = dac.walk_steps(codes, plan.start, plan.segment, plan.jump)
+        steps = dac.plan_steps(codes, plan)
         starts = numpy.cumsum([0.0] + [duration for duration, _ in steps])
         bounds = numpy.concatenate([[0.0], starts[1:-1] + ring.EDGE / 2, [starts[-1]]])
         periods = [PERIOD / (1 + hertz_per_code * code) for code in codes]
@@ -268,6 +300,21 @@ def test_ring_kicks_map_each_kick_to_its_crossing(monkeypatch, tmp_path):
     assert f"{stop * 1e12:.1f}p" in text
 
 
+def test_kick_walk_opens_and_closes_on_codes_of_its_own(monkeypatch, tmp_path):
+    lows = [127, 15]
+    codes = [0] + dac.walk_codes(lows) + [255]
+    jumps = [0.01, 0.004, 0.001, 0.02, 0.002, -0.001, 0.03]
+    seen = fake_ring(monkeypatch, jumps)
+    seen.update(plan=dac.QUIET, codes=codes)
+    table, hertz = dac.kick_walk("header.sp", "cells.sp", tmp_path, 7, lows, name="ends",
+                                 plan=dac.QUIET, opening=0, closing=255)
+    assert table[15] == pytest.approx((0.008, 0.002), abs=2e-6)
+    assert table[127] == pytest.approx((0.004, -0.002), abs=2e-6)
+    assert set(hertz) == {0, 15, 16, 127, 128, 255}
+    assert hertz[0] == pytest.approx(1 / PERIOD, rel=2e-6)
+    assert hertz[255] == pytest.approx((1 + 300e-6 * 255) / PERIOD, rel=2e-6)
+
+
 def test_ring_walk_takes_its_lines_from_ring_at_call_time(monkeypatch, tmp_path):
     levels = ring.code_levels
     nets = ring.CODE_NETS + ["unit0p"]
@@ -280,6 +327,56 @@ def test_ring_walk_takes_its_lines_from_ring_at_call_time(monkeypatch, tmp_path)
     dac.ring_kicks("header.sp", "cells.sp", tmp_path, 3, [15], plan=dac.QUIET)
     assert re.search(r"^vunit0p\s+unit0p\s+0\s+pwl\(0 \{vdd\*0\} \S+ \{vdd\*0\} \S+ \{vdd\*1\}",
                      seen["text"], re.MULTILINE)
+
+
+def test_kick_walk_gives_each_code_its_frequency(monkeypatch, tmp_path):
+    lows = [15, 7]
+    seen = fake_ring(monkeypatch, [0.004, 0.001, 0.0, 0.002, -0.001])
+    seen.update(plan=dac.QUIET, codes=dac.walk_codes(lows))
+    table, hertz = dac.kick_walk("header.sp", "cells.sp", tmp_path, 3, lows, plan=dac.QUIET)
+    assert table[7] == pytest.approx((0.008, 0.002), abs=2e-6)
+    assert table[15] == pytest.approx((0.004, -0.002), abs=2e-6)
+    assert set(hertz) == {7, 8, 15, 16}
+    for code in hertz:
+        assert hertz[code] == pytest.approx((1 + 300e-6 * code) / PERIOD, rel=2e-6)
+
+
+# ------------------------------------------------------------------------------
+# Worst kick
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_crossing_keeps_sign_key_and_direction_in_either_order(order):
+    tables = list({3: {15: (0.0002, 0.0005), 127: (-0.0001, 0.0003)},
+                   0: {239: (-0.0007, 0.0004), 0: (0.0001, 0.0002)}}.items())[::order]
+    tables = dict(tables)
+    assert dac.worst_crossing(tables) == (-0.0007, 0, 239, "up")
+    assert dac.worst_crossing(tables, ("up",)) == (-0.0007, 0, 239, "up")
+    assert dac.worst_crossing(tables, ("back",)) == (0.0005, 3, 15, "back")
+
+
+@pytest.mark.parametrize("tables, directions", [
+    ({}, ("up", "back")),
+    ({3: {}}, ("up", "back")),
+    ({3: {15: (0.1,)}}, ("up", "back")),
+    ({3: {15: (0.1, math.nan)}}, ("up", "back")),
+    ({3: {15: (0.1, None)}}, ("up", "back")),
+    ({3: {15: (0.1, 0.2)}}, ("down",)),
+    ({3: {15: (0.1, 0.2)}}, ()),
+])
+def test_worst_crossing_refuses_missing_or_garbled_kicks(tables, directions):
+    with pytest.raises(dac.DacError):
+        dac.worst_crossing(tables, directions)
+
+
+def test_crossing_names_follow_the_direction():
+    assert dac.crossing_name(127, "up") == "127 to 128"
+    assert dac.crossing_name(127, "back") == "128 to 127"
+    with pytest.raises(dac.DacError):
+        dac.crossing_name(127, "down")
+
+
+def test_boundaries_are_the_fifteen_unit_carries():
+    assert dac.BOUNDARIES == tuple(range(15, 240, 16))
 
 
 # ------------------------------------------------------------------------------

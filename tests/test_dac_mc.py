@@ -97,6 +97,17 @@ def seeded_currents(seed):
     return currents
 
 
+def seeded_charges(seed):
+    """Charge kicks in fC of a die, the largest -0.21 fC at 160 to 159 on seed 1."""
+    table = {low: (0.02, 0.03) for low in dac_mc.CROSSINGS}
+    if seed == 1:
+        table[159] = (0.05, -0.21)
+        table[7] = (0.19, 0.01)
+    else:
+        table[239] = (-0.2, 0.04)
+    return table
+
+
 def run_bench(monkeypatch, tmp_path, seeds):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS)
@@ -116,7 +127,14 @@ def run_bench(monkeypatch, tmp_path, seeds):
         assert options["cell"].startswith("ring_dac_s")
         return seeded_currents(int(name.split("_s")[1]))
 
+    def charge_kicks(header, netlist, folder, vring, crossings, name=None, **options):
+        assert vring == 0.41 and sorted(crossings) == sorted(dac_mc.CROSSINGS)
+        assert options["cell"] == f"ring_dac_{name.split('_')[1]}_2"
+        assert options["supply"] and options["extra"]
+        return seeded_charges(int(name.split("_s")[1]))
+
     monkeypatch.setattr(dac_mc.dac, "dac_sweep", sweep)
+    monkeypatch.setattr(dac_mc.dac, "charge_kicks", charge_kicks)
     dac_mc.main()
 
 
@@ -131,6 +149,20 @@ def test_figures_are_counts_from_the_lock_pair(monkeypatch, capsys, tmp_path, se
     assert found["steps_not_positive"] == 1
     assert "seed 1, 200 to 201" in out and "seed 1, 30 to 31" in out
     assert "slope 4.0000 counts/uA" in out
+
+
+@pytest.mark.parametrize("seeds", [(0, 1), (1, 0)])
+def test_charge_figure_keeps_the_sign_seed_and_direction(monkeypatch, capsys, tmp_path, seeds):
+    run_bench(monkeypatch, tmp_path, seeds)
+    out = capsys.readouterr().out
+    assert re.search(r"^kick_charge_fc = -0\.21$", out, re.MULTILINE)
+    assert "worst charge kick up/back: -0.2100 fC (seed 1, 160 to 159)" in out
+    assert "worst charge kick up: -0.2000 fC (seed 0, 239 to 240)" in out
+    assert "worst charge kick back: -0.2100 fC (seed 1, 160 to 159)" in out
+
+
+def test_the_charge_walk_covers_every_unit_boundary_and_seven_to_eight():
+    assert sorted(dac_mc.CROSSINGS) == [7] + [16 * cell - 1 for cell in range(1, 16)]
 
 
 def test_a_failed_seed_stops_the_bench(monkeypatch, tmp_path, capsys):

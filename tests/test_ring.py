@@ -708,3 +708,77 @@ def test_late_mean_refuses_a_missing_supply(change):
         end = 3.0e-9
     with pytest.raises((ring.RingError, KeyError)):
         ring.late_mean(wave, "v(vring)", end, 0.3e-9)
+
+
+# ------------------------------------------------------------------------------
+# Ring bench kicks, with the walks stood in
+# ------------------------------------------------------------------------------
+def ring_bench():
+    from helpers import load_script
+    return load_script("ring_bench", "benches/ring.py")
+
+
+def fake_walks(monkeypatch, module, kicks):
+    """dac.kick_walk replaced by typed-in kicks by band and crossing; returns the calls."""
+    calls = []
+
+    def kick_walk(header, netlist, folder, band, crossings, name=None, plan=None,
+                  opening=None, closing=None):
+        calls.append((band, tuple(crossings), opening, closing, plan))
+        hertz = {code: 4e9 + 1e6 * band + 1e3 * code for code in (0, 128, 255)}
+        return {low: kicks[band][low] for low in crossings}, hertz
+
+    monkeypatch.setattr(module.dac, "kick_walk", kick_walk)
+    return calls
+
+
+def typed_kicks():
+    table = {band: {low: (0.00001 * band, 0.0002) for low in dac.BOUNDARIES + (7,)}
+             for band in range(ring.BANDS)}
+    table[7][239] = (-0.0006, 0.0003)
+    table[3][15] = (0.0001, 0.0005)
+    table[0][127] = (0.0002, -0.0004)
+    return table
+
+
+def test_end_walks_give_their_kicks_and_every_table_point_of_both_end_bands(monkeypatch):
+    module = ring_bench()
+    calls = fake_walks(monkeypatch, module, typed_kicks())
+    env = {"header": "h", "netlist": "n", "folder": "f"}
+    kicks, points = module.end_band_walks(env)
+    assert [call[:4] for call in calls] == [(0, (15, 127, 239), 0, 255), (7, (15, 127, 239), 0, 255)]
+    assert all(call[4] is module.END_PLAN for call in calls)
+    assert kicks[7][239] == (-0.0006, 0.0003) and kicks[0][127] == (0.0002, -0.0004)
+    assert set(points) == {(band, code) for band in (0, 7) for code in (0, 128, 255)}
+    assert points[(7, 128)] == 4e9 + 7e6 + 128e3
+    assert not {band for band, _ in module.TABLE_CODES} & {0, 7}
+
+
+@pytest.mark.parametrize("band, walked", [(3, (15, 31, 47, 63, 79, 95, 111, 127, 143, 159, 175,
+                                                 191, 207, 223, 239, 7)),
+                                          (7, (31, 47, 63, 79, 95, 111, 143, 159, 175, 191, 207,
+                                               223, 7))])
+def test_the_lock_band_walks_only_the_crossings_not_yet_read(monkeypatch, band, walked):
+    module = ring_bench()
+    typed = typed_kicks()
+    calls = fake_walks(monkeypatch, module, typed)
+    ends = {end: {low: typed[end][low] for low in module.END_CROSSINGS} for end in (0, 7)}
+    kicks = module.lock_band_walk({"header": "h", "netlist": "n", "folder": "f"}, band, ends)
+    assert [call[1] for call in calls] == [walked]
+    assert set(kicks) == {0, 7, band}
+    assert set(kicks[band]) == set(dac.BOUNDARIES + (7,))
+    assert kicks[0] == ends[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kick_figure_keeps_the_sign_and_names_the_worst_each_way(capsys, order):
+    module = ring_bench()
+    typed = typed_kicks()
+    kicks = dict(list({band: typed[band] for band in (0, 3, 7)}.items())[::order])
+    module.kick_figures(kicks)
+    out = capsys.readouterr().out
+    assert "dac_kick_ui = -0.0006\n" in out
+    assert "worst kick up: -0.000600 UI at band 7, 239 to 240" in out
+    assert "worst kick back: +0.000500 UI at band 3, 16 to 15" in out
+    assert "kick at band 0, 127 to 128: up +0.000200 UI, back -0.000400 UI" in out
+    assert out.count("kick at band") == 3 * 16

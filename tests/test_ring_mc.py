@@ -21,78 +21,50 @@ PROJECT = pathlib.Path(__file__).resolve().parent.parent
 mc = load_script("ring_mc_bench", "benches/ring_mc.py")
 
 PERIOD = 235e-12
-SWITCH = 2.0e-9
-START  = 0.5e-9
-END    = 3.5e-9
 
 
 # ------------------------------------------------------------------------------
-# Synthetic ring crossings
+# Kick walk of a die, with the seeded run stood in
 # ------------------------------------------------------------------------------
-def edges(before, after, jump, switch=SWITCH, stop=END):
-    """Crossings of the four kinds for a ring whose period changes from before
-    to after at switch, with jump cycles added there."""
-    kinds = {}
-    for index, kind in enumerate(("i_rise", "q_rise", "i_fall", "q_fall")):
-        offset = index / 4
-        times = []
-        cycles = offset
-        while True:
-            time = cycles * before if cycles * before <= switch else \
-                switch + (cycles - switch / before - jump) * after
-            if time > stop:
-                break
-            if time > 0:
-                times.append(time)
-            cycles += 1
-        kinds[kind] = numpy.array(times)
-    return kinds
+def test_die_walk_reads_each_crossing_and_the_carry_frequencies(monkeypatch):
+    jumps = {15: (0.0002, 0.0003), 127: (-0.0001, 0.0004), 239: (0.0005, -0.0002)}
+    seen = {}
 
+    def ring_run(env, cells, ring_text, seed, name, segments):
+        seen["name"], seen["segments"] = name, segments
+        _, windows = ring.schedule([(duration, {}) for duration, _ in segments])
+        codes = [code for _, (_, code) in segments]
+        switches = [start + ring.EDGE / 2 for start, _ in windows[1:]]
+        lows = sorted(mc.KICK_CROSSINGS)
+        phase_jumps = []
+        for index, low in enumerate(lows):
+            up, back = jumps.get(low, (0.0, 0.0))
+            phase_jumps += [up / 2, back / 2] + ([0.0] if index + 1 < len(lows) else [])
+        t = numpy.arange(0.0, windows[-1][1] + 0.5e-12, 1e-12)
+        cycles = numpy.zeros_like(t)
+        bounds = [0.0] + switches + [math.inf]
+        for index, code in enumerate(codes):
+            period = PERIOD / (1 + 300e-6 * code)
+            cycles += numpy.clip(t - bounds[index], 0.0, bounds[index + 1] - bounds[index]) / period
+        for switch, jump in zip(switches, phase_jumps):
+            cycles += jump * (t >= switch)
+        wave = {"time": t, "v(ri)": numpy.sin(2 * math.pi * cycles),
+                "v(rib)": -numpy.sin(2 * math.pi * cycles),
+                "v(rq)": -numpy.cos(2 * math.pi * cycles), "v(rqb)": numpy.cos(2 * math.pi * cycles)}
+        return wave, windows
 
-@pytest.mark.parametrize("jump", [0.01, -0.01, 0.0, 0.004])
-def test_kick_reads_the_phase_jump_in_cycles(jump):
-    kinds = edges(PERIOD, PERIOD * (1 - 300e-6), jump)
-    assert mc.phase_kick(kinds, SWITCH, START, END) == pytest.approx(jump, abs=1e-6)
-
-
-def test_kick_takes_no_step_of_frequency_for_a_jump():
-    slower = edges(PERIOD, PERIOD * 1.002, 0.0)
-    assert mc.phase_kick(slower, SWITCH, START, END) == pytest.approx(0.0, abs=1e-6)
-
-
-def test_kick_fails_when_the_kinds_disagree():
-    kinds = edges(PERIOD, PERIOD, 0.0)
-    kinds["q_fall"] = edges(PERIOD, PERIOD, 0.02)["q_fall"]
-    with pytest.raises(ring.RingError, match="disagree"):
-        mc.phase_kick(kinds, SWITCH, START, END)
-
-
-@pytest.mark.parametrize("change", ["short", "nan", "backwards", "outside"])
-def test_kick_refuses_garbled_crossings(change):
-    kinds = edges(PERIOD, PERIOD, 0.0)
-    switch = SWITCH
-    if change == "short":
-        kinds["i_rise"] = kinds["i_rise"][kinds["i_rise"] < SWITCH + PERIOD]
-    elif change == "nan":
-        kinds["i_rise"][3] = math.nan
-    elif change == "backwards":
-        kinds["i_rise"] = kinds["i_rise"][::-1]
-    else:
-        switch = END + 1e-9
-    with pytest.raises(ring.RingError):
-        mc.phase_kick(kinds, switch, START, END)
-
-
-def test_tap_edges_need_every_tap():
-    t = numpy.linspace(0, 2e-9, 2001)
-    wave = {"time": t, "v(ri)": numpy.sin(2 * numpy.pi * t / PERIOD), "v(rib)": 0 * t,
-            "v(rq)": numpy.cos(2 * numpy.pi * t / PERIOD)}
-    with pytest.raises(ring.RingError, match="rqb"):
-        mc.tap_edges(wave)
-    wave["v(rqb)"] = 0 * t
-    found = mc.tap_edges(wave)
-    assert sorted(found) == ["i_fall", "i_rise", "q_fall", "q_rise"]
-    assert numpy.diff(found["i_rise"]) == pytest.approx(PERIOD, rel=1e-4)
+    monkeypatch.setattr(mc, "ring_run", ring_run)
+    kicks, carry = mc.die_walk({}, "", "", 4, 3)
+    assert seen["name"] == "walk_s4_b3"
+    assert {band for _, (band, _) in seen["segments"]} == {3}
+    assert [code for _, (_, code) in seen["segments"]] == dac.walk_codes(mc.KICK_CROSSINGS)
+    assert set(kicks) == set(mc.KICK_CROSSINGS)
+    for low, pair in jumps.items():
+        assert kicks[low] == pytest.approx(pair, abs=2e-6)
+    assert kicks[7] == pytest.approx((0.0, 0.0), abs=2e-6)
+    assert set(carry) == {(3, 127), (3, 128)}
+    assert carry[(3, 128)] / carry[(3, 127)] - 1 == pytest.approx(300e-6 / (1 + 300e-6 * 127),
+                                                                  rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -234,15 +206,19 @@ def test_dc_currents_refuse_missing_or_reversed_values(changes):
 # ------------------------------------------------------------------------------
 # Ring supply and failed dies
 # ------------------------------------------------------------------------------
-def fake_die(scale, smallest, largest, kicks, carry=1.5):
+def fake_die(scale, smallest, largest, kicks, carry=1.5, other=(15, 0.0, 0.0)):
     """A die whose steps are 1.5 counts but for the smallest at code 40, the
-    largest at code 200 and the first carry."""
+    largest at code 200 and the first carry, with kicks up and back at 127 to
+    128 and at one other crossing."""
     steps = numpy.full(255, 1.5)
     steps[40], steps[200], steps[127] = smallest, largest, carry
     die_table = table(scale)
     points = dict(die_table.points)
     points.update({(3, 127): 4.2e9 * scale, (3, 128): 4.2e9 * scale * (1 + carry * mc.ring.COUNT)})
-    return {"table": die_table, "band": 3, "lock": 90, "steps": steps, "kicks": kicks,
+    walked = {low: (0.0, 0.0) for low in mc.KICK_CROSSINGS}
+    walked[other[0]] = other[1:]
+    walked[127] = kicks
+    return {"table": die_table, "band": 3, "lock": 90, "steps": steps, "kicks": walked,
             "vring": 0.41, "slope": 3.5e6, "cover": 100.0, "points": points,
             "derived": {(3, 15): 4.1e9 * scale, (3, 16): 4.1e9 * scale * (1 + 1.5 * mc.ring.COUNT)}}
 
@@ -256,9 +232,9 @@ def printed(capsys):
 def test_ring_figures_keep_the_worst_step_and_kick_in_either_order(monkeypatch, capsys, order,
                                                                   tmp_path):
     dies = {None: fake_die(1.0, 1.4, 1.6, (0.0, 0.0)),
-            0: fake_die(1.02, -0.5, 2.0, (0.004, -0.002), carry=1.2),
-            1: fake_die(0.98, 0.3, 2.6, (0.001, 0.010), carry=-0.3),
-            2: fake_die(1.00, 1.1, 1.9, (0.0, 0.001), carry=1.0)}
+            0: fake_die(1.02, -0.5, 2.0, (0.004, -0.002), carry=1.2, other=(15, -0.006, 0.0)),
+            1: fake_die(0.98, 0.3, 2.6, (0.001, 0.010), carry=-0.3, other=(239, 0.0, 0.0008)),
+            2: fake_die(1.00, 1.1, 1.9, (0.0, 0.001), carry=1.0, other=(7, 0.0002, -0.0003))}
     seeds = (0, 1, 2)[::order]
     monkeypatch.setattr(mc.mismatch, "SEEDS", seeds)
     monkeypatch.setattr(mc, "ring_die", lambda env, cells, text, seed: dies[seed])
@@ -272,6 +248,10 @@ def test_ring_figures_keep_the_worst_step_and_kick_in_either_order(monkeypatch, 
     assert found["dac_step_carry_min_counts"] == -0.3
     assert found["seeds_not_monotonic"] == 2
     assert found["glitch_kick_ui"] == pytest.approx(0.010)
+    assert found["kick_up_ui"] == pytest.approx(-0.006)
+    assert found["kick_back_ui"] == pytest.approx(0.010)
+    assert "worst kick up: -0.006000 UI (seed  0, 15 to 16)" in out
+    assert "worst kick back: +0.010000 UI (seed  1, 128 to 127)" in out
     assert found["freq_sigma_pct"] == pytest.approx(100 * numpy.std([1.02, 0.98, 1.0], ddof=1),
                                                     rel=1e-4)
     assert found["f_high_min_ghz"] == pytest.approx(0.98 * 4.9)

@@ -14,6 +14,8 @@ from vaskor.ringtable import COUNT
 CODES      = 256
 LOW_BITS   = 4
 UNITS      = 15
+UNIT_CODES = 2 ** LOW_BITS
+BOUNDARIES = tuple(UNIT_CODES * cell - 1 for cell in range(1, UNITS + 1))
 RING_NETS  = ([f"lsb{bit}n" for bit in range(LOW_BITS)]
               + [f"unit{cell}n" for cell in range(UNITS)])
 DUMMY_NETS = ([f"lsb{bit}" for bit in range(LOW_BITS)]
@@ -193,20 +195,35 @@ KINDS        = ("i_fall", "i_rise", "q_fall", "q_rise")
 # The walk and charge runs take their deck pieces from vaskor/ring.py at call
 # time, because ring imports this module for the line levels.
 #
-# Each code of a walk is held for one segment. A segment is read from settle
-# after its switch to its end, and a segment after a jump of more than one
-# unit cell lasts jump with the same read window.
+# Each code of a walk is held for one segment, read from settle after its
+# switch to its end. A move of more than one code lasts approach, and a jump
+# of more than one unit cell lasts jump, each with the same read window.
 #
-# The present DAC rings pbias_dac for about 0.7 ns after every unit boundary
-# (the off cells' drains recharge), and that tail is not one exponential, so
-# its plan reads from 0.7 ns. The quiet plan is for a cell whose only tail is
-# vring's and reads from 0.2 ns. Both plans open with 2.2 ns, because the
-# held start still ran 30 ppm fast at 1.6 ns and 13 ppm at 2.0 ns (band 3,
-# code 88, tt) and that drift leaks into the first kicks.
-Plan = collections.namedtuple("Plan", "start segment settle jump")
+# The old DAC rang pbias_dac for about 0.7 ns after every unit boundary (the
+# off cells' drains recharged), so KICKING reads from 0.7 ns. After a
+# one-code step the steered cells leave only vring's tail, which QUIET reads
+# from 0.2 ns with the tail term. A move of 16 codes pulls pbias_dac, and
+# the segment after it read 139 ppm from the same code's next segment when
+# held 0.7 ns and 21 ppm when held 1.2 ns (band 3 at tt), so QUIET holds
+# such moves 1.3 ns. Over 19 crossings at tt and ss_cold, QUIET with 1.2 ns
+# moves read every kick within 0.00015 UI of segments held 2.0 ns and read
+# from 1.2 ns, 0.00001 UI apart on average, as close as KICKING came. The
+# same long run read through 0.5 ns windows instead of 0.8 ns moved by up
+# to 0.00013 UI, which is the reading's own scatter.
+#
+# A read of 0.5 ns holds too few crossings for a line below about 3.5 GHz.
+# WIDE reads 0.7 ns and holds its moves and jumps longer, for the end bands,
+# where band 7 runs at 3.2 GHz and the walks jump seven cells. At ss_cold it
+# read codes 0, 128 and 255 of band 7 within 2 ppm of 2.0 ns holds.
+#
+# Every plan opens with 2.2 ns, because the held start still ran 30 ppm fast
+# at 1.6 ns and 13 ppm at 2.0 ns (band 3, code 88, tt) and that drift leaks
+# into the first kicks.
+Plan = collections.namedtuple("Plan", "start segment settle jump approach")
 
-KICKING = Plan(start=2.2e-9, segment=1.2e-9, settle=0.7e-9, jump=1.4e-9)
-QUIET   = Plan(start=2.2e-9, segment=0.7e-9, settle=0.2e-9, jump=0.9e-9)
+KICKING = Plan(start=2.2e-9, segment=1.2e-9, settle=0.7e-9, jump=1.4e-9, approach=1.2e-9)
+QUIET   = Plan(start=2.2e-9, segment=0.7e-9, settle=0.2e-9, jump=1.8e-9, approach=1.3e-9)
+WIDE    = Plan(start=2.2e-9, segment=0.9e-9, settle=0.2e-9, jump=2.2e-9, approach=1.6e-9)
 
 # vring's time constant is fitted to each walk from this grid, because a 30%
 # error in it moved a 0.018 UI kick read from 0.2 ns by 0.0005 UI. A tail
@@ -374,7 +391,7 @@ def walk_lines(edges, bounds, settle, tail=None, lead=None):
     return lines
 
 
-Walk = collections.namedtuple("Walk", "kicks tail spread disagreement")
+Walk = collections.namedtuple("Walk", "kicks tail spread disagreement frequencies")
 
 
 def read_walk(edges, bounds, settle, tails=TAILS, lead=None, labels=None):
@@ -386,7 +403,8 @@ def read_walk(edges, bounds, settle, tails=TAILS, lead=None, labels=None):
     fit the whole walk best is kept. labels names the steady state of each
     segment (its code), and segments after the opening one that share a label
     must share a frequency. Returns Walk(kicks, tail, widest spread over the
-    kinds in UI, widest frequency spread over a label).
+    kinds in UI, widest frequency spread over a label, each segment's steady
+    frequency in Hz).
     """
     def score(fit):
         return sum(line[3] ** 2 for line in fit[1])
@@ -442,7 +460,8 @@ def read_walk(edges, bounds, settle, tails=TAILS, lead=None, labels=None):
     if spread[worst] > AGREE_LIMIT:
         raise DacError(f"the crossing kinds disagree on the kick at "
                         f"{bounds[worst + 1] * 1e9:.3f} ns by {spread[worst]:.2g} UI")
-    return Walk(kicks.mean(axis=1), tail, float(spread[worst]), disagreement)
+    return Walk(kicks.mean(axis=1), tail, float(spread[worst]), disagreement,
+                [line[0] for line in lines])
 
 
 def phase_kicks(edges, bounds, settle, tails=TAILS, lead=None, labels=None):
@@ -544,21 +563,70 @@ def _many_cells(code_a, code_b):
     return abs((code_a >> LOW_BITS) - (code_b >> LOW_BITS)) > 1
 
 
-def walk_steps(codes, first, segment, jump):
-    """(duration, code) of each segment of a walk."""
+def walk_steps(codes, first, segment, jump, approach=None):
+    """(duration, code) of each segment of a walk.
+
+    A move of one code lasts segment, a move of more codes within one unit
+    cell approach (segment where None), and a jump of more cells jump.
+    """
     codes = list(codes)
     if not codes or any(isinstance(code, bool) or not isinstance(code, (int, numpy.integer))
                         or not 0 <= code < CODES for code in codes):
         raise DacError(f"a walk needs codes 0 to {CODES - 1}, got {codes!r}")
+    approach = segment if approach is None else approach
     steps = [(first, codes[0])]
     for previous, code in zip(codes, codes[1:]):
-        steps.append((jump if _many_cells(previous, code) else segment, code))
+        if _many_cells(previous, code):
+            steps.append((jump, code))
+        else:
+            steps.append((approach if abs(code - previous) > 1 else segment, code))
     return steps
+
+
+def plan_steps(codes, plan):
+    """walk_steps of codes under a walk plan."""
+    return walk_steps(codes, plan.start, plan.segment, plan.jump, plan.approach)
+
+
+def walk_frequencies(codes, frequencies):
+    """{code: Hz} from a walk's segments, the mean over each code's segments
+    after the opening one."""
+    codes, frequencies = list(codes), list(frequencies)
+    if len(codes) != len(frequencies) or len(codes) < 2:
+        raise DacError(f"{len(codes)} codes for {len(frequencies)} segment frequencies")
+    by_code = collections.defaultdict(list)
+    for code, hertz in zip(codes[1:], frequencies[1:]):
+        if isinstance(hertz, bool) or not isinstance(hertz, (int, float, numpy.floating)) \
+                or not math.isfinite(hertz) or not hertz > 0:
+            raise DacError(f"code {code} has no positive frequency, got {hertz!r}")
+        by_code[code].append(float(hertz))
+    return {code: float(numpy.mean(values)) for code, values in by_code.items()}
+
+
+def wave_walk(wave, steps, windows, plan, labels, name="walk"):
+    """Walk read from the waves of a ring run through walk_steps' segments.
+
+    windows holds each segment's (start, end) as ring.schedule gives them,
+    and every read window lasts plan.segment - plan.settle, whatever the
+    segment's length.
+    """
+    from vaskor import ring
+    if len(steps) != len(windows):
+        raise DacError(f"{len(steps)} steps for {len(windows)} windows")
+    stop = windows[-1][1]
+    bounds = [0.0] + [start + ring.EDGE / 2 for start, _ in windows[1:]] + [stop]
+    read = plan.segment - plan.settle
+    settle = [duration - read for duration, _ in steps]
+    walk = read_walk(ring._ring_crossings(wave), bounds, settle, labels=labels)
+    tail = "none" if walk.tail is None else f"{walk.tail * 1e12:.0f} ps"
+    print(f"kick walk {name}: tail {tail}, kinds within {walk.spread:.1e} UI, "
+          f"codes within {walk.disagreement * 1e6:.1f} ppm", flush=True)
+    return walk
 
 
 def ring_walk(header, netlist, folder, band, codes, name, plan=KICKING, extra=(),
               labels=None):
-    """Kick in UI at every switch of a held-start ring-only run through codes.
+    """Walk of a held-start ring-only run through codes (see read_walk).
 
     The DAC, ring and four clock buffers run as in ring.measure_table, each
     code held for one segment of plan. A code may repeat, which makes a null
@@ -570,7 +638,7 @@ def ring_walk(header, netlist, folder, band, codes, name, plan=KICKING, extra=()
     codes = list(codes)
     if len(codes) < 2:
         raise DacError("a walk needs at least two codes")
-    steps = walk_steps(codes, plan.start, plan.segment, plan.jump)
+    steps = plan_steps(codes, plan)
     schedule, windows = ring.schedule([(duration, ring.code_levels(band, code))
                                        for duration, code in steps])
     stop = windows[-1][1]
@@ -581,31 +649,76 @@ def ring_walk(header, netlist, folder, band, codes, name, plan=KICKING, extra=()
                           stop, ring.RING_SAVES, f"{name}.raw",
                           title=f"ring walk over {len(codes)} codes of band {band}")
     wave = ring.run_deck(text, folder, name, stop)
-
-    # every read window lasts segment - settle, whatever the segment's length
-    bounds = [0.0] + [start + ring.EDGE / 2 for start, _ in windows[1:]] + [stop]
-    read = plan.segment - plan.settle
-    settle = [duration - read for duration, _ in steps]
-    walk = read_walk(ring._ring_crossings(wave), bounds, settle,
-                     labels=codes if labels is None else labels)
-    tail = "none" if walk.tail is None else f"{walk.tail * 1e12:.0f} ps"
-    print(f"kick walk {name}: tail {tail}, kinds within {walk.spread:.1e} UI, "
-          f"codes within {walk.disagreement * 1e6:.1f} ppm", flush=True)
-    return walk.kicks
+    return wave_walk(wave, steps, windows, plan, codes if labels is None else labels, name)
 
 
-def ring_kicks(header, netlist, folder, band, crossings, name=None, plan=KICKING):
-    """Phase kick in UI of each crossing up and back, as {low: (up_ui, down_ui)}.
+def kick_walk(header, netlist, folder, band, crossings, name=None, plan=KICKING,
+              opening=None, closing=None):
+    """({low: (up_ui, down_ui)}, {code: Hz}) of each crossing, from one walk.
 
     One held-start ring-only run at band walks the crossings in rising order,
-    each from low to low + 1 and back, and moves on to the next low.
+    each from low to low + 1 and back, and moves on to the next low. The run
+    may open on the code opening and close on the code closing, whose
+    frequencies join those of walk_frequencies. The opening code's is read
+    at the end of the start.
     """
     lows = _lows(crossings)
     codes = walk_codes(lows)
+    if opening is not None:
+        codes = [check_code(opening)] + codes
+    if closing is not None:
+        codes = codes + [check_code(closing)]
     if name is None:
         name = f"kicks_b{band}_c{lows[0]}_{len(lows)}_{plan.segment * 1e12:.0f}ps"
-    kicks = ring_walk(header, netlist, folder, band, codes, name, plan)
-    return crossing_table(lows, kicks)
+    walk = ring_walk(header, netlist, folder, band, codes, name, plan)
+    offset = 0 if opening is None else 1
+    table = crossing_table(lows, walk.kicks[offset:offset + 3 * len(lows) - 1])
+    hertz = walk_frequencies(codes, walk.frequencies)
+    if opening is not None:
+        hertz.setdefault(codes[0], walk.frequencies[0])
+    return table, hertz
+
+
+def ring_kicks(header, netlist, folder, band, crossings, name=None, plan=KICKING):
+    """Phase kick in UI of each crossing up and back, as {low: (up_ui, down_ui)}."""
+    return kick_walk(header, netlist, folder, band, crossings, name, plan)[0]
+
+
+Worst = collections.namedtuple("Worst", "value key low direction")
+
+
+def worst_crossing(tables, directions=("up", "back")):
+    """The kick of largest magnitude, with its sign, over {key: {low: (up, back)}}.
+
+    key names a band, a seed or a die. directions limits the search to up,
+    back or both. Of equal magnitudes the first in the tables' order is kept.
+    """
+    if any(direction not in ("up", "back") for direction in directions) or not directions:
+        raise DacError(f"directions are up and back, got {directions!r}")
+    worst = None
+    for key, table in dict(tables).items():
+        for low, pair in dict(table).items():
+            if len(pair) != 2:
+                raise DacError(f"{key}, crossing {low}: need an up and a back kick, got {pair!r}")
+            for direction, value in zip(("up", "back"), pair):
+                if direction not in directions:
+                    continue
+                if isinstance(value, bool) or not isinstance(value, (int, float, numpy.floating)) \
+                        or not math.isfinite(value):
+                    raise DacError(f"{key}, crossing {low} {direction}: {value!r} is not a "
+                                    f"finite kick")
+                if worst is None or abs(value) > abs(worst.value):
+                    worst = Worst(float(value), key, low, direction)
+    if worst is None:
+        raise DacError("no kicks to take the worst of")
+    return worst
+
+
+def crossing_name(low, direction):
+    """'low to low + 1' going up, 'low + 1 to low' coming back."""
+    if direction not in ("up", "back"):
+        raise DacError(f"directions are up and back, got {direction!r}")
+    return f"{low} to {low + 1}" if direction == "up" else f"{low + 1} to {low}"
 
 
 # ------------------------------------------------------------------------------
