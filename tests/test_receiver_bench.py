@@ -233,7 +233,7 @@ def test_the_kicks_are_measured_at_the_five_crossings_of_the_lock_band(tmp_path,
     parts = receiver.Parts()
     kicks, note = receiver.lock_band_kicks(env, 5, parts)
     assert calls == [("h", "n", str(tmp_path / "kicks"), 5, [119, 123, 125, 126, 127],
-                      receiver.dac.QUIET)]
+                      receiver.dac.WIDE)]
     assert note is None and kicks["band"] == 5 and "model bench at tt" in kicks["source"]
     assert kicks["crossings"][-1] == [127, pytest.approx(0.00127), -0.002]
     assert "kicks" in parts.seconds
