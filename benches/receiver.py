@@ -24,12 +24,10 @@ MISMATCH     = ROOT / "tests" / "cases" / "mismatch"
 # Die tables in the order they are preferred, the mended DAC's first
 DIE_PREFIXES = ("new_dac", "old_dac")
 
-# Crossings whose kicks are measured at the lock band: the unit boundary
-# 127/128 and one of each carry depth of the lower segment. Their walk shares
-# codes between neighbouring crossings, and the quiet plan read code 126 or
-# 127 27 to 32 ppm apart at ss_cold and ff_cold, over the walk's 25 ppm
-# check, where the wide plan held 18.5 ppm (scratch walks at both corners).
-KICK_CROSSINGS = (119, 123, 125, 126, 127)
+# Codes whose crossings are measured at the lock band, by a ramp up and back
+# one code a step: every crossing from 119 to 128, which holds the unit
+# boundary 127/128, the lower segment's carry 119/120 and every carry depth
+KICK_RAMP = (119, 128)
 LANE_KICK_NOTE = ("DAC kicks left out: the lane bench's code search has no kick measurement "
                   "of its own, so the logic finds its codes on a loop without kicks")
 
@@ -111,10 +109,10 @@ def model_bench(env):
 # ------------------------------------------------------------------------------
 def lock_band_kicks(env, band, parts):
     """The case's kicks entry at the lock band, from one ring-only walk."""
-    measured = dac.ring_kicks(env["header"], env["netlist"], env["folder"] / "kicks", band,
-                              list(KICK_CROSSINGS), plan=dac.WIDE)
+    measured = dac.ramp_kicks(env["header"], env["netlist"], env["folder"] / "kicks", band,
+                              *KICK_RAMP, plan=dac.QUIET)
     parts.mark("kicks")
-    source = (f"dac.ring_kicks, ring only at band {band}, model bench at {env['corner']} "
+    source = (f"dac.ramp_kicks, ring only at band {band}, model bench at {env['corner']} "
               f"(schematic)")
     entry = model.kicks_entry(band, source, measured)
     for low, up, down in entry["crossings"]:

@@ -112,11 +112,17 @@ def test_a_drifting_frequency_before_the_switch_fails(share):
 
 
 def test_segments_at_one_code_must_share_a_frequency():
-    periods = [PERIOD, PERIOD * 0.9997, PERIOD, PERIOD * 0.99, PERIOD * (1 + 40e-6)]
+    periods = [PERIOD, PERIOD * 0.9997, PERIOD, PERIOD * 0.99, PERIOD * (1 + 80e-6)]
     edges, bounds = walk(periods, [0.0] * 4)
     labels = [7, 8, 7, 15, 7]
-    with pytest.raises(dac.DacError, match="at 7 read frequencies 40 ppm apart"):
+    with pytest.raises(dac.DacError, match="at 7 read frequencies 80 ppm apart"):
         dac.phase_kicks(edges, bounds, SETTLE, labels=labels)
+
+    # a spread inside the limit passes and is reported
+    periods[-1] = PERIOD * (1 + 40e-6)
+    edges, bounds = walk(periods, [0.0] * 4)
+    walked = dac.read_walk(edges, bounds, SETTLE, labels=labels)
+    assert walked.disagreement == pytest.approx(40e-6, rel=0.05)
 
     # the opening segment is left out, and other labels pass
     periods[-1] = PERIOD
@@ -298,6 +304,34 @@ def test_ring_kicks_map_each_kick_to_its_crossing(monkeypatch, tmp_path):
         assert re.search(rf"^v{net}\s+{net}\s+0\s+pwl\(", text, re.MULTILINE), net
     stop = dac.QUIET.start + 4 * dac.QUIET.segment + dac.QUIET.jump
     assert f"{stop * 1e12:.1f}p" in text
+
+
+def test_ramp_kicks_pair_each_rising_switch_with_the_falling_one_of_its_crossing(
+        monkeypatch, tmp_path):
+    codes = dac.ramp_codes(125, 128)
+    assert codes == [125, 126, 127, 128, 127, 126, 125]
+    ups = {125: 0.003, 126: -0.002, 127: 0.009}
+    backs = {125: 0.001, 126: 0.004, 127: -0.006}
+    jumps = [ups[125], ups[126], ups[127], backs[127], backs[126], backs[125]]
+    seen = fake_ring(monkeypatch, jumps)
+    seen.update(plan=dac.QUIET, codes=codes)
+    table = dac.ramp_kicks("header.sp", "cells.sp", tmp_path, 3, 125, 128, plan=dac.QUIET)
+    assert set(table) == {125, 126, 127}
+    for low in table:
+        assert table[low][0] == pytest.approx(2 * ups[low], abs=2e-6)
+        assert table[low][1] == pytest.approx(2 * backs[low], abs=2e-6)
+
+
+@pytest.mark.parametrize("first, last", [(128, 128), (130, 120), (-1, 5), (250, 256)])
+def test_a_ramp_needs_rising_codes_inside_the_dac(first, last):
+    with pytest.raises(dac.DacError):
+        dac.ramp_codes(first, last)
+
+
+def test_a_ramp_table_refuses_a_wrong_count_of_kicks():
+    assert dac.ramp_table(7, 9, [0.1, 0.2, 0.3, 0.4]) == {7: (0.1, 0.4), 8: (0.2, 0.3)}
+    with pytest.raises(dac.DacError):
+        dac.ramp_table(7, 9, [0.1, 0.2, 0.3])
 
 
 def test_kick_walk_opens_and_closes_on_codes_of_its_own(monkeypatch, tmp_path):

@@ -213,34 +213,33 @@ def test_worst_seed_jtol_names_a_loop_failure_and_prints_no_figure(tmp_path, mon
 # Model bench: kicks at the lock band
 # ------------------------------------------------------------------------------
 def stub_kicks(monkeypatch, drop=None):
-    """dac.ring_kicks replaced by distinct typed-in pairs; returns the calls it saw."""
+    """dac.ramp_kicks replaced by distinct typed-in pairs; returns the calls it saw."""
     calls = []
 
-    def ring_kicks(header, netlist, folder, band, crossings, plan=None):
-        calls.append((header, netlist, str(folder), band, list(crossings), plan))
-        pairs = {low: (0.001 * low / 100, -0.002) for low in crossings}
+    def ramp_kicks(header, netlist, folder, band, first, last, plan=None):
+        calls.append((header, netlist, str(folder), band, first, last, plan))
+        pairs = {low: (0.001 * low / 100, -0.002) for low in range(first, last)}
         pairs.pop(drop, None)
         return pairs
 
-    monkeypatch.setattr(receiver.dac, "ring_kicks", ring_kicks)
+    monkeypatch.setattr(receiver.dac, "ramp_kicks", ramp_kicks)
     return calls
 
 
-def test_the_kicks_are_measured_at_the_five_crossings_of_the_lock_band(tmp_path, monkeypatch,
-                                                                       capsys):
+def test_the_kicks_are_measured_over_the_ramp_of_the_lock_band(tmp_path, monkeypatch, capsys):
     calls = stub_kicks(monkeypatch)
     env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
     parts = receiver.Parts()
     kicks, note = receiver.lock_band_kicks(env, 5, parts)
-    assert calls == [("h", "n", str(tmp_path / "kicks"), 5, [119, 123, 125, 126, 127],
-                      receiver.dac.WIDE)]
+    assert calls == [("h", "n", str(tmp_path / "kicks"), 5, 119, 128, receiver.dac.QUIET)]
     assert note is None and kicks["band"] == 5 and "model bench at tt" in kicks["source"]
+    assert [low for low, _, _ in kicks["crossings"]] == list(range(119, 128))
     assert kicks["crossings"][-1] == [127, pytest.approx(0.00127), -0.002]
     assert "kicks" in parts.seconds
     assert "kick at band 5, 127 to 128: up +0.00127 UI, back -0.00200 UI" in capsys.readouterr().out
 
 
-def test_a_kick_measurement_that_misses_a_crossing_fails(tmp_path, monkeypatch):
+def test_a_kick_measurement_that_misses_every_crossing_of_a_depth_fails(tmp_path, monkeypatch):
     stub_kicks(monkeypatch, drop=123)
     env = {"header": "h", "netlist": "n", "folder": tmp_path, "corner": "tt"}
     with pytest.raises(receiver.model.ModelError, match="carry depth 2"):
@@ -266,7 +265,7 @@ def test_the_model_bench_writes_the_kicks_into_its_case(tmp_path, monkeypatch):
     receiver.model_bench(env)
     case = receiver.json.loads((tmp_path / "case.json").read_text())
     assert case["kicks_note"] is None and case["kicks"]["band"] == 5
-    assert [low for low, _, _ in case["kicks"]["crossings"]] == [119, 123, 125, 126, 127]
+    assert [low for low, _, _ in case["kicks"]["crossings"]] == list(range(119, 128))
     bands = [call[3] for call in calls]
     # band 5's code 128 lies 0.9% slow of 4.25 GHz, band 4's 4.3% fast
     assert bands == [5]

@@ -236,12 +236,17 @@ TAIL_FLOOR = 1e-3
 # AGREE_LIMIT in UI (spread of one kick over the four crossing kinds) and
 # FREQUENCY_LIMIT a share (spread of the steady frequency over the segments
 # that hold one code). The last catches a plan too short for the cell: on
-# the present DAC the quiet plan read the frequency of code 239 806 ppm
-# apart before the up switch and after the back switch, and the kicking plan
-# held every low code within 18 ppm.
+# the unsteered DAC the quiet plan read the frequency of code 239 806 ppm
+# apart before the up switch and after the back switch. A 0.5 ns read
+# window fixes a segment's steady frequency to about 15 ppm, so on the
+# steered DAC one code read 6 to 36 ppm apart from segment to segment, in
+# walks whose kicks agreed within 0.00015 UI with segments held 2 ns, and a
+# ramp read 1.0 and 1.2 ns segments 27 to 31 ppm apart (scratch walks at tt
+# and ss_hot); 60 ppm passes that scatter and still refuses a plan that
+# leaves a tail unsettled.
 FIT_LIMIT       = 2e-5
 AGREE_LIMIT     = 2e-4
-FREQUENCY_LIMIT = 25e-6
+FREQUENCY_LIMIT = 60e-6
 
 # ------------------------------------------------------------------------------
 # DAC charge runs
@@ -682,6 +687,40 @@ def kick_walk(header, netlist, folder, band, crossings, name=None, plan=KICKING,
 def ring_kicks(header, netlist, folder, band, crossings, name=None, plan=KICKING):
     """Phase kick in UI of each crossing up and back, as {low: (up_ui, down_ui)}."""
     return kick_walk(header, netlist, folder, band, crossings, name, plan)[0]
+
+
+def ramp_codes(first, last):
+    """Codes of a ramp from first up to last and back, one code a step."""
+    first, last = check_code(first), check_code(last)
+    if not last > first:
+        raise DacError(f"a ramp needs its last code above its first, got {first} and {last}")
+    return list(range(first, last + 1)) + list(range(last - 1, first - 1, -1))
+
+
+def ramp_table(first, last, kicks):
+    """{low: (up, back)} for every crossing of a ramp from the kicks at its switches."""
+    count = check_code(last) - check_code(first)
+    kicks = numpy.asarray(kicks, dtype=float)
+    if kicks.shape != (2 * count,):
+        raise DacError(f"a ramp over {count} crossings has {2 * count} switches, "
+                       f"got {kicks.size} kicks")
+    return {first + index: (float(kicks[index]), float(kicks[2 * count - 1 - index]))
+            for index in range(count)}
+
+
+def ramp_kicks(header, netlist, folder, band, first, last, name=None, plan=QUIET):
+    """Phase kick in UI of every crossing from first to last, up and back, as
+    {low: (up_ui, down_ui)}, from one walk that ramps up one code a step and
+    comes back the same way.
+
+    Every segment follows a one-code step, so no segment carries the slow
+    tail that a move of several codes leaves on pbias_dac.
+    """
+    codes = ramp_codes(first, last)
+    if name is None:
+        name = f"ramp_b{band}_c{first}_{last}_{plan.segment * 1e12:.0f}ps"
+    walk = ring_walk(header, netlist, folder, band, codes, name, plan)
+    return ramp_table(first, last, walk.kicks)
 
 
 Worst = collections.namedtuple("Worst", "value key low direction")
