@@ -386,6 +386,21 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    about 2 ns to settle. They start at 0.2 and 0.8 of vdd, and it settles
    within 0.02 points by 1.3 ns.
 
+8.8 Model bench's kick walk refused at ss_cold and ff_cold
+   The model bench first walked the crossings 119, 123, 125, 126 and 127 of
+   its lock band, each up and back, on the quiet plan. Neighbouring
+   crossings share codes, and code 126 or 127 read 28 and 32 ppm apart from
+   one segment to the next, over the walk's check of 25 ppm, so the bench
+   stopped at ss_cold and ff_cold (model design runs of `make cases` on the
+   steered DAC). The wide plan then failed at tt (27 ppm), and a ramp of one
+   code a step failed at tt and ss_hot with 0.7, 1.0 and 1.2 ns segments
+   (27 to 36 ppm, scratch walks). The ramp's readings of one code scatter
+   6 to 36 ppm with no trend along the ramp, which is the 0.5 ns read
+   window's own precision, not an unsettled tail. The bench now ramps from
+   119 to 128 and back on the quiet plan, which reads every crossing between
+   them, and the check stands at 60 ppm, still far under the 806 ppm that
+   catches a plan too short for the unsteered cell.
+
 9. Logic
 --------
 
@@ -672,3 +687,16 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    kOhm bring it to 14.8 and 19.6 uA, and the dummy node's largest offset
    over codes and corners went from 6.7 to 7.6 mV (DC sweeps of the DAC
    alone).
+
+12.9 Planted drain fault stopped dac_mc instead of failing its row
+   The first whole CI run with the planted fault dac_drain_float (the old
+   cell's floating drain, applied to a copy) stopped dac_mc at seed 0: the
+   faulted cells' off drains leak into vring as they charge, so several read
+   windows still moved by 8 to 11 nA, over the charge read's settling check
+   of 0.01 fC, and the bench raised an error. A run that gives no figure does
+   not fail a row, so the fault went uncaught. A read window that still moves
+   now widens its charge away from zero by its drift times the segment's
+   length, and prints the segment, rather than stopping the run. On the
+   faulted copy at tt dac_kick_charge read 2.96 fC against its limit of
+   0.18 fC (signoff sim of dac_mc at tt on a patched copy); the nominal DAC
+   settles within the check, so its figures do not move.

@@ -444,11 +444,26 @@ def test_the_charge_beyond_each_step_reads_itself():
         [0.0] * 3, abs=0.002e-15)
 
 
-def test_a_current_still_moving_in_its_read_window_fails():
+@pytest.mark.parametrize("glitch", [2.8e-15, -2.8e-15])
+def test_a_current_still_moving_in_its_read_window_widens_its_charge(glitch, capsys,
+                                                                     monkeypatch):
     bounds = numpy.array([0.0, 0.3e-9, 1.3e-9])
-    t, current = current_of([830e-6, 830.42e-6], [2.8e-15], bounds, tail=400e-12)
-    with pytest.raises(dac.DacError, match="still moves"):
-        dac.switch_charges(t, current, bounds, 0.2e-9, 20e-12)
+    t, current = current_of([830e-6, 830.42e-6], [glitch], bounds, tail=400e-12)
+    charge = dac.switch_charges(t, current, bounds, 0.2e-9, 20e-12)[0]
+    assert "still moves" in capsys.readouterr().out
+    monkeypatch.setattr(dac, "CHARGE_SETTLE_LIMIT", math.inf)
+    read = dac.switch_charges(t, current, bounds, 0.2e-9, 20e-12)[0]
+    # the widened figure keeps the read's sign and lies farther from zero
+    assert math.copysign(1.0, charge) == math.copysign(1.0, glitch)
+    assert math.copysign(1.0, read) == math.copysign(1.0, glitch)
+    assert abs(charge) > abs(read)
+
+
+def test_a_settled_read_is_not_widened(capsys):
+    bounds = numpy.array([0.0, 0.3e-9, 1.3e-9])
+    t, current = current_of([830e-6, 830.42e-6], [2.8e-15], bounds)
+    dac.switch_charges(t, current, bounds, 0.2e-9, 20e-12)
+    assert "still moves" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("change", ["nan", "shape", "backwards", "outside", "short"])

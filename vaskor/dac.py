@@ -264,7 +264,11 @@ CHARGE_EDGE    = 20e-12
 CHARGE_STEP    = "20p"
 CHARGE_OPTIONS = ".options reltol=1e-5 abstol=1e-13"
 
-# Largest charge error, in C, that a read window's drift may imply over its segment
+# Largest charge error, in C, that a read window's drift may imply over its
+# segment before the charge read on it is widened by that error. A current that
+# is still moving leaves the charge uncertain, so the figure grows away from
+# zero by the estimate rather than failing the run: a cell that settles slowly
+# reads as a larger kick, never as no figure.
 CHARGE_SETTLE_LIMIT = 0.01e-15
 
 
@@ -492,6 +496,11 @@ def switch_charges(t, current, bounds, read, edge):
     line edge. Each segment's steady current is its mean over the read window
     that ends where the next edge starts. The ideal step changes from the
     old steady current to the new at the switching instant.
+
+    Where a read window's current still moves, its drift times the segment's
+    length estimates the charge error; past CHARGE_SETTLE_LIMIT the charge of
+    the switch into that segment is widened away from zero by the estimate,
+    and a line says so.
     """
     t = numpy.asarray(t, dtype=float)
     current = numpy.asarray(current, dtype=float)
@@ -509,7 +518,7 @@ def switch_charges(t, current, bounds, read, edge):
                         f"outside the wave")
 
     count = bounds.size - 1
-    steady, ends = [], []
+    steady, ends, errors = [], [], []
     for index in range(count):
         end = bounds[index + 1] - edge / 2 if index + 1 < count else bounds[-1]
         start = end - read
@@ -518,17 +527,23 @@ def switch_charges(t, current, bounds, read, edge):
         level = _integral(t, current, start, end) / read
         drift = (_integral(t, current, start + read / 2, end)
                  - _integral(t, current, start, start + read / 2)) / (read / 2)
-        if abs(drift) * (end - bounds[index]) > CHARGE_SETTLE_LIMIT:
-            raise DacError(f"the current of segment {index} still moves by "
-                            f"{drift * 1e9:.3g} nA over its read window")
+        error = abs(drift) * (end - bounds[index])
+        if error > CHARGE_SETTLE_LIMIT:
+            print(f"segment {index}: the current still moves by {drift * 1e9:.3g} nA over "
+                  f"its read window, so its charge is widened by {error * 1e15:.4f} fC",
+                  flush=True)
+        else:
+            error = 0.0
         steady.append(level)
         ends.append(end)
+        errors.append(error)
 
     charges = numpy.empty(count - 1)
     for index in range(count - 1):
         switch, end = bounds[index + 1], ends[index + 1]
         total = _integral(t, current, switch - edge / 2, end)
-        charges[index] = total - steady[index] * edge / 2 - steady[index + 1] * (end - switch)
+        charge = total - steady[index] * edge / 2 - steady[index + 1] * (end - switch)
+        charges[index] = charge + math.copysign(errors[index + 1], charge)
     return charges
 
 
