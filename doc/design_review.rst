@@ -11,8 +11,11 @@ Vaskor design review
 The plan was reviewed before design by reading and arithmetic only. A second
 review of the plan added five cases (S1 to S5), and a review of the first lane
 against the plan added five more (V1 to V5). A review of the trained lane
-added six (W1 to W6). The table below lists every finding in the project's
-terms, with its severity, the fix, and the test or run that covers it. Where
+added six (W1 to W6). A review of the segmented DAC added X1, and a review of
+the plan for the quiet DAC, the energy and the modes added Y1 to Y7, of
+which this table holds Y3 and Y7, the two that bear on the DAC built here;
+the others belong to the parts that later releases build. The table below
+lists every finding in the project's terms, with its severity, the fix, and the test or run that covers it. Where
 that test needs a part that is not built yet, the part is named, and the item
 stands on signoff/pending.
 
@@ -339,3 +342,55 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
        run of commit 57a4e1f, with the segmented DAC (876 FinFETs), took
        291.4: the lane 135.3, the ring 39.7, the model 34.1, the flow 25.4
        and its fault 21.7, the logic bench and its fault 16.3, the rest 18.9.
+   * - X1
+     - Every DAC crossing sped the ring up, in both directions: an off
+       cell's source node charged to vdd and emptied into vring when the
+       cell turned on (2.81 fC at 127 to 128 and 2.72 fC back against 0.80
+       fC for one LSB held one word, DAC alone at tt), so the mean frequency
+       between two codes was not monotonic in the time spent at the upper
+       one.
+     - serious
+     - Every cell steers its current between vring and a dummy node that a
+       holder keeps near vring (Y3), so a cell node does not swing. The
+       kick of every unit boundary and of the lower segment's carry 7 to 8
+       is measured up and back on the ring and on seeded dice, the model's
+       loop adds each crossing's measured kick at every code change, and the
+       loop is run with 4.25 GHz placed on a boundary at shifts 0 to 2.
+     - dac_kick at every corner (ring bench: the lock band and bands 0 and
+       7, every unit boundary and 7 to 8, up and back, on the nominal die;
+       @@DAC_KICK@@). dac_kick_charge at tt (dac_mc: the same crossings on
+       32 seeded dice of the DAC alone; 0.077 fC at most in its design run
+       against 0.18 fC), with the planted fault dac_drain_float, which
+       restores the floating drain on a copy and read 2.96 fC (design run
+       on a patched copy, design failure 12.9). ``make ring_mc`` at tt and
+       ss_cold prints the worst kick up and back over 32 seeds on the ring
+       (@@RING_MC_KICK@@). The model bench measures its lock band's kicks at
+       every corner and its loop takes them (tests/cases/CORNER.json, kicks
+       key). Boundary runs at 127/128 and 119/120 at shifts 0, 1 and 2: the
+       model bench at tt (row boundary_hold, stretch row jtol_boundary;
+       @@MODEL_BOUNDARY@@) and the logic bench on the stored cases
+       (boundary_misses; @@LOGIC_BOUNDARY@@).
+   * - Y3
+     - Steering cells keep X1's kick unless the dummy node tracks vring: a
+       passive dummy load carries the steered-off current, 107 uA at code 0
+       and none at 255, and matches vring at one code only.
+     - serious
+     - The holder, an slvt OTA driving an slvt PMOS follower whose source is
+       the dummy node, with a 50 kOhm resistor that feeds the follower at
+       code 255.
+     - DC sweeps of the DAC alone at every corner, nominal and over 32 seeds
+       (design runs, scratch decks, schematic, commit 2068c58): the dummy
+       node within -7.6 to +6.4 mV of vring nominal and -12.2 to +10.4 mV
+       over the seeds at every code, against the 18 mV that keeps the kick
+       under 0.18 fC ("Vaskor ring DAC", section 4). On the ring the mean
+       difference before a switch was -6.0 to +6.4 mV at the lock band and
+       bands 0 and 7 at every corner. The kick rows of X1 judge the result
+       on the real ring.
+   * - Y7
+     - Steering switches, a holder and the new benches push the receiver
+       past 900 FinFETs and the whole run by an estimated 30 CPU minutes.
+     - moderate
+     - The floor's series switch removed, the holder at six devices, the
+       segment settling of the ring runs cut from 1.4 to 1.0 ns now that no
+       glitch is waited out, and the model bench's kick read on one ramp.
+     - The lane prints the receiver's FinFETs: 900. @@Y7_CPU@@

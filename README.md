@@ -5,7 +5,9 @@ and data from an 8.5 Gb/s NRZ stream with a half-rate bang-bang clock and data
 recovery, and deserialises it to a 16-bit word on a 531.25 MHz recovered clock.
 The phase detector's UP and DN pulses starve the ring oscillator's stages
 directly as the proportional path, while a slow digital integral path drives an
-8-bit segmented current DAC, monotonic under mismatch, and 3-bit
+8-bit segmented current DAC, monotonic under mismatch, whose cells steer
+their current between the ring and a held dummy node so that a code change
+does not kick the ring, and 3-bit
 switched-capacitor bands. The design is pre-layout
 on the ASAP7 predictive FinFET models at 0.7 V, with hand-written SPICE
 subcircuits, Python benches, a statistical and discrete-time model built from
@@ -32,7 +34,8 @@ padp/padn -> rx_term -> ctle (2 x ctle_stage) -> la (2 x la_stage) -+-> alexande
 ibias -> bias -> nref -> ring_dac -> vring -> ring (4 x ring_stage, bands) <- proportional legs
                                               ri rib rq rqb -> 4 x clk_buf -> ci cib cq cqb
                                                                    divider -> ck2, ck_hw
-data0..7, edge0..7, ck_hw, ref_clk -> vaskor_logic (rtl/) -> band, dac_lsb_n, dac_unit_n, prop_en, rx_en, long
+data0..7, edge0..7, ck_hw, ref_clk -> vaskor_logic (rtl/) -> band, dac_lsb_n, dac_unit_n, dac_lsb, dac_unit,
+                                                                prop_en, rx_en, long
 ```
 
 The logic in rtl/ closes the integral half of the loop, searches the band,
@@ -393,7 +396,7 @@ capacitors are MOS devices and follow the process, not cap_scale.
 | inverter | Static inverter sized by a parameter |
 | pd_xor | Static XOR whose output is held low while en = 0, so prop_en gates the proportional path at its source |
 | ring_stage | Pseudo-differential inverter pair (64 fins) with 40-fin cross-coupled keepers, a dummy-inverter load, four 2-fin proportional legs (UP adds pull-down, DN removes a pull-up leg) and 1.9, 3.8 and 7.6 fF band capacitors |
-| ring_dac | Segmented PMOS current DAC into vring: a binary lower segment of 1 to 8 LSB and 15 unary cells of 16 LSB, 64 sram fins an LSB from a 320 uA mirror of nref, each branch switched by an active-low line from the logic, beside a fixed lvt floor so that code 0 oscillates |
+| ring_dac | Segmented PMOS current DAC into vring: a binary lower segment of 1 to 8 LSB and 15 unary cells of 16 LSB, 64 sram fins an LSB from a 160 uA mirror of nref, each cell steering its current through a matched lvt pair into vring or into a dummy node that a holder (slvt OTA and PMOS follower) keeps within a few mV of vring, beside a fixed lvt floor so that code 0 oscillates |
 | clk_buf | AC-coupled input centred on a replica trip point, then a 2, 4, 8, 16-fin inverter chain |
 
 Each demux_2to8 keeps the tree of two ck2 stages and three ck_hw stages a
@@ -401,7 +404,7 @@ path, built from dynamic stages: clocked inverters, and pass gates where a
 static gate drives the stage (the ck2 stages that sample in0 and in1, and one
 ck_hw stage of each pair behind an inverter). Every path inverts an even
 number of times, and a one-fin inverter buffers each output for the logic.
-One demultiplexer holds 128 FinFET instances, the receiver 876 (1212 with the
+One demultiplexer holds 128 FinFET instances, the receiver 900 (1212 with the
 static latches before). A dynamic node floats for half a ck_hw period at
 most. The table below gives the stage margins from `make demux_margins`
 (divider, data demultiplexer, edge demultiplexer as clock load, 1.7 fF and
@@ -432,24 +435,37 @@ The ring DAC replaced a binary-weighted DAC of single lvt fins, whose steps
 under mismatch spread from -10.7 to +15.0 counts at its carries. An LSB is now
 64 sram fins in weak inversion (about 4% current sigma), every unit cell adds
 current at every code of its segment, and the step at a segment boundary is
-positive by sizing. Its lines come from the logic, decoded and held in their
-own flops, as the table below shows; unit K is on while dac[7:4] is above K.
-The DAC holds 44 FinFET instances, the receiver 876.
+positive by sizing. Every cell steers its current through two alike lvt
+switches, into vring or into a dummy node. A holder, a five-transistor OTA
+with an slvt input pair driving an slvt PMOS follower, keeps the dummy node
+near vring, so a cell's source node moves by a few mV when its line switches
+and leaves no charge to empty into vring. The cells' mirror runs at 160 uA
+(320 before): every cell node follows vring, so a band change or a jump of
+many codes pulls pbias_dac through all 16,320 cell fins, and at 40 uA it
+recovered too slowly for the ring table's segments (design failure 12.6).
+The floor's series switch, which only matched the cells' switch drop, was
+removed. The DAC holds 68 FinFET instances (44 before), the receiver 900.
 
-| Logic output | Width | Low (switch on) when |
-|---|---|---|
-| dac_lsb_n | 4 | bit J of dac is 1 (J = 0 to 3) |
-| dac_unit_n | 15 | dac[7:4] > K (K = 0 to 14) |
+Each cell's two lines come from the logic, decoded and each held in its own
+flop, all loaded on one word_clk edge, as the table below shows; unit K is
+on while dac[7:4] is above K. Before this release the DAC's lines were
+dac_lsb_n and dac_unit_n only, inverted inside the DAC.
+
+| Logic output | Width | Low when | Steers the cell's current into |
+|---|---|---|---|
+| dac_lsb_n | 4 | bit J of dac is 1 (J = 0 to 3) | vring |
+| dac_unit_n | 15 | dac[7:4] > K (K = 0 to 14) | vring |
+| dac_lsb | 4 | bit J of dac is 0 | the dummy node |
+| dac_unit | 15 | dac[7:4] <= K | the dummy node |
 
 The ring bench sweeps the DAC's current over all 256 codes at DC and turns
-each step into counts by the ring's measured slope around the lock code; the
-largest nominal step was 1.36 to 1.53 counts over the five corners (ring
-design runs on commit 3daae3a, schematic). Under 32 seeds of threshold
-mismatch every step of every code was positive at tt, ss_hot and ss_cold:
-the smallest was +0.31 counts, at ss_cold, the largest 2.40 counts, and the
-switching glitch at 127 to 128 moved the phase by 0.019 UI at most (`make
-ring_mc` design runs, schematic). "Vaskor ring DAC" (doc/ring_dac.rst) gives
-the design and the runs.
+each step into counts by the ring's measured slope around the lock code, and
+walks the DAC through every unit boundary and the lower segment's carry 7 to
+8, up and back, at the lock band and at bands 0 and 7, reading each
+crossing's phase kick on the ring (row dac_kick). The dac_mc bench reads the
+charge of the same crossings on 32 seeded dice of the DAC alone (row
+dac_kick_charge). "Vaskor ring DAC" (doc/ring_dac.rst) gives the design, the
+steps under mismatch and the kick with their runs.
 
 The divider takes each toggle loop's inversion from a pd_xor leaf with b and
 en held high, because a divider of non-inverting latches alone can't start from
@@ -498,8 +514,13 @@ to the CTLE output and the sampler inputs with the real LA and samplers as
 loads, each CTLE stage's AC and DC sweeps, the LA's gain, limit and delay, the
 front end's noise, the bias settling time after rx_en rises, the sampler's
 aperture, the ring table (every band at codes 0, 128 and 255) corrected for
-the lane's whole clock load by one loaded run, and the signed proportional
-steps and latency through the real phase detector. The model (vaskor/eye.py,
+the lane's whole clock load by one loaded run, the signed proportional
+steps and latency through the real phase detector, and the phase kick of
+every DAC crossing from 119 to 128 of its lock band, up and back, from a
+ring-only ramp of one code a step (the case's kicks key). The model's loop
+adds a crossing's signed kick to the phase at every code change, so a DAC
+that kicks moves the model's rows. The lane bench's own code search has no
+kick measurement and runs without kicks, and its case says so. The model (vaskor/eye.py,
 loop.py, bathtub.py, model.py) turns these into statistical eyes, a
 discrete-time bang-bang loop of one step a UI with the logic's integral path,
 and the training of the logic: cocotb on Icarus runs the RTL around the model
@@ -508,13 +529,14 @@ and the training of the logic: cocotb on Icarus runs the RTL around the model
 takes the codes and the locked phase that it reaches, and starts the
 transistor lane there.
 
-The logic bench (benches/logic.py, cocotb on Icarus) checks 41 cases around
+The logic bench (benches/logic.py, cocotb on Icarus) checks @@CASES@@ cases around
 the model's stored tables in tests/cases/: cold lock at each corner, the tt
 table scaled from 0.85 to 1.175 in 2.5% steps with cal_fail beyond both ends,
 a target midway between codes, stuck votes, frequency errors of 5 to 8 counts,
 band 0, offset votes at cold start, idle and wake, a dead reference, a mode
-change, reset in SEARCH, registers and the PRBS7 checker, and the reset test
-for unknown outputs. On every word_clk edge of every run a checker counts
+change, reset in SEARCH, registers and the PRBS7 checker, the band step from
+a parked integral at both ends of a band, the boundary placements below, and
+the reset test for unknown outputs. On every word_clk edge of every run a checker counts
 DAC lines that do not decode to dac. It also runs the loop on measured ring
 tables of single dice under threshold mismatch (tests/cases/mismatch): the
 worst seeds of `make ring_mc` at tt and ss_cold for the binary DAC before the
@@ -525,6 +547,19 @@ without a return to SEARCH and hold lock over 16 windows. A miss there is
 listed as die_table_misses and does not fail the bench. The model bench at tt
 also measures jtol on the worst tt seed's table (stretch row
 jtol_worst_seed).
+
+Both benches place 4.25 GHz midway between codes 127 and 128 of the lock
+band, a unit boundary, and between 119 and 120, a carry of the lower
+segment, allowing for the proportional path's mean push, and run the loop
+at integral shifts 0, 1 and 2 with the measured kicks. The logic bench runs
+cold lock on the stored case of every corner and then 16 windows of TRACK
+that must hold without a return to SEARCH, printing the DAC code's range and
+spread and the sampling phase's; its misses are listed apart as
+boundary_misses. The model bench at tt runs each placement and shift for
+4000 words after settling, counts a run as held when the phase stays within
+0.5 UI of its mean and every code within 2 codes of the pair (row
+boundary_hold, six of six), and measures jtol at each (stretch row
+jtol_boundary, the lowest of the six).
 
 ## 6. Registers
 
@@ -555,18 +590,23 @@ The lane's modes are selected through CTRL, as the table below shows.
 STATUS[6:4] holds the state: 0 RESET,
 1 SEARCH, 2 FREQ, 3 TRACK, 4 IDLE, 5 WAKE, 6 FAIL.
 
-The integral shift stops at 2 for stability. One vote moves the ring by about
-1.0 to 1.2 ppm at shift 0 (a DAC code is 1.36 to 1.53 counts of 195.3 ppm in
-the whole run's ring bench, and a vote at shift 0 is 1/256 of a code; it was
-1.1 to 1.4 ppm with the binary DAC, for which the figures below were worked,
-and smaller votes only raise the stability factor), and the
-integral latency is about 116 UI (the model takes 112 UI from the RTL's
-pipeline, whose step register was added so that the logic meets timing with
-ck_hw at 0.54 ns), so the loop's stability factor is estimated at about 58
-over 2 to the shift: shift 2 leaves about 14, above the floor of 10, and shift
-3 would leave about 7. These are arithmetic, not a run; the model and the
-logic bench run at the reset value, shift 1, and shift 2 has not been run. A
-write of 3 is stored as 2.
+The integral shift stops at 2; a write of 3 is stored as 2. One vote moves
+the ring by about 1.0 to 1.2 ppm at shift 0 (a DAC code is 1.36 to 1.53
+counts of 195.3 ppm, and a vote at shift 0 is 1/256 of a code), and the
+integral latency is 112 UI in the model. The boundary runs of section 5 stand
+for the stability arithmetic of earlier releases: at every shift from 0 to 2
+the loop holds with 4.25 GHz placed on a unit boundary and on a carry of the
+lower segment, with each crossing's measured kick in the loop. Their
+figures are in section 2.
+
+In TRACK the integral can park the DAC at code 0 or 255 with its votes still
+pushing outward, for example after a band choice where adjacent bands
+overlap thinly. A TRACK window that held the code at an end on every word
+with the accumulator at its limit steps the band one towards the push,
+loads the DAC with 128 and goes through FREQ to TRACK; a second step waits
+until the code is back inside 64 to 191 (rtl/README.md, section 3.3). FREQ
+moves the DAC by the count error times 167/256, one code taken as the
+largest nominal DAC step of the ring as built, 1.533 counts.
 
 ## 7. Tools
 
