@@ -66,9 +66,12 @@ rtl:
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top vaskor_logic; \
 	    hierarchy -check -top vaskor_logic; proc; opt; check -assert"
 
-# The logic bench's cases from model bench runs at the five corners
+# The logic bench's cases from model bench runs at the five corners. Lower
+# CASES_JOBS on a machine that other runs share.
+CASES_JOBS ?= 5
+
 cases:
-	signoff sim $(CONFIG) model -j 5
+	signoff sim $(CONFIG) model -j $(CASES_JOBS)
 	$(PYTHON) tests/cases/generate.py
 
 # Training trace and bathtub from the model bench at tt

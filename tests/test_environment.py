@@ -103,6 +103,22 @@ def test_a_bad_number_fails(key, value):
         environment.check_case(case)
 
 
+def test_a_case_with_its_digest_and_clock_code_reads_back(tmp_path):
+    case = dict(synthetic_case(), digest="5e" * 32, clock_code=[4, 224])
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(case))
+    read = environment.read_case(path)
+    assert read["digest"] == "5e" * 32 and read["clock_code"] == [4, 224]
+
+
+@pytest.mark.parametrize("key, value", [("digest", "5e" * 31), ("digest", "5E" * 32),
+                                        ("digest", 12), ("clock_code", [4, 256]),
+                                        ("clock_code", [4.0, 128]), ("clock_code", "4,128")])
+def test_a_garbled_digest_or_clock_code_fails(key, value):
+    with pytest.raises(environment.CaseError, match=key):
+        environment.check_case(dict(synthetic_case(), **{key: value}))
+
+
 def test_a_measured_ring_that_falls_in_code_is_taken_and_its_fall_listed():
     case = synthetic_case()
     for row in case["ring"]:
@@ -358,7 +374,7 @@ def test_the_case_generator_writes_the_kicks_and_refuses_a_case_without_them(tmp
     for corner in generate.CORNERS:
         place = run / "spec" / "model" / corner
         place.mkdir(parents=True)
-        case = dict(synthetic_case(), corner=corner)
+        case = dict(synthetic_case(), corner=corner, digest=f"{len(corner):x}" * 64)
         if corner == "tt":
             case = dict(case, kicks=KICKS)
             del case["kicks_note"]
@@ -380,4 +396,11 @@ def test_the_case_generator_writes_the_kicks_and_refuses_a_case_without_them(tmp
     fresh.mkdir()
     assert generate.main([str(run), "--output", str(fresh)]) == 1
     assert "lacks kicks" in capsys.readouterr().err
+    assert not list(fresh.glob("*.json"))
+
+    del stale["digest"]
+    stale["kicks"] = None
+    (run / "spec" / "model" / "ff_hot" / "case.json").write_text(json.dumps(stale))
+    assert generate.main([str(run), "--output", str(fresh)]) == 1
+    assert "holds no digest" in capsys.readouterr().err
     assert not list(fresh.glob("*.json"))

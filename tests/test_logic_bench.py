@@ -206,7 +206,8 @@ def model_run(folder, corners=logic.CORNERS):
     for corner in corners:
         place = folder / "spec" / "model" / corner
         place.mkdir(parents=True)
-        case = dict(synthetic_case(), corner=corner, note=f"model bench at {corner}")
+        case = dict(synthetic_case(), corner=corner, note=f"model bench at {corner}",
+                    digest="c0" * 32)
         (place / "case.json").write_text(json.dumps(case))
 
 
@@ -234,6 +235,15 @@ def test_generator_refuses_a_case_of_another_corner(tmp_path):
     path.write_text(json.dumps(dict(synthetic_case(), corner="tt")))
     with pytest.raises(environment.CaseError, match="not 'ff_hot'"):
         generate.generate(tmp_path / "run", output=tmp_path)
+
+
+def test_generator_refuses_a_case_without_a_digest(tmp_path):
+    model_run(tmp_path / "run")
+    path = tmp_path / "run" / "spec" / "model" / "ss_hot" / "case.json"
+    path.write_text(json.dumps(dict(synthetic_case(), corner="ss_hot")))
+    with pytest.raises(environment.CaseError, match="ss_hot.*no digest"):
+        generate.generate(tmp_path / "run", output=tmp_path)
+    assert not list(tmp_path.glob("*.json"))
 
 
 def test_generator_refuses_a_garbled_case(tmp_path):

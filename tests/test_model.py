@@ -75,6 +75,12 @@ def test_synthetic_case_passes():
     (lambda case: case.pop("kicks_note"), "kicks_note"),
     (lambda case: case.update(kicks={"band": 3}), "kicks must hold exactly"),
     (lambda case: case.update(kicks=typed_kicks({127: (0.017, math.inf)})), "crossing 4 down"),
+    (lambda case: case.update(digest="ab" * 31), "digest must be 64"),
+    (lambda case: case.update(digest="AB" * 32), "digest must be 64"),
+    (lambda case: case.update(digest=None), "digest must be 64"),
+    (lambda case: case.update(clock_code=[4, 256]), "clock_code must be"),
+    (lambda case: case.update(clock_code=[8, 128]), "clock_code must be"),
+    (lambda case: case.update(clock_code=[4]), "clock_code must be"),
 ])
 def test_garbled_case_fails(fault, message):
     case = synthetic_case()
@@ -88,6 +94,15 @@ def test_a_falling_ring_or_one_without_code_128_passes():
     case["ring"][2][2] = 1e9
     case["ring"] = [row for row in case["ring"] if row[:2] != [4, 128]]
     assert model.check_case(case) is case
+
+
+def test_a_case_with_a_digest_and_clock_code_passes():
+    case = dict(synthetic_case(), digest="0123456789abcdef" * 4, clock_code=[4, 224])
+    assert model.check_case(case) is case
+    assert model.check_digest(case) == "0123456789abcdef" * 4
+    assert model.check_clock_code(case) == (4, 224)
+    assert model.check_digest(synthetic_case()) is None
+    assert model.check_clock_code(synthetic_case()) is None
 
 
 def test_case_without_ring_passes_only_where_the_ring_is_lazy():
@@ -275,9 +290,135 @@ def test_measure_case_refuses_garbled_kicks_before_any_run(tmp_path, kicks, mess
     assert not (tmp_path / "front_end").exists()
 
 
-def test_measure_case_stops_on_a_missing_header(tmp_path):
-    with pytest.raises(model.frontend.spice.SpiceError):
+def test_measure_case_stops_on_a_missing_header_before_any_run(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read the header"):
         model.measure_case(environment(tmp_path), None, 1.0, 0.005, -0.006, 3.0, **NO_KICKS)
+    assert not (tmp_path / "front_end").exists()
+
+
+def test_measure_case_refuses_a_clock_code_outside_the_ring_before_any_run(tmp_path):
+    with pytest.raises(model.ModelError, match="clock_code"):
+        model.measure_case(environment(tmp_path), None, 1.0, 0.005, -0.006, 3.0,
+                           clock_code=(4, 300), **NO_KICKS)
+    assert not (tmp_path / "front_end").exists()
+
+
+# ------------------------------------------------------------------------------
+# Circuit digest
+# ------------------------------------------------------------------------------
+MODEL_CARD = ".model nmos_lvt nmos level=72 tox=1.2n\n"
+CELLS = [
+    "* The cells of bench model",
+    "* ring_stage",
+    ".subckt ring_stage in out vdd vss",
+    "Npd out in vss vss nmos_lvt nfin=4 l=20n",
+    ".ends ring_stage",
+    "",
+    "* bias",
+    ".subckt bias ibias nbias vdd vss",
+    "rb  ibias nbias {10k*res_scale}",
+    ".ends bias",
+]
+
+
+def project(root):
+    """A small project under root: a circuit, a channel and a model card of its own."""
+    for name, text in (("circuits/ring.sp", ".subckt ring vdd vss\nxs a b vdd vss ring_stage\n"
+                                             ".ends ring\n"),
+                       ("benches/channels/channel_long.sp", ".subckt channel_long a b\n"
+                                                            "r1 a b 50\n.ends\n"),
+                       ("models/7nm_TT.pm", MODEL_CARD)):
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return root
+
+
+def run_files(root, corner="tt", wire_cap="1.5e-16", cells=CELLS, bench="model"):
+    """Header and netlist as signoff writes them into a run folder of the project."""
+    folder = root / "build" / "signoff" / f"vaskor.sim.{bench}" / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner}\n.include {root / 'models' / '7nm_TT.pm'}\n"
+                      f".option seed=1 \n.temp 25\n.param vdd=0.7\n.param res_scale=1.0\n"
+                      f".param cap_scale=1.0\n.param wire_cap={wire_cap}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(line.replace("bench model", f"bench {bench}")
+                                 for line in cells) + "\n")
+    return header, netlist
+
+
+def digest_of(root, **options):
+    return model.circuit_digest(*run_files(root, **options), root=root)
+
+
+def test_the_digest_is_the_same_in_a_moved_folder(tmp_path):
+    first = project(tmp_path / "one" / "vaskor")
+    second = project(tmp_path / "elsewhere" / "clone")
+    assert digest_of(first) == digest_of(second)
+    assert model.DIGEST_FORM.fullmatch(digest_of(first))
+
+
+def test_the_project_circuits_give_the_same_digest_in_a_copy(tmp_path):
+    import shutil
+    copy = tmp_path / "clone"
+    for folder in ("circuits", "benches/channels"):
+        shutil.copytree(model.PROJECT / folder, copy / folder)
+    header, netlist = run_files(project(tmp_path / "run"))
+    assert model.circuit_digest(header, netlist) == model.circuit_digest(header, netlist,
+                                                                         root=copy)
+    (copy / "circuits" / "ring.sp").write_text((copy / "circuits" / "ring.sp").read_text() + " ")
+    assert model.circuit_digest(header, netlist) != model.circuit_digest(header, netlist,
+                                                                         root=copy)
+
+
+def test_the_model_and_lane_benches_netlists_give_one_digest(tmp_path):
+    root = project(tmp_path)
+    assert digest_of(root, bench="model") == digest_of(root, bench="lane")
+
+
+def test_the_order_of_the_cells_does_not_enter_the_digest(tmp_path):
+    root = project(tmp_path)
+    swapped = CELLS[:1] + CELLS[6:] + [""] + CELLS[1:6]
+    assert digest_of(root) == digest_of(root, cells=swapped)
+
+
+@pytest.mark.parametrize("change", [
+    lambda root: (root / "circuits" / "ring.sp").write_text(
+        (root / "circuits" / "ring.sp").read_text().replace("xs a b", "xs a c")),
+    lambda root: (root / "benches" / "channels" / "channel_long.sp").write_text(
+        (root / "benches" / "channels" / "channel_long.sp").read_text().replace("50", "51")),
+    lambda root: (root / "models" / "7nm_TT.pm").write_text(MODEL_CARD.replace("1.2n", "1.3n")),
+])
+def test_a_one_character_change_of_a_circuit_or_model_changes_the_digest(tmp_path, change):
+    root = project(tmp_path)
+    before = digest_of(root)
+    change(root)
+    assert digest_of(root) != before
+
+
+def test_a_one_character_change_of_a_cell_changes_the_digest(tmp_path):
+    root = project(tmp_path)
+    changed = [line.replace("nfin=4", "nfin=5") for line in CELLS]
+    assert digest_of(root) != digest_of(root, cells=changed)
+
+
+def test_a_corner_or_parameter_change_changes_the_digest(tmp_path):
+    root = project(tmp_path)
+    assert digest_of(root) != digest_of(root, wire_cap="0.3e-15")
+    header, netlist = run_files(root)
+    hot = header.read_text().replace(".temp 25", ".temp 100")
+    (header.parent / "hot.spice").write_text(hot)
+    assert model.circuit_digest(header, netlist, root=root) != \
+        model.circuit_digest(header.parent / "hot.spice", netlist, root=root)
+
+
+def test_the_digest_stops_on_a_missing_include(tmp_path):
+    root = project(tmp_path)
+    header, netlist = run_files(root)
+    (root / "models" / "7nm_TT.pm").unlink()
+    with pytest.raises(model.ModelError, match="included file"):
+        model.circuit_digest(header, netlist, root=root)
 
 
 # ------------------------------------------------------------------------------

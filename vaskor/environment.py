@@ -4,6 +4,7 @@
 import json
 import math
 import pathlib
+import re
 
 import numpy
 
@@ -20,6 +21,7 @@ PRBS7       = tuple(driver.prbs7(127))
 NUMBERS = ("ring_load_factor", "up_step", "dn_step", "latency_ui", "bias_settle_s",
            "noise_v", "offset_sigma_v", "jitter_ui", "aperture_s")
 NOT_NEGATIVE = ("latency_ui", "bias_settle_s", "noise_v", "offset_sigma_v", "jitter_ui")
+DIGEST_FORM  = re.compile(r"[0-9a-f]{64}")
 
 
 class CaseError(ValueError):
@@ -81,10 +83,23 @@ def kick_table(case):
         raise CaseError(str(error)) from None
 
 
+def _optional_keys(case):
+    digest = case.get("digest")
+    if "digest" in case and (not isinstance(digest, str) or not DIGEST_FORM.fullmatch(digest)):
+        raise CaseError(f"case key 'digest' must be 64 lower-case hex digits, got {digest!r}")
+    code = case.get("clock_code")
+    if "clock_code" in case and (
+            not isinstance(code, list) or len(code) != 2
+            or any(isinstance(item, bool) or not isinstance(item, int) for item in code)
+            or not (0 <= code[0] < ringtable.BANDS and 0 <= code[1] < 256)):
+        raise CaseError(f"case key 'clock_code' must be [band, code], got {code!r}")
+
+
 def check_case(case, ring=True):
     """Raise CaseError unless case holds every key, finite, with both waves and the kicks.
 
     With ring false the ring table is left out, for a ring measured lazily.
+    The digest and clock_code may be absent, but not garbled.
     """
     if not isinstance(case, dict):
         raise CaseError("a case must be a JSON object")
@@ -100,6 +115,7 @@ def check_case(case, ring=True):
     for mode in MODES:
         _wave(case, mode)
     kick_table(case)
+    _optional_keys(case)
     if ring:
         try:
             ring_table(case)

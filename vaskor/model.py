@@ -2,7 +2,10 @@
 # vaskor/model.py   Case from the transistors, closed loop, jitter tolerance
 # ==============================================================================
 import collections
+import hashlib
 import math
+import pathlib
+import re
 
 import numpy
 
@@ -115,6 +118,121 @@ def _finite(value, name):
 
 
 # ------------------------------------------------------------------------------
+# Digest of the circuits behind a case
+# ------------------------------------------------------------------------------
+PROJECT       = pathlib.Path(__file__).resolve().parent.parent
+DIGEST_FILES  = ("circuits/*.sp", "benches/channels/*.sp")
+DIGEST_FORM   = re.compile(r"[0-9a-f]{64}")
+INCLUDE       = re.compile(r"(?i)^\.(include|inc|lib)\s+(?:\"([^\"]*)\"|'([^']*)'|(\S+))(.*)$")
+
+
+def _read(path, what):
+    try:
+        return pathlib.Path(path).read_bytes()
+    except OSError as error:
+        raise ModelError(f"cannot read the {what} {path} for the case's digest: "
+                         f"{error.strerror}") from None
+
+
+def spice_lines(text, folder, root=PROJECT):
+    """The lines of a SPICE text that bear on a run, free of the folders it sits in.
+
+    Comments and blank lines are dropped and blanks run together. An included
+    file stands as the SHA-256 of its content, and the project's own folder
+    left in any other line as $ROOT.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = " ".join(raw.split())
+        if not line or line.startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            name = next(part for part in match.group(2, 3, 4) if part is not None)
+            path = pathlib.Path(folder) / name
+            content = hashlib.sha256(_read(path, "included file")).hexdigest()
+            line = f".{match[1].lower()} sha256:{content}{match[5]}"
+        lines.append(line.replace(str(root), "$ROOT"))
+    return lines
+
+
+def subcircuits(lines):
+    """A netlist's lines with its subcircuits sorted by name, after the lines outside them.
+
+    Two subcircuits of one name keep their order, because ngspice takes the first.
+    """
+    outside, blocks, current, depth = [], [], [], 0
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            depth += 1
+        if depth:
+            current.append(line)
+        else:
+            outside.append(line)
+        if word == ".ends" and depth:
+            depth -= 1
+            if not depth:
+                name = current[0].split()[1].lower() if len(current[0].split()) > 1 else ""
+                blocks.append((name, current))
+                current = []
+    if depth:
+        raise ModelError(f"the netlist ends inside subcircuit {current[0]!r}")
+    blocks.sort(key=lambda block: block[0])
+    return outside + [line for _, block in blocks for line in block]
+
+
+def circuit_digest(header, netlist, root=PROJECT):
+    """SHA-256 of the circuits, models and corner that a case is measured on.
+
+    It covers the corner header and the cells' netlist that signoff hands a
+    bench, and every circuit and channel file of the project, which the
+    benches include by name. The netlist's own comments (signoff names the
+    bench there) and the order of its subcircuits do not enter it.
+    """
+    root = pathlib.Path(root).resolve()
+    digest = hashlib.sha256()
+
+    def add(label, lines):
+        digest.update(f"{label}\n".encode())
+        digest.update("".join(line + "\n" for line in lines).encode())
+
+    header, netlist = pathlib.Path(header), pathlib.Path(netlist)
+    add("header", spice_lines(_read(header, "header").decode(errors="replace"), header.parent,
+                              root))
+    add("netlist", subcircuits(spice_lines(_read(netlist, "netlist").decode(errors="replace"),
+                                           netlist.parent, root)))
+    files = sorted({path for pattern in DIGEST_FILES for path in root.glob(pattern)})
+    if not files:
+        raise ModelError(f"no circuit files under {root} for the case's digest")
+    for path in files:
+        add(path.relative_to(root).as_posix(), [hashlib.sha256(_read(path, "circuit")).hexdigest()])
+    return digest.hexdigest()
+
+
+def check_digest(case):
+    """The case's digest, or None where it has none; ModelError if garbled."""
+    if "digest" not in case:
+        return None
+    value = case["digest"]
+    if not isinstance(value, str) or not DIGEST_FORM.fullmatch(value):
+        raise ModelError(f"digest must be 64 lower-case hex digits, got {value!r}")
+    return value
+
+
+def check_clock_code(case):
+    """The case's clock_code as (band, code), or None where it has none; ModelError if garbled."""
+    if "clock_code" not in case:
+        return None
+    value = case["clock_code"]
+    if not isinstance(value, (list, tuple)) or len(value) != 2 \
+            or any(isinstance(item, bool) or not isinstance(item, int) for item in value) \
+            or not (0 <= value[0] < 8 and 0 <= value[1] < 256):
+        raise ModelError(f"clock_code must be [band 0 to 7, code 0 to 255], got {value!r}")
+    return tuple(value)
+
+
+# ------------------------------------------------------------------------------
 # Front end at one corner
 # ------------------------------------------------------------------------------
 def front_end(env, channels=tuple(frontend.CHANNELS)):
@@ -179,24 +297,28 @@ def front_end(env, channels=tuple(frontend.CHANNELS)):
 
 
 def measure_case(env, ring_table, ring_load_factor, up_step, dn_step, latency_ui, *, kicks,
-                 kicks_note=None):
+                 kicks_note=None, clock_code=None):
     """The case dict of one corner.
 
     ring_table is the ring's table with the lane's clock load (a RingTable or
     its rows), or None where the ring is measured lazily. The front end is
     measured here, and the clock parts and kicks (a kicks entry, or None with
     kicks_note giving the reason) come in from the ring's measurements.
+    clock_code is the (band, code) at which the clock parts were measured.
     """
     kick_keys = {"kicks": kicks}
     if kicks_note is not None:
         kick_keys["kicks_note"] = kicks_note
     check_kicks(kick_keys)
+    code_keys = {} if clock_code is None else {"clock_code": list(clock_code)}
+    check_clock_code(code_keys)
     if ring_table is None:
         rows = []
     elif isinstance(ring_table, RingTable):
         rows = ring_table.to_list()
     else:
         rows = RingTable.from_list(ring_table).to_list()
+    digest = circuit_digest(env["header"], env["netlist"])
     front = front_end(env)
 
     waves = {}
@@ -218,7 +340,9 @@ def measure_case(env, ring_table, ring_load_factor, up_step, dn_step, latency_ui
         "jitter_ui": JITTER_UI,
         "aperture_s": front["aperture_s"],
         "waves": waves,
+        "digest": digest,
         **kick_keys,
+        **code_keys,
     }
     return check_case(case, need_ring=ring_table is not None)
 
@@ -275,6 +399,8 @@ def check_case(case, need_ring=True):
         if not numpy.all(numpy.isfinite(table)):
             raise ModelError(f"waves {channel}: the wave holds a value that is not finite")
     check_kicks(case)
+    check_digest(case)
+    check_clock_code(case)
     return case
 
 

@@ -31,8 +31,10 @@ def find_case(run, corner):
 def generate(run, output=OUTPUT, corners=CORNERS):
     """Check every corner's case first, then write output/CORNER.json for each.
 
-    A case must hold its DAC kicks, or kicks null with a kicks_note, and both
-    keys are written as the model bench gave them.
+    A case must hold its DAC kicks, or kicks null with a kicks_note, and its
+    circuits' digest, and these keys are written as the model bench gave them.
+    The lane bench takes a stored case's entries only where the digest is its
+    own run's.
     """
     run = pathlib.Path(run).resolve()
     if not run.is_dir():
@@ -43,6 +45,8 @@ def generate(run, output=OUTPUT, corners=CORNERS):
         case = environment.read_case(source)
         if case["corner"] != corner:
             raise environment.CaseError(f"{source} holds corner {case['corner']!r}, not {corner!r}")
+        if "digest" not in case:
+            raise environment.CaseError(f"{source} holds no digest of its circuits")
         try:
             where = source.relative_to(PROJECT)
         except ValueError:
@@ -75,10 +79,10 @@ def main(argv=None):
         case = json.loads(path.read_text())
         kicks = case["kicks"]
         if kicks is None:
-            print(f"wrote {path}, kicks null: {case['kicks_note']}")
+            print(f"wrote {path}, kicks null: {case['kicks_note']}; digest {case['digest']}")
         else:
             print(f"wrote {path}, kicks of {len(kicks['crossings'])} crossings at band "
-                  f"{kicks['band']} ({kicks['source']})")
+                  f"{kicks['band']} ({kicks['source']}); digest {case['digest']}")
     return 0
 
 
