@@ -9,7 +9,8 @@ import sys
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from vaskor import bench, cosim, dac, driver, frontend, lane, model, ring, ringtable  # noqa: E402
+from vaskor import (bench, cosim, dac, driver, environment, frontend, lane, model,  # noqa: E402
+                    ring, ringtable)
 from vaskor.ringtable import RingTable  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -20,6 +21,7 @@ TABLE_CODES  = [(band, code) for band in range(8) for code in (0, 128, 255)]
 CORRECTION   = (4, 128)
 CLOCK_STOP   = lane.EARLIEST + 12 * lane.UI
 MISMATCH     = ROOT / "tests" / "cases" / "mismatch"
+CASES        = ROOT / "tests" / "cases"
 
 # Die tables in the order they are preferred, the mended DAC's first
 DIE_PREFIXES = ("new_dac", "old_dac")
@@ -30,6 +32,11 @@ DIE_PREFIXES = ("new_dac", "old_dac")
 KICK_RAMP = (119, 128)
 LANE_KICK_NOTE = ("DAC kicks left out: the lane bench's code search has no kick measurement "
                   "of its own, so the logic finds its codes on a loop without kicks")
+
+# Entries that the lane takes from the corner's stored case when the circuits match
+STORED_KEYS = ("ring_load_factor", "up_step", "dn_step", "latency_ui", "bias_settle_s",
+               "noise_v", "offset_sigma_v", "jitter_ui", "aperture_s", "waves", "kicks",
+               "kicks_note", "clock_code")
 
 
 class Parts:
@@ -75,8 +82,9 @@ def model_bench(env):
     kicks, note = lock_band_kicks(env, model.lock_band(table), parts)
 
     case = model.measure_case(env, table, factor, up_step, dn_step, latency, kicks=kicks,
-                              kicks_note=note)
+                              kicks_note=note, clock_code=(band, code))
     parts.mark("front end")
+    print(f"case digest {case['digest']} (header, cells, circuits and channels)")
     (env["folder"] / "case.json").write_text(json.dumps(case, indent=1))
 
     result = cosim.run(case, "wake", env["folder"] / "logic")
@@ -210,14 +218,60 @@ def boundary_runs(case, words=model.BOUNDARY_WORDS):
 # ------------------------------------------------------------------------------
 # Lane bench: codes and phase from the logic on the model, then the transistors
 # ------------------------------------------------------------------------------
+def stored_case(env, folder=None):
+    """The lane's case from the corner's stored case where its digest is this run's, else None.
+
+    One line says which it is and why. A stored case that is garbled or names
+    another corner stops the bench.
+    """
+    path = pathlib.Path(folder or CASES) / f"{env['corner']}.json"
+    try:
+        where = path.relative_to(ROOT)
+    except ValueError:
+        where = path
+    if not path.is_file():
+        print(f"stored case not used: {where} does not exist, so the lane measures its own case")
+        return None
+    stored = environment.read_case(path)
+    if stored["corner"] != env["corner"]:
+        raise bench.BenchError(f"{where} holds corner {stored['corner']!r}, not {env['corner']!r}")
+    if "digest" not in stored:
+        print(f"stored case not used: {where} holds no digest, so the lane measures its own case")
+        return None
+    digest = model.circuit_digest(env["header"], env["netlist"])
+    if stored["digest"] != digest:
+        print(f"stored case not used: {where} has digest {stored['digest'][:16]}, this run "
+              f"{digest[:16]}, so the lane measures its own case")
+        return None
+
+    case = {key: stored[key] for key in STORED_KEYS if key in stored}
+    case.update(corner=env["corner"], ring=[], digest=digest,
+                note=f"lane bench at {env['corner']} on the entries of {where} ({stored['note']})")
+    model.check_case(case, need_ring=False)
+    code = model.check_clock_code(case)
+    kicks = case["kicks"]
+    print(f"stored case used: {where} has this run's digest {digest[:16]}, so its load factor "
+          f"{case['ring_load_factor']:.6f}, UP {case['up_step'] * 100:+.3f}%, DN "
+          f"{case['dn_step'] * 100:+.3f}% and latency {case['latency_ui']:.2f} UI ("
+          + (f"band {code[0]} code {code[1]}" if code else "code not recorded")
+          + "), front end and "
+          + (f"kicks of {len(kicks['crossings'])} crossings at band {kicks['band']}" if kicks
+             else "null kicks")
+          + " are taken from it and none is measured here")
+    return case
+
+
 def lane_bench(env):
     args = (env["header"], env["netlist"], env["folder"])
     step = lane.max_step(env["corner"])
     parts = Parts()
-    factor, up_step, dn_step, latency = clock_pieces(env, *CORRECTION, parts)
-    case = model.measure_case(env, None, factor, up_step, dn_step, latency, kicks=None,
-                              kicks_note=LANE_KICK_NOTE)
-    parts.mark("front end")
+    case = stored_case(env)
+    parts.mark("stored case")
+    if case is None:
+        factor, up_step, dn_step, latency = clock_pieces(env, *CORRECTION, parts)
+        case = model.measure_case(env, None, factor, up_step, dn_step, latency, kicks=None,
+                                  kicks_note=LANE_KICK_NOTE, clock_code=CORRECTION)
+        parts.mark("front end")
     lazy = {"header": env["header"], "netlist": env["netlist"], "folder": str(env["folder"]),
             "known": {"{},{}".format(*CORRECTION): ring.measure_code(*args, *CORRECTION)}}
 
