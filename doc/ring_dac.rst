@@ -261,6 +261,49 @@ under the 0.18 fC that the loop's stability factor takes. The ripple moves
 the cell node back and forth after the switch, and that part returns its
 charge within a ring period.
 
+The ring bench reads the kick itself on the ring at every corner. A
+ring-only run with a held start walks the crossings at one band, each from
+its lower code up one code and back, and moves on to the next. Every
+segment's crossings of each clock phase are fitted with a line, plus one
+decaying term for vring's tail whose time constant is fitted to the whole
+walk, and a kick is the phase after a switch over an ideal step of frequency
+at the switching instant, in UI (two UI a ring cycle), positive when the
+ring gains phase. At the lock band the walk holds every unit boundary and
+the lower segment's carry 7 to 8, on the quiet plan (2.2 ns start, 0.7 ns a
+code, read from 0.2 ns, moves of 16 codes held 1.3 ns). Bands 0 and 7 walk
+15 to 16, 127 to 128 and 239 to 240 on the wide plan (0.9 ns a code, read
+from 0.2 ns, moves inside a cell held 1.6 ns and jumps of several cells
+2.2 ns), opening at code 0 and closing at 255, and
+those walks also give the two end bands' table points. A walk whose
+segments of one code read more than 60 ppm apart, whose four clock phases
+disagree on a kick by more than 0.0002 UI, or whose lines fit poorly, stops
+the bench.
+
+The row dac_kick judges the largest kick of the nominal die, either sign,
+at any crossing of the three bands. A crossing's kick acts as extra integral
+action. With a kick of k LSB-words each way, a one-word visit across a
+crossing delivers 1 + 2k LSB-words, and at shift 2 the loop's stability
+factor (58 over 4 by the earlier releases' arithmetic) stays at 10 or more
+while k is 0.225 or less. One LSB held one word is 0.00414 UI at the
+smallest nominal step of any corner (1.326 counts at ss_hot), so the limit
+is 0.0009 UI. The same 0.225 LSB-words is 0.18 fC of charge at tt, the limit
+of dac_kick_charge.
+
+The table below gives the kicks from the ring bench of @@RUN@@ (schematic).
+
+@@KICK_TABLE@@
+
+The dac_mc bench reads the charge of the same crossings on the 32 seeded
+dice of section 3, DAC alone with vring held at the nominal lock code's
+level and 20 ps line edges. Each code is held 1.3 ns and its steady current
+read over the last 0.2 ns. A read window whose current still moves widens
+that switch's charge away from zero by its drift over the segment, so a
+slowly settling cell reads as a larger kick rather than as no figure
+(design failure 12.9). @@DAC_MC@@
+
+``make ring_mc`` walks the same crossings as the lock band's walk on every
+die, at the die's own lock band. @@RING_MC@@
+
 5. The loop on measured tables
 ------------------------------
 

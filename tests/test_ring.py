@@ -281,7 +281,7 @@ def test_clock_lines_place_both_line_groups_before_the_bands():
 # ------------------------------------------------------------------------------
 def test_run_deck_rejects_a_run_that_ends_early(monkeypatch, tmp_path):
     short = {"time": numpy.linspace(0.0, 1.2e-9, 50), "v(ri)": numpy.zeros(50)}
-    monkeypatch.setattr(ring.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(ring.spice, "run_timed", lambda text, folder, name: ("", 0.0))
     monkeypatch.setattr(ring.spice, "read_raw", lambda path: short)
     with pytest.raises(ring.RingError, match="ends at"):
         ring.run_deck("* early end test", tmp_path, "early", 2e-9)
@@ -290,7 +290,8 @@ def test_run_deck_rejects_a_run_that_ends_early(monkeypatch, tmp_path):
 def test_run_deck_reads_a_finished_run_once(monkeypatch, tmp_path):
     calls = []
     whole = {"time": numpy.linspace(0.0, 2e-9, 50)}
-    monkeypatch.setattr(ring.spice, "run", lambda text, folder, name: calls.append(name))
+    monkeypatch.setattr(ring.spice, "run_timed",
+                        lambda text, folder, name: (calls.append(name), 0.0))
     monkeypatch.setattr(ring.spice, "read_raw", lambda path: whole)
     first = ring.run_deck("* finished run test", tmp_path, "whole", 2e-9)
     second = ring.run_deck("* finished run test", tmp_path, "whole", 2e-9)
@@ -299,7 +300,7 @@ def test_run_deck_reads_a_finished_run_once(monkeypatch, tmp_path):
 
 def test_run_deck_refuses_a_second_deck_under_one_name(monkeypatch, tmp_path):
     whole = {"time": numpy.linspace(0.0, 2e-9, 50)}
-    monkeypatch.setattr(ring.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(ring.spice, "run_timed", lambda text, folder, name: ("", 0.0))
     monkeypatch.setattr(ring.spice, "read_raw", lambda path: whole)
     ring.run_deck("* first deck", tmp_path, "named", 2e-9)
     with pytest.raises(ring.RingError, match="already run"):
@@ -308,7 +309,7 @@ def test_run_deck_refuses_a_second_deck_under_one_name(monkeypatch, tmp_path):
 
 def test_run_deck_prints_one_line_a_run(monkeypatch, tmp_path, capsys):
     whole = {"time": numpy.linspace(0.0, 2.1e-9, 50)}
-    monkeypatch.setattr(ring.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(ring.spice, "run_timed", lambda text, folder, name: ("", 0.0))
     monkeypatch.setattr(ring.spice, "read_raw", lambda path: whole)
     ring.run_deck("* printed run", tmp_path, "printed", 2.1e-9)
     ring.run_deck("* printed run", tmp_path, "printed", 2.1e-9)
@@ -782,3 +783,11 @@ def test_kick_figure_keeps_the_sign_and_names_the_worst_each_way(capsys, order):
     assert "worst kick back: +0.000500 UI at band 3, 16 to 15" in out
     assert "kick at band 0, 127 to 128: up +0.000200 UI, back -0.000400 UI" in out
     assert out.count("kick at band") == 3 * 16
+
+
+def test_a_run_counts_its_own_ngspice_process_only(tmp_path):
+    """run_timed takes the CPU of the one ngspice process from its own rusage."""
+    deck = "\n".join(["* cpu count test", "v1 a 0 dc 1", "r1 a 0 1k",
+                      ".control", "tran 1n 20u", ".endc", ".end", ""])
+    log, cpu = ring.spice.run_timed(deck, tmp_path, "cpu_count")
+    assert cpu >= 0.0 and cpu < 60.0 and isinstance(log, str)

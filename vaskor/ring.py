@@ -3,11 +3,12 @@
 # ==============================================================================
 
 import math
+import time
 from pathlib import Path
 
 import numpy
 
-from vaskor import bench, measure, spice
+from vaskor import measure, spice
 from vaskor.dac import CODES, DAC_NETS, line_levels, supply_lines
 from vaskor.ringtable import COUNT, RingTable  # noqa: F401
 
@@ -301,13 +302,15 @@ def run_deck(text, folder, name, stop):
         if known != text:
             raise RingError(f"{name} was already run in {folder} from another deck")
         return waves
-    before = bench.cpu_seconds()
-    spice.run(text, folder, name)
+    # ngspice's own CPU and this thread's reading, so that runs made at once
+    # from several threads each count their own time
+    before = time.thread_time()
+    _, cpu = spice.run_timed(text, folder, name)
     waves = spice.read_raw(folder / f"{name}.raw")
     end = float(waves["time"][-1])
     if end < stop - 2e-12:
         raise RingError(f"{name} ends at {end * 1e9:.4f} ns of {stop * 1e9:.4f} ns")
-    cpu = bench.cpu_seconds() - before
+    cpu += time.thread_time() - before
     _RUNS[key] = (text, waves)
     _LOG.append((name, stop, cpu))
     print(run_line(name, stop, cpu), flush=True)

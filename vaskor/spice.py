@@ -49,6 +49,15 @@ def failures(log):
 
 def run(deck: str, folder, name: str = "run") -> str:
     """Run one deck in batch mode in folder and return its log."""
+    return run_timed(deck, folder, name)[0]
+
+
+def run_timed(deck: str, folder, name: str = "run"):
+    """(log, CPU seconds of this ngspice process alone) of one deck in batch mode.
+
+    The CPU comes from the process's own rusage, so runs made at once from
+    several threads do not count each other's time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -60,19 +69,22 @@ def run(deck: str, folder, name: str = "run") -> str:
 
     try:
         with open(log_path, "wb") as log_file:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                    stdin=subprocess.DEVNULL, stdout=log_file,
-                                    stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                       stdin=subprocess.DEVNULL, stdout=log_file,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SpiceError("ngspice was not found on PATH") from None
+    cpu = usage.ru_utime + usage.ru_stime
 
     log = log_path.read_bytes().decode("utf-8", errors="replace")
     failed = failures(log)
-    if result.returncode != 0 or failed:
+    if process.returncode != 0 or failed:
         shown = "".join(f"\n  {line}" for line in failed[:5])
-        raise SpiceError(f"ngspice run failed with exit code {result.returncode}, "
+        raise SpiceError(f"ngspice run failed with exit code {process.returncode}, "
                          f"see {log_path}{shown}")
-    return log
+    return log, cpu
 
 
 # ------------------------------------------------------------------------------

@@ -140,11 +140,30 @@ identical to the 1 ps run's at every corner. The short channel's settled
 phase moved 0.017, 0.012 and 0.011 UI at ss_hot, ff_hot and ff_cold, over
 the 0.01 UI allowed, so those corners keep 1 ps (design failure 11.4). The
 first word, decided before the data arrives, and edge votes at data
-transitions differ at every corner and do not decide the comparison. The
-long channel's pull-in at ss_hot fell from 0.100 to 0.083 UI with the
-segmented DAC, at a code of 121 against 113, and its settled phase came out
-0.002 UI early of the model's lock against 0.015 UI late before; the run
-that would separate the two causes was not made.
+transitions differ at every corner and do not decide the comparison. 
+
+The long channel's pull-in at ss_hot fell from 0.100 UI on the binary DAC
+(code 113, ring +729.3 ppm) to 0.083 UI on the segmented DAC (code 121,
++842.2 ppm) in the whole runs of the two releases before this one. To
+separate the code from the circuit, the long channel at ss_hot ran once at
+each code on the segmented DAC's circuits (commit 7bc7dd7, the lane's codes
+forced by a scratch patch of the lane bench, 1 ps, schematic). The table
+below gives the runs.
+
+| Code | Ring error | Drift | Pull-in | Settled phase | Errors |
+|---|---|---|---|---|---|
+| 121 | +842.2 ppm | -0.107 UI | 0.0835 UI | -0.002 UI | 0 |
+| 120 | +579.6 ppm | -0.074 UI | 0.0924 UI | +0.008 UI | 0 |
+| 113 | -1267 ppm | +0.161 UI | 0.0572 UI | +0.042 UI | 0 |
+
+On the segmented DAC, code 113 runs the ring slow, so the channel starts on
+the late side and its figure is not comparable. Between codes 121 and 120 the
+pull-in moves by 0.0089 UI for 263 ppm of ring error, so the 113 ppm more
+error at code 121 than at the binary DAC's code 113 accounts for about 0.004
+UI of the 0.017 UI fall. The rest, about 0.013 UI, came with the DAC's
+circuit at the same ring error. That is within the 0.018 UI by which the
+pull-in moved between a 1 ps and a 2 ps step in the lane step comparison, so
+single decks cannot tell it from the deck's own numerical sensitivity.
 
 The figures of the model bench, per corner (model design runs of `make
 cases` on the segmented DAC, commit 1ecf095, the run whose cases the logic
@@ -233,7 +252,8 @@ channels comes from `make channels` (benches/channels).
 ![Loss of the long and short channels](doc/plots/channel_loss.png)
 
 The eye at the CTLE and LA outputs and the pull-in of both channels come
-from the lane at tt at 1 ps in the lane step comparison (schematic).
+from the lane at tt at its 2 ps step, the deck that `make lane` runs and the
+plots that it writes (@@PLOT_RUN@@, schematic).
 
 ![Eye at the CTLE and LA outputs, long channel, tt, lane](doc/plots/eye_tt_long.png)
 
@@ -247,9 +267,11 @@ design run at tt of `make cases` (`make plots`).
 
 ![Training from reset at tt, logic on the model](doc/plots/training_tt.png)
 
-One item is open and stands on signoff/pending with its reason: the CPU
+Two items are open and stand on signoff/pending with their reasons: the CPU
 budget of the whole run (cpu_budget, with four recorded attempts, "CPU budget
-of the whole run, attempts 1 to 4").
+of the whole run, attempts 1 to 4"), and the plan's band overlap of 30% of a
+band's DAC span, which bands 1 and 2 miss at ss_hot with 26% (band_overlap,
+not new with this release).
 
 ### CPU
 
@@ -519,8 +541,7 @@ steps and latency through the real phase detector, and the phase kick of
 every DAC crossing from 119 to 128 of its lock band, up and back, from a
 ring-only ramp of one code a step (the case's kicks key). The model's loop
 adds a crossing's signed kick to the phase at every code change, so a DAC
-that kicks moves the model's rows. The lane bench's own code search has no
-kick measurement and runs without kicks, and its case says so. The model (vaskor/eye.py,
+that kicks moves the model's rows. The model (vaskor/eye.py,
 loop.py, bathtub.py, model.py) turns these into statistical eyes, a
 discrete-time bang-bang loop of one step a UI with the logic's integral path,
 and the training of the logic: cocotb on Icarus runs the RTL around the model
@@ -528,6 +549,19 @@ and the training of the logic: cocotb on Icarus runs the RTL around the model
 (benches/receiver.py lane) runs the same logic on its own corner's model,
 takes the codes and the locked phase that it reaches, and starts the
 transistor lane there.
+
+Each case carries a digest, a SHA-256 of the corner header, the cells'
+netlist and every circuit and channel file, which does not depend on the
+folder the project sits in. When the stored case tests/cases/CORNER.json
+holds the lane run's own digest, the lane takes its load factor,
+proportional steps, latency, front end and DAC kicks from it, the model
+bench's values at its code nearest 4.25 GHz, and measures only the ring's
+codes that its search visits and the loaded clock. Otherwise it measures
+them itself at band 4, code 128, without kicks, and prints why, so a change
+of circuit, model or corner needs `make cases` again to keep the saving. At
+tt the lane took 385 CPU s on the stored case against 463 s measuring its
+own, with the same codes and bits and every row met (lane design runs of
+commit a967786, schematic).
 
 The logic bench (benches/logic.py, cocotb on Icarus) checks @@CASES@@ cases around
 the model's stored tables in tests/cases/: cold lock at each corner, the tt

@@ -28,4 +28,10 @@ Files are named as follows.
 | Name | Content |
 |---|---|
 | old_dac_CORNER_sSEED.json | The binary DAC before the mend |
-| new_dac_CORNER_sSEED.json | The segmented DAC after the mend |
+| new_dac_CORNER_sSEED.json | The segmented DAC after the mend, as built now (steered cells) |
+
+The new_dac tables were taken again when the DAC's cells became steered:
+seed 30 of the segmented DAC before steering gave way to the steered DAC's
+worst seeds, seed 10 at tt and seed 4 at ss_cold, from the ring_mc runs that
+their notes name. The note key is added when a table is taken into this
+folder, and the rest of the file is the bench's own.
