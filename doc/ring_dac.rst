@@ -143,15 +143,50 @@ dac_mc bench, in CI at tt, seeds the bias block and the DAC, sweeps every
 die at the nominal lock code's vring and converts with the nominal ring's
 slope. Its row, dac_mc_step_min, asks for a smallest step of 0.1 counts or
 more, ten times the sweep's numerical resolution. In its design run at tt
-the smallest step was 0.511 counts (seed 30, 159 to 160), the largest 2.186
-counts (seed 22, 207 to 208), and no step was zero or negative (164 CPU s).
+on the steered cells (``signoff sim signoff/vaskor.toml dac_mc --corner tt``
+on commit d8b6828, schematic) the smallest step was 0.629 counts (seed 4, 239
+to 240), the largest 2.341 counts (seed 25, 15 to 16), and no step was zero
+or negative. The bench took 154 CPU s, of which 94 s were the charge runs of
+section 4. Before steering the smallest step was 0.511 counts (seed 30).
 
 ``make ring_mc`` also seeds the ring stages and clock buffers, measures each
 die's table, and converts each die's sweep by that die's own slope at its
-lock code. The table below compares its runs of the segmented DAC (design
-runs, schematic, 32 seeds) with those of the binary DAC before the mend (the
-same bench at commit 498522b). The binary DAC's steps were measured at the
-carries 63 to 64, 127 to 128 and 191 to 192 only.
+lock code. With the steered cells it also walks every die's lock band
+through the crossings of the ring bench's lock walk (section 4). The table
+below gives its runs of the steered DAC at tt and ss_cold (``make ring_mc
+CORNER=tt RING_MC_RUNS=3`` and the same at ss_cold, on the circuits of
+commit d8b6828, schematic, 32 seeds, three dice at once). ss_hot was not run
+again on the steered cells.
+
+============================================ =========== ===========
+Figure                                       tt          ss_cold
+============================================ =========== ===========
+Smallest step, every code (counts)           +0.618      +0.450
+Largest step, every code (counts)            2.330       2.599
+Smallest step at 127 to 128 (counts)         +0.909      +0.762
+Seeds not monotonic                          0           0
+Worst seed (smallest step)                   10          4
+Kick up, worst over the seeds (UI)           -0.00065    -0.00057
+Kick back, worst over the seeds (UI)         +0.00082    +0.00098
+Kick at 127 to 128, worst either way (UI)    0.00069     0.00089
+Cover, worst seed (%)                        100         100
+Frequency sigma (%)                          2.13        2.24
+CPU (s)                                      6826        6856
+============================================ =========== ===========
+
+The worst kick up was at 191 to 192 (seed 25) at both corners, and the
+worst kick back at 16 to 15 (seed 23) at tt and 32 to 31 (seed 18) at
+ss_cold. The ss_cold figure lies over the nominal die's limit of 0.0009 UI,
+which is worked at ss_hot's smallest step. At ss_cold one LSB held one word
+is 0.00444 UI (1.42 counts), so the seed's kick is 0.22 LSB-words, within
+the 0.225 that keeps the stability factor at 10 (section 4). The smallest
+step fell from 0.47 and 0.31 counts on the segmented DAC before steering to
+0.62 and 0.45 counts, and the largest rose to 2.60 counts at ss_cold.
+
+The table below gives the runs of the segmented DAC before steering (design
+runs, schematic, 32 seeds, commit 3daae3a) with those of the binary DAC
+before the mend (the same bench at commit 498522b). The binary DAC's steps
+were measured at the carries 63 to 64, 127 to 128 and 191 to 192 only.
 
 ============================================ =========== =========== ===========
 Figure                                       tt          ss_hot      ss_cold
@@ -173,10 +208,10 @@ commit 498522b, which wrote the tables used below, and match the earlier
 runs recorded in the margin report. Its ss_hot figures come from that
 earlier run.
 
-The worst seed is seed 30 at every corner, at the boundary from 159 to 160.
-Under mismatch the largest step reaches 2.17 to 2.40 counts. ring_dac_step
-judges the nominal die, so it is met, but a die may step a little more than
-2 counts. FREQ's exit window holds 2 counts either side of the target, so a
+Before steering the worst seed was seed 30 at every corner, at the boundary
+from 159 to 160. Under mismatch the largest step reaches 2.17 to 2.60 counts.
+ring_dac_step judges the nominal die, so it is met, but a die may step a
+little more than 2 counts. FREQ's exit window holds 2 counts either side of the target, so a
 step under 4 counts still leaves a code inside it (arithmetic, not a run).
 The logic bench runs the worst seeds' tables (section 5).
 
@@ -289,9 +324,40 @@ smallest nominal step of any corner (1.326 counts at ss_hot), so the limit
 is 0.0009 UI. The same 0.225 LSB-words is 0.18 fC of charge at tt, the limit
 of dac_kick_charge.
 
-The table below gives the kicks from the ring bench of @@RUN@@ (schematic).
+The table below gives the kicks from the ring bench in the whole run of
+commit 9cc2393 (CI on a fresh clone, schematic), the least and the most over
+the crossings of each band. The lock band's walk holds the 15 unit
+boundaries and 7 to 8, and each end band's walk 15 to 16, 127 to 128 and 239
+to 240.
 
-@@KICK_TABLE@@
+======== ====== ========== ======================== ========================
+Corner   Band   Crossings  Up, least to most (UI)   Back, least to most (UI)
+======== ====== ========== ======================== ========================
+tt       3      16         -0.00032 to +0.00003     +0.00025 to +0.00061
+         0      3          -0.00038 to +0.00005     +0.00031 to +0.00047
+         7      3          -0.00032 to +0.00001     +0.00017 to +0.00038
+ss_hot   1      16         -0.00053 to -0.00008     +0.00005 to +0.00034
+         0      3          -0.00053 to -0.00007     +0.00007 to +0.00034
+         7      3          -0.00045 to -0.00016     +0.00004 to +0.00024
+ss_cold  2      16         -0.00028 to +0.00014     +0.00031 to +0.00066
+         0      3          -0.00017 to +0.00008     +0.00042 to +0.00059
+         7      3          -0.00022 to +0.00014     +0.00023 to +0.00048
+ff_hot   6      16         -0.00048 to -0.00007     +0.00000 to +0.00032
+         0      3          -0.00064 to -0.00007     -0.00001 to +0.00034
+         7      3          -0.00045 to -0.00013     -0.00008 to +0.00026
+ff_cold  6      16         -0.00015 to +0.00023     +0.00038 to +0.00063
+         0      3          -0.00004 to +0.00025     +0.00044 to +0.00061
+         7      3          -0.00007 to +0.00016     +0.00032 to +0.00061
+======== ====== ========== ======================== ========================
+
+dac_kick read 0.00061, -0.00053, 0.00066, -0.00064 and 0.00063 UI at tt,
+ss_hot, ss_cold, ff_hot and ff_cold, within 0.0009 UI at every corner. With
+the steered cells a kick going up mostly runs negative and one coming back
+positive, which is how a frequency step that arrives a little late would
+read against an ideal step at the line edge, so a visit up and back nets less
+than either kick. The largest kicks came at 239 to 240 going up and at 16
+to 15 coming back at most corners. The walks took 211 to 237 CPU s a corner of the ring bench's
+386 to 431 s.
 
 The dac_mc bench reads the charge of the same crossings on the 32 seeded
 dice of section 3, DAC alone with vring held at the nominal lock code's
@@ -299,10 +365,17 @@ level and 20 ps line edges. Each code is held 1.3 ns and its steady current
 read over the last 0.2 ns. A read window whose current still moves widens
 that switch's charge away from zero by its drift over the segment, so a
 slowly settling cell reads as a larger kick rather than as no figure
-(design failure 12.9). @@DAC_MC@@
+(design failure 12.9). In the design run of section 3 every crossing of
+every die read +0.011 to +0.077 fC, the largest at 31 to 32 on seed 29,
+against the 0.18 fC of dac_kick_charge, and the charge runs took 94 CPU s.
+Both directions read positive, as a small offset of the dummy node from
+vring leaves. The planted fault dac_drain_float, which restores the old cell's floating drain on a
+copy, read 2.96 fC on the same bench (design run on a patched copy).
 
 ``make ring_mc`` walks the same crossings as the lock band's walk on every
-die, at the die's own lock band. @@RING_MC@@
+die, at the die's own lock band. Over 32 seeds the worst kick up was
+-0.00065 UI at tt and -0.00057 UI at ss_cold, and the worst kick back
++0.00082 and +0.00098 UI (section 3).
 
 5. The loop on measured tables
 ------------------------------

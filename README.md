@@ -49,11 +49,10 @@ estimated wire loads) or from the model built from it, except the three rows
 of the routed logic, which come from its layout (routed cells with the SPEF
 that the flow extracts). Nothing analog is drawn on ASAP7. Unless a row or
 sentence names another run, a figure comes from the whole `signoff run
-signoff/vaskor.toml` inside `.ci/run` on a fresh clone of commit 57a4e1f,
-whose verdict was SIGNOFF PASS (spec 39 of 39 items in 3877 s, faults 4 of 4
-in 629 s, with the release run of the same commit beside it). That release
-run, `signoff run signoff/vaskor.toml --release` in the project's own tree,
-also ended SIGNOFF PASS (spec 39 of 39 in 3902 s, faults 4 of 4 in 621 s).
+signoff/vaskor.toml` inside `.ci/run` on a fresh clone of commit 9cc2393,
+whose verdict was SIGNOFF PASS (spec 42 of 42 items in 1054 s, faults 5 of 5
+in 357 s, on an 8-core machine with nothing else running). The release run
+(`--release`) was not made for this commit.
 The project's own budget row cpu_budget is not one of signoff's checks, and
 it stays open on signoff/pending. A range gives the worst and best over the
 corners that the row names, and the margin is the worst figure's distance
@@ -63,37 +62,41 @@ corner where it falls.
 | Row | Limit | Result | Margin (worst corner) | Corners |
 |---|---|---|---|---|
 | PRBS7 errors, long / short channel, lane from the logic's codes | 0 | 0 of 127 bits / 0 of 127 | 0 bits (limit 0) | all five |
-| Sampling-phase pull-in from 0.1 UI off against the drift, long / short | 0.05 UI or more | 0.083 to 0.113 / 0.106 to 0.119 UI | +0.033 UI (+67%) at ss_hot / +0.056 UI (+111%) at ss_hot | all five |
-| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.627 pJ/bit | +1.873 pJ/bit (+75%) at tt | tt |
+| Sampling-phase pull-in from 0.1 UI off against the drift, long / short | 0.05 UI or more | 0.095 to 0.119 / 0.094 to 0.116 UI | +0.045 UI (+90%) at ss_hot / +0.044 UI (+88%) at ss_hot | all five |
+| Analog energy in long mode with clock buffers | 2.5 pJ/bit or less | 0.621 pJ/bit | +1.879 pJ/bit (+75%) at tt | tt |
 | CTLE boost at 4.25 GHz, long mode | 11 dB or more | 12.82 to 16.43 dB | +1.82 dB (+17%) at ff_hot | all five (locked row at ss_hot, ss_cold) |
 | CTLE boost at 4.25 GHz, short mode | 2 dB or less | 0.69 to 0.81 dB | +1.19 dB (+59%) at ss_hot | ss_hot, ss_cold |
 | Eye height at the CTLE output, long channel, PRBS7 | 60 mV or more | 142.38 to 197.08 mV | +82.38 mV (+137%) at ss_hot | ss_hot, ss_cold |
 | Eye height at the CTLE output, every corner (project row) | 60 mV or more | 108.61 to 197.08 mV | +48.61 mV (+81%) at ff_hot | all five |
-| Model eye against the transistors' | 20% or less | 1.00 to 2.67% | +17.33% (+87%) at ss_cold | all five |
+| Model eye against the transistors' | 20% or less | 1.00 to 2.67% | +17.33% (+87%) at ss_hot | all five |
 | Sampler resolution of 20 mVppd | 60 ps or less | 31.99 to 36.04 ps | +23.96 ps (+40%) at ss_hot | ss_hot, ss_cold |
 | Sampler offset sigma over 32 seeds (stretch) | none | 6.53 mV | no limit | tt |
-| Ring lowest frequency | 4.15 GHz or less | 3.153 to 3.956 GHz | +0.194 GHz (+5%) at ff_hot | all five |
-| Ring highest frequency | 4.35 GHz or more | 4.611 to 5.240 GHz | +0.261 GHz (+6%) at ss_hot | all five |
+| Ring lowest frequency | 4.15 GHz or less | 3.164 to 3.968 GHz | +0.182 GHz (+4%) at ff_hot | all five |
+| Ring highest frequency | 4.35 GHz or more | 4.623 to 5.257 GHz | +0.273 GHz (+6%) at ss_hot | all five |
 | Ring cover of 4.15 to 4.35 GHz | 100% | 100% | at the limit at every corner | all five |
-| Proportional step, UP / DN (ring bench) | 0.2 to 1% | 0.467 to 0.678% / 0.564 to 0.743% | +0.267% (+133%) at ff_cold / +0.257% (+26%) at ss_hot | all five |
-| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | +41.08 us (+41%) at ff_cold | all five |
-| Wake to error-free data, model with logic | 2 us or less | 0.499 to 0.502 us | +1.498 us (+75%) at tt | all five |
+| Proportional step, UP / DN (ring bench) | 0.2 to 1% | 0.467 to 0.679% / 0.568 to 0.742% | +0.267% (+133%) at ff_cold / +0.258% (+26%) at ss_hot | all five |
+| Cold lock, model with logic | 100 us or less | 49.26 to 58.92 us | +41.08 us (+41%) at ff_hot | all five |
+| Wake to error-free data, model with logic | 2 us or less | 0.499 to 0.501 us | +1.499 us (+75%) at ff_cold | all five |
 | Wake to lock, model with logic | 15 us or less | 10.15 us | +4.85 us (+32%) at ff_cold | all five |
-| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.557 to 0.592 UIpp | +0.127 UIpp (+29%) at ss_hot | all five |
+| Jitter tolerance at 10 x loop bandwidth (stretch) | 0.43 UIpp or more | 0.545 to 0.604 UIpp | +0.115 UIpp (+27%) at ss_cold | all five |
 | Jitter tolerance on the worst mismatch seed's ring table (stretch, project row) | 0.43 UIpp or more | 0.615 UIpp | +0.185 UIpp (+43%) at tt | tt |
-| Failed checks of the logic bench | 0 | 0 (41 cases, 8 runs on measured mismatch tables, DAC lines on every edge) | at the limit | none (RTL) |
+| Boundary runs of the model that hold, 127/128 and 119/120 at shifts 0 to 2 (project row) | 6 of 6 | 6 of 6 | at the limit | tt |
+| Jitter tolerance at the boundary placements, lowest of six (stretch, project row) | 0.43 UIpp or more | 0.533 UIpp | +0.103 UIpp (+24%) at tt | tt |
+| Failed checks of the logic bench | 0 | 0 (49 cases, 8 runs on measured mismatch tables, DAC lines on every edge) | at the limit | none (RTL) |
 | Unknown outputs after reset, Icarus | 0 | 0 | at the limit | none (RTL) |
-| Ring ceiling | 7.3 GHz or less | 4.611 to 5.240 GHz | +2.060 GHz (+28%) at ff_cold | all five |
-| Largest DAC step, every code | 2 counts or less | 1.356 to 1.530 counts | +0.470 counts (+24%) at ff_cold | all five |
-| Smallest DAC step over every code of 32 mismatch seeds (project row) | 0.1 counts or more | 0.511 counts | +0.411 counts (+411%) at tt | tt |
-| Shift with prop_en low | 0.01% or less | 0.00081% at most | +0.0092% (+92%) at ss_hot | all five |
+| Ring ceiling | 7.3 GHz or less | 4.623 to 5.257 GHz | +2.043 GHz (+28%) at ff_cold | all five |
+| Largest DAC step, every code | 2 counts or less | 1.342 to 1.515 counts | +0.485 counts (+24%) at tt | all five |
+| Smallest DAC step over every code of 32 mismatch seeds (project row) | 0.1 counts or more | 0.629 counts | +0.529 counts (+529%) at tt | tt |
+| DAC phase kick of every unit boundary and 7 to 8, up and back, lock band and bands 0 and 7 (project row) | -0.0009 to 0.0009 UI | -0.00064 to +0.00066 UI | +0.00024 UI (+27%) at ss_cold | all five |
+| DAC charge kick over the same crossings of 32 mismatch seeds, DAC alone (project row) | -0.18 to 0.18 fC | +0.077 fC at most | +0.103 fC (+57%) at tt | tt |
+| Shift with prop_en low | 0.01% or less | 0.00092% at most | +0.0091% (+91%) at ss_hot | all five |
 | I to Q skew | 5 ps or less | 0.84 ps at most | +4.16 ps (+83%) at ss_hot | all five |
-| Duty cycle | 47 to 53% | 48.87 to 49.53% | +1.87% (+4%) at ff_cold | all five |
+| Duty cycle | 47 to 53% | 48.89 to 49.53% | +1.89% (+4%) at ff_cold | all five |
 | Divider errors, latched starts that fail | 0, 0 | 0, 0 | at the limit | all five |
 | CTLE boost, fast transistors hot at 0.665 V (crossed corner) | 11 dB or more | 12.69 dB | +1.69 dB (+15%) at ff_hot | ff_hot at 0.665 V |
 | CTLE eye, slow transistors hot, passives at 0.85 (crossed corner) | 60 mV or more | 103.66 mV | +43.66 mV (+73%) at ss_hot | ss_hot, passives 0.85 |
-| Setup slack of the routed logic, ck_hw at 0.54 ns | 0 ns or more | +0.074 ns | +0.074 ns at the slow corner | slow and fast Liberty, 5% derate |
-| Hold slack of the routed logic | 0 ns or more | +0.023 ns | +0.023 ns at the fast corner | slow and fast Liberty, 5% derate |
+| Setup slack of the routed logic, ck_hw at 0.54 ns | 0 ns or more | +0.088 ns | +0.088 ns at the slow corner | slow and fast Liberty, 5% derate |
+| Hold slack of the routed logic | 0 ns or more | +0.021 ns | +0.021 ns at the fast corner | slow and fast Liberty, 5% derate |
 | Router violations of the routed logic | 0 | 0 | at the limit | one layout |
 
 The lane at each corner (the whole run above, schematic) sends 32 settling
@@ -111,26 +114,30 @@ phase.
 
 | Corner | Band, DAC long / short | Ring error long / short | Drift long / short | Table error | Pull-in long / short | Phase offset long / short | Step | Energy |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3, 91 both | +828.7 ppm | -0.105 UI | +3.69 ppm | 0.105 / 0.111 UI | 0.021 / 0.027 UI | 2 ps | 0.627 pJ/bit |
-| ss_hot | 1, 121 / 1, 120 | +842.2 / +579.6 ppm | -0.107 / -0.074 UI | -1.42 / -0.16 ppm | 0.083 / 0.106 UI | -0.002 / 0.021 UI | 1 ps | 0.579 pJ/bit |
-| ss_cold | 2, 212 both | +723.5 ppm | -0.092 UI | -10.35 ppm | 0.103 / 0.112 UI | 0.021 / 0.028 UI | 2 ps | 0.570 pJ/bit |
-| ff_hot | 6, 161 both | +278.7 ppm | -0.035 UI | +4.89 ppm | 0.104 / 0.111 UI | 0.014 / 0.024 UI | 1 ps | 0.703 pJ/bit |
-| ff_cold | 6, 173 / 6, 174 | +676.5 / +970.2 ppm | -0.086 / -0.123 UI | +4.12 / +2.95 ppm | 0.113 / 0.119 UI | 0.017 / 0.024 UI | 1 ps | 0.685 pJ/bit |
+| tt | 3, 80 both | +660.5 ppm | -0.084 UI | +8.95 ppm | 0.106 / 0.114 UI | 0.023 / 0.030 UI | 2 ps | 0.621 pJ/bit |
+| ss_hot | 1, 110 both | +761.4 ppm | -0.097 UI | +10.07 ppm | 0.095 / 0.094 UI | 0.010 / 0.009 UI | 1 ps | 0.572 pJ/bit |
+| ss_cold | 2, 202 both | +742.2 ppm | -0.094 UI | -7.30 ppm | 0.108 / 0.115 UI | 0.026 / 0.030 UI | 2 ps | 0.560 pJ/bit |
+| ff_hot | 6, 151 / 6, 150 | +464.6 / +194.3 ppm | -0.059 / -0.025 UI | -12.94 / -13.05 ppm | 0.107 / 0.101 UI | 0.015 / 0.013 UI | 1 ps | 0.695 pJ/bit |
+| ff_cold | 6, 161 / 6, 162 | +643.3 / +937.0 ppm | -0.082 / -0.119 UI | +6.33 / +7.94 ppm | 0.119 / 0.116 UI | 0.023 / 0.020 UI | 1 ps | 0.675 pJ/bit |
 
 The proportional path stays off until one UI before the pattern reaches the
-samplers, so sampling started 0.081 to 0.096 UI early of the model's lock on
-both channels at every corner in the whole run. The ring runs 279 to 970 ppm
-fast at the logic's codes while the table holds within 11 ppm. DN steps are 8
+samplers, so sampling started 0.082 to 0.096 UI early of the model's lock on
+both channels at every corner in the whole run. The ring runs 194 to 937 ppm
+fast at the logic's codes while the table holds within 13 ppm. DN steps are 8
 to 26% larger than UP steps (ring bench), so in TRACK the mean proportional
 push slows the ring and the integral parks the code fast to make up for it;
 this is a reading of the loop, not tested on its own. Each deck is 182.3 to
 183.2 UI (lead-in, 32 settling bits, 127 compared bits, 11 UI of the
 demultiplexers' latency and one word), and each demultiplexer output carries
 1.85 fF with its wire load, the routed logic's largest input. The receiver
-holds 876 FinFET instances (868 with the binary DAC). A deck took 120.4 time
-points and 394 to 439 Newton iterations a UI at 1 ps, and 61.2 points and 249
-to 250 iterations a UI at 2 ps (ngspice's counters), and 407 to 425 CPU
-seconds at 2 ps against 628 to 766 at 1 ps in the whole run, under KLU.
+holds 900 FinFET instances (876 before the steered DAC cells). A deck took
+120.4 time points and 394 to 443 Newton iterations a UI at 1 ps, and 61.2
+points and 248 to 249 iterations a UI at 2 ps (ngspice's counters), the same
+counts as in the previous release's whole run within 1%, and 159 to 169 CPU
+seconds at 2 ps against 268 to 355 at 1 ps in the whole run, under KLU. Every
+lane corner took its clock values, front end and kicks from the stored case
+(section 5), and the codes that it found were those of the logic with the
+DAC kicks in the loop.
 
 The maximum step of each corner comes from `make lane_step` (doc/lane_step.rst),
 which ran both decks of every corner at 1 ps and at 2 ps on the circuits of
@@ -276,34 +283,42 @@ not new with this release).
 ### CPU
 
 Each command bench prints its CPU seconds. The table below sums them over the
-whole run of commit 57a4e1f (8-core machine, benches side by side, with the
-release run of the same commit beside it). The ctle_ac and sampler decks and
-the planted ctle_long_polarity fault print no CPU and take seconds each.
+whole run of commit 9cc2393 (8-core machine, benches side by side, nothing
+else running), beside the whole run of commit 57a4e1f, the last release,
+which ran on another 8-core machine with its release run beside it. The
+ctle_ac and sampler decks and the planted ctle_long_polarity fault print no
+CPU and take seconds each.
 
-| Bench | Runs | CPU s | CPU min |
+| Bench | Runs | CPU s, 9cc2393 | CPU s, 57a4e1f |
 |---|---|---|---|
-| lane | 5 corners, 1242 to 1942 s each (tt and ss_cold at 2 ps) | 8119 | 135.3 |
-| ring | 5 corners | 2382 | 39.7 |
-| model | 5 corners | 2045 | 34.1 |
-| flow | flow 1509 and timing 12, 920 s on 8 cores | 1521 | 25.4 |
-| logic | one run, 43 runs of the RTL | 481 | 8.0 |
-| ctle_eye | 6 runs | 410 | 6.8 |
-| sampler_mc | tt | 162 | 2.7 |
-| dac_mc | tt | 152 | 2.5 |
-| fault flow_router_passes | flow | 1302 | 21.7 |
-| fault fd_bound | logic | 495 | 8.2 |
-| fault ring_updn | model at tt | 417 | 7.0 |
-| Total | | 17486 | 291.4 |
+| lane | 5 corners, 398 to 754 s each (tt and ss_cold at 2 ps) | 2848 | 8119 |
+| ring | 5 corners, 387 to 432 s each, of which kick walks 211 to 237 s | 2047 | 2382 |
+| model | 5 corners, 225 to 249 s each, of which kicks 43 to 51 s | 1171 | 2045 |
+| flow | flow 768 and timing 5, 298 s on 8 cores | 773 | 1521 |
+| logic | one run, 51 runs of the RTL | 344 | 481 |
+| ctle_eye | 6 runs | 155 | 410 |
+| dac_mc | tt, of which charge runs about 94 s | 153 | 152 |
+| sampler_mc | tt | 69 | 162 |
+| fault flow_router_passes | flow | 592 | 1302 |
+| fault fd_bound | logic | 339 | 495 |
+| fault ring_updn | model at tt | 247 | 417 |
+| fault dac_drain_float | dac_mc at tt | 143 | none |
+| Total | | 8881 (148.0 min) | 17486 (291.4 min) |
 
-The whole run takes 291 CPU minutes against the 200 of the budget (294 in
-the whole run of commit 256fe53). The lane took 848 CPU s less than there and
-the ring 225 s less, on the same step by corner; the new DAC's smaller switch
-load on vring and the machine's own spread were not told apart. The logic
-bench and its fault now take 976 CPU s against 260, with the runs on measured
-tables, and the dac_mc bench adds 152. Besides its two decks, a lane corner
-spends about 400 to 510 CPU s on the clock runs that build its model case
-(load factor 84 to 94 s, proportional steps 128 to 136 s, loaded clock 58 to
-136 s), the front end (34 to 35 s) and the logic's code search (93 to 129 s).
+The two machines differ, so the totals do not compare directly. The benches
+that did not change took 0.38 (ctle_eye) and 0.43 (sampler_mc) of the last
+release's CPU, and the lane's decks, whose time points and Newton iterations
+a UI are the same within 1%, took 0.39 to 0.41 at 2 ps and 0.35 to 0.57 at
+1 ps (range against range). At a ratio of 0.41 this run
+is about 360 CPU minutes on the last release's machine, about 70 more than
+the release and 160 over the budget. By that ratio the DAC's kick walks add
+about 45 minutes to the ring bench, the model's kick ramp about 10, the
+logic bench's boundary and band-step cases about 12 with their fault run,
+and dac_mc's charge runs with the new fault about 10, while the lane's
+stored case saves about 16 (the load factor, proportional steps and front
+end that it no longer measures, 78 CPU s a corner at tt here). The flow
+routes 141 more cells than before. The whole run is slower than the last
+release, and cpu_budget stays open on signoff/pending.
 
 ### Margins
 
@@ -328,7 +343,10 @@ binary DAC stepped backwards at 127 to 128 in 12 to 15 seeds of 32 (design
 failure 6.7). The segmented DAC that replaced it stepped forward at every
 code of every seed at the three corners, by 0.31 counts at least, and the
 dac_mc bench holds that at tt in CI (row dac_mc_step_min, 0.1 counts or
-more). At six
+more). With the steered cells `make ring_mc` at tt and ss_cold (commit
+d8b6828) gave a smallest step of 0.62 and 0.45 counts, cover at every seed,
+and a worst DAC kick over the seeds of -0.00065 and -0.00057 UI going up and
++0.00082 and +0.00098 UI coming back ("Vaskor ring DAC", section 3). At six
 crossings of the specification's ranges (slow transistors with the passives at
 0.85, fast transistors hot at 0.665 V, slow transistors cold at 0.735 V, fast
 transistors with the passives at 1.15), the CTLE's long-mode boost was the
@@ -507,11 +525,12 @@ Two commands cover the normal flow.
 
 Other targets run one bench at one corner (`make ring CORNER=ss_hot`, `make
 ctle_ac`, `make sampler`, `make sampler_mc`, `make ctle_eye`, `make model`),
-the ring, DAC and bias mirrors over 32 mismatch seeds (`make ring_mc
-CORNER=ss_cold`, about 6000 CPU seconds, `RING_MC_RUNS` dice at once, recorded,
-not part of CI; each die's table goes to tables/ in its run folder), the seeded
-DAC sweep that CI runs at tt (`signoff sim signoff/vaskor.toml dac_mc --corner
-tt`), the logic
+the ring, DAC and bias mirrors over 32 mismatch seeds, with every die's DAC
+kicks at its lock band (`make ring_mc CORNER=ss_cold`, about 6900 CPU seconds,
+`RING_MC_RUNS` dice at once, recorded, not part of CI; each die's table goes
+to tables/ in its run folder), the seeded
+DAC sweep and charge kicks that CI runs at tt (`signoff sim
+signoff/vaskor.toml dac_mc --corner tt`), the logic
 bench (`make logic`), the parse checks of the logic in Icarus and Yosys (`make
 rtl`), the model bench at all five corners and the logic bench's cases from it
 (`make cases`, which rewrites tests/cases/CORNER.json through
