@@ -358,18 +358,24 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
        loop is run with 4.25 GHz placed on a boundary at shifts 0 to 2.
      - dac_kick at every corner (ring bench: the lock band and bands 0 and
        7, every unit boundary and 7 to 8, up and back, on the nominal die;
-       @@DAC_KICK@@). dac_kick_charge at tt (dac_mc: the same crossings on
+       0.00061, -0.00053, 0.00066, -0.00064 and 0.00063 UI at tt, ss_hot,
+       ss_cold, ff_hot and ff_cold against 0.0009 UI in the whole run of
+       commit 9cc2393). dac_kick_charge at tt (dac_mc: the same crossings on
        32 seeded dice of the DAC alone; 0.077 fC at most in its design run
        against 0.18 fC), with the planted fault dac_drain_float, which
        restores the floating drain on a copy and read 2.96 fC (design run
        on a patched copy, design failure 12.9). ``make ring_mc`` at tt and
        ss_cold prints the worst kick up and back over 32 seeds on the ring
-       (@@RING_MC_KICK@@). The model bench measures its lock band's kicks at
+       (-0.00065 and -0.00057 UI going up, +0.00082 and +0.00098 UI coming
+       back, design runs on commit d8b6828). The model bench measures its lock band's kicks at
        every corner and its loop takes them (tests/cases/CORNER.json, kicks
        key). Boundary runs at 127/128 and 119/120 at shifts 0, 1 and 2: the
        model bench at tt (row boundary_hold, stretch row jtol_boundary;
-       @@MODEL_BOUNDARY@@) and the logic bench on the stored cases
-       (boundary_misses; @@LOGIC_BOUNDARY@@).
+       six of six held in the whole run, codes within the pair, code sigma
+       0.45 to 0.50, phase sigma 0.019 UI, jtol 0.533 to 0.592 UIpp) and the logic bench on the stored cases
+       (boundary_misses 0 in the whole run: lock and 16 of 16 windows of
+       TRACK at every placement and shift, DAC 127 to 128 and 119 to 120,
+       phase sigma 0.019 UI, 0.135 to 0.139 UIpp).
    * - Y3
      - Steering cells keep X1's kick unless the dummy node tracks vring: a
        passive dummy load carries the steered-off current, 107 uA at code 0
@@ -392,5 +398,13 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
      - moderate
      - The floor's series switch removed, the holder at six devices, the
        segment settling of the ring runs cut from 1.4 to 1.0 ns now that no
-       glitch is waited out, and the model bench's kick read on one ramp.
-     - The lane prints the receiver's FinFETs: 900. @@Y7_CPU@@
+       glitch is waited out, the model bench's kick read on one ramp, and
+       the lane's clock values, front end and kicks taken from its corner's
+       stored case when the case's digest matches the circuits.
+     - The lane prints the receiver's FinFETs: 900. The CPU of each bench is
+       in the README's CPU table (whole run of commit 9cc2393): the kick
+       walks take 211 to 237 CPU s a corner of the ring bench, the model's
+       kick ramp 43 to 51 s, and the lane's stored case saves about 78 s a
+       corner. The whole run is estimated at about 360 CPU minutes on the
+       last release's machine against its 291, so the parts are not yet paid
+       back, and cpu_budget stays on signoff/pending.

@@ -141,11 +141,15 @@ DAC kicks in the loop.
 
 The maximum step of each corner comes from `make lane_step` (doc/lane_step.rst),
 which ran both decks of every corner at 1 ps and at 2 ps on the circuits of
-the previous release, with the binary DAC; it was not run again on the
-segmented DAC. At 2 ps every deck ran to its stop, and the compared bits were
-identical to the 1 ps run's at every corner. The short channel's settled
-phase moved 0.017, 0.012 and 0.011 UI at ss_hot, ff_hot and ff_cold, over
-the 0.01 UI allowed, so those corners keep 1 ps (design failure 11.4). The
+an earlier release, with the binary DAC. At 2 ps every deck ran to its stop,
+and the compared bits were identical to the 1 ps run's at every corner. The
+short channel's settled phase moved 0.017, 0.012 and 0.011 UI at ss_hot,
+ff_hot and ff_cold, over the 0.01 UI allowed, so those corners keep 1 ps
+(design failure 11.4). On the steered DAC the comparison ran again at those
+three corners (commit e603205, "CPU budget of the whole run, attempt 5"): the
+compared bits matched, and the settled phase moved 0.016 UI (ss_hot, short),
+0.013 UI (ff_hot, short) and 0.012 UI (ff_cold, long), so they still keep
+1 ps. The
 first word, decided before the data arrives, and edge votes at data
 transitions differ at every corner and do not decide the comparison. 
 
@@ -170,26 +174,34 @@ error at code 121 than at the binary DAC's code 113 accounts for about 0.004
 UI of the 0.017 UI fall. The rest, about 0.013 UI, came with the DAC's
 circuit at the same ring error. That is within the 0.018 UI by which the
 pull-in moved between a 1 ps and a 2 ps step in the lane step comparison, so
-single decks cannot tell it from the deck's own numerical sensitivity.
+single decks cannot tell it from the deck's own numerical sensitivity. With
+the steered cells the lane at ss_hot locked at code 110 (+761.4 ppm) and
+pulled in 0.095 UI in the whole run of commit 9cc2393.
 
-The figures of the model bench, per corner (model design runs of `make
-cases` on the segmented DAC, commit 1ecf095, the run whose cases the logic
-bench reads; schematic and model):
+The figures of the model bench, per corner (whole run of commit 9cc2393,
+schematic and model; the stored cases of `make cases` at commit a967786 hold
+the same numbers):
 
 | Corner | Nearest code | Load factor | UP / DN step | Latency | Cold lock | jtol | Loop bandwidth |
 |---|---|---|---|---|---|---|---|
-| tt | band 3, 89 | 0.999988 | +0.533 / -0.637% | 0.79 UI | 58.92 us | 0.592 UIpp | 169.0 MHz |
-| ss_hot | band 1, 118 | 0.999981 | +0.670 / -0.784% | 0.85 UI | 49.26 us | 0.557 UIpp | 197.5 MHz |
-| ss_cold | band 2, 210 | 1.000016 | +0.488 / -0.608% | 0.79 UI | 58.92 us | 0.586 UIpp | 111.3 MHz |
-| ff_hot | band 6, 161 | 0.999973 | +0.686 / -0.737% | 0.76 UI | 58.92 us | 0.563 UIpp | 268.8 MHz |
-| ff_cold | band 5, 74 | 0.999991 | +0.465 / -0.587% | 0.73 UI | 58.92 us | 0.580 UIpp | 165.0 MHz |
+| tt | band 4, 224 | 0.999983 | +0.547 / -0.648% | 0.80 UI | 49.26 us | 0.586 UIpp | 170.4 MHz |
+| ss_hot | band 1, 108 | 0.999977 | +0.673 / -0.787% | 0.85 UI | 49.26 us | 0.557 UIpp | 197.6 MHz |
+| ss_cold | band 2, 200 | 1.000017 | +0.488 / -0.609% | 0.79 UI | 58.92 us | 0.545 UIpp | 111.9 MHz |
+| ff_hot | band 5, 44 | 0.999980 | +0.683 / -0.731% | 0.79 UI | 58.92 us | 0.592 UIpp | 251.4 MHz |
+| ff_cold | band 7, 251 | 0.999985 | +0.483 / -0.599% | 0.73 UI | 49.26 us | 0.604 UIpp | 177.1 MHz |
+
+Every loop above runs with the lock band's measured DAC kicks. Against the
+cases of commit 1ecf095 (segmented DAC before steering, no kicks in the
+loop), the nearest code moved at every corner, because the steered cells and
+the floor without its switch changed the table, and jtol moved by -0.041 to
++0.029 UIpp with the loop bandwidth; that reading was not separated further.
+On the worst tt seed's measured table of the steered DAC (seed 10, smallest
+step 0.62 counts) jtol was 0.615 UIpp, as on seed 30 of the DAC before.
 
 Against the cases of the binary DAC (commit 7fad608), the lock point moved at
 every corner (to another band at tt, ff_hot and ff_cold), and with it cold
 lock by up to one window and jtol by -0.041 to +0.053 UIpp through the loop
-bandwidth, which sets the SJ frequency. That reading was not separated
-further. On the worst tt seed's measured table (seed 30, smallest step 0.47
-counts) jtol was 0.615 UIpp.
+bandwidth, which sets the SJ frequency.
 
 Against the cases of commit 4c49b7f, jtol moved by -0.076 to +0.029 UIpp
 with the sampler's slower decision (3.67 ps after its clock at tt in the
@@ -260,23 +272,24 @@ channels comes from `make channels` (benches/channels).
 
 The eye at the CTLE and LA outputs and the pull-in of both channels come
 from the lane at tt at its 2 ps step, the deck that `make lane` runs and the
-plots that it writes (@@PLOT_RUN@@, schematic).
+plots that it writes (the lane at tt of the whole run of commit 9cc2393, drawn by vaskor/plots.py as `make lane` draws it, schematic).
 
 ![Eye at the CTLE and LA outputs, long channel, tt, lane](doc/plots/eye_tt_long.png)
 
 ![Sampling phase of both channels from 0.1 UI off, tt, lane](doc/plots/pull_in_tt.png)
 
 The bathtub of the long channel and the training trace (state, band, DAC
-and FD count against time, the logic on the model) come from the model
-design run at tt of `make cases` (`make plots`).
+and FD count against time, the logic on the model, with the DAC kicks in the
+loop) come from the model bench at tt of the whole run of commit 9cc2393,
+drawn as `make plots` draws them from a model run.
 
 ![Bathtub of the long channel at tt, model](doc/plots/bathtub_tt_long.png)
 
 ![Training from reset at tt, logic on the model](doc/plots/training_tt.png)
 
 Two items are open and stand on signoff/pending with their reasons: the CPU
-budget of the whole run (cpu_budget, with four recorded attempts, "CPU budget
-of the whole run, attempts 1 to 4"), and the plan's band overlap of 30% of a
+budget of the whole run (cpu_budget, with five recorded attempts, "CPU budget
+of the whole run, attempts 1 to 5"), and the plan's band overlap of 30% of a
 band's DAC span, which bands 1 and 2 miss at ss_hot with 26% (band_overlap,
 not new with this release).
 
@@ -582,7 +595,7 @@ tt the lane took 385 CPU s on the stored case against 463 s measuring its
 own, with the same codes and bits and every row met (lane design runs of
 commit a967786, schematic).
 
-The logic bench (benches/logic.py, cocotb on Icarus) checks @@CASES@@ cases around
+The logic bench (benches/logic.py, cocotb on Icarus) checks 49 cases around
 the model's stored tables in tests/cases/: cold lock at each corner, the tt
 table scaled from 0.85 to 1.175 in 2.5% steps with cal_fail beyond both ends,
 a target midway between codes, stuck votes, frequency errors of 5 to 8 counts,
