@@ -403,30 +403,31 @@ commit aa81236), and the lane loads each demultiplexer output with 1.7 fF
 beside its 0.15 fF wire load.
 
 The whole run gave the figures below (layout), the same as the flow design
-run of the logic with the DAC lines. The flow placed 3619 cells (445 flops,
-184 taps) in a 622.4 um2 core, and took 1509 CPU seconds and 12 for timing,
-920 s on 8 cores beside the other benches. The 19 DAC lines, each its own
-flop, added 280 cells and moved the slow corner's worst setup path onto
-their decode, from +97.7 ps to +73.7 ps.
+run of the logic with both lines of every DAC cell (commit 6a531ff). The
+flow placed 3760 cells (468 flops, 236 taps) in a 648.3 um2 core, and took
+768 CPU seconds and 5 for timing, 298 s on 8 cores beside the other
+benches. The 19 complement lines, each from its own flop, added 141 cells
+and 23 flops against the previous release, and the slow corner's worst
+setup path stays on the DAC line decode.
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---|---|---|---|
-| slow | +73.7 ps | integrator accumulator to a DAC unit line | +31.0 ps | reg_addr to reg_rdata |
-| fast | +202.7 ps | edge_hw to the deserialiser | +23.2 ps | edge word to the votes |
+| slow | +88.0 ps | integrator accumulator to a DAC unit line | +34.9 ps | reg_addr to reg_rdata |
+| fast | +203.9 ps | data_hw to the deserialiser | +20.9 ps | edge word to the votes |
 
 The router's own check is the only layout check run on the logic. The flow's
 `make lvs` fails as installed and is not called, and ASAP7 has no DRC deck
 here beyond the router's. The picture of the routed logic,
 doc/plots/logic_layout.png, is drawn by `klayout -zz` (flow/layout_png.py,
-`make flow_png`) from the GDS of the whole run of commit 57a4e1f. The planted layout fault,
+`make flow_png`) from the GDS of the whole run of commit 9cc2393. The planted layout fault,
 flow_router_passes, stops the detailed router after its second pass, which a
 designer might set to shorten a run: in the whole run the router ended with
-85 violations on the patched copy and flow_route failed (1302 CPU seconds).
+102 violations on the patched copy and flow_route failed (592 CPU seconds).
 Raised utilisation was tried first in flow design runs, and it either still
 routed (70%), cost 8 to 10 CPU minutes a router pass (85%), or stopped in
 placement (95%), which the sign-off counts as no catch.
 
-![Routed logic, whole run of commit 57a4e1f](doc/plots/logic_layout.png)
+![Routed logic, whole run of commit 9cc2393](doc/plots/logic_layout.png)
 
 ## 3. Blocks
 
