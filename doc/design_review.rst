@@ -390,8 +390,9 @@ lane_step``, all five corners, schematic, recorded in doc/lane_step.rst).
        over the seeds at every code, against the 18 mV that keeps the kick
        under 0.18 fC ("Vaskor ring DAC", section 4). On the ring the mean
        difference before a switch was -6.0 to +6.4 mV at the lock band and
-       bands 0 and 7 at every corner. The kick rows of X1 judge the result
-       on the real ring.
+       bands 0 and 7 at every corner (ring runs through the crossings, design
+       runs, scratch decks, schematic, commit 2068c58). The kick rows of X1
+       judge the result on the real ring in every whole run.
    * - Y7
      - Steering switches, a holder and the new benches push the receiver
        past 900 FinFETs and the whole run by an estimated 30 CPU minutes.

@@ -401,6 +401,16 @@ or from ``signoff sim`` of the ring bench, on the schematic.
    them, and the check stands at 60 ppm, still far under the 806 ppm that
    catches a plan too short for the unsteered cell.
 
+8.9 ring_mc's kick walks counted at more CPU than the whole bench
+   With three dice at once, ``make ring_mc`` at tt printed "ring CPU 6820 s,
+   of which kick walks 9900 s" (design run on commit d8b6828). Each run took
+   its CPU as the change in the process's finished children between its
+   start and end, and with dice run from several threads that change holds
+   the other threads' ngspice runs too. A run now takes the rusage of its own
+   ngspice process and the CPU of its own thread, so the per-run figures add
+   up. The bench's total was right, and the walk share of those two runs is
+   not quoted.
+
 9. Logic
 --------
 

@@ -21,7 +21,7 @@ from 32 fixed seeds at 8 mV for one fin divided by the square root of the fin
 count.
 
 1.1 Sampler offset
-^^^^^^^^^^^^^^^^^
+^^^^^^^^^^^^^^^^^^
 
 The sampler_mc bench seeds every FinFET of the sampler under test, loads each
 seed with its own retiming latch, spare samplers and 170 ohm source at the LA
@@ -141,8 +141,8 @@ beyond the 2-count step of ring_dac_step, and about half the seeds step
 backwards at 127 to 128, which breaks the monotonic steps that FREQ's
 sign-change exit assumes (design failure 6.7). These runs are of the binary
 DAC. The segmented DAC that replaced it steps forward at every code of every
-seed at all three corners, and its runs are given in "Vaskor ring DAC",
-section 3.
+seed at all three corners, and its runs, with those of its steered cells at
+tt and ss_cold, are given in "Vaskor ring DAC", section 3.
 
 2. Crossed corners
 ------------------
@@ -296,7 +296,10 @@ boost, 11.43 dB with slow transistors hot and the passives at 0.85, leaves
 ``make wireload`` runs every bench at every corner with wire_cap at 0.30 fF
 and writes the table below with ``make margins``. A row is judged over its own
 corners at both loads. A bench that failed to run leaves its rows marked with
-the log, never as met.
+the log, never as met. The table stands on the circuits of commit 69df14a
+(the lane again at 0.30 fF on commit 0a0d02b), before the sampler's local
+wiring, the dynamic demultiplexers, the 32 settling bits, the segmented DAC
+and its steered cells, and was not run again on later circuits.
 
 Every row was met at every corner with the wire loads doubled. The lane,
 run again at 0.30 fF after its settling was cut to 8 bits, carried 127 bits

@@ -229,19 +229,15 @@ def test_generator_writes_nothing_when_a_corner_is_missing(tmp_path):
     assert not list(tmp_path.glob("*.json"))
 
 
-def test_generator_refuses_a_case_of_another_corner(tmp_path):
+@pytest.mark.parametrize("corner, stored, message", [
+    ("ff_hot", "tt", "not 'ff_hot'"),
+    ("ss_hot", "ss_hot", "ss_hot.*no digest"),
+], ids=["another_corner", "no_digest"])
+def test_generator_refuses_a_case_it_cannot_store(tmp_path, corner, stored, message):
     model_run(tmp_path / "run")
-    path = tmp_path / "run" / "spec" / "model" / "ff_hot" / "case.json"
-    path.write_text(json.dumps(dict(synthetic_case(), corner="tt")))
-    with pytest.raises(environment.CaseError, match="not 'ff_hot'"):
-        generate.generate(tmp_path / "run", output=tmp_path)
-
-
-def test_generator_refuses_a_case_without_a_digest(tmp_path):
-    model_run(tmp_path / "run")
-    path = tmp_path / "run" / "spec" / "model" / "ss_hot" / "case.json"
-    path.write_text(json.dumps(dict(synthetic_case(), corner="ss_hot")))
-    with pytest.raises(environment.CaseError, match="ss_hot.*no digest"):
+    path = tmp_path / "run" / "spec" / "model" / corner / "case.json"
+    path.write_text(json.dumps(dict(synthetic_case(), corner=stored)))
+    with pytest.raises(environment.CaseError, match=message):
         generate.generate(tmp_path / "run", output=tmp_path)
     assert not list(tmp_path.glob("*.json"))
 

@@ -75,12 +75,12 @@ def test_synthetic_case_passes():
     (lambda case: case.pop("kicks_note"), "kicks_note"),
     (lambda case: case.update(kicks={"band": 3}), "kicks must hold exactly"),
     (lambda case: case.update(kicks=typed_kicks({127: (0.017, math.inf)})), "crossing 4 down"),
-    (lambda case: case.update(digest="ab" * 31), "digest must be 64"),
-    (lambda case: case.update(digest="AB" * 32), "digest must be 64"),
-    (lambda case: case.update(digest=None), "digest must be 64"),
-    (lambda case: case.update(clock_code=[4, 256]), "clock_code must be"),
-    (lambda case: case.update(clock_code=[8, 128]), "clock_code must be"),
-    (lambda case: case.update(clock_code=[4]), "clock_code must be"),
+    (lambda case: case.update(digest="ab" * 31), "digest. must be 64"),
+    (lambda case: case.update(digest="AB" * 32), "digest. must be 64"),
+    (lambda case: case.update(digest=None), "digest. must be 64"),
+    (lambda case: case.update(clock_code=[4, 256]), "clock_code. must be"),
+    (lambda case: case.update(clock_code=[8, 128]), "clock_code. must be"),
+    (lambda case: case.update(clock_code=[4]), "clock_code. must be"),
 ])
 def test_garbled_case_fails(fault, message):
     case = synthetic_case()
@@ -356,7 +356,7 @@ def test_the_digest_is_the_same_in_a_moved_folder(tmp_path):
     first = project(tmp_path / "one" / "vaskor")
     second = project(tmp_path / "elsewhere" / "clone")
     assert digest_of(first) == digest_of(second)
-    assert model.DIGEST_FORM.fullmatch(digest_of(first))
+    assert model.environment.DIGEST_FORM.fullmatch(digest_of(first))
 
 
 def test_the_project_circuits_give_the_same_digest_in_a_copy(tmp_path):

@@ -83,16 +83,26 @@ def kick_table(case):
         raise CaseError(str(error)) from None
 
 
-def _optional_keys(case):
-    digest = case.get("digest")
-    if "digest" in case and (not isinstance(digest, str) or not DIGEST_FORM.fullmatch(digest)):
-        raise CaseError(f"case key 'digest' must be 64 lower-case hex digits, got {digest!r}")
-    code = case.get("clock_code")
-    if "clock_code" in case and (
-            not isinstance(code, list) or len(code) != 2
-            or any(isinstance(item, bool) or not isinstance(item, int) for item in code)
-            or not (0 <= code[0] < ringtable.BANDS and 0 <= code[1] < 256)):
-        raise CaseError(f"case key 'clock_code' must be [band, code], got {code!r}")
+def digest(case):
+    """The case's circuit digest, or None where it has none; CaseError if garbled."""
+    if "digest" not in case:
+        return None
+    value = case["digest"]
+    if not isinstance(value, str) or not DIGEST_FORM.fullmatch(value):
+        raise CaseError(f"case key 'digest' must be 64 lower-case hex digits, got {value!r}")
+    return value
+
+
+def clock_code(case):
+    """The case's clock_code as (band, code), or None where it has none; CaseError if garbled."""
+    if "clock_code" not in case:
+        return None
+    value = case["clock_code"]
+    if not isinstance(value, (list, tuple)) or len(value) != 2 \
+            or any(isinstance(item, bool) or not isinstance(item, int) for item in value) \
+            or not (0 <= value[0] < ringtable.BANDS and 0 <= value[1] < 256):
+        raise CaseError(f"case key 'clock_code' must be [band, code], got {value!r}")
+    return tuple(value)
 
 
 def check_case(case, ring=True):
@@ -115,7 +125,8 @@ def check_case(case, ring=True):
     for mode in MODES:
         _wave(case, mode)
     kick_table(case)
-    _optional_keys(case)
+    digest(case)
+    clock_code(case)
     if ring:
         try:
             ring_table(case)

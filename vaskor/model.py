@@ -9,7 +9,7 @@ import re
 
 import numpy
 
-from vaskor import driver, eye, frontend, loop, measure
+from vaskor import driver, environment, eye, frontend, loop, measure
 from vaskor.ringtable import RingTable, TableError
 
 UI        = driver.BIT_PERIOD
@@ -122,7 +122,6 @@ def _finite(value, name):
 # ------------------------------------------------------------------------------
 PROJECT       = pathlib.Path(__file__).resolve().parent.parent
 DIGEST_FILES  = ("circuits/*.sp", "benches/channels/*.sp")
-DIGEST_FORM   = re.compile(r"[0-9a-f]{64}")
 INCLUDE       = re.compile(r"(?i)^\.(include|inc|lib)\s+(?:\"([^\"]*)\"|'([^']*)'|(\S+))(.*)$")
 
 
@@ -212,24 +211,18 @@ def circuit_digest(header, netlist, root=PROJECT):
 
 def check_digest(case):
     """The case's digest, or None where it has none; ModelError if garbled."""
-    if "digest" not in case:
-        return None
-    value = case["digest"]
-    if not isinstance(value, str) or not DIGEST_FORM.fullmatch(value):
-        raise ModelError(f"digest must be 64 lower-case hex digits, got {value!r}")
-    return value
+    try:
+        return environment.digest(case)
+    except environment.CaseError as error:
+        raise ModelError(str(error)) from None
 
 
 def check_clock_code(case):
     """The case's clock_code as (band, code), or None where it has none; ModelError if garbled."""
-    if "clock_code" not in case:
-        return None
-    value = case["clock_code"]
-    if not isinstance(value, (list, tuple)) or len(value) != 2 \
-            or any(isinstance(item, bool) or not isinstance(item, int) for item in value) \
-            or not (0 <= value[0] < 8 and 0 <= value[1] < 256):
-        raise ModelError(f"clock_code must be [band 0 to 7, code 0 to 255], got {value!r}")
-    return tuple(value)
+    try:
+        return environment.clock_code(case)
+    except environment.CaseError as error:
+        raise ModelError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -345,7 +345,8 @@ were the sampler's resolution time (28.4 to 35.0 ps at ss_hot against 60 ps)
 and the cold lock at ff_hot (58.9 to 68.6 us against 100 us), and the short
 channel's pull-in kept at least 0.061 UI against 0.05. That report was not
 run again on the sampler's local wiring, the dynamic demultiplexers, the 32
-settling bits or the start against the drift.
+settling bits, the start against the drift, the segmented DAC or its steered
+cells.
 
 Under 32 seeds of threshold mismatch (8 mV for one fin over the square root of
 the fin count, design runs, schematic), the sampler's input offset is 6.53 mV
@@ -357,7 +358,7 @@ failure 6.7). The segmented DAC that replaced it stepped forward at every
 code of every seed at the three corners, by 0.31 counts at least, and the
 dac_mc bench holds that at tt in CI (row dac_mc_step_min, 0.1 counts or
 more). With the steered cells `make ring_mc` at tt and ss_cold (commit
-d8b6828) gave a smallest step of 0.62 and 0.45 counts, cover at every seed,
+d8b6828, schematic) gave a smallest step of 0.62 and 0.45 counts, cover at every seed,
 and a worst DAC kick over the seeds of -0.00065 and -0.00057 UI going up and
 +0.00082 and +0.00098 UI coming back ("Vaskor ring DAC", section 3). At six
 crossings of the specification's ranges (slow transistors with the passives at
@@ -658,13 +659,15 @@ STATUS[6:4] holds the state: 0 RESET,
 1 SEARCH, 2 FREQ, 3 TRACK, 4 IDLE, 5 WAKE, 6 FAIL.
 
 The integral shift stops at 2; a write of 3 is stored as 2. One vote moves
-the ring by about 1.0 to 1.2 ppm at shift 0 (a DAC code is 1.36 to 1.53
-counts of 195.3 ppm, and a vote at shift 0 is 1/256 of a code), and the
-integral latency is 112 UI in the model. The boundary runs of section 5 stand
-for the stability arithmetic of earlier releases: at every shift from 0 to 2
-the loop holds with 4.25 GHz placed on a unit boundary and on a carry of the
-lower segment, with each crossing's measured kick in the loop. Their
-figures are in section 2.
+the ring by about 1.0 to 1.2 ppm at shift 0 (a DAC code is 1.342 to 1.515
+counts of 195.3 ppm in the ring bench of the whole run of commit 9cc2393,
+schematic, and a vote at shift 0 is 1/256 of a code), and the integral
+latency is 112 UI in the model. The boundary runs of section 5 stand for the
+stability arithmetic of earlier releases: in the whole run of commit 9cc2393
+the loop held at every shift from 0 to 2 with 4.25 GHz placed on a unit
+boundary and on a carry of the lower segment, with each crossing's measured
+kick in the loop (model bench at tt and logic bench, model with logic).
+Their figures are in section 2.
 
 In TRACK the integral can park the DAC at code 0 or 255 with its votes still
 pushing outward, for example after a band choice where adjacent bands
@@ -672,8 +675,11 @@ overlap thinly. A TRACK window that held the code at an end on every word
 with the accumulator at its limit steps the band one towards the push,
 loads the DAC with 128 and goes through FREQ to TRACK; a second step waits
 until the code is back inside 64 to 191 (rtl/README.md, section 3.3). FREQ
-moves the DAC by the count error times 167/256, one code taken as the
-largest nominal DAC step of the ring as built, 1.533 counts.
+moves the DAC by the count error times 167/256, one code taken as 1.533
+counts, the largest nominal DAC step of the segmented DAC in the ring bench
+of the whole run of commit 57a4e1f (schematic); with the steered cells the
+largest is 1.515 counts (whole run of commit 9cc2393), so a step still never
+overshoots on the nominal ring.
 
 ## 7. Tools
 
