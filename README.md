@@ -7,7 +7,7 @@ The phase detector's UP and DN pulses starve the ring oscillator's stages
 directly as the proportional path, while a slow digital integral path drives an
 8-bit segmented current DAC, monotonic under mismatch, whose cells steer
 their current between the ring and a held dummy node so that a code change
-does not kick the ring, and 3-bit
+kicks the ring's phase by under a thousandth of a UI, and 3-bit
 switched-capacitor bands. The design is pre-layout
 on the ASAP7 predictive FinFET models at 0.7 V, with hand-written SPICE
 subcircuits, Python benches, a statistical and discrete-time model built from
@@ -503,8 +503,9 @@ removed. The DAC holds 68 FinFET instances (44 before), the receiver 900.
 
 Each cell's two lines come from the logic, decoded and each held in its own
 flop, all loaded on one word_clk edge, as the table below shows; unit K is
-on while dac[7:4] is above K. Before this release the DAC's lines were
-dac_lsb_n and dac_unit_n only, inverted inside the DAC.
+on while dac[7:4] is above K. Before this release the DAC took dac_lsb_n and
+dac_unit_n only, each line switching its cell's current into vring on and
+off.
 
 | Logic output | Width | Low when | Steers the cell's current into |
 |---|---|---|---|
